@@ -1,0 +1,5 @@
+# bit180 measurements
+
+from .errors import MeasurementError
+
+__all__ = ["MeasurementError"]

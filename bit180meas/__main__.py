@@ -1,0 +1,7 @@
+# Command line entry
+
+import sys
+
+from .cli import main
+
+sys.exit(main())

@@ -1,0 +1,66 @@
+# Regulator start-up
+
+from fractions import Fraction
+
+import numpy as np
+
+from .errors import MeasurementError
+from .wrdata import read_wrdata
+
+START_FRACTION = 0.01
+
+
+def parse_ratio(text):
+    """Divider ratio from a number or a fraction string such as 7/6."""
+    try:
+        ratio = float(Fraction(text.strip()))
+    except (ValueError, ZeroDivisionError) as error:
+        raise ValueError(f"'{text}' is not a ratio") from error
+    if ratio <= 0:
+        raise ValueError(f"ratio {text} is not positive")
+    return ratio
+
+
+def crossing_time(time, values, level):
+    """First time values rises above level, interpolated."""
+    above = np.flatnonzero(values > level)
+    if len(above) == 0:
+        return None
+    index = above[0]
+    if index == 0:
+        return time[0]
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def settle_from(time, error, limit, start):
+    """Time from start after which error stays within limit to the end."""
+    outside = np.flatnonzero((time >= start) & (error > limit))
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        return time[-1] - start
+    fraction = (error[last] - limit) / (error[last] - error[last + 1])
+    return time[last] + fraction * (time[last + 1] - time[last]) - start
+
+
+def startup_figures(time, vdd, vref, vreg, ratio, tolerance_pct):
+    target = ratio * vref[-1]
+    if target <= 0:
+        raise MeasurementError(f"vref ends at {vref[-1]:.4g} V, so the target is not positive")
+    if vdd[-1] <= 0:
+        raise MeasurementError(f"vdd ends at {vdd[-1]:.4g} V")
+
+    start = crossing_time(time, vdd, START_FRACTION * vdd[-1])
+    settle = settle_from(time, np.abs(vreg - target), tolerance_pct / 100 * target, start)
+    overshoot = max(0.0, vreg.max() - target)
+    return settle * 1e6, overshoot * 1e3
+
+
+def measure(folder, ratio, tolerance_pct):
+    table = read_wrdata(folder / "startup.txt", "time", real=("vdd", "vref", "vreg"))
+    settle_us, overshoot_mv = startup_figures(
+        table["time"], table["vdd"], table["vref"], table["vreg"], ratio, tolerance_pct
+    )
+    return [("settle_us", settle_us), ("overshoot_mv", overshoot_mv)]

@@ -1,0 +1,88 @@
+* bit180 lattice switch core
+
+.subckt lattice_core RFIN_P RFIN_N RFOUT_P RFOUT_N IND1 IND2 IND3 IND4 S1 S2 VSS
+
+* switches, 14 fingers of 5 um
+* 70 um holds the loss at ss_hot to 2.7 dB, and the off capacitance and junctions
+* it brings still leave S11 and S22 near -13.4 dB. nfsw must stay even: the
+* nfsw/2 inner strips are drains on the RFIN side and the nfsw/2+1 strips with both
+* outer ends are sources on the arm side.
+.param wsw=70 nfsw=14 lsw=0.15
+.param wfinger={wsw/nfsw}
+.param adsw={nfsw/2*wfinger*0.29} pdsw={nfsw/2*2*(wfinger+0.29)}
+.param assw={(nfsw/2+1)*wfinger*0.29} pssw={(nfsw/2+1)*2*(wfinger+0.29)}
+
+* MIM, 29 x 29 um (1.70 pF at tt)
+* The ideal lattice needs 1.13 pF with 11.3 nH. The off switch across each arm,
+* the junctions and wiring at node (a) and at the ports, and the 30 fF inductor
+* leads of the top level lift the L arm's reactance towards its self-resonance
+* above the band, which raises the image impedance at 3 to 4 GHz. A larger C brings
+* it back down. Sweeps at ss_hot (loss) and ff_cold (match) put the balance here.
+.param wmim=29 lmim=29
+
+* gate resistors 30 kohm, channel bias resistors 75 kohm, at 325 ohm/sq
+* 30 kohm keeps each gate floating at RF down to 0.5 GHz, with a gate time
+* constant near 2.5 ns.
+.param lrg=31.3 lrb=79.8
+
+* arm 1, series RFIN_P to RFOUT_P
+XML1 RFIN_P GL1 IND1 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
+XMC1 RFIN_P GC1 B1 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
+XC1 B1 RFOUT_P sky130_fd_pr__cap_mim_m3_1 w={wmim} l={lmim}
+XRGL1 GL1 S1 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
+XRGC1 GC1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
+XRB1 B1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+
+* arm 2, series RFIN_N to RFOUT_N
+XML2 RFIN_N GL2 IND2 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
+XMC2 RFIN_N GC2 B2 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
+XC2 B2 RFOUT_N sky130_fd_pr__cap_mim_m3_1 w={wmim} l={lmim}
+XRGL2 GL2 S1 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
+XRGC2 GC2 S2 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
+XRB2 B2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+
+* arm 3, cross RFIN_P to RFOUT_N
+XML3 RFIN_P GL3 IND3 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
+XMC3 RFIN_P GC3 B3 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
+XC3 B3 RFOUT_N sky130_fd_pr__cap_mim_m3_1 w={wmim} l={lmim}
+XRGL3 GL3 S2 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
+XRGC3 GC3 S1 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
+XRB3 B3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+
+* arm 4, cross RFIN_N to RFOUT_P
+XML4 RFIN_N GL4 IND4 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
+XMC4 RFIN_N GC4 B4 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
+XC4 B4 RFOUT_P sky130_fd_pr__cap_mim_m3_1 w={wmim} l={lmim}
+XRGL4 GL4 S2 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
+XRGC4 GC4 S1 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
+XRB4 B4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+
+* port bias
+XRBIP RFIN_P VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBIN RFIN_N VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBOP RFOUT_P VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBON RFOUT_N VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+
+* wiring estimates
+CWIP RFIN_P VSS 12f
+CWIN RFIN_N VSS 12f
+CWOP RFOUT_P VSS 12f
+CWON RFOUT_N VSS 12f
+CWA1 IND1 VSS 4f
+CWA2 IND2 VSS 4f
+CWA3 IND3 VSS 4f
+CWA4 IND4 VSS 4f
+CWB1 B1 VSS 4f
+CWB2 B2 VSS 4f
+CWB3 B3 VSS 4f
+CWB4 B4 VSS 4f
+CWGL1 GL1 VSS 2f
+CWGC1 GC1 VSS 2f
+CWGL2 GL2 VSS 2f
+CWGC2 GC2 VSS 2f
+CWGL3 GL3 VSS 2f
+CWGC3 GC3 VSS 2f
+CWGL4 GL4 VSS 2f
+CWGC4 GC4 VSS 2f
+
+.ends lattice_core
