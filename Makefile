@@ -48,7 +48,7 @@ signoff: setup
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-plots: setup
+plots: setup  # after make signoff
 	$(VENV)/bin/python doc/plots.py
 
 clean:

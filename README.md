@@ -1,0 +1,140 @@
+# bit180
+
+bit180 is a wideband 180-degree phase-shifter bit for the beam-steering front end of a
+SKY130 phased-array radio. It holds 180 degrees from 0.5 to 4 GHz on 100 ohm
+differential ports. A switched high-pass/low-pass bit drifts away from its centre
+frequency, so bit180 uses a balanced symmetric lattice instead. Each of its four arms
+holds an inductor path and a MIM capacitor path, each behind an nfet_01v8 series
+switch. In the reference state the series arms select L and the cross arms select C,
+and the other state swaps them. Because every arm is the same structure, the swap
+inverts S21 at every frequency, and only mismatch and asymmetry can move the phase
+difference away from 180 degrees.
+
+Two CMOS inverters set the switch gates from STATE. They run from VREG, which a
+PMOS-pass regulator with a five-transistor OTA makes from the shared digital supply
+and a bench reference, so that supply ripple from nearby logic does not modulate the
+carrier.
+
+```
+ VDD 1.62-1.98 V (shared digital)      VREF 1.2 V (bench reference)
+      |                                    |
+ +----v------------------------------------v----+
+ | regulator: 5T OTA, PMOS pass, divider, Cout  |---- VREG 1.4 V
+ +----------------------------------------------+       |
+ STATE ---> gate_driver: INV1 -> S1, INV2 -> S2 <-------+
+                 | S1, S2
+ +---------------v------------------------------+
+ | lattice_core: 8 nfet_01v8 switches,          |
+ | 4 cap_mim_m3_1, res_high_po gate and channel |
+ | bias resistors                               |
+ +--+---------+---------+---------+-------------+
+    RFIN_P/N  RFOUT_P/N  IND1..4 --- 4 lumped inductors, 11.3 nH, Q = 10
+```
+
+## Results
+
+The figures below come from `signoff run signoff/bit180.toml` on the schematic, with
+every block as transistors and estimated wire loads. The switch core is not drawn
+yet, so no figure is from an extracted layout. Corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with vref moved
+by 2.5 % towards the side that hurts.
+
+| Figure | Bench | tt | Worst corner | Limit |
+|---|---|---|---|---|
+| Phase difference, 0.5 to 4 GHz | sparam | 180.00 to 180.18 deg | 180.00 to 180.18 deg (tt) | 176 to 184 deg |
+| Phase difference, 30 mismatch samples | sparam | 179.81 to 180.20 deg | | 176 to 184 deg |
+| Insertion loss, worse state | sparam | 2.06 dB | 2.69 dB (ss_hot) | at most 3.5 dB |
+| Amplitude imbalance | sparam | 0.012 dB | 0.012 dB (tt) | at most 0.5 dB |
+| S11 and S22, both states | sparam | -14.2 dB | -13.3 dB (ss_hot) | at most -10 dB |
+| Spur, 100 mVpp at 20 MHz on VDD | ripple | -89.2 dBc | -88.4 dBc (ss_hot) | at most -55 dBc |
+| State change to within 2 degrees | switching | 4.2 ns | 5.5 ns (ss_hot) | at most 50 ns |
+| Carrier flip in transient | function | 180.00 to 180.01 deg | 180.02 deg (ss_hot) | 176 to 184 deg |
+| Supply current | idle | 15.4 uA | | at most 120 uA |
+| Regulator phase margin, 0 / 50 uA load | loopgain | 59.0 / 100.6 deg | 59.0 deg (tt, 0 uA) | at least 45 deg |
+| Regulator output error, 0 / 50 uA load | loopgain | 0.25 / 0.04 % | 0.27 % (ss_hot) | at most 1 % |
+| Start-up time to within 2 % | startup | 3.35 us | 5.82 us (ss_cold) | at most 10 us |
+| Start-up overshoot | startup | 10.2 mV | 10.6 mV (ss_hot) | at most 100 mV |
+| Input P1dB (stretch) | p1db | 13.4 dBm | | at least 6 dBm |
+| Model against transistors at 2.4 GHz | model | not built | | at most 1 deg |
+
+![S-parameters over the corners](doc/sparam.png)
+
+![Regulator start-up over the corners](doc/startup.png)
+
+The plots are made by `doc/plots.py` from the last `signoff run`.
+
+## Ports
+
+| Port | Kind | Description |
+|---|---|---|
+| RFIN_P, RFIN_N | RF | 100 ohm differential, held at 0 V DC by the core's bias resistors |
+| RFOUT_P, RFOUT_N | RF | 100 ohm differential, same bias; the network is reciprocal |
+| STATE | input | 0 selects the reference state, 1 the inverted state, CMOS levels of VDD |
+| VREF | input | 1.2 V reference, high impedance (gate of the OTA) |
+| VDD | supply | shared digital supply, 1.62 to 1.98 V |
+| VSS | ground | substrate and RF ground |
+
+## Design
+
+| Block | File | Contents |
+|---|---|---|
+| lattice_core | circuits/lattice_core.spice | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors and 75 kohm channel bias resistors |
+| inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.2 to 10 GHz, a causal R-L network |
+| gate_driver | circuits/gate_driver.spice | two CMOS inverters on VREG |
+| regulator | circuits/regulator.spice | 5T OTA with an 8 uA tail, low-threshold PMOS pass device, 7-unit divider (VREG = 7/6 of VREF), 25 pF output capacitor, Miller compensation (12 pF behind 30 kohm) and 15 pF from the pass gate to VDD |
+| bit180 | circuits/bit180.spice | top level with the four inductors and the lead and wiring estimates between the blocks |
+
+The MIM capacitor is larger than the 1.13 pF that an ideal lattice with 11.3 nH
+needs, because the off switches, the junctions and the wiring lift the L arm's
+reactance near the top of the band. The inductor leads lie outside the core, so their
+estimates (30 fF at each end of every inductor) stay in the top level when the core
+is drawn. They cost about 1 dB of match at ss_hot.
+
+The mirror load and the pass device of the regulator are pfet_01v8_lvt, because
+pfet_01v8 needs more than 1.2 V of gate drive for a few microamperes at ss_cold. The
+15 pF from the pass gate to VDD keeps VREG from following the supply ramp past its
+target, and makes the pass gate follow supply ripple. The rejection from VDD to VREG
+at 20 MHz is 37 to 41 dB over the corners (from AC runs of the whole bit outside CI).
+
+Design failures met on the way are in doc/failures.md, and the review of the plan is
+in doc/design_review.rst.
+
+## Using it
+
+You need ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Python 3 and `signoff`, the
+project's sign-off command. signoff runs the benches at every corner, with mismatch
+where the specification asks for it, and holds each figure to the specification's
+limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list.
+
+Run the typical-corner benches and print the results table:
+
+```
+make typical
+```
+
+Run the tests (the measurement package and the inductor model with pytest, then
+`signoff run` on every configuration in signoff/):
+
+```
+make test
+```
+
+Each command sets up its own Python environment in build/venv from
+requirements.txt. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner while
+you design, and `make plots` redraws the plots after `make test`.
+
+Benches are plain ngspice decks in benches/. Each drives the RF ports through ideal
+bench baluns (50 ohm a leg) and STATE through 2 kohm with 100 ps edges, and simulates
+both states on one instance. The decks write their waveforms with `wrdata`, and the
+measurement package `bit180meas` (numpy and scikit-rf) turns them into figures as
+each bench's post script. Phase differences are reduced modulo 360 into [0, 360)
+before any minimum or maximum, because the nominal 180 degrees sits on the wrap point
+of the angle.
+
+## Open items
+
+signoff/pending lists every row that is not met and every part of the specification
+that is not built yet: the model, the drawn core with its own configuration, the
+three planted faults and the runs at the crossings of the corners. `make test` prints
+it at the end.
