@@ -103,18 +103,17 @@ that covers it. A second review of the plan added the case marked S1.
      - minor
      - Stability is shown at 0 and 50 uA (the drivers' average at a 40 MHz toggle
        rate).
-     - loopgain at every corner at both loads; function shows VREG through the
-       state edges.
+     - loopgain at every corner at both loads.
    * - S1
      - The inductor leads lie outside the core, so extraction stops at the IND pins
-       and the lead capacitance would count as zero once the core is drawn. 30 fF
+       and the capacitance of the leads would count as zero once the core is drawn. 30 fF
        more on node (a) lowers its resonance from 7.1 to 5.5 GHz and can take the
        whole match margin.
      - serious
-     - The lead estimates (30 fF at each end of every inductor) live in the top
+     - Estimates of the leads (30 fF at each end of every inductor) live in the top
        level for good, outside the core, so extraction of the core never removes
        them.
-     - sparam at every corner (row return_loss), which always includes the lead
+     - sparam at every corner (row return_loss), which always includes the inductor-lead
        estimates. The case holds: the sparam decks of a signoff run, rerun with the
        lead estimates set to zero, give -14.3 dB instead of -13.3 dB at ss_hot and
        -17.2 dB instead of -14.9 dB at ff_cold.

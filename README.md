@@ -79,10 +79,10 @@ The plots are made by `doc/plots.py` from the last `signoff run`.
 | Block | File | Contents |
 |---|---|---|
 | lattice_core | circuits/lattice_core.spice | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors and 75 kohm channel bias resistors |
-| inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.2 to 10 GHz, a causal R-L network |
+| inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.25 to 8 GHz (tests/test_inductor.py), a causal R-L network |
 | gate_driver | circuits/gate_driver.spice | two CMOS inverters on VREG |
 | regulator | circuits/regulator.spice | 5T OTA with an 8 uA tail, low-threshold PMOS pass device, 7-unit divider (VREG = 7/6 of VREF), 25 pF output capacitor, Miller compensation (12 pF behind 30 kohm) and 15 pF from the pass gate to VDD |
-| bit180 | circuits/bit180.spice | top level with the four inductors and the lead and wiring estimates between the blocks |
+| bit180 | circuits/bit180.spice | top level with the four inductors and the inductor-lead and wiring estimates between the blocks |
 
 The MIM capacitor is larger than the 1.13 pF that an ideal lattice with 11.3 nH
 needs, because the off switches, the junctions and the wiring lift the L arm's
