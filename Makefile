@@ -8,7 +8,10 @@ CONFIG := signoff/bit180.toml
 BENCHES := sparam loopgain startup idle switching function ripple p1db
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup typical test pytest signoff plots clean $(addprefix sim-,$(BENCHES))
+# klayout.db comes with the EDA Python, not with the venv
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+.PHONY: all setup layout typical test pytest signoff plots clean $(addprefix sim-,$(BENCHES))
 
 all: typical
 
@@ -19,6 +22,13 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 setup: $(VENV)/.done
+
+# Drawn switch core
+layout: build/gds/lattice_core.gds
+
+build/gds/lattice_core.gds: layout/lattice_core.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) layout/lattice_core.py $@
 
 # Typical corner, every bench, then the results table
 typical: setup
@@ -40,7 +50,7 @@ test: pytest signoff
 pytest: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
