@@ -61,5 +61,10 @@ signoff: setup layout
 plots: setup  # after make signoff
 	$(VENV)/bin/python doc/plots.py
 
+# Corner crossings outside CI, written to doc/crossings.md
+.PHONY: crossings
+crossings: setup $(if $(wildcard layout/lattice_core.py),layout)
+	$(VENV)/bin/python scripts/crossings.py
+
 clean:
 	rm -rf build
