@@ -66,12 +66,20 @@ def band_mask(frequency):
     return (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
 
 
+def transmissions(network):
+    return network.s[:, 1, 0], network.s[:, 0, 1]
+
+
 def phase_difference_deg(state0, state1):
-    return wrap_360(np.degrees(np.angle(state1.s[:, 1, 0]) - np.angle(state0.s[:, 1, 0])))
+    """Phase difference of S21 and of S12, one row each."""
+    return np.array([
+        wrap_360(np.degrees(np.angle(after) - np.angle(before)))
+        for before, after in zip(transmissions(state0), transmissions(state1))
+    ])
 
 
 def insertion_loss_db(network):
-    return np.maximum(-db(network.s[:, 1, 0]), -db(network.s[:, 0, 1]))
+    return np.maximum(*(-db(transmission) for transmission in transmissions(network)))
 
 
 def match_db(network):
@@ -79,7 +87,10 @@ def match_db(network):
 
 
 def imbalance_db(state0, state1):
-    return np.abs(db(state1.s[:, 1, 0]) - db(state0.s[:, 1, 0]))
+    return np.maximum(*(
+        np.abs(db(after) - db(before))
+        for before, after in zip(transmissions(state0), transmissions(state1))
+    ))
 
 
 def measure(folder):
@@ -89,8 +100,10 @@ def measure(folder):
         raise MeasurementError("the two states have different frequencies")
     band = band_mask(frequency)
 
-    # band figures
-    phase = phase_difference_deg(*states)[band]
+    # band figures, worst of S21 and S12
+    # The device models make the core slightly non-reciprocal, so S12 can give
+    # the extreme phase difference or imbalance where S21 does not.
+    phase = phase_difference_deg(*states)[:, band]
     loss = np.maximum(insertion_loss_db(states[0]), insertion_loss_db(states[1]))
     match = np.maximum(match_db(states[0]), match_db(states[1]))
     figures = [

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification before any circuit was written.
 Each finding below is a case that failed the plan, with its fix and the test or run
-that covers it. A second review of the plan added the case marked S1.
+that covers it. A second review of the plan added the case marked S1. The layout,
+model and crossing sections of the plan were reviewed again after the first cut, and
+that review and a review of the first cut's own results added the cases L1 to L5.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +119,67 @@ that covers it. A second review of the plan added the case marked S1.
        estimates. The case holds: the sparam decks of a signoff run, rerun with the
        lead estimates set to zero, give -14.3 dB instead of -13.3 dB at ss_hot and
        -17.2 dB instead of -14.9 dB at ff_cold.
+   * - L1
+     - The model's reference phase at 2.4 GHz misses the transistors' by about
+       1 degree with every fitted parameter exact if it takes the inductor as a fixed
+       11.3 nH. inductor_q10 is a causal ladder whose inductance falls from 12.04 nH at
+       0.5 GHz to 10.56 nH at 4 GHz at Q = 10. A fit to the core without the 30 fF lead
+       estimates adds 2.5 to 3.0 degrees, and an arm taken as a two-terminal impedance
+       without its capacitances to ground adds 4.3 degrees. The loss comparison moves
+       by only 0.03 to 0.14 dB and catches none of these.
+     - serious
+     - The model evaluates the inductor's own ladder, includes the lead estimates and
+       solves the lattice node by node. Its block simulation is the core with the
+       inductors and leads attached, and the whole-bit AC runs at 2.4 and 4 GHz.
+     - Not built yet. The model bench rows (agreement, reference phase, loss at 2.4
+       and 4 GHz) at every corner and the model's tests against the closed-form ideal
+       lattice come with the model, which stands in the pending list.
+   * - L2
+     - No row compares the model's supply-to-phase conversion with the transistors.
+       Its spur is held only to -55 dBc while the transistors give -88 to -91 dBc, so
+       a model 6 dB high (no half for each sideband) or 12 dB low (one on-gate instead
+       of four) passes. A transfer taken from VDD to VREG misses each gate's own Rg
+       Cgg pole near 48 MHz, which reads the spur 0.7 dB high at 20 MHz and 16 dB high
+       at 300 MHz.
+     - serious
+     - The transfer is taken from VDD to the gate of an on switch inside the core. The
+       model bench runs the whole bit's ripple transient in the reference state, and a
+       project row holds the model's 20 MHz spur within 3 dB of it.
+     - Not built yet. The row model_spur_agreement at every corner comes with the
+       model.
+   * - L3
+     - With the output capacitor's bottom plate on VDD, the spur rises only to -47 to
+       -54 dBc (-54.2 dBc at ff_cold), so a planted fault aimed at the -55 dBc row is
+       caught with about 1 dB to spare.
+     - minor
+     - The model prints its rejection from VDD to the on-gates at 20 MHz, held by a
+       project row to at least 20 dB. The fault is aimed at that row, which falls from
+       37 to 41 dB to about 0 dB.
+     - Not built yet. The planted fault fault_cout_plate, which must fail
+       spec:model_rejection, comes with the model and stands in the pending list.
+   * - L4
+     - The sparam measurement took the phase difference and the imbalance from S21
+       alone, but the device models make the core slightly non-reciprocal. At tt the
+       first cut gave 179.995 to 180.281 degrees and 0.044 dB of imbalance from S12,
+       against 180.003 to 180.178 degrees and 0.012 dB from S21.
+     - minor
+     - The phase difference, the insertion loss and the imbalance are each the worst
+       over S21 and S12. The README's port table calls the network nearly reciprocal
+       and says that both directions are measured.
+     - test_non_reciprocal_lattice in tests/test_sparams.py, with S21 the worse
+       direction and then S12. sparam at every corner, which at tt now prints 179.99
+       to 180.28 degrees and 0.044 dB.
+   * - L5
+     - At tt alone the phase difference falls to about 176 degrees near 5.5 GHz, out
+       of band, while the other corners stay at 180.000 degrees. The failure log also
+       quoted a mismatch spread of 179.4 to 180.6 degrees that no sign-off run shows.
+     - minor
+     - None in the design. Runs show that the switches' zero drain-source voltage
+       leaves operating-point residues that differ between the states at tt, which the
+       L arm's resonance near 5.5 GHz magnifies. The cause, its runs and the mismatch
+       spread of 179.74 to 180.30 degrees are recorded in Design failures, section
+       "Phase difference moved by the operating point at zero drain-source voltage".
+       Every figure in that document names its run.
+     - sparam at every corner, core at tt, copies of the tt decks with a small DC
+       offset on a port, and sparam at tt over 30 mismatch samples, each named in
+       Design failures.

@@ -35,7 +35,9 @@ def plot_sparam():
         state0 = sparams.read_state(folder, 0)
         state1 = sparams.read_state(folder, 1)
         frequency_ghz = state0.f / 1e9
-        phase_axis.plot(frequency_ghz, sparams.phase_difference_deg(state0, state1), label=corner)
+        s21_phase, s12_phase = sparams.phase_difference_deg(state0, state1)
+        line, = phase_axis.plot(frequency_ghz, s21_phase, label=corner)
+        phase_axis.plot(frequency_ghz, s12_phase, color=line.get_color(), linestyle=":")
         loss_axis.plot(frequency_ghz, np.maximum(sparams.insertion_loss_db(state0),
                                                  sparams.insertion_loss_db(state1)), label=corner)
         match_axis.plot(frequency_ghz, np.maximum(sparams.match_db(state0),
@@ -50,7 +52,7 @@ def plot_sparam():
         axis.axvspan(0.5, 4.0, color="0.92")
         axis.grid(True, linewidth=0.3)
     phase_axis.set_ylim(170, 190)
-    phase_axis.set_ylabel("phase difference (deg)")
+    phase_axis.set_ylabel("phase difference (deg),\nS21 solid, S12 dotted")
     loss_axis.set_ylabel("insertion loss,\nworse state (dB)")
     match_axis.set_ylabel("worst S11, S22 (dB)")
     match_axis.set_xlabel("frequency (GHz)")

@@ -214,6 +214,41 @@ def test_loss_takes_the_worse_direction(tmp_path, run_bench, direction):
     assert run.figure("insertion_loss_db") == pytest.approx(-db(0.7), abs=1e-3)
 
 
+def scale_direction(s, direction, factor):
+    row, column = {"s21": (1, 0), "s12": (0, 1)}[direction]
+    s[:, row, column] *= factor
+
+
+@pytest.mark.parametrize("worse", ["s21", "s12"])
+def test_non_reciprocal_lattice(tmp_path, run_bench, worse):
+    other = "s12" if worse == "s21" else "s21"
+    print(f"check: {worse} of state 1 at 0.9 and +2 deg, {other} of state 0 at 0.97 and +0.5 deg, "
+          "expect 179.5 to 182 deg and the loss and imbalance of 0.9")
+    frequency = sweep_hz()
+    za, zb = arms(frequency)
+    states = [lattice_s(frequency, za, zb), lattice_s(frequency, zb, za)]
+    scale_direction(states[1], worse, 0.9 * np.exp(1j * np.radians(2.0)))
+    scale_direction(states[0], other, 0.97 * np.exp(1j * np.radians(0.5)))
+    write_sparam_files(tmp_path, frequency, *states)
+    run = run_bench("sparam", tmp_path)
+
+    # band figures, the phase extremes from opposite directions
+    assert run.code == 0
+    assert run.figures["phase_diff_deg"] == pytest.approx([179.5, 182.0], abs=1e-3)
+    assert run.figure("insertion_loss_db") == pytest.approx(-db(0.9), abs=1e-3)
+    assert run.figure("imbalance_db") == pytest.approx(-db(0.9), abs=1e-3)
+    assert run.figure("match_db") < -140
+
+    # spot figures, the reference phase from S21 alone
+    spot = int(np.argmin(np.abs(frequency - 2.4e9)))
+    reference = np.degrees(np.angle(lattice_s21(za[spot], zb[spot])))
+    if other == "s21":
+        reference += 0.5
+    assert run.figure("s21_phase_ref_deg_2g4") == pytest.approx(reference, abs=1e-3)
+    assert run.figure("insertion_loss_db_2g4") == pytest.approx(-db(0.9), abs=1e-3)
+    assert run.figure("insertion_loss_db_4g") == pytest.approx(-db(0.9), abs=1e-3)
+
+
 def test_sweep_without_band_edge_fails(tmp_path, run_bench):
     print("check: a sweep with no point at 0.5 GHz is refused")
     frequency = np.linspace(0.1e9, 6e9, 118)

@@ -68,7 +68,7 @@ The plots are made by `doc/plots.py` from the last `signoff run`.
 | Port | Kind | Description |
 |---|---|---|
 | RFIN_P, RFIN_N | RF | 100 ohm differential, held at 0 V DC by the core's bias resistors |
-| RFOUT_P, RFOUT_N | RF | 100 ohm differential, same bias; the network is reciprocal |
+| RFOUT_P, RFOUT_N | RF | 100 ohm differential, same bias, nearly reciprocal (both directions are measured) |
 | STATE | input | 0 selects the reference state, 1 the inverted state, CMOS levels of VDD |
 | VREF | input | 1.2 V reference, high impedance (gate of the OTA) |
 | VDD | supply | shared digital supply, 1.62 to 1.98 V |

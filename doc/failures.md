@@ -1,44 +1,118 @@
 # Design failures
 
-Each entry is a failure met while designing bit180, with its cause and its fix.
+Each entry is a failure met while designing bit180, with its cause and its fix. Every
+figure names the run that gave it, and you can repeat a named `signoff sim` run from
+the project's root after `make setup`. All of them are on the schematic. A figure
+marked as from an earlier, unnamed run was not recorded and is kept for its history.
 
 ## Switch on-resistance read low in plain decks
 
 Scratch decks outside signoff gave a 70 um switch an on-resistance of 9.2 ohm at
-ff_cold instead of 11.9 ohm, so the first width sweeps showed about 0.2 dB too
-little loss. In ngspice's default compatibility mode, a subcircuit parameter named
-`l` (the inductor model's) changed how the nfet_01v8 model was evaluated. signoff
-runs ngspice with `ngbehavior=hsa`, which gives the right value. Plain decks now set
-`ngbehavior=hsa` in their `.spiceinit` as well.
+ff_cold instead of 11.9 ohm (earlier, unnamed run). In ngspice's default
+compatibility mode, a subcircuit parameter named `l` (the inductor model's) changed
+how the nfet_01v8 model was evaluated. signoff runs ngspice with `ngbehavior=hsa`,
+which gives the right value. The deck written by
+`signoff sim signoff/bit180.toml sparam --corner ff_cold --samples 0`, rerun in plain
+ngspice without that setting, gives 1.32 dB of insertion loss instead of 1.54 dB.
 
-## Phase difference of 0.56 degrees on a symmetric lattice
+Plain decks now set `ngbehavior=hsa` in their `.spiceinit`. Note that the command
+line that signoff records in a run folder (`run.log.cmd`) does not carry this
+setting, so you must put the `.spiceinit` beside a copied deck before you rerun it.
+With it, the tt sparam deck reproduces signoff's output files exactly.
 
-The nominal ss_hot sparam run showed a phase difference of up to 180.56 degrees at
-4 GHz, although the four arms are identical. Every switch sits at exactly zero
-drain-source voltage, and the operating point leaves about 1e-18 V of sign noise on
-it. That flips BSIM4's source and drain on some off switches, which moves their gate
-capacitance split in the AC analysis. With ideal gate sources in place of the driver
-the difference is 180.00 degrees. It is a model artefact of about 0.5 degrees
-against a 4 degree limit and is left as it is. It also sets most of the spread over
-mismatch (179.4 to 180.6 degrees).
+## Phase difference moved by the operating point at zero drain-source voltage
+
+No DC current flows through the lattice, so every switch sits at zero drain-source
+voltage. The operating point leaves residues from exactly 0 V up to about 1e-16 V on
+the switches, and these residues need not be the same in the two states. BSIM4
+evaluates a drain-source voltage of exactly zero as a special case, so an on switch
+with a residue of 2e-16 V has a slightly different small-signal model from one at
+0 V. The two states are then no longer the same four arms with their roles
+exchanged, and the phase difference leaves 180 degrees. This is a simulation
+artefact, not a property of the circuit.
+
+At tt it shows in the run below. In that deck's operating point, the C-path switches
+of the cross arms (on in state 0) sit at 2.2e-16 V, while every on switch sits at
+exactly 0 V in state 1. The L arm's self-resonance lies near 5.5 GHz at tt, where
+the arms are most sensitive to a small change, so the error peaks there. |S21| at the
+dip is about -5.7 dB in both states, which is the loss peak of the resonance, so the
+dip is not a null of one state.
+
+    signoff sim signoff/bit180.toml sparam --corner tt --samples 0
+
+| Figure at tt | Result |
+|---|---|
+| Phase difference, 0.5 to 4 GHz, S21 | 180.003 to 180.178 deg |
+| Phase difference, 0.5 to 4 GHz, S12 | 179.995 to 180.281 deg |
+| Amplitude imbalance, 0.5 to 4 GHz, worse of S21 and S12 | 0.044 dB |
+| Phase difference at 5.5 GHz, S21 and S12 | 176.05 and 175.00 deg |
+| \|S21\| at 5.5 GHz, state 0 and state 1 | -5.67 and -5.70 dB |
+| Insertion loss peak, worse state | 5.74 dB at 5.45 GHz |
+
+The following runs locate the cause. The last two are copies of a run folder's deck
+with one change, run in plain ngspice with `ngbehavior=hsa`.
+
+| Run | Phase difference, 0.1 to 6 GHz | Imbalance, 0.5 to 4 GHz |
+|---|---|---|
+| `signoff sim signoff/bit180.toml sparam --corner tt --samples 0` | 175.00 to 180.58 deg | 0.044 dB |
+| `signoff sim signoff/bit180.toml sparam --samples 0`, each of `--corner ss_cold`, `ss_hot` and `ff_cold` | 180.000 deg | 0.000 dB |
+| `signoff sim signoff/lattice_core.toml core --corner tt --samples 0 --schematic` (ideal gate sources) | 180.000 deg | 0.000 dB |
+| the tt sparam deck with DC on both port 1 sources (V1P, V1N) of 1 pV, 1 uV or -1 uV, or with 1 uV on both port 2 sources | 180.000 deg | 0.000 dB |
+| the tt core deck with 1 pV of DC on both port 1 sources in state 1 only | 174.94 to 180.60 deg | 0.033 dB |
+
+The other corners have their resonance close by (5.20 to 5.75 GHz), but their on
+switches all sit at exactly 0 V in both states, so nothing moves. A DC offset far too
+small to matter in the circuit gives every switch a definite drain-source voltage in
+both states and removes the whole effect. Giving that offset to one state of the
+core alone reproduces the tt dip. The gate driver is not the cause, because with
+1 pV on port 1 the driver's slightly different off levels (175 nV on S2 in state 0,
+1.6 nV on S1 in state 1) remain and the phase difference is 180.000 degrees. Nor is a
+source and drain swap on the off switches, because at ff_cold the off switches'
+drain-source voltage changes sign between the states and the phase difference is
+180.000 degrees.
+
+The device models make the core slightly non-reciprocal (S21 and S12 differ by up to
+0.45 degrees and 0.016 dB in band at tt, in the run with 1 pV on port 1). That
+difference is the same in both states and moves neither the phase difference nor the
+imbalance, so the difference between the S21 and S12 figures above comes from the
+operating point too. The sparam measurement takes the worst of S21 and S12 either
+way.
+
+Nothing is fixed. The dip lies outside the 0.5 to 4 GHz band, and inside the band
+the artefact moves the phase difference by at most 0.28 degrees. The benches keep
+zero DC on the ports, so the printed figures include the artefact. An earlier,
+unnamed ss_hot run showed up to 180.56 degrees at 4 GHz and was put down to the same
+zero drain-source voltage. That figure can no longer be checked, because
+`signoff sim signoff/bit180.toml sparam --corner ss_hot --samples 0` now gives
+180.000 degrees.
+
+Over mismatch, `signoff sim signoff/bit180.toml sparam --corner tt -j 3` (30
+samples) gives a phase difference of 179.74 to 180.30 degrees over S21 and S12, and
+179.81 to 180.20 degrees from S21 alone. A spread of 179.4 to 180.6 degrees quoted
+here before is not reproduced by that run and is withdrawn.
 
 ## Error amplifier dead at ss_cold
 
 The first regulator used pfet_01v8 for the mirror load (W = 2 um, L = 1 um) and for
 the pass device. At ss_cold the mirror needs more than 1.2 V of gate drive for 2 uA,
 which a 1.62 V supply cannot give, so the amplifier stopped and VREG sat at 1.61 V,
-12 % from its target. The mirror and the pass device are now pfet_01v8_lvt.
+12 % from its target (earlier, unnamed run). The mirror and the pass device are now
+pfet_01v8_lvt.
 
 ## Start-up overshoot at ff_cold
 
-The first regulator overshot by 112 mV at ff_cold against the 100 mV limit. During
-the supply ramp the Miller capacitor tied the pass gate to VREG, so VREG followed
-VDD past its target while the amplifier's tail slewed the 12 pF too slowly. The fix
-has three parts: 15 pF from the pass gate to VDD, a strong-inversion input pair
-(W/L = 1/4) and an 8 uA tail. The overshoot is now at most 10.6 mV.
+The first regulator overshot by 112 mV at ff_cold against the 100 mV limit (earlier,
+unnamed run). During the supply ramp the Miller capacitor tied the pass gate to
+VREG, so VREG followed VDD past its target while the amplifier's tail slewed the
+12 pF too slowly. The fix has three parts: 15 pF from the pass gate to VDD, a
+strong-inversion input pair (W/L = 1/4) and an 8 uA tail. The run
+`signoff sim signoff/bit180.toml startup --corner tt,ss_cold,ss_hot,ff_cold --samples 0`
+now gives an overshoot of 3.5 to 10.6 mV, the largest at ss_hot.
 
 ## Pass device leakage at ff, 85 C and 1.62 V
 
 A low-threshold pass device of W/L = 20/0.35 leaked more than the divider current at
 ff, 85 C and 1.62 V (a crossing outside the four corners), and VREG rose 2.8 % above
-its target. The pass device is now W/L = 40/1, which gives 0.80 % there.
+its target (earlier, unnamed run). The pass device is now W/L = 40/1. The run
+`signoff sim signoff/bit180.toml loopgain --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0`
+gives an output error of 0.79 % at no load and 0.02 % at 50 uA.
