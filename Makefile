@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # klayout.db comes with the EDA Python, not with the venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all setup layout typical test pytest signoff plots clean $(addprefix sim-,$(BENCHES))
+.PHONY: all setup layout layout-plot typical test pytest signoff plots clean $(addprefix sim-,$(BENCHES))
 
 all: typical
 
@@ -29,6 +29,10 @@ layout: build/gds/lattice_core.gds
 build/gds/lattice_core.gds: layout/lattice_core.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) layout/lattice_core.py $@
+
+# Picture of the drawn core for the documents
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/layout_plot.py
 
 # Typical corner, every bench, then the results table
 typical: setup

@@ -63,26 +63,4 @@ XRBIN RFIN_N VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
 XRBOP RFOUT_P VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
 XRBON RFOUT_N VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
 
-* wiring estimates
-CWIP RFIN_P VSS 12f
-CWIN RFIN_N VSS 12f
-CWOP RFOUT_P VSS 12f
-CWON RFOUT_N VSS 12f
-CWA1 IND1 VSS 4f
-CWA2 IND2 VSS 4f
-CWA3 IND3 VSS 4f
-CWA4 IND4 VSS 4f
-CWB1 B1 VSS 4f
-CWB2 B2 VSS 4f
-CWB3 B3 VSS 4f
-CWB4 B4 VSS 4f
-CWGL1 GL1 VSS 2f
-CWGC1 GC1 VSS 2f
-CWGL2 GL2 VSS 2f
-CWGC2 GC2 VSS 2f
-CWGL3 GL3 VSS 2f
-CWGC3 GC3 VSS 2f
-CWGL4 GL4 VSS 2f
-CWGC4 GC4 VSS 2f
-
 .ends lattice_core
