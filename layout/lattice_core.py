@@ -236,9 +236,9 @@ def draw_arm(layout, name, mim_width, mim_length):
 
     # Join the M_C sources to the MIM top plate
     top_bar = Y_HIGH + STACK + 0.15
-    arm.box("met1", first, top_bar, X_MIM - 2.0, top_bar + 0.6)
-    arm.stack(X_MIM - 2.8, top_bar, X_MIM - 2.0, top_bar + 0.6, "met1", "met4")
-    arm.box("met4", X_MIM - 2.8, top_bar, B_REACH, top_bar + 0.6)
+    arm.box("met1", first, top_bar, last, top_bar + 0.6)
+    arm.stack(last - 0.8, top_bar, last, top_bar + 0.6, "met1", "met4")
+    arm.box("met4", last - 0.8, top_bar, B_REACH, top_bar + 0.6)
 
     # Tie the switch bodies to the tap ring
     arm.tap(TAP_X, Y_LOW, TAP_X + 0.5, Y_HIGH + 3.0)
@@ -295,12 +295,11 @@ def draw_bias(layout, name):
     rb_end = cross.resistor(RB_OUT, ROW_PORT, LRB)
     plate = X_MIM + WMIM + 0.2
     cross.box("met3", plate - 1.0, Y_MIM - 1.4, plate, Y_MIM)
-    cross.stack(plate - 1.0, Y_MIM - 1.4, plate, Y_MIM - 0.6, "met2", "met3")
-    cross.box("met2", plate - 1.0, ROW_PORT + 1.4, plate - 0.4, Y_MIM - 0.6)
-    cross.box("met2", plate - 1.0, ROW_PORT + 1.4, rb_end - 0.15, ROW_PORT + 1.9)
-    cross.box("met2", rb_end - 0.75, ROW_PORT + 0.05, rb_end - 0.15, ROW_PORT + 1.9)
-    cross.box("met1", rb_end - 0.75, ROW_PORT + 0.05, rb_end - 0.15, ROW_PORT + 0.6)
-    cross.via1(rb_end - 0.45, ROW_PORT + 0.35)
+    cross.stack(plate - 1.0, Y_MIM - 1.4, plate, Y_MIM - 0.6, "met3", "met4")
+    cross.box("met4", plate - 1.0, ROW_PORT + 1.4, plate - 0.4, Y_MIM - 0.6)
+    cross.box("met4", plate - 1.0, ROW_PORT + 1.4, rb_end - 0.15, ROW_PORT + 1.9)
+    cross.box("met4", rb_end - 0.75, ROW_PORT + 0.05, rb_end - 0.15, ROW_PORT + 1.9)
+    cross.stack(rb_end - 0.75, ROW_PORT + 0.05, rb_end - 0.15, ROW_PORT + 0.65, "met1", "met4")
     cross.box("met1", RB_OUT + 0.45, TAP_Y, RB_OUT + 0.75, ROW_PORT + 0.3)
     return cell
 
