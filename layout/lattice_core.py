@@ -77,7 +77,7 @@ Y_MIM = BAND + 1.2
 X_MIM = Y_MIM + LMIM + 1.6
 
 # The met4 top plate stays 2 um inside the capm edge, so that the bottom plate
-# shields its fringe. This takes about 1 fF off node B.
+# shields its fringe. This takes about 0.8 fF off node B.
 TOP_INSET = 2.0
 B_REACH = X_MIM + TOP_INSET + 0.8
 SIDE = X_MIM + Y_MIM + WMIM + LMIM + 3.8
