@@ -30,8 +30,10 @@ that review and a review of the first cut's own results added the cases L1 to L5
      - serious
      - The drawn core gets a configuration of kind analog of its own, and its
        layout key in the main configuration.
-     - Not built yet. The layout, its configuration and its fault stand in the
-       pending list.
+     - signoff/lattice_core.toml runs DRC, LVS and extraction of the drawn core and
+       judges the core's phase difference at tt, ss_hot and ff_cold. Its planted
+       fault (one MIM drawn 2 um short) fails LVS. The core's layout key in
+       signoff/bit180.toml makes every bit180 row simulate the extracted core.
    * - R3
      - The phase difference sits on the wrap point of the angle, so a perfect
        design prints -180 at some frequencies.
@@ -46,9 +48,9 @@ that review and a review of the first cut's own results added the cases L1 to L5
      - serious
      - Start-up is judged against the target (divider ratio times vref) and must
        hold to the end of a 20 us run. A run that never settles prints its length.
-     - Measurement tests with a dead and a latched regulator waveform. The planted
-       fault (tap on the inverting input) is not built yet and stands in the
-       pending list.
+     - Measurement tests with a dead and a latched regulator waveform, and the
+       planted fault divider_tap (the input pair's gates swapped), which latches
+       VREG near ground and fails startup_time at every corner.
    * - R5
      - Symmetry fixes the phase difference at 180 degrees in both the model and the
        transistors, so the model agreement row can never fail.

@@ -110,6 +110,25 @@ def settings(where):
     return dict(token.split("=", 1) for token in where.split()[1:] if "=" in token)
 
 
+def netlist_text(summary):
+    """Which blocks ran extracted, from signoff's closing line.
+
+    values.csv marks a value "schematic" whenever any block of the run is a
+    schematic, so the split is taken from the closing line instead.
+    """
+    cells = ["lattice_core", "gate_driver", "regulator"]
+    match = re.match(r"Schematic of (.*)", summary)
+    schematic = [cell.strip() for cell in match.group(1).split(",")] if match else []
+    if not match and not summary.startswith("Extracted"):
+        return "unknown"
+    extracted = [cell for cell in cells if cell not in schematic]
+    if not extracted:
+        return "schematic"
+    if not schematic:
+        return "extracted"
+    return "extracted " + " and ".join(extracted)
+
+
 def judge(run, rows, condition_keys, stdout, values_path):
     bench_rows = {row["name"]: row for row in rows
                   if row["figure"].split(".")[0] == run.bench and not row.get("samples")}
@@ -147,7 +166,7 @@ def judge(run, rows, condition_keys, stdout, values_path):
                     verdict += " (stretch)"
                 figure = row["figure"].split(".")[1]
                 run.lines.append(Line(row["name"], figure, entry["where"], f"{value:.5g}",
-                                      limit_text(row), entry["netlist"], verdict))
+                                      limit_text(row), netlist_text(run.netlists), verdict))
                 judged.add((entry["where"], row["name"]))
 
     # Flag rows that got no value, and list figures that no row judges
@@ -239,9 +258,9 @@ def write_doc(runs, corners):
         "",
         "Every figure that a bench printed is listed against the limit of its row, which is either",
         "the specification's or the project's own. A figure that no row judges is listed too. The",
-        "netlist column gives what signoff reported for the value: the schematic, or the extracted",
-        "core once lattice_core has its layout. Setting is the bench parameter of the run (iload for",
-        "loopgain), and is empty where the bench has none.",
+        "netlist column names the blocks that ran as their extracted layout, from signoff's closing",
+        "line for the run, and the other blocks ran as schematics. Setting is the bench parameter",
+        "of the run (iload for loopgain), and is empty where the bench has none.",
     ]
     for crossing in CROSSINGS:
         text += [

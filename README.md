@@ -33,35 +33,62 @@ carrier.
 
 ## Results
 
-The figures below come from `signoff run signoff/bit180.toml` on the schematic, with
-every block as transistors and estimated wire loads. The switch core is not drawn
-yet, so no figure is from an extracted layout. Corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with vref moved
-by 2.5 % towards the side that hurts.
+Every row of the specification is judged by `signoff run signoff/bit180.toml` with the
+switch core extracted from its layout (capacitance only) and the drivers and regulator
+as schematics. The extracted columns below come from that run. The schematic column
+comes from `signoff sim signoff/bit180.toml sparam ripple switching function idle
+loopgain startup p1db --schematic`, where the core is its schematic without wiring
+estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+85 C) and ff_cold (1.98 V, -40 C), with vref moved by 2.5 % towards the side that
+hurts.
 
-| Figure | Bench | tt | Worst corner | Limit |
-|---|---|---|---|---|
-| Phase difference, 0.5 to 4 GHz | sparam | 180.00 to 180.18 deg | 180.00 to 180.18 deg (tt) | 176 to 184 deg |
-| Phase difference, 30 mismatch samples | sparam | 179.81 to 180.20 deg | | 176 to 184 deg |
-| Insertion loss, worse state | sparam | 2.06 dB | 2.69 dB (ss_hot) | at most 3.5 dB |
-| Amplitude imbalance | sparam | 0.012 dB | 0.012 dB (tt) | at most 0.5 dB |
-| S11 and S22, both states | sparam | -14.2 dB | -13.3 dB (ss_hot) | at most -10 dB |
-| Spur, 100 mVpp at 20 MHz on VDD | ripple | -89.2 dBc | -88.4 dBc (ss_hot) | at most -55 dBc |
-| State change to within 2 degrees | switching | 4.2 ns | 5.5 ns (ss_hot) | at most 50 ns |
-| Carrier flip in transient | function | 180.00 to 180.01 deg | 180.02 deg (ss_hot) | 176 to 184 deg |
-| Supply current | idle | 15.4 uA | | at most 120 uA |
-| Regulator phase margin, 0 / 50 uA load | loopgain | 59.0 / 100.6 deg | 59.0 deg (tt, 0 uA) | at least 45 deg |
-| Regulator output error, 0 / 50 uA load | loopgain | 0.25 / 0.04 % | 0.27 % (ss_hot) | at most 1 % |
-| Start-up time to within 2 % | startup | 3.35 us | 5.82 us (ss_cold) | at most 10 us |
-| Start-up overshoot | startup | 10.2 mV | 10.6 mV (ss_hot) | at most 100 mV |
-| Input P1dB (stretch) | p1db | 13.4 dBm | | at least 6 dBm |
-| Model against transistors at 2.4 GHz | model | not built | | at most 1 deg |
+| Figure | Bench | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Limit |
+|---|---|---|---|---|---|
+| Phase difference, 0.5 to 4 GHz | sparam | 179.99 to 180.25 deg (tt) | 179.88 to 180.00 deg | 180.88 deg (ss_hot) | 176 to 184 deg |
+| Phase difference, 30 mismatch samples | sparam | 179.77 to 180.27 deg | 179.84 to 180.18 deg | | 176 to 184 deg |
+| Insertion loss, worse state | sparam | 2.68 dB (ss_hot) | 2.10 dB | 2.75 dB (ss_hot) | at most 3.5 dB |
+| Amplitude imbalance | sparam | 0.037 dB (tt) | 0.018 dB | 0.116 dB (ss_hot) | at most 0.5 dB |
+| S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -12.9 dB | -12.0 dB (ss_hot) | at most -10 dB |
+| Spur, 100 mVpp at 20 MHz on VDD | ripple | -88.3 dBc (ss_hot) | -89.1 dBc | -88.4 dBc (ss_hot) | at most -55 dBc |
+| State change to within 2 degrees | switching | 5.4 ns (ss_hot) | 6.0 ns | 7.5 ns (ss_cold) | at most 50 ns |
+| Carrier flip in transient | function | 180.02 deg (ss_hot) | 180.00 to 180.01 deg | 180.02 deg (ss_hot) | 176 to 184 deg |
+| Supply current | idle | 15.4 uA (tt) | 15.4 uA | | at most 120 uA |
+| Regulator phase margin, 0 / 50 uA load | loopgain | 59.0 deg (tt, 0 uA) | 59.0 / 100.6 deg | 59.0 deg (tt, 0 uA) | at least 45 deg |
+| Regulator output error, 0 / 50 uA load | loopgain | 0.27 % (ss_hot) | 0.25 / 0.04 % | 0.27 % (ss_hot) | at most 1 % |
+| Regulator output error at ff, 85 C, 1.62 V | loopgain | 0.87 % (vref 1.17 V) | | 0.87 % (vref 1.17 V) | at most 1 % |
+| Start-up time to within 2 % | startup | 5.82 us (ss_cold) | 3.35 us | 5.82 us (ss_cold) | at most 10 us |
+| Start-up overshoot | startup | 10.6 mV (ss_hot) | 10.2 mV | 10.6 mV (ss_hot) | at most 100 mV |
+| Input P1dB (stretch) | p1db | 13.6 dBm (tt) | 13.2 dBm | | at least 6 dBm |
+| Model against transistors at 2.4 GHz | model | not built | | | at most 1 deg |
+
+The regulator rows and the output error at ff, 85 C and 1.62 V are project rows. The
+last of these is a crossing of the specification's ranges. It is held on the ff_cold
+corner with the temperature and supply moved, and with both vref tolerances.
+
+The core alone is judged by `signoff run signoff/lattice_core.toml` at tt, ss_hot and
+ff_cold. It passes DRC in the kit's KLayout deck and in Magic's full rules with zero
+errors, matches its schematic in LVS, and holds its phase difference on the extracted
+netlist.
+
+| Figure of the drawn core | Value | Limit |
+|---|---|---|
+| Phase difference of the core alone, 0.5 to 4 GHz | 179.71 to 180.02 deg (worst at tt) | 176 to 184 deg |
+| Area | 13,642 um2 (116.8 x 116.8 um) | |
+| Extracted wiring capacitance, all nets | 561 fF | |
 
 ![S-parameters over the corners](doc/sparam.png)
 
 ![Regulator start-up over the corners](doc/startup.png)
 
-The plots are made by `doc/plots.py` from the last `signoff run`.
+The plots are made by `doc/plots.py` from the last `signoff run` of
+signoff/bit180.toml, with the extracted core.
+
+Each block's shortest bench was also run at the crossings that the specification's
+ranges allow (slow and cold, fast and hot at low supply, and slow or fast transistors
+against the opposite passives). Every figure met its row, and doc/crossings.md lists
+them all. The thinnest margins there are the regulator's output error of 0.87 % at
+ff, 85 C and 1.62 V, and a match of -11.2 dB with slow transistors and low passives
+at 85 C.
 
 ## Ports
 
@@ -78,7 +105,7 @@ The plots are made by `doc/plots.py` from the last `signoff run`.
 
 | Block | File | Contents |
 |---|---|---|
-| lattice_core | circuits/lattice_core.spice | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors and 75 kohm channel bias resistors |
+| lattice_core | circuits/lattice_core.spice, drawn by layout/lattice_core.py | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors and 75 kohm channel bias resistors |
 | inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.25 to 8 GHz (tests/test_inductor.py), a causal R-L network |
 | gate_driver | circuits/gate_driver.spice | two CMOS inverters on VREG |
 | regulator | circuits/regulator.spice | 5T OTA with an 8 uA tail, low-threshold PMOS pass device, 7-unit divider (VREG = 7/6 of VREF), 25 pF output capacitor, Miller compensation (12 pF behind 30 kohm) and 15 pF from the pass gate to VDD |
@@ -95,6 +122,39 @@ pfet_01v8 needs more than 1.2 V of gate drive for a few microamperes at ss_cold.
 15 pF from the pass gate to VDD keeps VREG from following the supply ramp past its
 target, and makes the pass gate follow supply ripple. The rejection from VDD to VREG
 at 20 MHz is 37 to 41 dB over the corners (from AC runs of the whole bit outside CI).
+
+## Layout of the core
+
+![Layout of lattice_core](doc/lattice_core.png)
+
+The switch core is drawn by layout/lattice_core.py, a klayout.db script that places
+rectangles on the kit's layers. `make layout` writes build/gds/lattice_core.gds. One
+arm is drawn once and placed four times: as drawn, mirrored about the RFIN_P to
+RFIN_N diagonal, and both of these turned by 180 degrees. Magic extracts no
+inductance, so this is what keeps the RF wiring of the four arms equal. The port
+bias resistors sit in a half cell that is placed twice by the 180-degree turn, so the
+whole core is symmetric under the turn.
+
+RFIN_P and RFIN_N lie at opposite corners and RFOUT_P and RFOUT_N at the other two,
+so no RF wire crosses inside the core. The RF ports are labelled on metal 5 at these
+corners, and you connect to them from above. Each IND pin leaves the core's edge on
+metal 4 at the same place in its arm's frame, and the inductor from it must return
+to the RFOUT port that the arm serves (IND1 and IND4 to RFOUT_P, IND2 and IND3 to
+RFOUT_N). S1 and S2 run as two metal 2 rings inside a p-tap ring on VSS, and every
+IND pin crosses the same rings. The switch drains and sources are collected by metal
+1 lines across the fingers, because metal laid along every finger added 12 fF from
+drain to source and cost about 0.8 dB of match.
+
+| Net | Extracted capacitance to VSS |
+|---|---|
+| RFIN_P, RFIN_N | 7.0 fF |
+| RFOUT_P, RFOUT_N | 35.3 fF, of which about 31 fF are the two MIM bottom plates |
+| IND1 to IND4 | 1.9 fF |
+| MIM top plate node of each arm | 7.1 fF |
+
+Magic also extracts the metal 4 over metal 3 overlap of each MIM (59 fF) beside the
+cap_mim_m3_1 device, which adds about 3.5 % to each arm's capacitance. It makes up
+most of the 561 fF of extracted wiring capacitance.
 
 Design failures met on the way are in doc/failures.md, and the review of the plan is
 in doc/design_review.rst.
@@ -121,8 +181,13 @@ make test
 ```
 
 Each command sets up its own Python environment in build/venv from
-requirements.txt. `make sim-BENCH CORNER=ss_hot` runs one bench at one corner while
-you design, and `make plots` redraws the plots after `make test`.
+requirements.txt, and `make test` draws the core first. The layout script runs under
+the EDA Python that carries klayout.db (`$PYTHON_EXE`, or /opt/eda/bin/python3), and
+signoff needs Magic, Netgen and KLayout for DRC, LVS and extraction.
+`make sim-BENCH CORNER=ss_hot` runs one bench at one corner while you design, and
+`make plots` redraws the plots after `make test`. `make layout-plot` redraws the
+layout picture. `make crossings` runs each block's shortest bench at the corner
+crossings and writes doc/crossings.md (about two minutes, outside CI).
 
 Benches are plain ngspice decks in benches/. Each drives the RF ports through ideal
 bench baluns (50 ohm a leg) and STATE through 2 kohm with 100 ps edges, and simulates
@@ -135,6 +200,12 @@ of the angle.
 ## Open items
 
 signoff/pending lists every row that is not met and every part of the specification
-that is not built yet: the model, the drawn core with its own configuration, the
-three planted faults and the runs at the crossings of the corners. `make test` prints
-it at the end.
+that is not built yet. What remains is the model of phase error, loss and
+supply-to-phase conversion, with its bench and rows, and the planted fault that must
+move one of its figures (the regulator's output capacitor with its bottom plate on
+VDD). `make test` prints the list at the end.
+
+Two planted faults are built. A patch that swaps the regulator's input pair gates,
+which latches VREG near ground, must fail startup_time in signoff/bit180.toml. A
+patch that draws one arm's MIM 2 um short must fail LVS in signoff/lattice_core.toml.
+Both are in tests/cases/faults/, and signoff applies each to a copy of the project.

@@ -31,128 +31,132 @@ temperature and supply moved.
 
 Every figure that a bench printed is listed against the limit of its row, which is either
 the specification's or the project's own. A figure that no row judges is listed too. The
-netlist column gives what signoff reported for the value: the schematic, or the extracted
-core once lattice_core has its layout. Setting is the bench parameter of the run (iload for
-loopgain), and is empty where the bench has none.
+netlist column names the blocks that ran as their extracted layout, from signoff's closing
+line for the run, and the other blocks ran as schematics. Setting is the bench parameter
+of the run (iload for loopgain), and is empty where the bench has none.
 
 ### ss_cold
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.4505 | at most 50 ns | state_change | schematic | met |
-| startup | settle_us |  | 5.8162 | at most 10 us | startup_time | schematic | met |
-| startup | overshoot_mv |  | 3.5052 | at most 100 mV | startup_overshoot | schematic | met |
-| loopgain | phase_margin_deg | iload=0 | 65.596 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 99.624 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | vreg_error_pct | iload=0 | 0.15363 | at most 1 % | regulator_error | schematic | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.0087964 | at most 1 % | regulator_error | schematic | met |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | schematic | met |
-| sparam | insertion_loss_db |  | 2.0576 | at most 3.5 dB | insertion_loss | schematic | met |
-| sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | schematic | met |
-| sparam | match_db |  | -13.686 | at most -10 dB | return_loss | schematic | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -141.08 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6862 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.7948 | no row | none |  | not judged |
+| switching | settle_ns |  | 7.494 | at most 50 ns | state_change | extracted lattice_core | met |
+| startup | settle_us |  | 5.8157 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 3.5282 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 65.535 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 99.611 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.15363 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.0087964 | at most 1 % | regulator_error | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.1064 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.0007 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -12.837 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -142.6 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.6683 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.7764 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_high_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 3.492 | at most 50 ns | state_change | schematic | met |
-| startup | settle_us |  | 2.7152 | at most 10 us | startup_time | schematic | met |
-| startup | overshoot_mv |  | 15.393 | at most 100 mV | startup_overshoot | schematic | met |
-| loopgain | phase_margin_deg | iload=0 | 67.18 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 92.626 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | vreg_error_pct | iload=0 | 0.78541 | at most 1 % | regulator_error | schematic | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.018385 | at most 1 % | regulator_error | schematic | met |
-| sparam | phase_diff_deg |  | 179.51 | at least 176 and at most 184 deg | phase_difference | schematic | met |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | schematic | met |
-| sparam | insertion_loss_db |  | 2.1996 | at most 3.5 dB | insertion_loss | schematic | met |
-| sparam | imbalance_db |  | 0.0093 | at most 0.5 dB | amplitude_imbalance | schematic | met |
-| sparam | match_db |  | -13.973 | at most -10 dB | return_loss | schematic | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -135.66 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.9953 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.0712 | no row | none |  | not judged |
+| switching | settle_ns |  | 4.6484 | at most 50 ns | state_change | extracted lattice_core | met |
+| startup | settle_us |  | 2.7138 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 15.449 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 67.119 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 92.617 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.78541 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.018385 | at most 1 % | regulator_error | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 179.98 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180.08 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.2257 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.0146 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -12.862 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -137.41 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.9833 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.0657 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_low_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 3.8765 | at most 50 ns | state_change | schematic | met |
-| startup | settle_us |  | 2.5379 | at most 10 us | startup_time | schematic | met |
-| startup | overshoot_mv |  | 17.917 | at most 100 mV | startup_overshoot | schematic | met |
-| loopgain | phase_margin_deg | iload=0 | 63.723 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 93.983 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | vreg_error_pct | iload=0 | 0.87315 | at most 1 % | regulator_error | schematic | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.047366 | at most 1 % | regulator_error | schematic | met |
-| sparam | phase_diff_deg |  | 179.44 | at least 176 and at most 184 deg | phase_difference | schematic | met |
-| sparam | phase_diff_deg |  | 179.92 | at least 176 and at most 184 deg | phase_difference | schematic | met |
-| sparam | insertion_loss_db |  | 2.308 | at most 3.5 dB | insertion_loss | schematic | met |
-| sparam | imbalance_db |  | 0.0109 | at most 0.5 dB | amplitude_imbalance | schematic | met |
-| sparam | match_db |  | -13.605 | at most -10 dB | return_loss | schematic | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -135.31 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.0941 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.1589 | no row | none |  | not judged |
+| switching | settle_ns |  | 5.167 | at most 50 ns | state_change | extracted lattice_core | met |
+| startup | settle_us |  | 2.5361 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 17.982 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 63.66 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 93.963 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.87315 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.047366 | at most 1 % | regulator_error | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 179.67 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.3168 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.047 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -12.786 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -137.39 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 2.0545 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.1212 | no row | none |  | not judged |
 
 ### ss_cold_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.1542 | at most 50 ns | state_change | schematic | met |
-| startup | settle_us |  | 4.1289 | at most 10 us | startup_time | schematic | met |
-| startup | overshoot_mv |  | 3.8016 | at most 100 mV | startup_overshoot | schematic | met |
-| loopgain | phase_margin_deg | iload=0 | 67.406 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 96.174 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | vreg_error_pct | iload=0 | 0.18165 | at most 1 % | regulator_error | schematic | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.018319 | at most 1 % | regulator_error | schematic | met |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | schematic | met |
-| sparam | insertion_loss_db |  | 1.8543 | at most 3.5 dB | insertion_loss | schematic | met |
-| sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | schematic | met |
-| sparam | match_db |  | -12.882 | at most -10 dB | return_loss | schematic | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.03 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6217 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.8543 | no row | none |  | not judged |
+| switching | settle_ns |  | 7.5851 | at most 50 ns | state_change | extracted lattice_core | met |
+| startup | settle_us |  | 4.128 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 3.8307 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 67.333 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 96.157 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.18165 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.018319 | at most 1 % | regulator_error | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 1.8381 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -11.787 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -138.83 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.6105 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.8381 | no row | none |  | not judged |
 
 ### ss_hot_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 4.7959 | at most 50 ns | state_change | schematic | met |
-| startup | settle_us |  | 3.6541 | at most 10 us | startup_time | schematic | met |
-| startup | overshoot_mv |  | 10.342 | at most 100 mV | startup_overshoot | schematic | met |
-| loopgain | phase_margin_deg | iload=0 | 63.271 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 93.767 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | vreg_error_pct | iload=0 | 0.31135 | at most 1 % | regulator_error | schematic | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.027867 | at most 1 % | regulator_error | schematic | met |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | schematic | met |
-| sparam | insertion_loss_db |  | 2.3945 | at most 3.5 dB | insertion_loss | schematic | met |
-| sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | schematic | met |
-| sparam | match_db |  | -12.414 | at most -10 dB | return_loss | schematic | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.5 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.1754 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.3945 | no row | none |  | not judged |
+| switching | settle_ns |  | 6.6588 | at most 50 ns | state_change | extracted lattice_core | met |
+| startup | settle_us |  | 3.653 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 10.417 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 63.203 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 93.748 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.31135 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.027867 | at most 1 % | regulator_error | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.4253 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.0009 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -11.207 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -139.21 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 2.1486 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.3682 | no row | none |  | not judged |
 
 ### ff_cold_high_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 3.9669 | at most 50 ns | state_change | schematic | met |
-| startup | settle_us |  | 3.3649 | at most 10 us | startup_time | schematic | met |
-| startup | overshoot_mv |  | 6.9488 | at most 100 mV | startup_overshoot | schematic | met |
-| loopgain | phase_margin_deg | iload=0 | 57.322 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 109.7 | at least 45 deg | regulator_phase_margin | schematic | met |
-| loopgain | vreg_error_pct | iload=0 | 0.18822 | at most 1 % | regulator_error | schematic | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.041268 | at most 1 % | regulator_error | schematic | met |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | schematic | met |
-| sparam | insertion_loss_db |  | 1.7928 | at most 3.5 dB | insertion_loss | schematic | met |
-| sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | schematic | met |
-| sparam | match_db |  | -13.502 | at most -10 dB | return_loss | schematic | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -139.46 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.4558 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.4135 | no row | none |  | not judged |
+| switching | settle_ns |  | 5.5885 | at most 50 ns | state_change | extracted lattice_core | met |
+| startup | settle_us |  | 3.3655 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 6.9913 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 57.258 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 109.66 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.18822 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.041268 | at most 1 % | regulator_error | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 1.7962 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.0005 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -13.043 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -141.01 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.409 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.3777 | no row | none |  | not judged |
 
 ## Summary
 
-signoff reported these netlists: Schematic of regulator, gate_driver, lattice_core.
+signoff reported these netlists: Schematic of regulator, gate_driver.
 
 Every run printed its figures, and every figure that a row judges meets its limit.

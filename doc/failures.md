@@ -116,3 +116,28 @@ ff, 85 C and 1.62 V (a crossing outside the four corners), and VREG rose 2.8 % a
 its target (earlier, unnamed run). The pass device is now W/L = 40/1. The run
 `signoff sim signoff/bit180.toml loopgain --corner ff_cold --at temp=85 --at vdd=1.62 --samples 0`
 gives an output error of 0.79 % at no load and 0.02 % at 50 uA.
+
+## Match lost to drain-source coupling in the drawn switch
+
+The first drawing of the core gave a match of -11.64 dB at ss_hot on the extracted
+core (`signoff sim signoff/lattice_core.toml core --corner ss_hot --samples 0`),
+against -13.29 dB on the schematic with its wiring estimates. Drain and source met1
+and li ran side by side along all 14 fingers and put 12.3 fF between drain and
+source of each switch. Across the off M_C that capacitance shunts the inductor path
+and lifts the L arm towards its resonance. The drains and sources are now collected
+by three met1 lines each, running across the fingers, and the drain and node B
+wiring is shorter. This gives 7.7 fF from drain to source and -12.20 dB in the same
+run.
+
+## Cut overlap at the corners of the tap ring
+
+The first tap ring failed DRC in both decks (KLayout licon.1 and ct.1, Magic licon.1
+and mcon.1), because the licon and mcon cuts of the horizontal and vertical sides
+overlapped where the sides met. The vertical sides are now drawn between the
+horizontal ones, so no two sides share a corner.
+
+## Fringe capacitance at the MIM top plate
+
+With the met4 top plate 0.195 um inside the capm edge, Magic gave node B 3.9 fF of
+fringe capacitance to VSS from the plate's edge. The top plate now stays 2 um inside
+capm, so the met3 bottom plate shields its fringe, which takes 0.85 fF off node B.
