@@ -130,7 +130,7 @@ that review and a review of the first cut's own results added the cases L1 to L5
        without its capacitances to ground adds 4.3 degrees. The loss comparison moves
        by only 0.03 to 0.14 dB and catches none of these.
      - serious
-     - The model evaluates the inductor's own ladder, includes the lead estimates and
+     - The model evaluates the inductor's own ladder, includes the inductor-lead estimates and
        solves the lattice node by node. Its block simulation is the core with the
        inductors and leads attached, and the whole-bit AC runs at 2.4 and 4 GHz.
      - Not built yet. The model bench rows (agreement, reference phase, loss at 2.4
