@@ -7,6 +7,8 @@ import subprocess
 import numpy as np
 import pytest
 
+from bit180model.lattice import inductor_impedance
+
 MODEL = pathlib.Path(__file__).resolve().parents[1] / "circuits" / "inductor_q10.spice"
 L_NOMINAL = 11.3e-9
 REPORT_FREQUENCIES = (0.5e9, 1.4e9, 2.4e9, 4e9)
@@ -74,3 +76,11 @@ def test_inductance_at_centre(impedance):
     inductance = np.interp(1.4e9, frequency, z.imag / (2 * math.pi * frequency))
     print(f"L at 1.4 GHz = {inductance * 1e9:.3f} nH")
     assert abs(inductance / L_NOMINAL - 1) <= 0.05
+
+
+def test_model_ladder_matches_ngspice(impedance):
+    frequency, z = impedance
+    model = inductor_impedance(frequency)
+    error = np.abs(model / z - 1)
+    print(f"model ladder against ngspice: largest relative error {error.max():.2e}")
+    assert error.max() < 1e-5

@@ -1,0 +1,45 @@
+bit180 model block: supply to on-gate transfer
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/bit180.spice
+.include @ROOT@/circuits/inductor_q10.spice
+
+* supply with its AC drive, reference
+VDD vdd 0 dc {vdd} ac 1
+VREF vref 0 dc {vref}
+
+* reference state through its source impedance
+VSTATE state_src 0 dc 0
+RSTATE state_src state 2k
+
+* RF ports, 50 ohm a leg
+RINP in_p 0 50
+RINN in_n 0 50
+ROUTP out_p 0 50
+ROUTN out_n 0 50
+
+XDUT in_p in_n out_p out_n state vref vdd 0 bit180
+
+.save v(xdut.vreg) v(xdut.xcore.gl1)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point, VREG for the core's gate drive
+op
+print v(xdut.vreg) > vreg.txt
+
+* transfer from VDD to the gate of an on switch of arm 1
+ac dec 20 1e6 1e9
+let h = v(xdut.xcore.gl1)
+wrdata supply_sweep.txt h
+
+* the ripple frequency itself
+ac lin 3 10e6 30e6
+let h = v(xdut.xcore.gl1)
+wrdata supply_spot.txt h
+.endc
+.end

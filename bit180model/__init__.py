@@ -1,0 +1,1 @@
+# bit180 behavioural model
