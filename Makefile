@@ -5,7 +5,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/bit180.toml
-BENCHES := sparam loopgain startup idle switching function ripple p1db
+BENCHES := sparam loopgain startup idle switching function ripple p1db model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # klayout.db comes with the EDA Python, not with the venv
@@ -34,14 +34,11 @@ build/gds/lattice_core.gds: layout/lattice_core.py
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/layout_plot.py
 
-# Typical corner, every bench, then the results table
-typical: setup
-	@for bench in $(BENCHES); do \
-	    echo "== $$bench at tt"; \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# Typical corner, every bench in one run, then its results table
+typical: setup layout
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/signoff/typical
 	@echo "== results at tt"
-	@for bench in $(BENCHES); do cat build/signoff/bit180.sim.$$bench/spec/table.md; echo; done
+	@cat build/signoff/typical/spec/table.md
 
 # One bench at one corner: make sim-sparam CORNER=ss_hot
 CORNER ?= tt

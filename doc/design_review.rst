@@ -23,7 +23,8 @@ that review and a review of the first cut's own results added the cases L1 to L5
      - serious
      - The circuit fault that must move a figure of the model goes into the
        regulator, which stays a schematic: its output capacitor's bottom plate on VDD.
-     - Not built yet. The fault comes with the model and stands in the pending list.
+     - The planted fault cout_plate (tests/cases/faults/cout_plate.patch), which
+       must fail model_rejection (see L3 for why that row rather than the spur).
    * - R2
      - The models configuration runs no DRC, LVS or extraction, so the layout
        fault has nothing to fail and the rows would run on the schematic.
@@ -57,7 +58,12 @@ that review and a review of the first cut's own results added the cases L1 to L5
      - serious
      - Project rows compare the reference state's S21 phase and the loss, and hold
        the model's own spur prediction.
-     - Not built yet. The model bench stands in the pending list.
+     - Rows model_reference_phase (at most 1 degree), model_loss (at most 0.2 dB at
+       2.4 and 4 GHz) and model_spur (at most -55 dBc) of the model bench at every
+       corner. In `signoff sim signoff/bit180.toml model` at the four corners the
+       model's phase difference agrees within 0.005 to 0.21 degrees, its reference
+       phase within 0.014 to 0.23 degrees and its loss within 0.018 to 0.083 dB, the
+       worst of each at ss_hot.
    * - R6
      - At ss_cold the regulator has 0.185 V of headroom (0.135 V at the ripple
        trough), and a loop-gain point taken in dropout reports a margin for a loop
@@ -133,9 +139,11 @@ that review and a review of the first cut's own results added the cases L1 to L5
      - The model evaluates the inductor's own ladder, includes the inductor-lead estimates and
        solves the lattice node by node. Its block simulation is the core with the
        inductors and leads attached, and the whole-bit AC runs at 2.4 and 4 GHz.
-     - Not built yet. The model bench rows (agreement, reference phase, loss at 2.4
-       and 4 GHz) at every corner and the model's tests against the closed-form ideal
-       lattice come with the model, which stands in the pending list.
+     - Rows model_agreement, model_reference_phase and model_loss at every corner,
+       and tests/test_model.py, which holds the node solution to the closed-form
+       ideal lattice in both states and the model's ladder to ngspice's own
+       inductor_q10 (tests/test_inductor.py). The fit's worst error on any entry of
+       the core's four-port S is 0.003 to 0.010 over the corners.
    * - L2
      - No row compares the model's supply-to-phase conversion with the transistors.
        Its spur is held only to -55 dBc while the transistors give -88 to -91 dBc, so
@@ -147,8 +155,11 @@ that review and a review of the first cut's own results added the cases L1 to L5
      - The transfer is taken from VDD to the gate of an on switch inside the core. The
        model bench runs the whole bit's ripple transient in the reference state, and a
        project row holds the model's 20 MHz spur within 3 dB of it.
-     - Not built yet. The row model_spur_agreement at every corner comes with the
-       model.
+     - Row model_spur_agreement at every corner, and a spur test in
+       tests/test_model.py against the closed-form lattice that a factor of 2 in the
+       slope or the ripple fails. In `signoff sim signoff/bit180.toml model` at the
+       four corners the model gives -88.4 to -90.7 dBc against the transient's -88.4
+       to -90.8 dBc, within 0.02 to 0.11 dB.
    * - L3
      - With the output capacitor's bottom plate on VDD, the spur rises only to -47 to
        -54 dBc (-54.2 dBc at ff_cold), so a planted fault aimed at the -55 dBc row is
@@ -157,8 +168,12 @@ that review and a review of the first cut's own results added the cases L1 to L5
      - The model prints its rejection from VDD to the on-gates at 20 MHz, held by a
        project row to at least 20 dB. The fault is aimed at that row, which falls from
        37 to 41 dB to about 0 dB.
-     - Not built yet. The planted fault fault_cout_plate, which must fail
-       spec:model_rejection, comes with the model and stands in the pending list.
+     - The planted fault cout_plate, which fails model_rejection at every corner.
+       Run on a patched copy with `signoff sim signoff/bit180.toml model` at the four
+       corners, the fault takes the model's rejection from 38.1 to 42.9 dB down to
+       1.2 to 1.7 dB, the model's spur from -88.4 to -90.7 dBc up to -47.2 to
+       -52.9 dBc, and the transistors' spur from -88.4 to -90.8 dBc up to -47.1 to
+       -52.8 dBc.
    * - L4
      - The sparam measurement took the phase difference and the imbalance from S21
        alone, but the device models make the core slightly non-reciprocal. At tt the

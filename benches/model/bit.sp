@@ -34,6 +34,7 @@ set wr_singlescale
 set wr_vecnames
 
 * both ports of the reference state
+* lin 3 gives 2.4, 3.2 and 4 GHz. ngspice returns a single point for lin 2.
 ac lin 3 2.4e9 4e9
 let v1 = v(in_p) - v(in_n)
 let v2 = v(out_p) - v(out_n)

@@ -59,10 +59,16 @@ hurts.
 | Start-up time to within 2 % | startup | 5.82 us (ss_cold) | 3.35 us | 5.82 us (ss_cold) | at most 10 us |
 | Start-up overshoot | startup | 10.6 mV (ss_hot) | 10.2 mV | 10.6 mV (ss_hot) | at most 100 mV |
 | Input P1dB (stretch) | p1db | 13.6 dBm (tt) | 13.2 dBm | | at least 6 dBm |
-| Model against transistors at 2.4 GHz | model | not built | | | at most 1 deg |
+| Model against transistors, phase difference at 2.4 GHz | model | | 0.005 deg | 0.21 deg (ss_hot) | at most 1 deg |
+| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.014 deg | 0.23 deg (ss_hot) | at most 1 deg |
+| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.031 dB | 0.083 dB (ss_hot) | at most 0.2 dB |
+| Model against transistors, 20 MHz spur | model | | 0.11 dB | 0.11 dB (tt) | at most 3 dB |
+| Model's spur, 100 mVpp at 20 MHz | model | | -89.2 dBc | -88.4 dBc (ss_hot) | at most -55 dBc |
+| Model's rejection from VDD to the on-gates at 20 MHz | model | | 40.7 dB | 38.1 dB (ff_cold) | at least 20 dB |
 
-The regulator rows and the output error at ff, 85 C and 1.62 V are project rows. The
-last of these is a crossing of the specification's ranges. It is held on the ff_cold
+The regulator rows, the output error at ff, 85 C and 1.62 V and every model row but
+the phase difference are project rows. The output error at ff, 85 C and 1.62 V is a
+crossing of the specification's ranges. It is held on the ff_cold
 corner with the temperature and supply moved, and with both vref tolerances.
 
 The core alone is judged by `signoff run signoff/lattice_core.toml` at tt, ss_hot and
@@ -158,6 +164,52 @@ most of the 561 fF of extracted wiring capacitance.
 
 Design failures met on the way are in doc/failures.md, and the review of the plan is
 in doc/design_review.rst.
+
+## Model
+
+bit180model is a Python model of the lattice (numpy, scipy and scikit-rf) that reads
+like its equations. In each arm the switch that the state selects is a resistance
+Ron and the other is a capacitance Coff. Node (a) carries C_a to ground and the
+inductor to RFOUT, and node (b) carries C_b to ground and the MIM to RFOUT. The
+inductor is the inductor_q10 ladder itself, evaluated at each frequency, so its
+inductance falls from 12.0 nH at 0.5 GHz to 10.6 nH at 4 GHz. The 30 fF lead
+estimates and the port shunts C_p_in and C_p_out are part of the network. The
+elements are stamped into a twelve-node admittance matrix (four ports, four (a) and
+four (b) nodes), the inner nodes are eliminated, and the differential S-parameters
+follow from the port nodes as the bench baluns see them. Supply ripple reaches the
+on-gates through the transfer H(f) from VDD, moves Ron by dRon/dVg, and so moves
+S21. Half of that change goes into each sideband.
+
+The model bench, `python3 -m bit180model bench` (bench model in
+signoff/bit180.toml), fits the model at each corner to block simulations that it
+runs through signoff's own header and cells:
+
+- the extracted core with its inductors, lead estimates and drivers, as a four-port
+  from 0.5 to 4 GHz in both states, and again in the reference state with the
+  on-gates moved by 5 mV each way for dRon/dVg;
+- the whole bit in AC from VDD, for H(f) from 1 MHz to 1 GHz at the gate of an on
+  switch inside the core and for VREG, which then drives the core's gates.
+
+It then simulates the whole bit in AC at 2.4 and 4 GHz in both states and in the
+ripple transient of the reference state, and prints how far the model is from those
+runs. The fitted elements below come from `signoff sim signoff/bit180.toml model`
+at the four corners. C_MIM includes the 59 fF of metal 4 over metal 3 that Magic
+adds beside each MIM.
+
+| Element | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Ron (ohm) | 14.24 | 12.76 | 18.96 | 9.84 |
+| dRon/dVg (ohm/V) | -14.9 | -13.8 | -21.0 | -10.3 |
+| Coff (fF) | 13.5 | 12.8 | 13.8 | 13.4 |
+| C_MIM (pF) | 1.758 | 1.966 | 1.965 | 1.562 |
+| C_a, C_b (fF) | 44.7, 59.5 | 47.9, 63.8 | 48.8, 63.8 | 38.4, 56.2 |
+| C_p_in, C_p_out (fF) | 174.1, 26.2 | 191.3, 25.2 | 203.8, 26.4 | 149.2, 21.6 |
+| VREG (V) | 1.4035 | 1.4372 | 1.3687 | 1.4381 |
+| Worst error of a fitted S entry | 0.0037 | 0.0032 | 0.0098 | 0.0036 |
+
+The model stays close to the transistors on every figure that symmetry does not fix
+(see the results table), so the records that need more runs than CI can afford are
+taken from it.
 
 ## Using it
 
