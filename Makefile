@@ -72,3 +72,16 @@ crossings: setup $(if $(wildcard layout/lattice_core.py),layout)
 
 clean:
 	rm -rf build
+
+# Exports and records, outside CI
+.PHONY: touchstone records record-p1db
+
+# Touchstone files of both states at the locked corners, in build/touchstone
+touchstone: setup layout
+	$(VENV)/bin/python scripts/touchstone.py
+
+records: record-p1db
+
+# Input P1dB at the locked corners, written to doc/records/p1db.csv and .png
+record-p1db: setup layout
+	$(VENV)/bin/python scripts/record_p1db.py

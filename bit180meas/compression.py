@@ -69,7 +69,8 @@ def input_p1db_dbm(input_dbm, gain_db):
     return input_dbm[index - 1] + fraction * (input_dbm[index] - input_dbm[index - 1])
 
 
-def measure(folder, carrier, window):
+def gain_curve(folder, carrier, window):
+    """Available input power (dBm) and gain (dB) at each level file."""
     input_dbm, gain_db = [], []
     for path in level_files(folder):
         table = read_wrdata(path, "time", real=("vsrc", "vout"))
@@ -77,4 +78,8 @@ def measure(folder, carrier, window):
         output = output_dbm(fundamental(table["time"], table["vout"], carrier, window))
         input_dbm.append(source)
         gain_db.append(output - source)
-    return [("input_p1db_dbm", input_p1db_dbm(input_dbm, gain_db))]
+    return np.array(input_dbm), np.array(gain_db)
+
+
+def measure(folder, carrier, window):
+    return [("input_p1db_dbm", input_p1db_dbm(*gain_curve(folder, carrier, window)))]
