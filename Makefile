@@ -72,3 +72,31 @@ crossings: setup $(if $(wildcard layout/lattice_core.py),layout)
 
 clean:
 	rm -rf build
+
+# Model records outside CI, written to doc/records
+RECORDS := build/records
+RECORD_INPUTS := $(CONFIG) build/gds/lattice_core.gds \
+    $(wildcard circuits/* bit180model/*.py bit180meas/*.py benches/model/* layout/*)
+
+.PHONY: records record-spur record-population record-q
+records: record-spur record-population record-q
+
+# Each set of runs takes two cores, so the records are made one after another
+.NOTPARALLEL: records
+
+# Model bench at the four corners, shared by record-spur and record-q
+$(RECORDS)/model.stamp: $(RECORD_INPUTS) | setup
+	$(VENV)/bin/python scripts/records.py model
+
+# Arm fits of the mismatch samples at tt
+$(RECORDS)/arms.stamp: $(RECORD_INPUTS) | setup
+	$(VENV)/bin/python scripts/records.py arms
+
+record-spur: $(RECORDS)/model.stamp
+	$(VENV)/bin/python scripts/record_spur.py
+
+record-population: $(RECORDS)/arms.stamp
+	$(VENV)/bin/python scripts/record_population.py
+
+record-q: $(RECORDS)/model.stamp
+	$(VENV)/bin/python scripts/record_q.py
