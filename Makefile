@@ -71,14 +71,40 @@ clean:
 	rm -rf build
 
 # Exports and records, outside CI
-.PHONY: touchstone records record-p1db
+.PHONY: touchstone record-p1db
 
 # Touchstone files of both states at the locked corners, in build/touchstone
 touchstone: setup layout
 	$(VENV)/bin/python scripts/touchstone.py
 
-records: record-p1db
-
 # Input P1dB at the locked corners, written to doc/records/p1db.csv and .png
 record-p1db: setup layout
 	$(VENV)/bin/python scripts/record_p1db.py
+
+# Model records outside CI, written to doc/records
+RECORDS := build/records
+RECORD_INPUTS := $(CONFIG) build/gds/lattice_core.gds \
+    $(wildcard circuits/* bit180model/*.py bit180meas/*.py benches/model/* layout/*)
+
+.PHONY: records record-spur record-population record-q
+records: record-p1db record-spur record-population record-q
+
+# Each set of runs takes two cores, so the records are made one after another
+.NOTPARALLEL: records
+
+# Model bench at the four corners, shared by record-spur and record-q
+$(RECORDS)/model.stamp: $(RECORD_INPUTS) | setup
+	$(VENV)/bin/python scripts/records.py model
+
+# Arm fits of the mismatch samples at tt
+$(RECORDS)/arms.stamp: $(RECORD_INPUTS) | setup
+	$(VENV)/bin/python scripts/records.py arms
+
+record-spur: $(RECORDS)/model.stamp
+	$(VENV)/bin/python scripts/record_spur.py
+
+record-population: $(RECORDS)/arms.stamp
+	$(VENV)/bin/python scripts/record_population.py
+
+record-q: $(RECORDS)/model.stamp
+	$(VENV)/bin/python scripts/record_q.py
