@@ -101,6 +101,22 @@ def transfer_at(frequency, transfer, spot):
     return transfer[index[0]]
 
 
+def transfer_record(*sweeps):
+    """Transfer sweeps merged in rising frequency. Where two hold the same
+    frequency within 1 ppm, the earlier sweep's point is kept."""
+    frequency = np.concatenate(sweeps[0::2])
+    transfer = np.concatenate(sweeps[1::2])
+    groups = []
+    for index in np.argsort(frequency, kind="stable"):
+        if groups and frequency[index] <= frequency[groups[-1][0]] * (1 + 1e-6):
+            groups[-1].append(index)
+        else:
+            groups.append([index])
+    keep = [min(group) for group in groups]
+    return {"frequency": frequency[keep].tolist(), "real": transfer[keep].real.tolist(),
+            "imag": transfer[keep].imag.tolist()}
+
+
 def read_four_port(folder, tag):
     """Four-port S of one block setting, one file per driven port."""
     columns = []
@@ -198,8 +214,7 @@ def run(folder, tokens):
         "ron_slope_ohm_per_v": ron_slope,
         "vreg_v": vreg,
         "block_fit_error": fit_error,
-        "transfer": {"frequency": sweep_frequency.tolist(), "real": sweep_transfer.real.tolist(),
-                     "imag": sweep_transfer.imag.tolist()},
+        "transfer": transfer_record(spot_frequency, spot_transfer, sweep_frequency, sweep_transfer),
         "transfer_20mhz": [transfer.real, transfer.imag],
         "transistor_spur_dbc": transistor_spur,
     }
@@ -247,13 +262,17 @@ def run_arms(folder, tokens):
     arms, fit_error = fit_per_arm(frequency, measured, symmetric)
 
     # phase difference of the block and of its per-arm fit
-    block = band_phase_difference(frequency, {state: differential_from_admittance(
-        admittance_from_single_ended(s)) for state, s in measured.items()})
+    differential = {state: differential_from_admittance(admittance_from_single_ended(s))
+                    for state, s in measured.items()}
+    block = band_phase_difference(frequency, differential)
     model = band_phase_difference(frequency, {state: differential_s(arms, frequency, state) for state in (0, 1)})
     result = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", ""),
               "lattice": lattice_dict(arms), "block_fit_error": fit_error,
               "block_phase_diff_deg": [block.min(), block.max()],
-              "model_phase_diff_deg": [model.min(), model.max()]}
+              "model_phase_diff_deg": [model.min(), model.max()],
+              "frequency": frequency.tolist(),
+              "block_s21": {str(state): [s[:, 1, 0].real.tolist(), s[:, 1, 0].imag.tolist()]
+                            for state, s in differential.items()}}
     (folder / "arms.json").write_text(json.dumps(result, indent=1) + "\n")
     return [("block_fit_error", fit_error),
             ("phase_diff_deg", block.min()), ("phase_diff_deg", block.max()),

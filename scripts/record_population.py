@@ -12,6 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from scipy.optimize import nnls  # noqa: E402
 
 import records  # noqa: E402
 from bit180meas import sparams  # noqa: E402
@@ -27,19 +28,78 @@ INDUCTANCE_SIGMA = 0.01
 PERCENTILES = (0.135, 99.865)
 UNITS = {"ron": "ohm", "coff": "F", "c_mim": "F", "c_a": "F", "c_b": "F", "inductance": "H"}
 FIGURES = {"phase_diff_lowest_deg": "deg", "phase_diff_highest_deg": "deg", "imbalance_db": "dB"}
+CHECK_HZ = (0.5e9, 1.5e9, 2.5e9, 3.5e9, 4e9)
 COLUMNS = ("section", "name", "statistic", "source", "value", "unit", "status", "reason")
 
 
-def fit_spreads(samples):
-    """Pooled mean and relative sigma of every arm element over all arms of all samples."""
+def pooled_means(samples):
+    """Pooled mean of every arm element over all arms of all samples."""
     if len(samples) < 2:
         raise records.Failure(f"{len(samples)} usable samples, at least 2 are needed to fit a spread")
-    means, spreads = {}, {}
-    for name in ARM_ELEMENTS:
-        values = np.array([getattr(arm, name) for lattice in samples for arm in lattice.arms])
-        means[name] = float(values.mean())
-        spreads[name] = float(values.std(ddof=1) / values.mean())
-    return means, spreads
+    return {name: float(np.mean([getattr(arm, name) for lattice in samples for arm in lattice.arms]))
+            for name in ARM_ELEMENTS}
+
+
+def band_figures(s21_by_state):
+    """Phase difference and signed imbalance of S21 at each frequency."""
+    phase = wrap_360(np.degrees(np.angle(s21_by_state[1]) - np.angle(s21_by_state[0])))
+    return phase, sparams.db(s21_by_state[1]) - sparams.db(s21_by_state[0])
+
+
+def model_figures(lattice, frequency):
+    return band_figures([differential_s(lattice, frequency, state)[:, 1, 0] for state in (0, 1)])
+
+
+def sensitivities(nominal, frequency, step=1e-3):
+    """Variance of each figure for 1 (relative) of each element, every arm drawn on its own."""
+    phase = np.zeros((len(ARM_ELEMENTS), len(frequency)))
+    imbalance = np.zeros_like(phase)
+    for row, name in enumerate(ARM_ELEMENTS):
+        for index, arm in enumerate(nominal.arms):
+            moved = []
+            for sign in (1, -1):
+                arms = list(nominal.arms)
+                arms[index] = replace(arm, **{name: getattr(arm, name) * (1 + sign * step)})
+                moved.append(model_figures(replace(nominal, arms=tuple(arms)), frequency))
+            phase[row] += ((moved[0][0] - moved[1][0]) / (2 * step)) ** 2
+            imbalance[row] += ((moved[0][1] - moved[1][1]) / (2 * step)) ** 2
+    return phase, imbalance
+
+
+def sample_variances(samples):
+    """Variance over the transistor samples of the phase difference and the imbalance at each frequency."""
+    if len(samples) < 2:
+        raise records.Failure(f"{len(samples)} usable samples, at least 2 are needed to fit a spread")
+    frequency = samples[0]["frequency"]
+    figures = []
+    for sample in samples:
+        if not np.allclose(sample["frequency"], frequency, rtol=1e-9, atol=0):
+            raise records.Failure("the samples' block sweeps have different frequencies")
+        figures.append(band_figures(sample["block_s21"]))
+    phase = np.array([figure[0] for figure in figures])
+    imbalance = np.array([figure[1] for figure in figures])
+    return frequency, phase.var(axis=0, ddof=1), imbalance.var(axis=0, ddof=1)
+
+
+def fit_spreads(samples, nominal):
+    """Relative sigma of each arm element whose spread best gives the samples' own.
+
+    The model's variance of the phase difference and of the imbalance at each
+    frequency is linear in the elements' relative variances, so they follow from
+    a non-negative least-squares fit to the transistor samples' variances. The
+    two figures weigh the same, each scaled by its mean variance.
+    """
+    frequency, phase_variance, imbalance_variance = sample_variances(samples)
+    phase_sensitivity, imbalance_sensitivity = sensitivities(nominal, frequency)
+    phase_scale = max(phase_variance.mean(), 1e-30)
+    imbalance_scale = max(imbalance_variance.mean(), 1e-30)
+    matrix = np.vstack([phase_sensitivity.T / phase_scale, imbalance_sensitivity.T / imbalance_scale])
+    target = np.concatenate([phase_variance / phase_scale, imbalance_variance / imbalance_scale])
+    variance, _ = nnls(matrix, target)
+    spreads = dict(zip(ARM_ELEMENTS, np.sqrt(variance).tolist()))
+    check = {"frequency": frequency,
+             "transistors": np.sqrt(phase_variance), "model": np.sqrt(phase_sensitivity.T @ variance)}
+    return spreads, check
 
 
 def nominal_lattice(samples, means):
@@ -156,8 +216,10 @@ def main(argv=None):
 
     # Fit the spreads and draw the model population
     try:
-        means, spreads = fit_spreads([sample["lattice"] for sample in samples])
-        nominal = nominal_lattice([sample["lattice"] for sample in samples], means)
+        lattices = [sample["lattice"] for sample in samples]
+        means = pooled_means(lattices)
+        nominal = nominal_lattice(lattices, means)
+        spreads, check = fit_spreads(samples, nominal)
         for name in ARM_ELEMENTS:
             rows.append({"section": "spread", "name": name, "statistic": "relative_sigma", "source": "transistors",
                          "value": f"{spreads[name]:.5f}", "status": "ok"})
@@ -168,6 +230,16 @@ def main(argv=None):
         for name in ARM_ELEMENTS:
             rows.append({"section": "spread", "name": name, "statistic": "pooled_mean", "source": "transistors",
                          "value": f"{means[name]:.6g}", "unit": UNITS[name], "status": "ok"})
+
+        # Show how closely the fitted spreads give the samples' own phase spread
+        for spot in CHECK_HZ:
+            index = int(np.argmin(np.abs(check["frequency"] - spot)))
+            for source in ("transistors", "model"):
+                rows.append({"section": "check", "name": "phase_diff_sigma_deg",
+                             "statistic": f"at_{check['frequency'][index] / 1e9:g}_ghz", "source": source,
+                             "value": f"{check[source][index]:.4f}", "unit": "deg", "status": "ok"})
+            records.progress(TARGET, f"phase difference sigma at {check['frequency'][index] / 1e9:g} GHz: "
+                             f"transistors {check['transistors'][index]:.4f}, model {check['model'][index]:.4f} deg")
 
         draw_start = time.monotonic()
         lowest, highest, imbalance = population(nominal, spreads, args.draws, np.random.default_rng(SEED))
@@ -206,9 +278,11 @@ def main(argv=None):
             f"(python3 -m bit180model arms, one arm fit a sample), in {records.shown(args.runs)}.")
     head = records.header(
         TARGET, "scripts/record_population.py", runs, args.runs,
-        "spreads are fitted to the transistor samples' arm fits, and section population and share are model "
-        "samples. Section samples is the transistor samples' own phase difference (source transistors) "
-        "beside that of their per-arm fits (source arm fits).",
+        "each arm element's relative sigma is fitted so that the model's variance of the phase difference and "
+        "of the imbalance at each frequency best matches that of the 30 transistor samples (non-negative least "
+        "squares, section check compares the two), about the pooled mean of the samples' per-arm fits. Sections "
+        "population and share are model samples. Section samples is the transistor samples' own phase difference "
+        "(source transistors) beside that of their per-arm fits (source arm fits).",
         f"numpy default_rng({SEED}) for the {args.draws} model samples. The transistor samples carry "
         f"signoff's mismatch seeds {records.sample_seeds({sample['seed'] for sample in samples})}.",
         [f"Every arm element is drawn on its own, normal about the pooled mean with its relative sigma, "

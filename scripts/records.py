@@ -109,12 +109,17 @@ def load_arms(path):
         model = [float(value) for value in data["model_phase_diff_deg"]]
         fit_error = float(data["block_fit_error"])
         seed = str(data.get("seed", ""))
+        frequency = np.asarray(data["frequency"], dtype=float)
+        s21 = [np.asarray(data["block_s21"][state][0], dtype=float) + 1j * np.asarray(data["block_s21"][state][1])
+               for state in ("0", "1")]
     except (ValueError, KeyError, TypeError, ModelError) as error:
         raise Failure(f"{path}: not an arm fit ({error})") from None
     if len(block) != 2 or len(model) != 2 or not all(map(math.isfinite, block + model + [fit_error])):
         raise Failure(f"{path}: phase differences must be two finite numbers each")
+    if any(values.shape != frequency.shape for values in s21) or not np.all(np.isfinite(np.concatenate(s21))):
+        raise Failure(f"{path}: block S21 does not match its frequencies")
     return {"lattice": lattice, "block_phase_diff_deg": block, "model_phase_diff_deg": model,
-            "block_fit_error": fit_error, "seed": seed}
+            "block_fit_error": fit_error, "seed": seed, "frequency": frequency, "block_s21": s21}
 
 
 def arms_paths(runs):

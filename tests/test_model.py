@@ -215,3 +215,11 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 def test_deck_with_an_unknown_field_fails(tmp_path):
     with pytest.raises(ModelError, match="no value"):
         bench.write_deck("core.sp", tmp_path, {"HEADER": "h", "NETLIST": "n", "ROOT": "r"})
+
+
+def test_transfer_sweeps_merge_without_repeats():
+    merged = bench.transfer_record(np.array([1e7, 2e7]), np.array([5, 6]),
+                                   np.array([1e6, 0.99999999999e7, 2e7, 1e8]), np.array([1, 2, 3, 4]))
+    print(f"merged frequencies {merged['frequency']}")
+    assert merged["frequency"] == pytest.approx([1e6, 1e7, 2e7, 1e8])
+    assert merged["real"] == [1, 5, 6, 4]

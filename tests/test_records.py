@@ -30,9 +30,13 @@ def read_csv(path):
 
 
 def write_arms(path, model, seed=1):
+    """An arms.json as the arms bench leaves it, with the model itself standing in for the block."""
     path.parent.mkdir(parents=True, exist_ok=True)
+    s21 = {str(state): lattice.differential_s(model, records.FREQUENCY_HZ, state)[:, 1, 0] for state in (0, 1)}
     data = {"corner": "tt", "seed": str(seed), "lattice": bench.lattice_dict(model), "block_fit_error": 0.004,
-            "block_phase_diff_deg": [179.8, 180.1], "model_phase_diff_deg": [179.9, 180.1]}
+            "block_phase_diff_deg": [179.8, 180.1], "model_phase_diff_deg": [179.9, 180.1],
+            "frequency": records.FREQUENCY_HZ.tolist(),
+            "block_s21": {state: [values.real.tolist(), values.imag.tolist()] for state, values in s21.items()}}
     path.write_text(json.dumps(data))
 
 
@@ -78,25 +82,41 @@ def check_generated(header, target):
 
 # spread fit
 
-def test_spread_fit_recovers_known_sigma(tmp_path):
-    rng = np.random.default_rng(7)
-    paths = []
-    for sample in range(250):
+def synthetic_samples(tmp_path, spreads, count, seed):
+    rng = np.random.default_rng(seed)
+    samples = []
+    for sample in range(count):
         arms = tuple(lattice.Arm(**{name: getattr(KNOWN_ARM, name) * (1 + sigma * rng.standard_normal())
-                                    for name, sigma in SPREADS.items()}) for _ in range(4))
-        paths.append(tmp_path / f"tt_sample_{sample + 1}" / "arms.json")
-        write_arms(paths[-1], lattice.Lattice(arms=arms, c_p_in=KNOWN.c_p_in, c_p_out=KNOWN.c_p_out))
-    samples = [records.load_arms(path)["lattice"] for path in paths]
-    means, spreads = record_population.fit_spreads(samples)
-    for name, sigma in SPREADS.items():
-        print(f"{name}: known {sigma:.4f}, fitted {spreads[name]:.4f}")
-        assert spreads[name] == pytest.approx(sigma, rel=0.05)
-        assert means[name] == pytest.approx(getattr(KNOWN_ARM, name), rel=0.01)
+                                    for name, sigma in spreads.items()}) for _ in range(4))
+        path = tmp_path / f"tt_sample_{sample + 1}" / "arms.json"
+        write_arms(path, lattice.Lattice(arms=arms, c_p_in=KNOWN.c_p_in, c_p_out=KNOWN.c_p_out))
+        samples.append(records.load_arms(path))
+    return samples
 
 
-def test_spread_fit_needs_two_samples():
+def test_spread_fit_gives_the_samples_own_phase_spread(tmp_path):
+    samples = synthetic_samples(tmp_path, SPREADS, 200, 7)
+    spreads, check = record_population.fit_spreads(samples, KNOWN)
+    print("fitted relative sigma: " + ", ".join(f"{name} {value:.4f}" for name, value in spreads.items()))
+    for frequency, transistors, model in zip(check["frequency"], check["transistors"], check["model"]):
+        assert model == pytest.approx(transistors, rel=0.15), f"at {frequency / 1e9:.1f} GHz"
+    print(f"phase sigma at 4 GHz: samples {check['transistors'][-1]:.4f}, model {check['model'][-1]:.4f} deg")
+
+
+def test_spread_fit_follows_twice_the_spread(tmp_path):
+    single = record_population.fit_spreads(synthetic_samples(tmp_path / "single", SPREADS, 200, 7), KNOWN)[1]
+    doubled = {name: 2 * sigma for name, sigma in SPREADS.items()}
+    double = record_population.fit_spreads(synthetic_samples(tmp_path / "double", doubled, 200, 7), KNOWN)[1]
+    ratio = double["model"].mean() / single["model"].mean()
+    print(f"model phase sigma, twice the spread over once: {ratio:.3f}")
+    assert ratio == pytest.approx(2.0, rel=0.1)
+
+
+def test_spread_fit_needs_two_samples(tmp_path):
     with pytest.raises(records.Failure, match="at least 2"):
-        record_population.fit_spreads([KNOWN])
+        record_population.pooled_means([KNOWN])
+    with pytest.raises(records.Failure, match="at least 2"):
+        record_population.fit_spreads(synthetic_samples(tmp_path, SPREADS, 1, 7), KNOWN)
 
 
 # population

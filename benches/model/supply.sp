@@ -33,12 +33,12 @@ op
 print v(xdut.vreg) > vreg.txt
 
 * transfer from VDD to the gate of an on switch of arm 1
-ac dec 20 1e6 1e9
+ac dec 20 10e3 1e9
 let h = v(xdut.xcore.gl1)
 wrdata supply_sweep.txt h
 
-* the ripple frequency itself
-ac lin 3 10e6 30e6
+* 10 to 300 MHz in 10 MHz steps, which holds the 20 MHz ripple exactly
+ac lin 30 10e6 300e6
 let h = v(xdut.xcore.gl1)
 wrdata supply_spot.txt h
 .endc

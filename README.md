@@ -219,13 +219,14 @@ where the specification asks for it, and holds each figure to the specification'
 limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
-Run the typical-corner benches and print the results table:
+Run every bench at the typical corner in one `signoff sim` and print its results
+table (about two minutes, most of it the model bench's ripple transient):
 
 ```
 make typical
 ```
 
-Run the tests (the measurement package and the inductor model with pytest, then
+Run the tests (the measurement package, the model and the records with pytest, then
 `signoff run` on every configuration in signoff/):
 
 ```
@@ -241,6 +242,17 @@ signoff needs Magic, Netgen and KLayout for DRC, LVS and extraction.
 layout picture. `make crossings` runs each block's shortest bench at the corner
 crossings and writes doc/crossings.md (about two minutes, outside CI).
 
+Three more targets run outside CI:
+
+| Target | Writes | Time |
+|---|---|---|
+| `make records` | the long records in doc/records/, each a CSV and a PNG (see Records) | about 9 minutes |
+| `make touchstone` | build/touchstone/bit180_CORNER_stateK.s2p, the differential two-port of each state at each corner, 100 ohm, for your array simulations | seconds |
+| `make datasheet` | doc/datasheet.md from the last `make test` and the records | seconds |
+
+The Touchstone files are never committed. They come from the sparam bench with the
+extracted core, so rerun the target after any change to the design.
+
 Benches are plain ngspice decks in benches/. Each drives the RF ports through ideal
 bench baluns (50 ohm a leg) and STATE through 2 kohm with 100 ps edges, and simulates
 both states on one instance. The decks write their waveforms with `wrdata`, and the
@@ -252,12 +264,18 @@ of the angle.
 ## Open items
 
 signoff/pending lists every row that is not met and every part of the specification
-that is not built yet. What remains is the model of phase error, loss and
-supply-to-phase conversion, with its bench and rows, and the planted fault that must
-move one of its figures (the regulator's output capacitor with its bottom plate on
-VDD). `make test` prints the list at the end.
+that is not built yet, and `make test` prints it at the end. Nothing stands in it
+now: every row of both configurations is met.
 
-Two planted faults are built. A patch that swaps the regulator's input pair gates,
-which latches VREG near ground, must fail startup_time in signoff/bit180.toml. A
-patch that draws one arm's MIM 2 um short must fail LVS in signoff/lattice_core.toml.
-Both are in tests/cases/faults/, and signoff applies each to a copy of the project.
+Three planted faults are built, each a patch in tests/cases/faults/ that signoff
+applies to a copy of the project:
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| The regulator's input pair gates swapped, which latches VREG near ground | divider_tap.patch | startup_time in signoff/bit180.toml |
+| One arm's MIM drawn 2 um short | mim_short.patch | LVS in signoff/lattice_core.toml |
+| The regulator's output capacitor with its bottom plates on VDD | cout_plate.patch | model_rejection in signoff/bit180.toml |
+
+The last fault takes the model's rejection from VDD to the on-gates at 20 MHz from
+38 to 43 dB down to 1.2 to 1.7 dB at every corner, and the spur at 20 MHz up to
+-47 to -53 dBc in both the model and the transistors (design review, case L3).
