@@ -72,3 +72,8 @@ crossings: setup $(if $(wildcard layout/lattice_core.py),layout)
 
 clean:
 	rm -rf build
+
+# Datasheet from the last sign-off runs and the records, outside CI
+.PHONY: datasheet
+datasheet: plots
+	$(VENV)/bin/python scripts/datasheet.py

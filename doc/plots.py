@@ -26,42 +26,95 @@ def run_folder(bench, corner):
 
 
 def plot_sparam():
-    figure, (phase_axis, loss_axis, match_axis) = plt.subplots(3, 1, figsize=(6, 7.5), sharex=True)
+    figure, axes = plt.subplots(2, 2, figsize=(6.4, 4.4), sharex=True)
+    (s21_axis, phase_axis), (s11_axis, s22_axis) = axes
     for corner in CORNERS:
         folder = run_folder("sparam", corner)
         if not folder.is_dir():
             print(f"plots: no sparam run at {corner}, skipped in the plot")
             continue
-        state0 = sparams.read_state(folder, 0)
-        state1 = sparams.read_state(folder, 1)
-        frequency_ghz = state0.f / 1e9
-        s21_phase, s12_phase = sparams.phase_difference_deg(state0, state1)
-        line, = phase_axis.plot(frequency_ghz, s21_phase, label=corner)
-        phase_axis.plot(frequency_ghz, s12_phase, color=line.get_color(), linestyle=":")
-        loss_axis.plot(frequency_ghz, np.maximum(sparams.insertion_loss_db(state0),
-                                                 sparams.insertion_loss_db(state1)), label=corner)
-        match_axis.plot(frequency_ghz, np.maximum(sparams.match_db(state0),
-                                                  sparams.match_db(state1)), label=corner)
+        states = [sparams.read_state(folder, state) for state in (0, 1)]
+        frequency_ghz = states[0].f / 1e9
+
+        # transmission and match of each state, state 1 dashed
+        color = None
+        for state, network in enumerate(states):
+            style = {"linestyle": "--" if state else "-", "linewidth": 1.0}
+            line, = s21_axis.plot(frequency_ghz, sparams.db(network.s[:, 1, 0]), color=color,
+                                  label=corner if state == 0 else None, **style)
+            color = line.get_color()
+            s11_axis.plot(frequency_ghz, sparams.db(network.s[:, 0, 0]), color=color, **style)
+            s22_axis.plot(frequency_ghz, sparams.db(network.s[:, 1, 1]), color=color, **style)
+
+        # phase difference, S12 dotted
+        s21_phase, s12_phase = sparams.phase_difference_deg(*states)
+        phase_axis.plot(frequency_ghz, s21_phase, color=color, linewidth=1.0)
+        phase_axis.plot(frequency_ghz, s12_phase, color=color, linewidth=1.0, linestyle=":")
 
     # limits and band
     phase_axis.axhline(176, color="k", linestyle="--", linewidth=0.8)
     phase_axis.axhline(184, color="k", linestyle="--", linewidth=0.8)
-    loss_axis.axhline(3.5, color="k", linestyle="--", linewidth=0.8)
-    match_axis.axhline(-10, color="k", linestyle="--", linewidth=0.8)
-    for axis in (phase_axis, loss_axis, match_axis):
+    s21_axis.axhline(-3.5, color="k", linestyle="--", linewidth=0.8)
+    for axis in (s11_axis, s22_axis):
+        axis.axhline(-10, color="k", linestyle="--", linewidth=0.8)
+        axis.set_ylim(-40, 0)
+    for axis in axes.flat:
         axis.axvspan(0.5, 4.0, color="0.92")
         axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    s21_axis.set_ylim(-6, 0)
     phase_axis.set_ylim(170, 190)
-    phase_axis.set_ylabel("phase difference (deg),\nS21 solid, S12 dotted")
-    loss_axis.set_ylabel("insertion loss,\nworse state (dB)")
-    match_axis.set_ylabel("worst S11, S22 (dB)")
-    match_axis.set_xlabel("frequency (GHz)")
-    phase_axis.legend(fontsize=8, ncol=4)
-    figure.suptitle("bit180 S-parameters, extracted core", fontsize=10)
-    figure.text(0.01, 0.005, NOTE, fontsize=6)
-    figure.tight_layout()
+    s21_axis.set_ylabel("|S21| (dB)", fontsize=8)
+    phase_axis.set_ylabel("phase difference (deg)", fontsize=8)
+    s11_axis.set_ylabel("|S11| (dB)", fontsize=8)
+    s22_axis.set_ylabel("|S22| (dB)", fontsize=8)
+    for axis in (s11_axis, s22_axis):
+        axis.set_xlabel("frequency (GHz)", fontsize=8)
+    s21_axis.legend(fontsize=7, ncol=2)
+    figure.suptitle("bit180 S-parameters, extracted core: state 0 solid, state 1 dashed, "
+                    "S12 phase dotted", fontsize=8)
+    figure.text(0.01, 0.005, NOTE, fontsize=5)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(OUT / "sparam.png", dpi=90)
     print("plots: wrote doc/sparam.png")
+
+
+def sample_folders(bench, corner):
+    """Mismatch sample folders in sample order."""
+    folders = [folder for folder in (RUNS / bench).glob(f"{corner}_sample_*") if folder.is_dir()]
+    return sorted(folders, key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+
+
+def plot_mismatch():
+    folders = sample_folders("sparam", "tt")
+    if not folders:
+        print("plots: no sparam mismatch samples at tt, doc/phase_mismatch.png not written")
+        return
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    deviation = 1.0
+    for folder in folders:
+        state0, state1 = (sparams.read_state(folder, state) for state in (0, 1))
+        s21_phase, s12_phase = sparams.phase_difference_deg(state0, state1)
+        frequency_ghz = state0.f / 1e9
+        band = sparams.band_mask(state0.f)
+        deviation = max(deviation, np.abs(np.concatenate([s21_phase[band], s12_phase[band]]) - 180).max())
+        axis.plot(frequency_ghz, s21_phase, color="tab:blue", linewidth=0.6, alpha=0.6)
+        axis.plot(frequency_ghz, s12_phase, color="tab:orange", linewidth=0.6, alpha=0.6)
+    axis.plot([], [], color="tab:blue", label="S21")
+    axis.plot([], [], color="tab:orange", label="S12")
+
+    axis.axvspan(0.5, 4.0, color="0.92")
+    axis.set_ylim(180 - np.ceil(deviation), 180 + np.ceil(deviation))
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("phase difference (deg)")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.suptitle(f"Phase difference of {len(folders)} mismatch samples at tt, extracted core "
+                    "(limit 176 to 184 deg)", fontsize=9)
+    figure.text(0.01, 0.005, NOTE, fontsize=5)
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(OUT / "phase_mismatch.png", dpi=90)
+    print(f"plots: wrote doc/phase_mismatch.png from {len(folders)} samples")
 
 
 def plot_startup():
@@ -85,4 +138,5 @@ def plot_startup():
 
 
 plot_sparam()
+plot_mismatch()
 plot_startup()

@@ -1,0 +1,1 @@
+* lattice_core, extracted by Magic
