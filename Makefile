@@ -108,3 +108,8 @@ record-population: $(RECORDS)/arms.stamp
 
 record-q: $(RECORDS)/model.stamp
 	$(VENV)/bin/python scripts/record_q.py
+
+# Datasheet from the last sign-off runs and the records, outside CI
+.PHONY: datasheet
+datasheet: plots
+	$(VENV)/bin/python scripts/datasheet.py
