@@ -19,7 +19,8 @@ from bit180model.errors import ModelError  # noqa: E402
 TARGET = "record-spur"
 CARRIER_HZ = 2.4e9
 RIPPLE_VPP = 0.1
-RIPPLE_RANGE_HZ = (1e6, 300e6)
+# The range reaches below 1 MHz because the regulator's rejection is least near 200 kHz
+RIPPLE_RANGE_HZ = (10e3, 300e6)
 RIPPLE_HZ = 20e6
 STATE = 0
 COLUMNS = ("corner", "ripple_mhz", "source", "spur_dbc", "status", "reason")
@@ -30,13 +31,15 @@ def status(value):
 
 
 def model_spur(model):
-    """Model spur at the transfer points from 1 to 300 MHz, and at exactly 20 MHz."""
+    """Model spur at the transfer points from 10 kHz to 300 MHz, 20 MHz among them."""
     low, high = RIPPLE_RANGE_HZ
     inside = (model.transfer_frequency >= low * (1 - 1e-6)) & (model.transfer_frequency <= high * (1 + 1e-6))
     if not np.any(inside):
-        raise records.Failure("the supply transfer has no point from 1 to 300 MHz")
-    frequency = np.append(model.transfer_frequency[inside], RIPPLE_HZ)
-    transfer = np.append(model.transfer[inside], model.transfer_20mhz)
+        raise records.Failure("the supply transfer has no point from 10 kHz to 300 MHz")
+    frequency, transfer = model.transfer_frequency[inside], model.transfer[inside]
+    if not np.any(np.abs(frequency - RIPPLE_HZ) <= 1e-6 * RIPPLE_HZ):
+        frequency = np.append(frequency, RIPPLE_HZ)
+        transfer = np.append(transfer, model.transfer_20mhz)
     order = np.argsort(frequency, kind="stable")
     try:
         values = spur.spur_dbc(model.lattice, CARRIER_HZ, STATE, model.ron_slope, transfer[order],
@@ -108,8 +111,10 @@ def main(argv=None):
         model = [float(row["spur_dbc"]) for row in found if row["source"] == "model"]
         at_20 = next(row["spur_dbc"] for row in found if row["source"] == "model"
                      and float(row["ripple_mhz"]) == RIPPLE_HZ / 1e6)
+        peak = max((row for row in found if row["source"] == "model"), key=lambda row: float(row["spur_dbc"]))
         records.progress(TARGET, f"{corner}: {at_20} dBc at 20 MHz (transistors {found[-1]['spur_dbc']} dBc), "
-                         f"{min(model):.2f} to {max(model):.2f} dBc from 1 to 300 MHz")
+                         f"{min(model):.2f} to {max(model):.2f} dBc from 10 kHz to 300 MHz, "
+                         f"highest at {float(peak['ripple_mhz']) * 1e3:g} kHz")
 
     # Write the CSV and the plot
     runs = f"signoff sim {records.CONFIG} model at {', '.join(records.CORNERS)}, in {records.shown(args.runs)}."
@@ -119,7 +124,7 @@ def main(argv=None):
         "except rows of source transistors, which are the whole bit's ripple transient at 20 MHz.",
         "none, the corner runs draw no mismatch.",
         [f"Carrier 2.4 GHz in the reference state, 100 mVpp ripple on VDD, limit {records.SPUR_LIMIT_DBC:g} dBc. "
-         "Model rows are the transfer points of the run from 1 to 300 MHz and 20 MHz itself."])
+         "Model rows are the transfer points of the run from 10 kHz to 300 MHz, 20 MHz among them."])
     args.out.mkdir(parents=True, exist_ok=True)
     records.write_csv(args.out / "spur_vs_ripple.csv", head, COLUMNS, rows)
     plot(rows, failed, args.out / "spur_vs_ripple.png")

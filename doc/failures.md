@@ -86,6 +86,25 @@ zero drain-source voltage. That figure can no longer be checked, because
 `signoff sim signoff/bit180.toml sparam --corner ss_hot --samples 0` now gives
 180.000 degrees.
 
+On the extracted core the artefact moved to ss_hot, where it now sets the worst
+phase difference and imbalance of the whole sign-off. The sparam decks of the tt and
+ss_hot runs of `signoff run signoff/bit180.toml` were copied with 1 pV of DC on both
+port 1 sources (V1P, V1N) and run in plain ngspice with `ngbehavior=hsa`:
+
+| Extracted core, 0.5 to 4 GHz | Phase difference | Imbalance |
+|---|---|---|
+| ss_hot, as signed off | 179.96 to 180.88 deg | 0.116 dB |
+| ss_hot, 1 pV on port 1 | 179.88 to 180.17 deg | 0.007 dB |
+| tt, as signed off | 179.88 to 180.00 deg | 0.018 dB |
+| tt, 1 pV on port 1 | 180.00 to 180.02 deg | 0.001 dB |
+
+So about 0.7 degrees and 0.11 dB of the ss_hot figures are the artefact. They still
+stand as the signed-off figures, because the benches keep zero DC on the ports. The
+same artefact makes the phase difference fall to 168.4 degrees near 5.15 GHz at
+ss_hot (worst of S21 and S12), out of band, where the L arm resonates at that corner.
+With 1 pV on port 1 the ss_hot deck gives 179.81 to 180.28 degrees from 0.1 to
+6 GHz.
+
 Over mismatch, `signoff sim signoff/bit180.toml sparam --corner tt -j 3` (30
 samples) gives a phase difference of 179.74 to 180.30 degrees over S21 and S12, and
 179.81 to 180.20 degrees from S21 alone. A spread of 179.4 to 180.6 degrees quoted
