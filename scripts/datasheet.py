@@ -447,36 +447,54 @@ def spur_text(record, limit):
             f"at {' and '.join(f'{frequency:.3g}' for frequency in frequencies)} MHz over the corners.")
 
 
-def spur_peak_mhz(record):
+def ripple_guidance(record, limit):
+    """Where the model's spur for 100 mVpp passes the limit, and the ripple that keeps it under."""
     model = [row for row in record.rows if record.column(row, "source") == "model"]
-    return record.number(max(model, key=lambda row: record.number(row, "spur_dbc")), "ripple_mhz")
+    bound = float(limit["max"])
+    over = sorted(record.number(row, "ripple_mhz") for row in model if record.number(row, "spur_dbc") > bound)
+    worst = max(model, key=lambda row: record.number(row, "spur_dbc"))
+    if not over:
+        return (f"The model's spur stays below {bound:g} dBc for 100 mVpp at every ripple frequency of the record.")
+    allowed = 100 * 10 ** ((bound - record.number(worst, "spur_dbc")) / 20)
+    return (f"The regulator rejects least near {record.number(worst, 'ripple_mhz') * 1e3:.3g} kHz, where the "
+            f"model's spur for 100 mVpp reaches {number(record.number(worst, 'spur_dbc'))} dBc "
+            f"({record.column(worst, 'corner')}). From {over[0] * 1e3:.3g} to {over[-1] * 1e3:.3g} kHz it is above "
+            f"the {bound:g} dBc that the specification sets at 20 MHz, so keep supply ripple in that range below "
+            f"{allowed:.0f} mVpp.")
 
 
 def population_text(record):
-    """Quote the shares within the limits by the record's own names.
+    """Model population: its range, its shares within the limits, and the transistor samples beside it."""
+    def value(section, name, statistic, source):
+        for row in record.rows:
+            if (record.column(row, "section"), record.column(row, "name"), record.column(row, "statistic"),
+                    record.column(row, "source")) == (section, name, statistic, source):
+                return record.number(row, "value")
+        raise DatasheetError(f"{shown(record.path)}: no row {section}, {name}, {statistic}, {source}")
 
-    The record's columns are read loosely: any row with a cell that names a
-    share is quoted with the first number in it.
-    """
-    quoted = []
-    for row in record.rows:
-        cells = [(key, (text or "").strip()) for key, text in row.items() if key]
-        names = [text for _, text in cells if "share" in text.lower() or "within" in text.lower()]
-        if not names:
-            continue
-        name = max(names, key=len)
-        numbers = []
-        for _, text in cells:
-            try:
-                numbers.append(float(text))
-            except ValueError:
-                pass
-        if not numbers:
-            raise DatasheetError(f"{shown(record.path)}: the row '{name}' holds no number")
-        quoted.append(f"{name} = {numbers[0]:g}")
-    if not quoted:
-        raise DatasheetError(f"{shown(record.path)}: no row names a share within the limits")
-    return "Its shares of samples within the limits are " + " and ".join(quoted) + "."
+    shares = [row for row in record.rows if record.column(row, "section") == "share"]
+    if not shares:
+        raise DatasheetError(f"{shown(record.path)}: no share within the limits")
+    def share_name(name):
+        match = re.fullmatch(r"phase_diff_within_([\d.]+)_([\d.]+)_deg", name)
+        if match:
+            return f"with a phase difference within {match[1]} to {match[2]} degrees"
+        match = re.fullmatch(r"imbalance_within_([\d.]+)_db", name)
+        if match:
+            return f"with an imbalance within {match[1]} dB"
+        return name.replace("_", " ")
+
+    share_text = " and ".join(f"{100 * record.number(row, 'value'):g} % {share_name(record.column(row, 'name'))}"
+                              for row in shares)
+    return (f"The model's phase difference over the population runs from "
+            f"{number(value('population', 'phase_diff_lowest_deg', 'least', 'model'))} to "
+            f"{number(value('population', 'phase_diff_highest_deg', 'greatest', 'model'))} degrees, with a sigma "
+            f"of {number(value('population', 'phase_diff_highest_deg', 'sigma', 'model'))} degrees, mostly from "
+            f"the 1 % inductor tolerance, and its imbalance is at most "
+            f"{number(value('population', 'imbalance_db', 'greatest', 'model'))} dB. The shares of samples are "
+            f"{share_text}. The 30 transistor samples themselves give "
+            f"{number(value('samples', 'phase_diff_lowest_deg', 'least', 'transistors'))} to "
+            f"{number(value('samples', 'phase_diff_highest_deg', 'greatest', 'transistors'))} degrees.")
 
 
 def q_points(record):
@@ -693,8 +711,11 @@ def write(root, runs, records_folder, out):
     add("The records are made outside CI by `make records`, and each is a CSV with its plot in doc/records.\n")
     add(f"Spur against ripple frequency (records/spur_vs_ripple.csv and .png). "
         f"{spur_text(records['spur_vs_ripple'], ripple)}\n")
-    add("Population (records/population.csv and .png). The arm spreads are fitted to the transistor mismatch "
-        f"samples and drawn over many model samples at {TYPICAL}. {population_text(records['population'])}\n")
+    add("Population (records/population.csv and .png), 10,000 model samples at "
+        f"{TYPICAL} with every arm element drawn on its own. The spread of each element is fitted so that the "
+        "model's spread of the phase difference and the imbalance at each frequency matches that of the 30 "
+        f"transistor mismatch samples of the core, and each inductor has a 1 % (one sigma) tolerance. "
+        f"{population_text(records['population'])}\n")
     add("Loss and match against inductor Q (records/loss_vs_q.csv and .png), from the model at each corner. "
         f"{q_limit_text(records['loss_vs_q'], spec_row(bit.config, 'insertion_loss'), spec_row(bit.config, 'return_loss'))}\n")
     add("Input P1dB over the corners (records/p1db.csv and .png), from the p1db bench on the extracted core. "
@@ -707,7 +728,7 @@ def write(root, runs, records_folder, out):
     add("You place the four inductors outside the switch core, 11.3 nH each with a Q of 10. The figures "
         "above include 30 fF of lead capacitance at each end of every inductor. A lower Q adds the inductor's "
         f"series resistance to the selected path of the arms. {q_cost_text(records['loss_vs_q'], NOMINAL_Q)} "
-        "The Records section gives the lowest Q that still meets the limits at every corner.\n")
+        "The Records section gives the loss and match from Q = 6 to 15 at every corner.\n")
     add("### RF ports\n")
     add("The RF ports are 100 ohm differential. A single-ended system needs a balun on each side, off chip or "
         "on your side of the ports, and the figures above assume ideal baluns (50 ohm a leg). Any imbalance "
@@ -717,13 +738,13 @@ def write(root, runs, records_folder, out):
     add(f"The phase is within 2 degrees of its final value at most {settle_figure.worst} after an edge of "
         f"STATE ({settle_figure.worst_place}), with STATE driven through 2 kohm with 100 ps edges as in the "
         "testbenches. STATE must swing from VSS to VDD. The first inverter of the driver runs from VREG, which "
-        "sits below VDD, and a STATE high that does not reach VREG leaves its PMOS partly on, so S1 is not "
+        "sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not "
         "pulled fully low and the driver draws current from VREG.\n")
     add("### Supply and reference\n")
     ripple_figure, startup_figure = by_name[ripple["name"]], by_name[startup["name"]]
     add(f"VDD is the shared digital supply. With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz "
-        f"carrier is at most {ripple_figure.worst} ({ripple_figure.worst_place}). The Records section "
-        f"gives the model's spur against ripple frequency, where it is largest at {spur_peak_mhz(records['spur_vs_ripple']):.3g} MHz. "
+        f"carrier is at most {ripple_figure.worst} ({ripple_figure.worst_place}). "
+        f"{ripple_guidance(records['spur_vs_ripple'], ripple)} "
         f"The supply current is {by_name[current['name']].typical} "
         f"{current.get('unit', '')} at {TYPICAL}. VREF is a high-impedance reference of {vref:g} V within "
         f"{vref_percent:g} %. Noise on VREF appears on VREG, multiplied by 7/6 within the regulator's loop "

@@ -42,6 +42,11 @@ estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V
 85 C) and ff_cold (1.98 V, -40 C), with vref moved by 2.5 % towards the side that
 hurts.
 
+The datasheet, doc/datasheet.md, gives every figure with its least, typical and
+greatest value over the corners, its source and its run, with the main curves and a
+guide to using the IP. `make datasheet` writes it from the last `make test` and the
+records.
+
 | Figure | Bench | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|---|---|
 | Phase difference, 0.5 to 4 GHz | sparam | 179.99 to 180.25 deg (tt) | 179.88 to 180.00 deg | 180.88 deg (ss_hot) | 176 to 184 deg |
@@ -210,6 +215,34 @@ adds beside each MIM.
 The model stays close to the transistors on every figure that symmetry does not fix
 (see the results table), so the records that need more runs than CI can afford are
 taken from it.
+
+## Records
+
+Records that need more runs than CI can afford are taken from the model and kept in
+doc/records/, each a CSV and a small PNG that name the command that made them.
+`make records` makes them all again.
+
+| Record | Target | Main result |
+|---|---|---|
+| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -88.4 to -90.8 dBc at 20 MHz, within 0.11 dB of the transistors' ripple transient at each corner. The spur is highest between 140 and 320 kHz, at -46.3 dBc (ss_hot) to -52.7 dBc (ff_cold). |
+| Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.60 to 181.17 deg and imbalance at most 0.071 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
+| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 2.99 dB of loss and -12.6 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.7 dB at ss_hot). |
+| Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.46 dBm (ss_hot) to 14.01 dBm (ss_cold) |
+
+The population draws every arm element on its own. Each element's spread is fitted so
+that the model's standard deviation of the phase difference and of the imbalance at
+each frequency best matches that of the 30 transistor mismatch samples of the core.
+The fitted model gives 0.024 to 0.088 degrees from 0.5 to 4 GHz against the samples'
+0.007 to 0.125 degrees (the record's check section). A per-arm fit of each sample was
+tried first, but its residual is as large as the mismatch itself, so it gave less than
+half of the samples' spread.
+
+The spur against ripple frequency shows where the regulator rejects least. Near
+200 kHz supply ripple reaches the on-gates almost unchanged (0.8 dB below the ripple
+at tt). With 100 mVpp the spur there exceeds the -55 dBc that the specification sets
+at 20 MHz, from about 45 to 500 kHz. The specification states its ripple at 20 MHz
+only, where the spur is 33 dB inside the limit. If your supply carries ripple between
+40 kHz and 600 kHz, keep it below 35 mVpp for a spur under -55 dBc at every corner.
 
 ## Using it
 
