@@ -71,6 +71,11 @@ records.
 | Model's spur, 100 mVpp at 20 MHz | model | | -89.2 dBc | -88.4 dBc (ss_hot) | at most -55 dBc |
 | Model's rejection from VDD to the on-gates at 20 MHz | model | | 40.7 dB | 38.1 dB (ff_cold) | at least 20 dB |
 
+The model rows come from the model bench of the same run and compare bit180model
+with the whole bit on the extracted core. About 0.7 degrees of the phase difference
+and 0.11 dB of the imbalance at ss_hot are a simulation artefact of the switches'
+zero drain-source voltage, which 1 pV of DC on a port removes (doc/failures.md).
+
 The regulator rows, the output error at ff, 85 C and 1.62 V and every model row but
 the phase difference are project rows. The output error at ff, 85 C and 1.62 V is a
 crossing of the specification's ranges. It is held on the ff_cold
@@ -253,7 +258,7 @@ limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNO
 OPEN means that everything that failed is on the pending list.
 
 Run every bench at the typical corner in one `signoff sim` and print its results
-table (about two minutes, most of it the model bench's ripple transient):
+table (about four minutes, most of it the p1db sweep and the model bench):
 
 ```
 make typical

@@ -2,8 +2,10 @@
 
 Each entry is a failure met while designing bit180, with its cause and its fix. Every
 figure names the run that gave it, and you can repeat a named `signoff sim` run from
-the project's root after `make setup`. All of them are on the schematic. A figure
-marked as from an earlier, unnamed run was not recorded and is kept for its history.
+the project's root after `make setup`. Figures before the core was drawn are on the
+schematic, and later ones say whether they come from the extracted core or the model.
+A figure marked as from an earlier, unnamed run was not recorded and is kept for its
+history.
 
 ## Switch on-resistance read low in plain decks
 
@@ -160,3 +162,29 @@ horizontal ones, so no two sides share a corner.
 With the met4 top plate 0.195 um inside the capm edge, Magic gave node B 3.9 fF of
 fringe capacitance to VSS from the plate's edge. The top plate now stays 2 um inside
 capm, so the met3 bottom plate shields its fringe, which takes 0.85 fF off node B.
+
+## Population spread from per-arm fits too small
+
+The first mismatch population took each arm element's spread from fits of all four
+arms to each of the 30 mismatch samples of the core (`python3 -m bit180model arms`
+under `make record-population`). Those fits leave a worst error of about 0.006 on the
+core's four-port S, which is as large as what mismatch does, so each sample's fit
+followed its own residual rather than its mismatch. The 30 fits gave the phase
+difference a sigma of 0.047 degrees without the inductor tolerance, against the
+samples' own 0.103 degrees, and their per-sample phase correlated with the samples'
+by only 0.33. A fit of each sample's difference from the nominal core left a
+residual of 0.004 and gave still less of the spread.
+The spreads are now fitted directly to the samples' variance of the phase difference
+and of the imbalance at each frequency (doc/records/population.csv, section check).
+
+## Regulator rejection least near 200 kHz
+
+The spur record (`make record-spur`, model with the transfer from the transistors'
+AC run, extracted core) shows supply ripple reaching the on-gates almost unchanged
+near 200 kHz, 0.8 dB below the ripple at tt. Below that frequency the regulator's
+loop corrects the ripple, and above it the output capacitor and the capacitor from
+the pass gate to VDD filter it, which gives 38 to 43 dB at 20 MHz. With 100 mVpp the
+model's spur exceeds -55 dBc from about 45 to 500 kHz, up to -46.3 dBc at 141 kHz at
+ss_hot. The specification sets its ripple at 20 MHz, where every row holds with
+33 dB to spare, so nothing is changed in this design. The datasheet states the
+ripple that keeps the spur under -55 dBc in that range (37 mVpp).
