@@ -195,10 +195,7 @@ def plot(lowest, highest, imbalance, transistors, failed, path):
         axis.grid(True, linewidth=0.3)
     figure.suptitle(f"Model mismatch population at tt, {len(lowest) if lowest is not None else 0:,} samples, "
                     f"with the {len(transistors)} transistor samples", fontsize=9)
-    records.figure_note(figure, TARGET, failed)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    records.save_figure(figure, path, TARGET, failed)
 
 
 def main(argv=None):

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 # Loss and match against inductor Q
 
-import argparse
 import sys
 import time
 from dataclasses import replace
-from pathlib import Path
 
 import matplotlib
 
@@ -82,17 +80,11 @@ def plot(rows, failed, path):
     loss_axis.set_ylim(bottom=min(1.0, loss_axis.get_ylim()[0]), top=max(3.8, loss_axis.get_ylim()[1]))
     loss_axis.legend(fontsize=7, ncol=2, loc="lower left")
     figure.suptitle("Model loss and match over 0.5 to 4 GHz against inductor Q", fontsize=9)
-    records.figure_note(figure, TARGET, failed)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    records.save_figure(figure, path, TARGET, failed)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Model loss and match against inductor Q at every corner.")
-    parser.add_argument("--runs", type=Path, default=records.MODEL_RUNS, help="model bench runs")
-    parser.add_argument("--out", type=Path, default=records.DOC, help="folder for the CSV and the plot")
-    args = parser.parse_args(argv)
+    args = records.corner_arguments("Model loss and match against inductor Q at every corner.", argv)
     start = time.monotonic()
 
     rows, failed = [], []

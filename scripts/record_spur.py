@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 # Spur against ripple frequency
 
-import argparse
 import sys
 import time
-from pathlib import Path
 
 import matplotlib
 
@@ -85,17 +83,11 @@ def plot(rows, failed, path):
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7)
     axis.set_title("Spur with 100 mVpp on VDD, 2.4 GHz carrier, reference state", fontsize=9)
-    records.figure_note(figure, TARGET, failed)
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
+    records.save_figure(figure, path, TARGET, failed)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Model spur against ripple frequency at every corner.")
-    parser.add_argument("--runs", type=Path, default=records.MODEL_RUNS, help="model bench runs")
-    parser.add_argument("--out", type=Path, default=records.DOC, help="folder for the CSV and the plot")
-    args = parser.parse_args(argv)
+    args = records.corner_arguments("Model spur against ripple frequency at every corner.", argv)
     start = time.monotonic()
 
     rows, failed = [], []

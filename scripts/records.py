@@ -230,6 +230,26 @@ def figure_note(figure, target, failed=()):
     figure.text(0.01, 0.01, text, fontsize=6, color="0.3")
 
 
+def save_figure(figure, path, target, failed=()):
+    """Footnote, layout and a 100 dpi PNG."""
+    import matplotlib.pyplot as plt
+
+    figure_note(figure, target, failed)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+def corner_arguments(description, argv):
+    """Command line of a record made from the model runs at the four corners."""
+    import argparse
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--runs", type=Path, default=MODEL_RUNS, help="model bench runs")
+    parser.add_argument("--out", type=Path, default=DOC, help="folder for the CSV and the plot")
+    return parser.parse_args(argv)
+
+
 def shown(path):
     """A path as the reader would type it, from the project's root where it lies inside."""
     path = Path(path).resolve()
