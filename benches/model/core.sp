@@ -4,7 +4,9 @@ bit180 model block: switch core with its inductors, four ports
 .include @NETLIST@
 .include @ROOT@/circuits/inductor_q10.spice
 
-* gate drive from the drivers on a fixed VREG
+* gate drive from the drivers
+* VREG is a source at the regulator's own output from the supply run, so that the
+* on-gates can be stepped by a few millivolts for dRon/dVg.
 VREG vreg 0 dc @VGATE@
 VSTATE state_src 0 dc 0
 RSTATE state_src state 2k
