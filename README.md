@@ -131,13 +131,16 @@ The MIM capacitor is larger than the 1.13 pF that an ideal lattice with 11.3 nH
 needs, because the off switches, the junctions and the wiring lift the L arm's
 reactance near the top of the band. The inductor leads lie outside the core, so their
 estimates (30 fF at each end of every inductor) stay in the top level when the core
-is drawn. They cost about 1 dB of match at ss_hot.
+is drawn. They cost about 1 dB of match at ss_hot (schematic, in the run named in the
+design review, case S1).
 
 The mirror load and the pass device of the regulator are pfet_01v8_lvt, because
 pfet_01v8 needs more than 1.2 V of gate drive for a few microamperes at ss_cold. The
 15 pF from the pass gate to VDD keeps VREG from following the supply ramp past its
-target, and makes the pass gate follow supply ripple. The rejection from VDD to VREG
-at 20 MHz is 37 to 41 dB over the corners (from AC runs of the whole bit outside CI).
+target, and makes the pass gate follow supply ripple. The rejection from VDD to the
+gate of an on switch at 20 MHz is 38.1 to 42.9 dB over the corners, from the model
+bench's AC run of the whole bit on the extracted core in `signoff run
+signoff/bit180.toml`.
 
 ## Layout of the core
 
@@ -158,8 +161,9 @@ metal 4 at the same place in its arm's frame, and the inductor from it must retu
 to the RFOUT port that the arm serves (IND1 and IND4 to RFOUT_P, IND2 and IND3 to
 RFOUT_N). S1 and S2 run as two metal 2 rings inside a p-tap ring on VSS, and every
 IND pin crosses the same rings. The switch drains and sources are collected by metal
-1 lines across the fingers, because metal laid along every finger added 12 fF from
-drain to source and cost about 0.8 dB of match.
+1 lines across the fingers, because metal laid along every finger added 12.3 fF from
+drain to source and cost 0.56 dB of match at ss_hot (extracted core, in the core
+bench run named in doc/failures.md).
 
 | Net | Extracted capacitance to VSS |
 |---|---|
@@ -225,7 +229,9 @@ taken from it.
 
 Records that need more runs than CI can afford are taken from the model and kept in
 doc/records/, each a CSV and a small PNG that name the command that made them.
-`make records` makes them all again.
+`make records` makes them all again. Each figure below comes from the model that the
+target's own runs fit at each corner, except the transistor spur at 20 MHz and the
+P1dB, which come from the transistors with the extracted core in the same runs.
 
 | Record | Target | Main result |
 |---|---|---|
@@ -244,7 +250,8 @@ half of the samples' spread.
 
 The spur against ripple frequency shows where the regulator rejects least. Near
 200 kHz supply ripple reaches the on-gates almost unchanged (0.8 dB below the ripple
-at tt). With 100 mVpp the spur there exceeds the -55 dBc that the specification sets
+at tt, in the AC run of the whole bit that `make record-spur` makes through the model
+bench). With 100 mVpp the spur there exceeds the -55 dBc that the specification sets
 at 20 MHz, from about 45 to 500 kHz. The specification states its ripple at 20 MHz
 only, where the spur is 33 dB inside the limit. If your supply carries ripple between
 40 kHz and 600 kHz, keep it below 35 mVpp for a spur under -55 dBc at every corner.
@@ -314,6 +321,7 @@ applies to a copy of the project:
 | One arm's MIM drawn 2 um short | mim_short.patch | LVS in signoff/lattice_core.toml |
 | The regulator's output capacitor with its bottom plates on VDD | cout_plate.patch | model_rejection in signoff/bit180.toml |
 
-The last fault takes the model's rejection from VDD to the on-gates at 20 MHz from
-38 to 43 dB down to 1.2 to 1.7 dB at every corner, and the spur at 20 MHz up to
+Run on a patched copy with `signoff sim signoff/bit180.toml model` at the four
+corners, the last fault takes the model's rejection from VDD to the on-gates at 20 MHz
+from 38 to 43 dB down to 1.2 to 1.7 dB at every corner, and the spur at 20 MHz up to
 -47 to -53 dBc in both the model and the transistors (design review, case L3).
