@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import compression, demodulation, loopgain, sparams, spectrum, startup
+from . import compression, demodulation, loopgain, rejection, sparams, spectrum, startup, toggle
 from .errors import MeasurementError
 
 CARRIER_HZ = 2.4e9
@@ -37,6 +37,10 @@ def build_parser():
     # frequency domain
     benches.add_parser("sparam", parents=[common], help="phase difference, loss, imbalance and match")
     benches.add_parser("loopgain", parents=[common], help="regulator phase margin")
+    rejecting = benches.add_parser("rejection", parents=[common], help="supply rejection to the on-gates, both states")
+    rejecting.add_argument("--ratio", type=ratio, default=7 / 6, help="on-gate target over vref (default 7/6)")
+    rejecting.add_argument("--tolerance-pct", type=positive, default=2.0,
+                           help="greatest on-gate error at the operating point in %% (default 2)")
 
     # transient
     ripple = benches.add_parser("ripple", parents=[common], help="supply ripple spur")
@@ -55,6 +59,10 @@ def build_parser():
     start = benches.add_parser("startup", parents=[common], help="regulator start-up time and overshoot")
     start.add_argument("--ratio", type=ratio, default=7 / 6, help="target over final vref (default 7/6)")
     start.add_argument("--tolerance-pct", type=positive, default=2.0, help="settling band in %% (default 2)")
+
+    toggling = benches.add_parser("toggle", parents=[common], help="on-gate droop after each state edge")
+    toggling.add_argument("--ratio", type=ratio, default=7 / 6, help="target over vref (default 7/6)")
+    toggling.add_argument("--delay", type=positive, default=50e-9, help="sample after each edge in s (default 50e-9)")
 
     p1db = benches.add_parser("p1db", parents=[common], help="input 1 dB compression point")
     p1db.add_argument("--window", type=positive, default=10e-9, help="DFT window in s (default 10e-9)")
@@ -75,6 +83,10 @@ def measure(args, folder):
         return startup.measure(folder, args.ratio, args.tolerance_pct)
     if args.bench == "loopgain":
         return loopgain.measure(folder)
+    if args.bench == "rejection":
+        return rejection.measure(folder, args.ratio, args.tolerance_pct)
+    if args.bench == "toggle":
+        return toggle.measure(folder, args.ratio, args.delay)
     if args.bench == "p1db":
         return compression.measure(folder, args.carrier, args.window)
     raise MeasurementError(f"unknown bench {args.bench}")

@@ -18,12 +18,13 @@ from bit180meas.wrdata import read_wrdata
 from .errors import ModelError
 from .fit import fit_on_resistance, fit_per_arm, fit_symmetric
 from .lattice import admittance_from_single_ended, differential_from_admittance, differential_s
-from .spur import rejection_db, spur_dbc
+from .spur import rejection_db, spur_dbc, worst_spur
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 CARRIER_HZ = 2.4e9
 RIPPLE_HZ = 20e6
+RIPPLE_BAND_HZ = (10e3, 300e6)
 SPOT_HZ = (2.4e9, 4.0e9)
 GATE_STEP_V = 5e-3
 SPUR_WINDOW_S = 200e-9
@@ -208,17 +209,22 @@ def run(folder, tokens):
     # model figures and agreement
     agreement, reference, loss = compare(lattice, transistors)
     model_spur = float(spur_dbc(lattice, CARRIER_HZ, 0, ron_slope, transfer))
+    merged = transfer_record(spot_frequency, spot_transfer, sweep_frequency, sweep_transfer)
     result = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
         "lattice": lattice_dict(lattice),
         "ron_slope_ohm_per_v": ron_slope,
         "vreg_v": vreg,
         "block_fit_error": fit_error,
-        "transfer": transfer_record(spot_frequency, spot_transfer, sweep_frequency, sweep_transfer),
+        "transfer": merged,
         "transfer_20mhz": [transfer.real, transfer.imag],
         "transistor_spur_dbc": transistor_spur,
     }
     (folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
+
+    # find the worst spur from 10 kHz to 300 MHz in the merged sweeps
+    worst, worst_hz = worst_spur(lattice, CARRIER_HZ, 0, ron_slope, merged["frequency"],
+                                 np.asarray(merged["real"]) + 1j * np.asarray(merged["imag"]), *RIPPLE_BAND_HZ)
 
     return [
         ("agreement_deg", agreement),
@@ -226,6 +232,8 @@ def run(folder, tokens):
         ("loss_error_db", loss),
         ("spur_error_db", abs(model_spur - transistor_spur)),
         ("spur_dbc", model_spur),
+        ("spur_worst_dbc", worst),
+        ("spur_worst_khz", worst_hz / 1e3),
         ("rejection_db", float(rejection_db(transfer))),
         ("transistor_spur_dbc", transistor_spur),
         ("block_fit_error", fit_error),

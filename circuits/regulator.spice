@@ -16,30 +16,43 @@ XM5B NT NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 * The long, narrow input pair runs in strong inversion: its low gm keeps the
 * crossover down while the tail current still slews the gate quickly at start-up.
 * The mirror is low-threshold because pfet_01v8 needs over 1.2 V of gate drive for
-* a few uA at ss_cold, which VDD = 1.62 V cannot give.
-XM1 ND FB NT VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2 NG VREF NT VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM3 ND ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 NG ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* a few uA at ss_cold, which VDD = 1.62 V cannot give. It is wide and 2 um long
+* for a low saturation voltage, because at ff, 85 C and no load the pass gate sits
+* only 0.3 V below VDD. An 8/4 mirror fell out of saturation there and left VREG
+* 1.4 % low at 1.98 V.
+XM1 Y FB NT VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 X VREF NT VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3 ND ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM4 NG ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* cascodes of the input pair, gates on VREF
+* The compensation current enters at X, a low-impedance node set by VREF, so the
+* pass gate sees only the mirror and the cascode above the loop's crossover and
+* follows VDD. Miller feedback straight onto the gate made it swing against the
+* supply there and left 1 dB of rejection near 200 kHz. Low threshold leaves the
+* pair about 0.28 V of drain-source voltage at ss_cold.
+XMC1 ND VREF Y VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 NG VREF X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pass device
 * Low threshold, so 50 uA flows with 0.185 V of headroom at ss_cold while the gate
-* stays well above the amplifier's lowest output. The 1 um length keeps its leakage
-* at ff and 85 C below the divider current, which it would otherwise exceed with the
-* gate only 0.17 V below VDD. It idles at the divider current.
-XMP VREG NG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* stays well above the amplifier's lowest output. The 1.5 um length halves the
+* output conductance of a 1 um device, which sets the supply feedthrough near the
+* crossover at ss_cold, and keeps its leakage at ff and 85 C below the divider
+* current. It idles at the divider current.
+XMP VREG NG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* Miller compensation, 12 pF behind 30 kohm
-XRZ NG NZ VSS sky130_fd_pr__res_high_po w=0.35 l=29.4
-XCC1 NZ VREG sky130_fd_pr__cap_mim_m3_1 w=50 l=60
-XCC2 NZ VREG sky130_fd_pr__cap_mim_m3_1 w=50 l=60
+* compensation, 12 pF from VREG into the cascode source
+* The current buffer leaves no right-half-plane zero, so no nulling resistor.
+XCC1 X VREG sky130_fd_pr__cap_mim_m3_1 w=50 l=60
+XCC2 X VREG sky130_fd_pr__cap_mim_m3_1 w=50 l=60
 
-* gate to supply, 15 pF
+* gate to supply, 11 pF
 * This holds the pass gate near VDD while the supply ramps, which keeps VREG from
-* running past its target before the amplifier wakes. It also makes the gate follow
-* supply ripple, which adds about 7 dB of rejection at 20 MHz.
-XCF1 VDD NG sky130_fd_pr__cap_mim_m3_1 w=50 l=75
-XCF2 VDD NG sky130_fd_pr__cap_mim_m3_1 w=50 l=75
+* running past its target before the amplifier wakes (5.6 pF let it overshoot by
+* 133 mV at ss_hot), and keeps the gate on VDD above the crossover.
+XCF1 VDD NG sky130_fd_pr__cap_mim_m3_1 w=50 l=56
+XCF2 VDD NG sky130_fd_pr__cap_mim_m3_1 w=50 l=56
 
 * divider, seven equal 40 kohm units, tap at 6/7
 XRD1 VREG TAP VSS sky130_fd_pr__res_high_po w=0.35 l=39.2
@@ -50,13 +63,17 @@ XRD5 D4 D5 VSS sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD6 D5 D6 VSS sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD7 D6 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=39.2
 
-* output capacitor, 25 pF
+* output capacitor, 34 pF
+* Each STATE edge takes about 0.6 pC from it before the loop can answer. With
+* 25 pF the on-gates sat 1.5 % below target 50 ns after an edge at ff_cold.
 XCO1 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
 XCO2 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
 XCO3 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
+XCO4 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
 
 * wiring estimates
 CWG NG VSS 5f
+CWX X VSS 2f
 CWF FB VSS 2f
 
 .ends regulator

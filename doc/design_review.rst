@@ -6,6 +6,12 @@ Each finding below is a case that failed the plan, with its fix and the test or 
 that covers it. A second review of the plan added the case marked S1. The layout,
 model and crossing sections of the plan were reviewed again after the first cut, and
 that review and a review of the first cut's own results added the cases L1 to L5.
+The plan's steps past the specification (supply rejection at every frequency, the
+enable input, the drawn driver and regulator) were reviewed before that work and
+added E1 to E5. The regulator's new compensation, a route that the plan had not
+named, was reviewed by reading and by ngspice runs on the schematic at the corners
+and 48 crossings, which added D1 to D4. B9 comes from the review of the second
+landing.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +56,7 @@ that review and a review of the first cut's own results added the cases L1 to L5
      - Start-up is judged against the target (divider ratio times vref) and must
        hold to the end of a 20 us run. A run that never settles prints its length.
      - Measurement tests with a dead and a latched regulator waveform, and the
-       planted fault divider_tap (the input pair's gates swapped), which latches
+       planted fault input_pair_swap (the input pair's gates swapped), which latches
        VREG near ground and fails startup_time at every corner.
    * - R5
      - Symmetry fixes the phase difference at 180 degrees in both the model and the
@@ -200,3 +206,81 @@ that review and a review of the first cut's own results added the cases L1 to L5
      - sparam at every corner, core at tt, copies of the tt decks with a small DC
        offset on a port, and sparam at tt over 30 mismatch samples, each named in
        Design failures.
+   * - B9
+     - The planted fault named divider_tap swaps the input pair's gates.
+     - minor
+     - It is renamed input_pair_swap.
+     - signoff/bit180.toml, fault input_pair_swap.
+   * - E1
+     - supply_rejection could not pass by the plan's routes. More capacitance from the
+       pass gate to VDD gave 0.85, 0.78 and 2.19 dB near 200 kHz for 15, 60 and
+       240 pF, and a plain filter on the drivers' supply drops too much at the update
+       rate.
+     - serious
+     - The compensation capacitor goes into the source of a cascode of the input
+       pair instead of onto the pass gate, which then follows VDD above the crossover
+       (Design failures, section "Regulator rejection least near 200 kHz"). The
+       drivers stay on VREG, so no gate drive is lost.
+     - Rows supply_rejection, spur_every_frequency and toggle_droop at every corner,
+       the rejection and toggle benches at the crossings (doc/crossings.md), and the
+       planted fault cc_on_gate, which fails supply_rejection.
+   * - E2
+     - A wake time measured against the on-gate's own final value passes a
+       regulator that never wakes.
+     - serious
+     - The wake is measured against 7/6 vref to the end of a run of at least 20 us.
+     - Not built yet. The enable input stands in signoff/pending.
+   * - E3
+     - The planned driver fault (S2's pull-down left off the enable) cannot fail
+       isolation, because VREG is 0 V with EN low.
+     - serious
+     - The fault is aimed at disable_time, entered from STATE = 1.
+     - Not built yet. The enable fault stands in signoff/pending.
+   * - E4
+     - Once the driver and regulator are drawn, a schematic patch reaches no
+       simulation, so the circuit faults escape.
+     - serious
+     - From the drawing on, each circuit fault patches the schematic and the layout
+       script together.
+     - Not built yet. The drawn driver and regulator stand in signoff/pending.
+   * - E5
+     - A function bench that walks from isolated back to enabled runs a wake with the
+       carrier on, over a million time points.
+     - serious
+     - The function walk ends at isolated, and the wake bench has no carrier.
+     - Not built yet. The enable input stands in signoff/pending.
+   * - D1
+     - At ff, 85 C and 1.98 V with no load the output error was 1.37 % (vref 1.17 V)
+       and 1.31 % (vref 1.23 V), because the mirror's output device fell out of
+       saturation. The project row ran this crossing only at 1.62 V. The as-built
+       regulator had the same fault (1.45 %).
+     - serious
+     - The mirror is 16/2 um instead of 8/4 um, and regulator_error_fast_hot runs at
+       both supply ends (Design failures, section "Output error at ff, 85 C and
+       1.98 V").
+     - Row regulator_error_fast_hot on ff_cold at 85 C, 1.62 and 1.98 V, both vref
+       tolerances, 0 and 50 uA.
+   * - D2
+     - The rejection rows are taken at the bit's own load, but a DC load on VREG puts
+       the pass device at ss_cold near the edge of saturation. At ss_cold the least
+       rejection was 25.6 dB at 10 uA, 16.7 dB at 25 uA and 9.6 dB at 50 uA.
+     - minor
+     - The datasheet states the rejection with the drivers' average current, and the
+       row also holds at 5 uA, eight times the current at the 1 MHz update rate that
+       the datasheet states.
+     - Row supply_rejection at iload 0 and 5 uA, every corner and every crossing.
+   * - D3
+     - The rejection bench had no check that the regulator regulates. With the input
+       pair swapped the regulator latches at 0 V and the rejection reads 90 to 103 dB.
+     - minor
+     - The bench prints the on-gates' operating point, and the measurement fails when
+       an on-gate is more than 2 % from 7/6 vref.
+     - Latched-regulator cases in tests/test_rejection.py, in both states.
+   * - D4
+     - A fast VREG discharge in a future sleep mode drives X below ground through the
+       compensation capacitor. With a 40/0.15 um pull-down, X reached -0.55 to
+       -0.65 V, which forward-biases its junctions.
+     - minor
+     - The sleep switches must discharge VREG slowly enough to keep X above ground.
+     - Not built yet. The enable input stands in signoff/pending.
+

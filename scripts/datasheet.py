@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import itertools
 import json
 import math
 import re
@@ -20,14 +21,25 @@ NOMINAL_Q = 10.0
 
 # Model bench figures by what they compare. The rejection is the AC transfer of
 # the whole bit from VDD to an on-gate, a transistor figure that the model uses.
+# Both spurs are the model's own, computed from that transfer at 20 MHz and at
+# every point from 10 kHz to 300 MHz.
 MODEL_SOURCES = {
     "agreement_deg": "model against {core}",
     "reference_phase_error_deg": "model against {core}",
     "loss_error_db": "model against {core}",
     "spur_error_db": "model against {core}",
     "spur_dbc": "model",
+    "spur_worst_dbc": "model",
     "rejection_db": "{core}",
 }
+
+# The rejection row's loads on VREG stand for the drivers' average current,
+# at this charge for each edge of STATE (benches/rejection.sp).
+EDGE_CHARGE_C = 0.6e-12
+
+STATE_PULSE = re.compile(r"^\s*vstate\s.*\bpulse\s*\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
+SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 STRETCH_NOTE = re.compile(r"stretch row (?P<row>\w+), (?P<status>met|unmet|not met)\b")
 SETTING_UNITS = {"iload": (1e6, "uA"), "temp": (1, "C"), "vdd": (1, "V"), "vref": (1, "V")}
@@ -55,8 +67,8 @@ DIAGRAM = """\
  VDD (shared digital)                      VREF
       |                                      |
  +----v--------------------------------------v----+
- | regulator: 5T OTA, PMOS pass device, divider,  |---- VREG, 7/6 of VREF
- | output capacitor                               |       |
+ | regulator: cascoded 5T OTA, PMOS pass device,  |---- VREG, 7/6 of VREF
+ | divider, output capacitor                      |       |
  +------------------------------------------------+       |
  STATE ---> gate_driver: INV1 -> S1, INV2 -> S2 <----------+
                   | S1, S2
@@ -307,6 +319,23 @@ def expected_values(run, row, values):
     if missing:
         raise DatasheetError(f"{shown(name)}: row {row['name']} has no value at {', '.join(missing)}")
 
+    # every corner holds every combination of the settings that the row lists
+    settings = {key: setting if isinstance(setting, list) else [setting] for key, setting in row.get("at", {}).items()}
+    for combination in itertools.product(*settings.values()):
+        wanted = dict(zip(settings, combination))
+        for corner in corners:
+            if not any(value.corner == corner and all(setting_matches(value, key, item) for key, item in wanted.items())
+                       for value in values):
+                listed = ", ".join(setting_text(key, item) for key, item in wanted.items())
+                raise DatasheetError(f"{shown(name)}: row {row['name']} has no value at {corner} with {listed}")
+
+
+def setting_matches(value, key, item):
+    try:
+        return float(value.settings[key]) == float(item)
+    except (KeyError, ValueError):
+        return False
+
 
 def row_source(run, row):
     bench, figure = row["figure"].split(".", 1)
@@ -337,6 +366,7 @@ def summarize(run, row, every):
     varying = [key for key in keys if len({value.settings.get(key) for value in values}) > 1]
     least = min(values, key=lambda value: value.value)
     greatest = max(values, key=lambda value: value.value)
+    worst = least if "min" in row and "max" not in row else greatest
     typical = [value.value for value in values if value.corner == TYPICAL]
     if not typical:
         typical_text = f"not run at {TYPICAL}"
@@ -357,8 +387,8 @@ def summarize(run, row, every):
         source=row_source(run, row),
         run=run.label,
         status=status_text(run, row),
-        worst=f"{number(greatest.value)} {row.get('unit', '')}".rstrip(),
-        worst_place=where_label(greatest, varying),
+        worst=f"{number(worst.value)} {row.get('unit', '')}".rstrip(),
+        worst_place=where_label(worst, varying),
     )
 
 
@@ -382,6 +412,71 @@ def area_figure(run):
     return Figure(name="area", about="Area of the drawn switch core", conditions="drawn core", least=area,
                   typical=area, greatest=area, limit="none", unit="um2", source="layout", run=run.label,
                   status="not judged")
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(text)
+    return float(match[1]) * SPICE_SCALES.get((match[2] or "").lower(), 1)
+
+
+def update_rate(run, row):
+    """State updates a second in the decks that the row's bench ran, two edges to each STATE period."""
+    bench = row["figure"].split(".", 1)[0]
+    corners = row.get("corners") or [corner["name"] for corner in run.config["corner"]]
+    rates = {}
+    for corner in corners:
+        deck = run.values_path.parent / bench / corner / "run.sp"
+        print(f"datasheet: reading {shown(deck)}")
+        if not deck.is_file():
+            raise DatasheetError(f"{shown(deck)}: not found, run `signoff run {run.label}` first")
+        match = STATE_PULSE.search(deck.read_text())
+        if not match:
+            raise DatasheetError(f"{shown(deck)}: no pulse on VSTATE")
+        fields = re.findall(r"\{[^}]*\}|[^\s,]+", match[1])
+        try:
+            period = spice_number(fields[6])
+        except (IndexError, ValueError):
+            raise DatasheetError(f"{shown(deck)}: the STATE pulse has no numeric period") from None
+        if not period > 0:
+            raise DatasheetError(f"{shown(deck)}: the STATE pulse has a period of {fields[6]}")
+        rates[corner] = 2 / period
+    if len(set(rates.values())) > 1:
+        listed = ", ".join(f"{corner} {rate / 1e6:g} MHz" for corner, rate in rates.items())
+        raise DatasheetError(f"row {row['name']}: the {bench} decks toggle STATE at different rates ({listed})")
+    return next(iter(rates.values()))
+
+
+def row_loads(row):
+    loads = row.get("at", {}).get("iload")
+    if loads is None:
+        raise DatasheetError(f"row {row['name']}: no iload setting")
+    return sorted(float(load) for load in (loads if isinstance(loads, list) else [loads]))
+
+
+def load_text(load):
+    return "no load on VREG" if load == 0 else f"{load * 1e6:g} uA drawn from VREG"
+
+
+def updates_text(rate):
+    return f"{rate / 1e6:.0f} million" if rate >= 1e6 else f"{rate:,.0f}"
+
+
+def rejection_text(run, row):
+    """Least rejection at each load on VREG, and the update rate that the largest load stands for."""
+    loads = row_loads(row)
+    parts = []
+    for load in loads:
+        values = [value for value in run.values[row["name"]] if setting_matches(value, "iload", load)]
+        least = min(values, key=lambda value: value.value)
+        parts.append(f"{number(least.value)} {row.get('unit', '')} ({least.corner}) with {load_text(load)}")
+    listed = parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
+    held = updates_text(loads[-1] / EDGE_CHARGE_C)
+    return (f"From 10 kHz to 300 MHz, the rejection from VDD to the gates of the on switches is at least {listed}, "
+            f"from the AC transfer of the whole bit in both states on the {run.core_source()}. The drivers draw "
+            f"{loads[-1] * 1e6:g} uA on average at {held} state updates a second, and the rejection is specified "
+            "only up to that load.")
 
 
 # Records
@@ -430,6 +525,10 @@ def read_record(records, name):
     return Record(name, path, comments, rows)
 
 
+def frequency_text(mhz):
+    return f"{mhz:.3g} MHz" if mhz >= 1 else f"{mhz * 1e3:.3g} kHz"
+
+
 def spur_text(record, limit):
     model = [row for row in record.rows if record.column(row, "source") == "model"]
     transistors = [row for row in record.rows if record.column(row, "source") == "transistors"]
@@ -439,9 +538,9 @@ def spur_text(record, limit):
     ripple = sorted(record.number(row, "ripple_mhz") for row in model)
     spurs = sorted(transistors, key=lambda row: record.number(row, "spur_dbc"))
     frequencies = sorted({record.number(row, "ripple_mhz") for row in transistors})
-    return (f"The model's spur at a 2.4 GHz carrier, for 100 mVpp of ripple from {ripple[0]:.3g} to "
-            f"{ripple[-1]:.3g} MHz, is at most {number(record.number(worst, 'spur_dbc'))} dBc "
-            f"({record.column(worst, 'corner')} at {record.number(worst, 'ripple_mhz'):.3g} MHz), against a "
+    return (f"The model's spur at a 2.4 GHz carrier, for 100 mVpp of ripple from {frequency_text(ripple[0])} to "
+            f"{frequency_text(ripple[-1])}, is at most {number(record.number(worst, 'spur_dbc'))} dBc "
+            f"({record.column(worst, 'corner')} at {frequency_text(record.number(worst, 'ripple_mhz'))}), against a "
             f"limit of {limit_text(limit)} dBc. The transistors give "
             f"{number(record.number(spurs[0], 'spur_dbc'))} to {number(record.number(spurs[-1], 'spur_dbc'))} dBc "
             f"at {' and '.join(f'{frequency:.3g}' for frequency in frequencies)} MHz over the corners.")
@@ -453,13 +552,18 @@ def ripple_guidance(record, limit):
     bound = float(limit["max"])
     over = sorted(record.number(row, "ripple_mhz") for row in model if record.number(row, "spur_dbc") > bound)
     worst = max(model, key=lambda row: record.number(row, "spur_dbc"))
+    ripple = sorted(record.number(row, "ripple_mhz") for row in model)
     if not over:
-        return (f"The model's spur stays below {bound:g} dBc for 100 mVpp at every ripple frequency of the record.")
+        return (f"In records/spur_vs_ripple.csv, the model's spur for 100 mVpp is highest near "
+                f"{frequency_text(record.number(worst, 'ripple_mhz'))}, at "
+                f"{number(record.number(worst, 'spur_dbc'))} dBc ({record.column(worst, 'corner')}), and stays "
+                f"below the {bound:g} dBc that the specification sets at 20 MHz at every ripple frequency from "
+                f"{frequency_text(ripple[0])} to {frequency_text(ripple[-1])}.")
     allowed = 100 * 10 ** ((bound - record.number(worst, "spur_dbc")) / 20)
-    return (f"The regulator rejects least near {record.number(worst, 'ripple_mhz') * 1e3:.3g} kHz, where the "
+    return (f"The regulator rejects least near {frequency_text(record.number(worst, 'ripple_mhz'))}, where the "
             f"model's spur for 100 mVpp reaches {number(record.number(worst, 'spur_dbc'))} dBc "
-            f"({record.column(worst, 'corner')}). From {over[0] * 1e3:.3g} to {over[-1] * 1e3:.3g} kHz it is above "
-            f"the {bound:g} dBc that the specification sets at 20 MHz, so keep supply ripple in that range below "
+            f"({record.column(worst, 'corner')}). From {frequency_text(over[0])} to {frequency_text(over[-1])} it is "
+            f"above the {bound:g} dBc that the specification sets at 20 MHz, so keep supply ripple in that range below "
             f"{allowed:.0f} mVpp.")
 
 
@@ -619,6 +723,9 @@ def write(root, runs, records_folder, out):
     ripple = spec_row(bit.config, "ripple_spur")
     current = spec_row(bit.config, "supply_current")
     startup = spec_row(bit.config, "startup_time")
+    rejection = spec_row(bit.config, "supply_rejection")
+    droop = spec_row(bit.config, "toggle_droop")
+    rate = update_rate(bit, droop)
 
     text = []
     add = text.append
@@ -658,6 +765,7 @@ def write(root, runs, records_folder, out):
         ["Temperature", f"{temp_low:g} to {temp_high:g} C"],
         ["VREF", f"{vref:g} V within {vref_percent:g} %"],
         ["STATE", "CMOS levels of VDD (low at VSS, high at VDD)"],
+        ["STATE update rate", f"up to {rate / 1e6:g} MHz, one update to each edge"],
         ["RF source and load", "100 ohm differential"],
         ["Inductors", "11.3 nH, Q = 10"],
     ]) + "\n")
@@ -686,8 +794,9 @@ def write(root, runs, records_folder, out):
     add("### Model of the lattice\n")
     add("bit180model is a lumped model of the lattice, which is fitted at each corner to block simulations of "
         "the extracted core with its inductors. The agreement rows compare it with the whole bit at the same "
-        "corner, in AC and in the ripple transient. The model's spur is its own figure, and the rejection is "
-        "the AC transfer of the whole bit from VDD to an on-gate, which the model takes as its input.\n")
+        "corner, in AC and in the ripple transient. The rejection is the AC transfer of the whole bit from VDD "
+        "to an on-gate, which the model takes from the transistors as its input. The model's spurs are its own "
+        "figures, which it computes from that transfer at 20 MHz and at every point from 10 kHz to 300 MHz.\n")
     add(figure_table(model) + "\n")
 
     add("## Main curves\n")
@@ -740,9 +849,16 @@ def write(root, runs, records_folder, out):
         "testbenches. STATE must swing from VSS to VDD. The first inverter of the driver runs from VREG, which "
         "sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not "
         "pulled fully low and the driver draws current from VREG.\n")
+    droop_figure = by_name[droop["name"]]
+    add(f"The bit is specified at up to {rate / 1e6:g} MHz of STATE updates, one update to each edge. At that "
+        f"rate the gate that an edge turns on is at most {droop_figure.worst} below its target of 7/6 of VREF "
+        f"50 ns after the edge ({droop_figure.worst_place}), over the ten edges of the toggle bench. Each edge "
+        "draws its charge from VREG, and faster updates load the regulator more. The supply rejection below holds "
+        f"up to {updates_text(row_loads(rejection)[-1] / EDGE_CHARGE_C)} updates a second.\n")
     add("### Supply and reference\n")
     ripple_figure, startup_figure = by_name[ripple["name"]], by_name[startup["name"]]
-    add(f"VDD is the shared digital supply. With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz "
+    add(f"VDD is the shared digital supply. {rejection_text(bit, rejection)}\n")
+    add(f"With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz "
         f"carrier is at most {ripple_figure.worst} ({ripple_figure.worst_place}). "
         f"{ripple_guidance(records['spur_vs_ripple'], ripple)} "
         f"The supply current is {by_name[current['name']].typical} "

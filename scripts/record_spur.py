@@ -31,23 +31,20 @@ def status(value):
 def model_spur(model):
     """Model spur at the transfer points from 10 kHz to 300 MHz, 20 MHz among them."""
     low, high = RIPPLE_RANGE_HZ
-    inside = (model.transfer_frequency >= low * (1 - 1e-6)) & (model.transfer_frequency <= high * (1 + 1e-6))
-    if not np.any(inside):
+    frequency, transfer = model.transfer_frequency, model.transfer
+    if not np.any(spur.in_band(frequency, low, high)):
         raise records.Failure("the supply transfer has no point from 10 kHz to 300 MHz")
-    frequency, transfer = model.transfer_frequency[inside], model.transfer[inside]
     if not np.any(np.abs(frequency - RIPPLE_HZ) <= 1e-6 * RIPPLE_HZ):
         frequency = np.append(frequency, RIPPLE_HZ)
         transfer = np.append(transfer, model.transfer_20mhz)
-    order = np.argsort(frequency, kind="stable")
     try:
-        values = spur.spur_dbc(model.lattice, CARRIER_HZ, STATE, model.ron_slope, transfer[order],
-                               amplitude=RIPPLE_VPP / 2)
+        frequency, values = spur.band_spur(model.lattice, CARRIER_HZ, STATE, model.ron_slope, frequency, transfer,
+                                           low, high, amplitude=RIPPLE_VPP / 2)
     except ModelError as error:
         raise records.Failure(str(error)) from None
-    values = np.atleast_1d(values)
     if not np.all(np.isfinite(values)):
         raise records.Failure("the model gives a spur that is not finite")
-    return frequency[order], values
+    return frequency, values
 
 
 def corner_rows(runs, corner):

@@ -27,12 +27,18 @@ EXPECTED = {
     "Regulator start-up time": ("2.48 (ff_cold)", "3.35", "4.72 (ss_hot)", "extracted core"),
     "Regulator phase margin": ("58.96 (tt, iload 0 uA)", "58.96 to 100.61", "102.34 (ff_cold, iload 50 uA)",
                                "extracted core"),
-    "Regulator error at ff, 85 C and 1.62 V": ("0.0184 (ff_cold, iload 50 uA, vref 1.23 V)", "not run at tt",
-                                               "0.873 (ff_cold, iload 0 uA, vref 1.17 V)", "extracted core"),
+    "Regulator error at ff and 85 C, both supply ends": ("0.0184 (ff_cold, iload 50 uA, vdd 1.62 V, vref 1.23 V)",
+                                                         "not run at tt",
+                                                         "0.912 (ff_cold, iload 0 uA, vdd 1.98 V, vref 1.17 V)",
+                                                         "extracted core"),
+    "Least rejection from VDD to an on-gate": ("31.20 (ss_hot, iload 5 uA)", "40.75 to 40.77",
+                                               "45.41 (ff_cold, iload 0 uA)", "extracted core"),
+    "On-gate droop after a STATE edge": ("1.03 (ss_hot)", "1.12", "1.21 (ff_cold)", "extracted core"),
     "Model against transistors, phase difference": ("0.05 (ff_cold)", "0.12", "0.31 (ss_hot)",
                                                     "model against extracted core"),
     "Model's spur": ("-88.00 (ff_cold)", "-86.50", "-85.20 (ss_hot)", "model"),
     "Model's rejection": ("37.20 (ss_hot)", "40.10", "41.30 (ff_cold)", "extracted core"),
+    "Model's worst spur": ("-97.06 (ff_cold)", "-89.25", "-88.24 (ss_hot)", "model"),
     "Phase difference of the core alone": ("179.71 (tt)", "179.71 to 180.01", "180.02 (ss_hot)", "extracted core"),
     "Area of the drawn switch core": ("13,642", "13,642", "13,642", "layout"),
 }
@@ -52,6 +58,30 @@ def generate(folder, out, capsys):
     if code:
         print(f"    refused: {captured.err.strip()}")
     return code, captured.err
+
+
+def replace_value(folder, row, where, value):
+    values = folder / "runs" / "bit180" / "spec" / "values.csv"
+    lines = values.read_text().splitlines()
+    prefix = f"{row},{where},"
+    found = [index for index, line in enumerate(lines) if line.startswith(prefix)]
+    assert len(found) == 1, f"no single value of {row} at {where} in the case"
+    unit = lines[found[0]].split(",")[3]
+    lines[found[0]] = f"{prefix}{value},{unit},schematic"
+    values.write_text("\n".join(lines) + "\n")
+
+
+def drop_lines(path, prefix):
+    lines = path.read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(prefix)]
+    assert len(kept) < len(lines), f"no line of {path.name} starts with {prefix}"
+    path.write_text("\n".join(kept) + "\n")
+
+
+def paragraph(text, start):
+    found = [block for block in text.split("\n\n") if block.startswith(start)]
+    assert len(found) == 1, f"no single paragraph starts with '{start}'"
+    return found[0]
 
 
 def table_rows(text):
@@ -86,15 +116,133 @@ def test_schematic_label_of_values_is_not_copied(tmp_path, capsys):
     assert "schematic" not in sources
 
 
-def test_missing_row_fails(tmp_path, capsys):
+def test_operating_text_of_state_and_supply(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(CASE, out, capsys)[0] == 0
+    text = out.read_text()
+    rate = table_rows(text)["STATE update rate"][1]
+    state = paragraph(text, "The bit is specified at up to")
+    supply = paragraph(text, "VDD is the shared digital supply.")
+    ripple = paragraph(text, "With 100 mVpp of ripple at 20 MHz")
+    print(f"    update rate: {rate}")
+    print(f"    STATE: {state}")
+    print(f"    supply: {supply}")
+    print(f"    ripple: {ripple}")
+    assert rate == "up to 1 MHz, one update to each edge"
+    assert "up to 1 MHz of STATE updates" in state
+    assert "at most 1.21 % below its target of 7/6 of VREF 50 ns after the edge (ff_cold)" in state
+    assert "holds up to 8 million updates a second" in state
+    assert "at least 40.77 dB (tt) with no load on VREG and 31.20 dB (ss_hot) with 5 uA drawn from VREG" in supply
+    assert "on the extracted core" in supply
+    assert "5 uA on average at 8 million state updates a second" in supply
+    assert ("the model's spur for 100 mVpp is highest near 300 MHz, at -78.90 dBc (ss_hot), and stays below "
+            "the -55 dBc that the specification sets at 20 MHz at every ripple frequency from 1 MHz to 300 MHz"
+            ) in ripple
+
+
+@pytest.mark.parametrize("first, second", [(31.2, 33.4), (33.4, 31.2)])
+def test_least_rejection_at_each_load(tmp_path, capsys, first, second):
     folder = case_copy(tmp_path)
-    values = folder / "runs" / "bit180" / "spec" / "values.csv"
-    lines = [line for line in values.read_text().splitlines() if not line.startswith("state_change,")]
-    values.write_text("\n".join(lines) + "\n")
+    replace_value(folder, "supply_rejection", "tt iload=5e-06", first)
+    replace_value(folder, "supply_rejection", "ss_hot iload=5e-06", second)
+    replace_value(folder, "supply_rejection", "ss_hot iload=0", 40.1)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    supply = paragraph(out.read_text(), "VDD is the shared digital supply.")
+    least, place = min((first, "tt"), (second, "ss_hot"))
+    print(f"    tt {first} dB, ss_hot {second} dB at 5 uA: {supply.split(', from')[0]}")
+    assert f"at least 40.10 dB (ss_hot) with no load on VREG and {least:.2f} dB ({place}) with 5 uA" in supply
+
+
+@pytest.mark.parametrize("first, second", [(1.35, 1.72), (1.72, 1.35)])
+def test_greatest_droop(tmp_path, capsys, first, second):
+    folder = case_copy(tmp_path)
+    replace_value(folder, "toggle_droop", "tt", first)
+    replace_value(folder, "toggle_droop", "ss_hot", second)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    state = paragraph(out.read_text(), "The bit is specified at up to")
+    greatest, place = max((first, "tt"), (second, "ss_hot"))
+    print(f"    tt {first} %, ss_hot {second} %: {state.split('. ')[1]}")
+    assert f"at most {greatest:.2f} % below its target of 7/6 of VREF 50 ns after the edge ({place})" in state
+
+
+@pytest.mark.parametrize("first, second", [(-70.5, -64.2), (-64.2, -70.5)])
+def test_highest_spur_of_the_record(tmp_path, capsys, first, second):
+    folder = case_copy(tmp_path)
+    record = folder / "records" / "spur_vs_ripple.csv"
+    text = record.read_text().replace("tt,300,model,-80.2", f"tt,300,model,{first}")
+    record.write_text(text.replace("ss_hot,1,model,-94.0", f"ss_hot,1,model,{second}"))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    ripple = paragraph(out.read_text(), "With 100 mVpp of ripple at 20 MHz")
+    highest, place = max((first, "tt at 300 MHz"), (second, "ss_hot at 1 MHz"))
+    corner, frequency = place.split(" at ")
+    print(f"    tt {first} dBc, ss_hot {second} dBc: {ripple.split('. ')[1]}")
+    assert f"highest near {frequency}, at {highest:.2f} dBc ({corner})" in ripple
+
+
+def test_spur_over_the_limit_gives_the_ripple_to_keep_under(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    record = folder / "records" / "spur_vs_ripple.csv"
+    text = record.read_text().replace("ss_hot,1,model,-94.0", "ss_hot,1,model,-50.0")
+    record.write_text(text.replace("tt,20,model,-86.5", "tt,20,model,-52.0"))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    ripple = paragraph(out.read_text(), "With 100 mVpp of ripple at 20 MHz")
+    print(f"    {ripple}")
+    assert "The regulator rejects least near 1 MHz, where the model's spur for 100 mVpp reaches -50.00 dBc" in ripple
+    assert "From 1 MHz to 20 MHz it is above the -55 dBc" in ripple
+    assert "below 56 mVpp" in ripple
+
+
+@pytest.mark.parametrize("row", ["state_change", "supply_rejection", "toggle_droop", "spur_every_frequency"])
+def test_missing_row_fails(tmp_path, capsys, row):
+    folder = case_copy(tmp_path)
+    drop_lines(folder / "runs" / "bit180" / "spec" / "values.csv", f"{row},")
     out = tmp_path / "datasheet.md"
     code, error = generate(folder, out, capsys)
-    assert code == 1 and "state_change" in error
+    assert code == 1 and row in error
     assert not out.exists()
+
+
+@pytest.mark.parametrize("row, where, setting", [
+    ("supply_rejection", "ss_hot iload=5e-06", "iload 5 uA"),
+    ("regulator_error_fast_hot", "ff_cold iload=0 temp=85 vdd=1.98", "vdd 1.98 V"),
+])
+def test_missing_setting_fails(tmp_path, capsys, row, where, setting):
+    folder = case_copy(tmp_path)
+    drop_lines(folder / "runs" / "bit180" / "spec" / "values.csv", f"{row},{where}")
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and row in error and setting in error
+    assert not out.exists()
+
+
+def test_unknown_model_figure_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    config = folder / "signoff" / "bit180.toml"
+    config.write_text(config.read_text().replace('"model.spur_worst_dbc"', '"model.spur_best_dbc"'))
+    code, error = generate(folder, tmp_path / "datasheet.md", capsys)
+    assert code == 1 and "no source is known for the model figure spur_best_dbc" in error
+
+
+def test_missing_toggle_deck_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    (folder / "runs" / "bit180" / "spec" / "toggle" / "ss_hot" / "run.sp").unlink()
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and "toggle/ss_hot/run.sp" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("period, message", [("1u", "different rates"), ("{2*1u}", "no numeric period")])
+def test_toggle_deck_without_one_rate_fails(tmp_path, capsys, period, message):
+    folder = case_copy(tmp_path)
+    deck = folder / "runs" / "bit180" / "spec" / "toggle" / "ff_cold" / "run.sp"
+    deck.write_text(deck.read_text().replace("{1u-100p} 2u 5)", f"{{1u-100p}} {period} 5)"))
+    code, error = generate(folder, tmp_path / "datasheet.md", capsys)
+    assert code == 1 and message in error
 
 
 def test_missing_corner_fails(tmp_path, capsys):

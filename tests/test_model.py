@@ -147,6 +147,72 @@ def test_spur_doubles_with_the_slope_and_the_ripple():
     assert twice_ripple - base == pytest.approx(20 * np.log10(2), abs=0.01)
 
 
+def ripple_sweeps(shape):
+    """The model bench's two supply sweeps of a transfer shape, merged as the bench merges them."""
+    sweep = np.logspace(4, 9, 101)
+    spot = np.linspace(10e6, 300e6, 30)
+    merged = bench.transfer_record(spot, shape(spot), sweep, shape(sweep))
+    return np.array(merged["frequency"]), np.array(merged["real"]) + 1j * np.array(merged["imag"])
+
+
+def bump(frequency, centre, height):
+    """A peak of the given height at centre, a tenth of a neper wide in frequency."""
+    return height / (1 + (np.log(frequency / centre) / 0.1) ** 2)
+
+
+def peaked_transfer(peaks):
+    """A flat 2 mV/V floor with a peak at each (centre, height), turned in phase with frequency."""
+    def shape(frequency):
+        magnitude = 0.002 + sum(bump(frequency, centre, height) for centre, height in peaks)
+        return magnitude * np.exp(-1j * frequency / 50e6)
+    return shape
+
+
+def test_worst_spur_is_the_spur_at_the_peak():
+    centre = 10 ** 5.3
+    frequency, transfer = ripple_sweeps(peaked_transfer([(centre, 0.05)]))
+    print(f"check: a 0.052 V/V peak at {centre / 1e3:.2f} kHz gives the worst spur there")
+    worst, worst_hz = spur.worst_spur(bare_lattice(), 2.4e9, 0, -25.0, frequency, transfer, 10e3, 300e6)
+    at_peak = spur.spur_dbc(bare_lattice(), 2.4e9, 0, -25.0, 0.052)
+    expected = closed_form_spur(-25.0, 0.052, 0.05)
+    print(f"worst {worst:.3f} dBc at {worst_hz / 1e3:.2f} kHz, spur_dbc at the peak {at_peak:.3f} dBc, "
+          f"closed form {expected:.3f} dBc")
+    assert worst_hz == pytest.approx(centre, rel=1e-9)
+    assert worst == pytest.approx(at_peak, abs=0.01)
+    assert worst == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("low_height, high_height", [(0.05, 0.03), (0.03, 0.05)])
+def test_worst_spur_picks_the_higher_peak(low_height, high_height):
+    low_centre, high_centre = 10 ** 4.5, 250e6
+    frequency, transfer = ripple_sweeps(peaked_transfer([(low_centre, low_height), (high_centre, high_height)]))
+    centre, height = (low_centre, low_height) if low_height > high_height else (high_centre, high_height)
+    print(f"check: peaks of {low_height} V/V at {low_centre / 1e3:.2f} kHz and {high_height} V/V at "
+          f"{high_centre / 1e6:g} MHz, the worst at {centre / 1e3:.2f} kHz")
+    worst, worst_hz = spur.worst_spur(KNOWN, 2.4e9, 0, -25.0, frequency, transfer, 10e3, 300e6)
+    expected = spur.spur_dbc(KNOWN, 2.4e9, 0, -25.0, 0.002 + height)
+    print(f"worst {worst:.3f} dBc at {worst_hz / 1e3:.2f} kHz, expected {expected:.3f} dBc")
+    assert worst_hz == pytest.approx(centre, rel=1e-9)
+    assert worst == pytest.approx(expected, abs=0.01)
+
+
+def test_worst_spur_leaves_out_points_beyond_the_band():
+    frequency = np.array([9.9e3, 10e3, 100e3, 1e6, 300e6, 301e6])
+    transfer = np.array([1.0, 0.01, 0.02, 0.01, 0.03j, 1.0])
+    print("check: 1 V/V at 9.9 kHz and at 301 MHz is left out, 0.03 V/V at 300 MHz is the worst")
+    worst, worst_hz = spur.worst_spur(KNOWN, 2.4e9, 0, -25.0, frequency, transfer, 10e3, 300e6)
+    print(f"worst {worst:.3f} dBc at {worst_hz / 1e3:g} kHz")
+    assert worst_hz == 300e6
+    assert worst == pytest.approx(spur.spur_dbc(KNOWN, 2.4e9, 0, -25.0, 0.03), abs=0.01)
+
+
+def test_worst_spur_takes_the_band_ends_within_1_ppm():
+    frequency = np.array([10e3 * (1 + 5e-7), 1e6, 300e6 * (1 - 5e-7)])
+    print("check: a sweep from 10 kHz to 300 MHz, each end 0.5 ppm inside, covers the band")
+    worst, worst_hz = spur.worst_spur(KNOWN, 2.4e9, 0, -25.0, frequency, np.array([0.02, 0.01, 0.01]), 10e3, 300e6)
+    assert worst_hz == frequency[0]
+
+
 def test_rejection_is_the_inverse_transfer():
     assert spur.rejection_db(0.01) == pytest.approx(40.0)
     assert spur.rejection_db(-0.1j) == pytest.approx(20.0)
@@ -186,6 +252,30 @@ def test_fit_rejects_a_value_that_is_not_finite():
 def test_rejection_of_zero_transfer_fails():
     with pytest.raises(ModelError, match="non-zero"):
         spur.rejection_db(0.0)
+
+
+@pytest.mark.parametrize("low, high", [(10e3 * (1 + 2e-6), 300e6), (20e3, 1e9), (10e3, 300e6 * (1 - 2e-6)),
+                                       (10e3, 290e6)])
+def test_worst_spur_of_a_short_sweep_fails(low, high):
+    frequency = np.geomspace(low, high, 41)
+    print(f"check: a transfer from {low / 1e3:.8g} kHz to {high / 1e6:.8g} MHz is refused")
+    with pytest.raises(ModelError, match="starts at|ends at"):
+        spur.worst_spur(KNOWN, 2.4e9, 0, -25.0, frequency, np.full(41, 0.01), 10e3, 300e6)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), complex(0, float("nan"))])
+def test_worst_spur_of_a_transfer_that_is_not_finite_fails(value):
+    frequency, transfer = ripple_sweeps(peaked_transfer([(1e6, 0.05)]))
+    transfer[20] = value
+    print(f"check: a transfer of {value} at {frequency[20] / 1e3:g} kHz is refused")
+    with pytest.raises(ModelError, match="not finite"):
+        spur.worst_spur(KNOWN, 2.4e9, 0, -25.0, frequency, transfer, 10e3, 300e6)
+
+
+def test_worst_spur_of_mismatched_arrays_fails():
+    print("check: 3 frequencies against 2 transfer points are refused")
+    with pytest.raises(ModelError, match="shape"):
+        spur.worst_spur(KNOWN, 2.4e9, 0, -25.0, [10e3, 1e6, 300e6], [0.01, 0.01], 10e3, 300e6)
 
 
 def test_block_file_missing_fails(tmp_path):

@@ -20,12 +20,34 @@ at = {iload = [0, 0.00005]}
 
 [[spec]]
 name = "regulator_error_fast_hot"
-about = "Regulator error at ff, 85 C and 1.62 V"
+about = "Regulator error at ff and 85 C, both supply ends"
 figure = "loopgain.vreg_error_pct"
 max = 1
 unit = "%"
 corners = ["ff_cold"]
-at = {temp = 85, vdd = 1.62, vref = [1.17, 1.23], iload = [0, 0.00005]}
+at = {temp = 85, vdd = [1.62, 1.98], vref = [1.17, 1.23], iload = [0, 0.00005]}
+
+[[spec]]
+name = "supply_rejection"
+about = "Least rejection from VDD to an on-gate"
+figure = "rejection.rejection_min_db"
+min = 20
+unit = "dB"
+at = {iload = [0, 5e-6]}
+
+[[spec]]
+name = "spur_every_frequency"
+about = "Model's worst spur"
+figure = "model.spur_worst_dbc"
+max = -55
+unit = "dBc"
+
+[[spec]]
+name = "toggle_droop"
+about = "On-gate droop after a STATE edge"
+figure = "toggle.droop_pct"
+max = 2
+unit = "%"
 
 [[spec]]
 name = "model_agreement"

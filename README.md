@@ -13,13 +13,18 @@ difference away from 180 degrees.
 Two CMOS inverters set the switch gates from STATE. They run from VREG, which a
 PMOS-pass regulator with a five-transistor OTA makes from the shared digital supply
 and a bench reference, so that supply ripple from nearby logic does not modulate the
-carrier.
+carrier. The OTA's input pair is cascoded, and the compensation capacitor feeds the
+cascode's source rather than the pass gate, so the pass gate follows VDD where the
+loop runs out of gain. Supply ripple from 10 kHz to 300 MHz reaches the switch
+gates at least 32 dB down at the four corners, with up to 8 million state updates a
+second.
 
 ```
  VDD 1.62-1.98 V (shared digital)      VREF 1.2 V (bench reference)
       |                                    |
  +----v------------------------------------v----+
- | regulator: 5T OTA, PMOS pass, divider, Cout  |---- VREG 1.4 V
+ | regulator: cascoded 5T OTA, PMOS pass,       |---- VREG 1.4 V
+ | divider, Cout                                |       |
  +----------------------------------------------+       |
  STATE ---> gate_driver: INV1 -> S1, INV2 -> S2 <-------+
                  | S1, S2
@@ -37,8 +42,8 @@ Every row of the specification is judged by `signoff run signoff/bit180.toml` wi
 switch core extracted from its layout (capacitance only) and the drivers and regulator
 as schematics. The extracted columns below come from that run. The schematic column
 comes from `signoff sim signoff/bit180.toml sparam ripple switching function idle
-loopgain startup p1db --schematic`, where the core is its schematic without wiring
-estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+loopgain startup toggle rejection p1db --schematic`, where the core is its schematic
+without wiring estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C) and ff_cold (1.98 V, -40 C), with vref moved by 2.5 % towards the side that
 hurts.
 
@@ -49,37 +54,45 @@ records.
 
 | Figure | Bench | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|---|---|
-| Phase difference, 0.5 to 4 GHz | sparam | 179.99 to 180.25 deg (tt) | 179.88 to 180.00 deg | 180.88 deg (ss_hot) | 176 to 184 deg |
-| Phase difference, 30 mismatch samples | sparam | 179.77 to 180.27 deg | 179.84 to 180.18 deg | | 176 to 184 deg |
-| Insertion loss, worse state | sparam | 2.68 dB (ss_hot) | 2.10 dB | 2.75 dB (ss_hot) | at most 3.5 dB |
-| Amplitude imbalance | sparam | 0.037 dB (tt) | 0.018 dB | 0.116 dB (ss_hot) | at most 0.5 dB |
-| S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -12.9 dB | -12.0 dB (ss_hot) | at most -10 dB |
-| Spur, 100 mVpp at 20 MHz on VDD | ripple | -88.3 dBc (ss_hot) | -89.1 dBc | -88.4 dBc (ss_hot) | at most -55 dBc |
-| State change to within 2 degrees | switching | 5.4 ns (ss_hot) | 6.0 ns | 7.5 ns (ss_cold) | at most 50 ns |
-| Carrier flip in transient | function | 180.02 deg (ss_hot) | 180.00 to 180.01 deg | 180.02 deg (ss_hot) | 176 to 184 deg |
+| Phase difference, 0.5 to 4 GHz | sparam | 179.97 to 180.03 deg (ss_cold) | 180.00 to 180.02 deg | 180.02 deg (tt) | 176 to 184 deg |
+| Phase difference, 30 mismatch samples | sparam | 179.98 to 180.23 deg | 179.85 to 180.18 deg | | 176 to 184 deg |
+| Insertion loss, worse state | sparam | 2.69 dB (ss_hot) | 2.11 dB | 2.75 dB (ss_hot) | at most 3.5 dB |
+| Amplitude imbalance | sparam | 0.004 dB (ss_cold) | 0.003 dB | 0.003 dB (tt) | at most 0.5 dB |
+| S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -12.9 dB | -12.1 dB (ss_hot) | at most -10 dB |
+| Spur, 100 mVpp at 20 MHz on VDD | ripple | -106.4 dBc (ss_hot) | -109.5 dBc | -106.5 dBc (ss_hot) | at most -55 dBc |
+| State change to within 2 degrees | switching | 5.4 ns (ss_hot) | 6.0 ns | 7.5 ns (ss_hot) | at most 50 ns |
+| Carrier flip in transient | function | 180.01 deg (ss_hot) | 180.00 to 180.01 deg | 180.01 deg (ss_hot) | 176 to 184 deg |
 | Supply current | idle | 15.4 uA (tt) | 15.4 uA | | at most 120 uA |
-| Regulator phase margin, 0 / 50 uA load | loopgain | 59.0 deg (tt, 0 uA) | 59.0 / 100.6 deg | 59.0 deg (tt, 0 uA) | at least 45 deg |
-| Regulator output error, 0 / 50 uA load | loopgain | 0.27 % (ss_hot) | 0.25 / 0.04 % | 0.27 % (ss_hot) | at most 1 % |
-| Regulator output error at ff, 85 C, 1.62 V | loopgain | 0.87 % (vref 1.17 V) | | 0.87 % (vref 1.17 V) | at most 1 % |
-| Start-up time to within 2 % | startup | 5.82 us (ss_cold) | 3.35 us | 5.82 us (ss_cold) | at most 10 us |
-| Start-up overshoot | startup | 10.6 mV (ss_hot) | 10.2 mV | 10.6 mV (ss_hot) | at most 100 mV |
-| Input P1dB (stretch) | p1db | 13.6 dBm (tt) | 13.2 dBm | | at least 6 dBm |
-| Model against transistors, phase difference at 2.4 GHz | model | | 0.005 deg | 0.21 deg (ss_hot) | at most 1 deg |
-| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.014 deg | 0.23 deg (ss_hot) | at most 1 deg |
-| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.031 dB | 0.083 dB (ss_hot) | at most 0.2 dB |
-| Model against transistors, 20 MHz spur | model | | 0.11 dB | 0.11 dB (tt) | at most 3 dB |
-| Model's spur, 100 mVpp at 20 MHz | model | | -89.2 dBc | -88.4 dBc (ss_hot) | at most -55 dBc |
-| Model's rejection from VDD to the on-gates at 20 MHz | model | | 40.7 dB | 38.1 dB (ff_cold) | at least 20 dB |
+| Regulator phase margin, 0 / 50 uA load | loopgain | 61.6 deg (ff_cold, 0 uA) | 63.7 / 88.0 deg | 61.6 deg (ff_cold, 0 uA) | at least 45 deg |
+| Regulator output error, 0 / 50 uA load | loopgain | 0.25 % (ss_hot, 50 uA) | 0.15 / 0.17 % | 0.25 % (ss_hot, 50 uA) | at most 1 % |
+| Regulator output error at ff and 85 C, 1.62 and 1.98 V | loopgain | 0.44 % (1.98 V, vref 1.17 V) | | 0.44 % (1.98 V, vref 1.17 V) | at most 1 % |
+| Start-up time to within 2 % | startup | 6.89 us (ss_hot) | 4.95 us | 6.88 us (ss_hot) | at most 10 us |
+| Start-up overshoot | startup | 4.5 mV (ff_cold) | 3.9 mV | 4.5 mV (ff_cold) | at most 100 mV |
+| Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 32.7 dB (ss_cold, 5 uA) | 40.8 / 40.7 dB | 32.7 dB (ss_cold, 5 uA) | at least 20 dB |
+| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.90 % (ff_cold) | 1.12 % | 1.21 % (ff_cold) | at most 2 % |
+| Input P1dB (stretch) | p1db | 13.5 dBm (tt) | 13.2 dBm | | at least 6 dBm |
+| Extracted core's phase difference from 180 degrees at 2.4 GHz | model | | 0.012 deg | 0.012 deg (tt) | at most 1 deg |
+| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.016 deg | 0.027 deg (ss_cold) | at most 1 deg |
+| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.019 dB | 0.020 dB (ff_cold) | at most 0.2 dB |
+| Model against transistors, 20 MHz spur | model | | 0.08 dB | 0.59 dB (ss_hot) | at most 3 dB |
+| Model's spur, 100 mVpp at 20 MHz | model | | -109.7 dBc | -107.1 dBc (ss_hot) | at most -55 dBc |
+| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -89.2 dBc | -88.2 dBc (ss_hot, 178 kHz) | at most -55 dBc |
+| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 61.2 dB | 61.2 dB (tt) | at least 20 dB |
 
 The model rows come from the model bench of the same run and compare bit180model
-with the whole bit on the extracted core. About 0.7 degrees of the phase difference
-and 0.11 dB of the imbalance at ss_hot are a simulation artefact of the switches'
-zero drain-source voltage, which 1 pV of DC on a port removes (doc/failures.md).
+with the whole bit on the extracted core. Earlier runs showed up to 0.7 degrees of
+phase difference and 0.11 dB of imbalance at ss_hot from the switches' zero
+drain-source voltage, a simulation artefact that 1 pV of DC on a port removes
+(doc/failures.md). It depends on residues of the operating point, and this run does
+not show it.
 
-The regulator rows, the output error at ff, 85 C and 1.62 V and every model row but
-the phase difference are project rows. The output error at ff, 85 C and 1.62 V is a
-crossing of the specification's ranges. It is held on the ff_cold
-corner with the temperature and supply moved, and with both vref tolerances.
+The regulator rows, the output error at ff and 85 C, the rejection, the droop and
+every model row but the phase difference are project rows. The output error at ff and
+85 C is a crossing of the specification's ranges. It is held on the ff_cold corner
+with the temperature and supply moved, at both supply ends and with both vref
+tolerances. The rejection is held with no load on VREG and with 5 uA, the drivers'
+average current at 8 million state updates a second. The droop toggles STATE ten
+times at the 1 MHz update rate that the datasheet states.
 
 The core alone is judged by `signoff run signoff/lattice_core.toml` at tt, ss_hot and
 ff_cold. It passes DRC in the kit's KLayout deck and in Magic's full rules with zero
@@ -102,9 +115,9 @@ signoff/bit180.toml, with the extracted core.
 Each block's shortest bench was also run at the crossings that the specification's
 ranges allow (slow and cold, fast and hot at low supply, and slow or fast transistors
 against the opposite passives). Every figure met its row, and doc/crossings.md lists
-them all. The thinnest margins there are the regulator's output error of 0.87 % at
-ff, 85 C and 1.62 V, and a match of -11.2 dB with slow transistors and low passives
-at 85 C.
+them all. The thinnest margins there are a match of -11.2 dB with slow transistors
+and low passives at 85 C, and a least rejection of 24.1 dB with 5 uA of load at ff,
+85 C, 1.62 V and vref 1.23 V.
 
 ## Ports
 
@@ -124,7 +137,7 @@ at 85 C.
 | lattice_core | circuits/lattice_core.spice, drawn by layout/lattice_core.py | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors and 75 kohm channel bias resistors |
 | inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.25 to 8 GHz (tests/test_inductor.py), a causal R-L network |
 | gate_driver | circuits/gate_driver.spice | two CMOS inverters on VREG |
-| regulator | circuits/regulator.spice | 5T OTA with an 8 uA tail, low-threshold PMOS pass device, 7-unit divider (VREG = 7/6 of VREF), 25 pF output capacitor, Miller compensation (12 pF behind 30 kohm) and 15 pF from the pass gate to VDD |
+| regulator | circuits/regulator.spice | 5T OTA with an 8 uA tail and a cascoded input pair, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), 34 pF output capacitor, 12 pF of compensation from VREG into the cascode source and 11 pF from the pass gate to VDD |
 | bit180 | circuits/bit180.spice | top level with the four inductors and the inductor-lead and wiring estimates between the blocks |
 
 The MIM capacitor is larger than the 1.13 pF that an ideal lattice with 11.3 nH
@@ -136,11 +149,17 @@ design review, case S1).
 
 The mirror load and the pass device of the regulator are pfet_01v8_lvt, because
 pfet_01v8 needs more than 1.2 V of gate drive for a few microamperes at ss_cold. The
-15 pF from the pass gate to VDD keeps VREG from following the supply ramp past its
-target, and makes the pass gate follow supply ripple. The rejection from VDD to the
-gate of an on switch at 20 MHz is 38.1 to 42.9 dB over the corners, from the model
-bench's AC run of the whole bit on the extracted core in `signoff run
-signoff/bit180.toml`.
+regulator's loop crosses over near 110 to 270 kHz. Near that frequency a Miller
+capacitor onto the pass gate drove the gate against the supply, and ripple reached
+the switch gates almost unchanged (doc/failures.md). The input pair now has
+low-threshold cascodes with their gates on VREF, and the 12 pF compensation
+capacitor feeds the source of the output-side cascode, a node that VREF holds. The
+pass gate then sees only the mirror, the cascode and the 11 pF to VDD, and follows
+the supply. The 11 pF also keeps VREG from following the supply ramp past its
+target. The 34 pF output capacitor carries the 0.6 pC that each STATE edge draws.
+The rejection from VDD to the gate of an on switch is 40.8 to 45.4 dB at its least
+from 10 kHz to 300 MHz, near 200 to 500 kHz, and 61.2 to 61.3 dB at 20 MHz (rejection
+and model benches of `signoff run signoff/bit180.toml`, extracted core).
 
 ## Layout of the core
 
@@ -206,20 +225,20 @@ runs through signoff's own header and cells:
 
 It then simulates the whole bit in AC at 2.4 and 4 GHz in both states and in the
 ripple transient of the reference state, and prints how far the model is from those
-runs. The fitted elements below come from `signoff sim signoff/bit180.toml model`
-at the four corners. C_MIM includes the 59 fF of metal 4 over metal 3 that Magic
+runs. The fitted elements below come from the model bench of `signoff run
+signoff/bit180.toml` at the four corners. C_MIM includes the 59 fF of metal 4 over metal 3 that Magic
 adds beside each MIM.
 
 | Element | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ron (ohm) | 14.24 | 12.76 | 18.96 | 9.84 |
-| dRon/dVg (ohm/V) | -14.9 | -13.8 | -21.0 | -10.3 |
+| Ron (ohm) | 14.26 | 12.77 | 19.00 | 9.86 |
+| dRon/dVg (ohm/V) | -14.8 | -13.8 | -20.1 | -10.3 |
 | Coff (fF) | 13.5 | 12.8 | 13.8 | 13.4 |
 | C_MIM (pF) | 1.758 | 1.966 | 1.965 | 1.562 |
-| C_a, C_b (fF) | 44.7, 59.5 | 47.9, 63.8 | 48.8, 63.8 | 38.4, 56.2 |
-| C_p_in, C_p_out (fF) | 174.1, 26.2 | 191.3, 25.2 | 203.8, 26.4 | 149.2, 21.6 |
-| VREG (V) | 1.4035 | 1.4372 | 1.3687 | 1.4381 |
-| Worst error of a fitted S entry | 0.0037 | 0.0032 | 0.0098 | 0.0036 |
+| C_a, C_b (fF) | 44.7, 59.5 | 47.9, 63.8 | 51.2, 64.1 | 38.4, 56.2 |
+| C_p_in, C_p_out (fF) | 174.6, 25.7 | 191.3, 25.3 | 196.2, 28.5 | 149.2, 21.6 |
+| VREG (V) | 1.4021 | 1.4361 | 1.3671 | 1.4369 |
+| Worst error of a fitted S entry | 0.0037 | 0.0032 | 0.0100 | 0.0036 |
 
 The model stays close to the transistors on every figure that symmetry does not fix
 (see the results table), so the records that need more runs than CI can afford are
@@ -235,26 +254,24 @@ P1dB, which come from the transistors with the extracted core in the same runs.
 
 | Record | Target | Main result |
 |---|---|---|
-| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -88.4 to -90.8 dBc at 20 MHz, within 0.11 dB of the transistors' ripple transient at each corner. The spur is highest between 140 and 320 kHz, at -46.3 dBc (ss_hot) to -52.7 dBc (ff_cold). |
+| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -107.1 to -112.9 dBc at 20 MHz, within 0.6 dB of the transistors' ripple transient at each corner. The spur is highest between 180 and 400 kHz, at -88.2 dBc (ss_hot) to -97.1 dBc (ff_cold). |
 | Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.60 to 181.17 deg and imbalance at most 0.071 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
-| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 2.99 dB of loss and -12.6 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.7 dB at ss_hot). |
+| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 2.99 dB of loss and -12.5 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.5 dB at ss_hot). |
 | Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.46 dBm (ss_hot) to 14.01 dBm (ss_cold) |
 
 The population draws every arm element on its own. Each element's spread is fitted so
 that the model's standard deviation of the phase difference and of the imbalance at
 each frequency best matches that of the 30 transistor mismatch samples of the core.
-The fitted model gives 0.024 to 0.088 degrees from 0.5 to 4 GHz against the samples'
-0.007 to 0.125 degrees (the record's check section). A per-arm fit of each sample was
+The fitted model gives 0.024 to 0.081 degrees from 0.5 to 4 GHz against the samples'
+0.008 to 0.108 degrees (the record's check section). A per-arm fit of each sample was
 tried first, but its residual is as large as the mismatch itself, so it gave less than
 half of the samples' spread.
 
-The spur against ripple frequency shows where the regulator rejects least. Near
-200 kHz supply ripple reaches the on-gates almost unchanged (0.8 dB below the ripple
-at tt, in the AC run of the whole bit that `make record-spur` makes through the model
-bench). With 100 mVpp the spur there exceeds the -55 dBc that the specification sets
-at 20 MHz, from about 45 to 500 kHz. The specification states its ripple at 20 MHz
-only, where the spur is 33 dB inside the limit. If your supply carries ripple between
-40 kHz and 600 kHz, keep it below 35 mVpp for a spur under -55 dBc at every corner.
+The spur against ripple frequency shows where the regulator rejects least. Near the
+loop's crossover, 180 to 400 kHz, the spur for 100 mVpp peaks at -88.2 dBc (ss_hot),
+33 dB inside the -55 dBc that the specification sets at 20 MHz. Below the crossover
+the loop corrects the ripple, and above it the output capacitor filters it while the
+pass gate follows VDD.
 
 ## Using it
 
@@ -309,19 +326,25 @@ of the angle.
 ## Open items
 
 signoff/pending lists every row that is not met and every part of the specification
-that is not built yet, and `make test` prints it at the end. Nothing stands in it
-now: every row of both configurations is met.
+that is not built yet, and `make test` prints it at the end. Every row of both
+configurations is met. The pending list holds the parts of the plan that come next:
+the enable input with its benches, rows and planted fault, and the drawn gate driver
+and regulator, each with its own configuration and LEF.
 
-Three planted faults are built, each a patch in tests/cases/faults/ that signoff
+Four planted faults are built, each a patch in tests/cases/faults/ that signoff
 applies to a copy of the project:
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| The regulator's input pair gates swapped, which latches VREG near ground | divider_tap.patch | startup_time in signoff/bit180.toml |
-| One arm's MIM drawn 2 um short | mim_short.patch | LVS in signoff/lattice_core.toml |
+| The regulator's input pair gates swapped, which latches VREG | input_pair_swap.patch | startup_time in signoff/bit180.toml |
+| The regulator's compensation capacitor on the pass gate instead of the cascode source | cc_on_gate.patch | supply_rejection in signoff/bit180.toml |
 | The regulator's output capacitor with its bottom plates on VDD | cout_plate.patch | model_rejection in signoff/bit180.toml |
+| One arm's MIM drawn 2 um short | mim_short.patch | LVS in signoff/lattice_core.toml |
 
-Run on a patched copy with `signoff sim signoff/bit180.toml model` at the four
-corners, the last fault takes the model's rejection from VDD to the on-gates at 20 MHz
-from 38 to 43 dB down to 1.2 to 1.7 dB at every corner, and the spur at 20 MHz up to
--47 to -53 dBc in both the model and the transistors (design review, case L3).
+In the faults check of `signoff run signoff/bit180.toml`, the swapped pair leaves
+VREG off its target for the whole 20 us start-up run at every corner, and the
+capacitor on the pass gate takes the least rejection to -0.3 to -1.0 dB. The output
+capacitor on VDD takes the transistors' rejection from VDD to the on-gates at 20 MHz
+from 61 dB down to 1.2 to 1.7 dB at every corner, the spur at 20 MHz up to -47.2 to
+-52.9 dBc in both the model and the transistors, and the model's worst spur from
+10 kHz to 300 MHz up to -45.7 dBc (ss_hot).

@@ -5,8 +5,9 @@ file, and run the target again after `make setup` to renew it.
 
 The locked corners pair slow transistors with high passives and fast transistors with low
 passives, each at one temperature and supply. The crossings below are the other combinations
-that the specification's ranges allow. Each block's shortest bench (loopgain and startup for
-the regulator, switching for the drivers, sparam for the core) runs once at each crossing
+that the specification's ranges allow. Each block's shortest benches (loopgain, startup and
+rejection for the regulator, switching and toggle for the drivers, sparam for the core) run
+once at each crossing
 through `signoff sim` with `--samples 0`, so no mismatch is drawn. The slow and cold crossing
 is the locked ss_cold corner, kept here so that the set is complete. vref is moved 2.5 % to
 the side that hurts, as at the locked corners. At fast and hot with low supply that side is
@@ -39,121 +40,169 @@ of the run (iload for loopgain), and is empty where the bench has none.
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.494 | at most 50 ns | state_change | extracted lattice_core | met |
-| startup | settle_us |  | 5.8157 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 3.5282 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 65.535 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 99.611 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.15363 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.0087964 | at most 1 % | regulator_error | extracted lattice_core | met |
+| switching | settle_ns |  | 7.4122 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.0634 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.0634 | no row | none |  | not judged |
+| startup | settle_us |  | 6.6329 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 1.4746 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 66.553 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.885 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.079589 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.16355 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 42.339 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 32.694 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_khz | iload=0 | 322.95 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0796 | no row | none |  | not judged |
+| rejection | rejection_min_khz | iload=5e-06 | 647.1 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0239 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.1064 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.1079 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
 | sparam | imbalance_db |  | 0.0007 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
-| sparam | match_db |  | -12.837 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | match_db |  | -12.836 | at most -10 dB | return_loss | extracted lattice_core | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -142.6 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6683 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.7764 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.6696 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.7775 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_high_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 4.6484 | at most 50 ns | state_change | extracted lattice_core | met |
-| startup | settle_us |  | 2.7138 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 15.449 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 67.119 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 92.617 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.78541 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.018385 | at most 1 % | regulator_error | extracted lattice_core | met |
-| sparam | phase_diff_deg |  | 179.98 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | phase_diff_deg |  | 180.08 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.2257 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
-| sparam | imbalance_db |  | 0.0146 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
-| sparam | match_db |  | -12.862 | at most -10 dB | return_loss | extracted lattice_core | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.41 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.9833 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.0657 | no row | none |  | not judged |
+| switching | settle_ns |  | 4.6758 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.1963 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.1963 | no row | none |  | not judged |
+| startup | settle_us |  | 5.2629 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 21.266 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 67.824 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.602 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.24632 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.29977 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 31.37 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 24.078 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_khz | iload=0 | 287.63 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.2477 | no row | none |  | not judged |
+| rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0899 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 179.7 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.2208 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.0403 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -12.98 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -137.39 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.9671 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.9984 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_low_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.167 | at most 50 ns | state_change | extracted lattice_core | met |
-| startup | settle_us |  | 2.5361 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 17.982 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 63.66 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 93.963 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.87315 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.047366 | at most 1 % | regulator_error | extracted lattice_core | met |
-| sparam | phase_diff_deg |  | 179.67 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| switching | settle_ns |  | 5.2254 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.1642 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.1642 | no row | none |  | not judged |
+| startup | settle_us |  | 5.1643 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 4.7349 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 66.568 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.496 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.27888 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.27822 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 43.46 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 40.3 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_khz | iload=0 | 80.442 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.2804 | no row | none |  | not judged |
+| rejection | rejection_min_khz | iload=5e-06 | 815.79 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.1077 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.3168 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
-| sparam | imbalance_db |  | 0.047 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
-| sparam | match_db |  | -12.786 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.3307 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -12.9 | at most -10 dB | return_loss | extracted lattice_core | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -137.39 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.0545 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.1212 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 2.0633 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.0855 | no row | none |  | not judged |
 
 ### ss_cold_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.5851 | at most 50 ns | state_change | extracted lattice_core | met |
-| startup | settle_us |  | 4.128 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 3.8307 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 67.333 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 96.157 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.18165 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.018319 | at most 1 % | regulator_error | extracted lattice_core | met |
+| switching | settle_ns |  | 6.7948 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.2497 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.2497 | no row | none |  | not judged |
+| startup | settle_us |  | 4.6561 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 1.3583 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 69.056 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.982 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.086096 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.15292 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 40.768 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 32.725 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_khz | iload=0 | 513.29 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0861 | no row | none |  | not judged |
+| rejection | rejection_min_khz | iload=5e-06 | 915.98 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0366 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 1.8381 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 1.8395 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
 | sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
 | sparam | match_db |  | -11.787 | at most -10 dB | return_loss | extracted lattice_core | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -138.83 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6105 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.8381 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.6121 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.8395 | no row | none |  | not judged |
 
 ### ss_hot_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 6.6588 | at most 50 ns | state_change | extracted lattice_core | met |
-| startup | settle_us |  | 3.653 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 10.417 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 63.203 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 93.748 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.31135 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.027867 | at most 1 % | regulator_error | extracted lattice_core | met |
+| switching | settle_ns |  | 6.6503 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.2458 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.2458 | no row | none |  | not judged |
+| startup | settle_us |  | 5.1772 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 2.4014 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 69.566 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.677 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.16119 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.24385 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 50.479 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 39.009 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_khz | iload=0 | 10 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.1612 | no row | none |  | not judged |
+| rejection | rejection_min_khz | iload=5e-06 | 815.79 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0678 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.4253 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.4223 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
 | sparam | imbalance_db |  | 0.0009 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
-| sparam | match_db |  | -11.207 | at most -10 dB | return_loss | extracted lattice_core | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -139.21 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.1486 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.3682 | no row | none |  | not judged |
+| sparam | match_db |  | -11.217 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -139.19 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 2.141 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.3582 | no row | none |  | not judged |
 
 ### ff_cold_high_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.5885 | at most 50 ns | state_change | extracted lattice_core | met |
-| startup | settle_us |  | 3.3655 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 6.9913 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 57.258 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 109.66 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.18822 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.041268 | at most 1 % | regulator_error | extracted lattice_core | met |
+| switching | settle_ns |  | 5.5436 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.0348 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.0348 | no row | none |  | not judged |
+| startup | settle_us |  | 4.9715 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 5.0635 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 58.95 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.505 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.12036 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.11827 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 46.702 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 45.475 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_khz | iload=0 | 256.17 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.1204 | no row | none |  | not judged |
+| rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0621 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 1.7962 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 1.7972 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
 | sparam | imbalance_db |  | 0.0005 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
-| sparam | match_db |  | -13.043 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | match_db |  | -13.045 | at most -10 dB | return_loss | extracted lattice_core | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -141.01 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.409 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.3777 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.4099 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.3785 | no row | none |  | not judged |
 
 ## Summary
 

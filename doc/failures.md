@@ -179,12 +179,45 @@ and of the imbalance at each frequency (doc/records/population.csv, section chec
 
 ## Regulator rejection least near 200 kHz
 
-The spur record (`make record-spur`, model with the transfer from the transistors'
-AC run, extracted core) shows supply ripple reaching the on-gates almost unchanged
-near 200 kHz, 0.8 dB below the ripple at tt. Below that frequency the regulator's
-loop corrects the ripple, and above it the output capacitor and the capacitor from
-the pass gate to VDD filter it, which gives 38 to 43 dB at 20 MHz. With 100 mVpp the
-model's spur exceeds -55 dBc from about 45 to 500 kHz, up to -46.3 dBc at 141 kHz at
-ss_hot. The specification sets its ripple at 20 MHz, where every row holds with
-33 dB to spare, so nothing is changed in this design. The datasheet states the
-ripple that keeps the spur under -55 dBc in that range (37 mVpp).
+The spur record (`make record-spur` before the change below, model with the
+transfer from the transistors' AC run, extracted core) showed supply ripple reaching
+the on-gates almost unchanged near 200 kHz, 0.8 dB below the ripple at tt. With
+100 mVpp the model's spur exceeded -55 dBc from about 45 to 500 kHz, up to -46.3 dBc
+at 141 kHz at ss_hot. The specification sets its ripple at 20 MHz, where every row
+held, but a bit beside logic and a switching supply meets ripple at every frequency.
+
+The cause was the Miller capacitor from VREG onto the pass gate. Near the loop's
+crossover the loop has no gain left, and the current through that capacitor drove
+the pass gate against the supply instead of letting it follow VDD, so the pass
+device saw the ripple between its source and gate. More capacitance from the gate to
+VDD only moved the crossover down. Scratch copies of the regulator on the schematic
+(not recorded) gave 1.0 dB of least rejection at ss_hot with 15 pF and 1.7 dB with
+255 pF, at 130 and 52 kHz.
+
+The input pair now has cascodes with their gates on VREF, and the compensation
+capacitor goes into the source of the output-side cascode. That node is held by
+VREF, so the compensation current no longer moves the pass gate, which then follows
+VDD through the mirror and the gate-to-VDD capacitor. The planted fault cc_on_gate
+puts the capacitor back on the pass gate (without the old nulling resistor). On a
+copy of the project with that patch, `signoff sim signoff/bit180.toml rejection` at
+the four corners (extracted core) gives -0.6 to -1.2 dB of least rejection. The
+design as it stands gives 40.8 to 45.4 dB with no load on VREG in the rejection
+bench of `signoff run signoff/bit180.toml` (extracted core).
+
+## Output error at ff, 85 C and 1.98 V
+
+The review of the new regulator ran the output error at ff and 85 C with the high
+supply, which no row held, and found 1.37 % (vref 1.17 V) and 1.31 % (vref 1.23 V)
+at zero load on the schematic, in its own decks. The as-built regulator gave 1.45 %
+there too. With the fast low-threshold pass device at 85 C the pass gate sits only
+0.31 V below VDD at the divider current, which put the 8/4 um mirror's output device
+below its saturation voltage (0.31 V), so the amplifier's gain collapsed. The mirror
+is now 16/2 um, and the row regulator_error_fast_hot runs at both supply ends.
+
+## On-gate droop after a state edge
+
+The first toggle bench runs, with the 25 pF output capacitor, left the newly turned-on
+gate 1.45 % (tt) to 1.53 % (ff_cold) below 7/6 vref 50 ns after the first STATE edge,
+from `signoff sim signoff/bit180.toml toggle` at each corner before the capacitor
+grew. Each edge takes about 0.6 pC from the output capacitor faster than the loop
+answers. A fourth 8.4 pF MIM brings it to 34 pF.
