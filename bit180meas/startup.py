@@ -45,6 +45,17 @@ def settle_from(time, error, limit, start):
     return time[last] + fraction * (time[last + 1] - time[last]) - start
 
 
+def fall_before_band(time, vreg, target, limit, start):
+    """Largest fall of vreg below its own running peak, from start until it first
+    comes within limit of target (to the end if it never does)."""
+    inside = np.flatnonzero((time >= start) & (np.abs(vreg - target) <= limit))
+    end = inside[0] + 1 if len(inside) else len(time)
+    rising = vreg[:end][time[:end] >= start]
+    if len(rising) == 0:
+        return 0.0
+    return float(np.max(np.maximum.accumulate(rising) - rising))
+
+
 def startup_figures(time, vdd, vref, vreg, ratio, tolerance_pct):
     target = ratio * vref[-1]
     if target <= 0:
@@ -53,14 +64,16 @@ def startup_figures(time, vdd, vref, vreg, ratio, tolerance_pct):
         raise MeasurementError(f"vdd ends at {vdd[-1]:.4g} V")
 
     start = crossing_time(time, vdd, START_FRACTION * vdd[-1])
-    settle = settle_from(time, np.abs(vreg - target), tolerance_pct / 100 * target, start)
+    limit = tolerance_pct / 100 * target
+    settle = settle_from(time, np.abs(vreg - target), limit, start)
     overshoot = max(0.0, vreg.max() - target)
-    return settle * 1e6, overshoot * 1e3
+    fall = fall_before_band(time, vreg, target, limit, start)
+    return settle * 1e6, overshoot * 1e3, fall * 1e3
 
 
 def measure(folder, ratio, tolerance_pct):
     table = read_wrdata(folder / "startup.txt", "time", real=("vdd", "vref", "vreg"))
-    settle_us, overshoot_mv = startup_figures(
+    settle_us, overshoot_mv, fall_mv = startup_figures(
         table["time"], table["vdd"], table["vref"], table["vreg"], ratio, tolerance_pct
     )
-    return [("settle_us", settle_us), ("overshoot_mv", overshoot_mv)]
+    return [("settle_us", settle_us), ("overshoot_mv", overshoot_mv), ("fall_mv", fall_mv)]

@@ -221,3 +221,37 @@ gate 1.45 % (tt) to 1.53 % (ff_cold) below 7/6 vref 50 ns after the first STATE 
 from `signoff sim signoff/bit180.toml toggle` at each corner before the capacitor
 grew. Each edge takes about 0.6 pC from the output capacitor faster than the loop
 answers. A fourth 8.4 pF MIM brings it to 34 pF.
+
+## Start-up stall at the end of the slew
+
+The start-up bench of `signoff run signoff/bit180.toml` (extracted core) showed VREG
+rising to 1.21 to 1.30 V, stalling and falling by 27 to 38 mV for about 0.5 us before
+it settled, at every corner. The 2 % settling row allowed it. A copy of the tt startup
+deck that saves the regulator's inner nodes shows the cause. While FB is far below
+VREF, the whole tail current flows in M2 and the loop slews, so VREG rises at the rate
+where the compensation capacitor carries all of M2's current into X. The output
+cascode MC2 is then left with almost no current, and X rises from 0.58 V to 0.83 V
+(tt) until MC2 cuts off. As VREG nears its target, M1 conducts and the mirror lifts
+the pass gate while MC2 is still off, and the return of X draws its charge out of VREG
+through the 12 pF.
+
+Two PMOS sources of 1 uA from VDD now feed the pass gate and the mirror's diode. The
+one on the pass gate keeps MC2 conducting through the slew, and the matched one keeps
+the pair balanced. X now rises only to 0.61 to 0.64 V, and VREG reaches its target
+without a fall. `signoff sim signoff/bit180.toml startup --corner
+tt,ss_cold,ss_hot,ff_cold` (extracted core) gives the figures below, and the row
+startup_monotonic now holds the fall to 10 mV. The bias branch of the new sources adds
+3.6 uA at tt.
+
+| Figure, four corners | Before | After |
+|---|---|---|
+| Fall below the running peak before the 2 % band | 27.3 to 37.8 mV | 0 mV |
+| Start-up time to within 2 % | 3.55 to 6.88 us | 3.55 to 6.87 us |
+| Overshoot | 1.5 to 4.5 mV | 1.1 to 4.0 mV |
+
+Scratch copies of the regulator in that deck (not recorded) also tried a soft start of
+300 kohm and 3.3 pF on the pair's VREF input, which removed the stall at tt, ss_hot
+and ff_cold but not at ss_cold, where the pass gate must first slew 2.5 us before the
+pass device conducts, and a doubled tail current, which only halved the fall. Sources
+of W/L = 2/4 left the one on the pass gate with too little drain-source voltage at ff,
+85 C and 1.98 V, and the output error there rose to 0.59 %, so they are 8/4.
