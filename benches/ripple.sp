@@ -37,8 +37,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* settle 500 ns, then four ripple periods
-tran 5p 700n 0 5p
+* settle 200 ns, then four ripple periods
+* Keep the step at 10 ps (42 points a carrier period), because at 20 ps the
+* numerical floor of the interpolated record lifts the spur by 7 dB or more.
+tran 10p 400n 0 10p
 linearize v(out_p) v(out_n)
 let vout = v(out_p) - v(out_n)
 wrdata ripple.txt vout
@@ -47,7 +49,7 @@ wrdata ripple.txt vout
 alterparam state=1
 reset
 shell mkdir -p state1
-tran 5p 700n 0 5p
+tran 10p 400n 0 10p
 linearize v(out_p) v(out_n)
 let vout = v(out_p) - v(out_n)
 wrdata state1/ripple.txt vout

@@ -38,8 +38,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* settle 500 ns, then four ripple periods
-tran 5p 700n 0 5p
+* settle 200 ns, then four ripple periods, at the ripple bench's step
+tran 10p 400n 0 10p
 linearize v(out_p) v(out_n)
 let vout = v(out_p) - v(out_n)
 wrdata ripple.txt vout
