@@ -174,6 +174,18 @@ def compare(lattice, transistors):
     return agreement, reference, loss
 
 
+def on_resistance_slope(ron_up, ron_down, step):
+    """dRon/dVg from the on-resistances fitted with the gates moved up and down by step."""
+    return (ron_up - ron_down) / (2 * step)
+
+
+def worst_spur_figures(lattice, ron_slope, merged):
+    """Worst spur over the ripple band and its ripple frequency in kHz, from the merged transfer."""
+    transfer = np.asarray(merged["real"]) + 1j * np.asarray(merged["imag"])
+    worst, worst_hz = worst_spur(lattice, CARRIER_HZ, 0, ron_slope, merged["frequency"], transfer, *RIPPLE_BAND_HZ)
+    return [("spur_worst_dbc", worst), ("spur_worst_khz", worst_hz / 1e3)]
+
+
 def run(folder, tokens):
     # supply transfer and VREG
     simulate("supply.sp", folder / "supply", tokens)
@@ -197,7 +209,7 @@ def run(folder, tokens):
     lattice, fit_error = fit_symmetric(frequency, {0: blocks["s0"][1], 1: blocks["s1"][1]})
     ron_up = fit_on_resistance(frequency, blocks["up"][1], lattice)
     ron_down = fit_on_resistance(frequency, blocks["down"][1], lattice)
-    ron_slope = (ron_up - ron_down) / (2 * GATE_STEP_V)
+    ron_slope = on_resistance_slope(ron_up, ron_down, GATE_STEP_V)
 
     # whole bit in AC and in the ripple transient
     simulate("bit.sp", folder / "bit", tokens)
@@ -223,8 +235,7 @@ def run(folder, tokens):
     (folder / "model.json").write_text(json.dumps(result, indent=1) + "\n")
 
     # find the worst spur from 10 kHz to 300 MHz in the merged sweeps
-    worst, worst_hz = worst_spur(lattice, CARRIER_HZ, 0, ron_slope, merged["frequency"],
-                                 np.asarray(merged["real"]) + 1j * np.asarray(merged["imag"]), *RIPPLE_BAND_HZ)
+    worst_figures = worst_spur_figures(lattice, ron_slope, merged)
 
     return [
         ("agreement_deg", agreement),
@@ -232,8 +243,7 @@ def run(folder, tokens):
         ("loss_error_db", loss),
         ("spur_error_db", abs(model_spur - transistor_spur)),
         ("spur_dbc", model_spur),
-        ("spur_worst_dbc", worst),
-        ("spur_worst_khz", worst_hz / 1e3),
+        *worst_figures,
         ("rejection_db", float(rejection_db(transfer))),
         ("transistor_spur_dbc", transistor_spur),
         ("block_fit_error", fit_error),

@@ -1,5 +1,7 @@
 """Lattice model: known answers, fits, spur and bad inputs."""
 
+import json
+import re
 from dataclasses import replace
 
 import numpy as np
@@ -8,6 +10,7 @@ import pytest
 from bit180model import bench, fit, lattice, spur
 from bit180model.errors import ModelError
 from bit180meas.errors import MeasurementError
+from conftest import ripple_case, write_sparam_files, write_wrdata
 
 FREQUENCY = np.linspace(0.5e9, 4e9, 36)
 
@@ -213,9 +216,160 @@ def test_worst_spur_takes_the_band_ends_within_1_ppm():
     assert worst_hz == frequency[0]
 
 
+def test_band_spur_follows_the_ripple_amplitude():
+    frequency = np.array([10e3, 1e6, 300e6])
+    transfer = np.array([0.02, 0.01j, 0.005])
+    _, half = spur.band_spur(KNOWN, 2.4e9, 0, -25.0, frequency, transfer, 10e3, 300e6, amplitude=0.05)
+    _, whole = spur.band_spur(KNOWN, 2.4e9, 0, -25.0, frequency, transfer, 10e3, 300e6, amplitude=0.1)
+    print(f"spurs for 50 mV: {np.round(half, 2)} dBc, for 100 mV: {np.round(whole, 2)} dBc")
+    assert np.allclose(whole - half, 20 * np.log10(2), atol=0.01)
+    assert half == pytest.approx([spur.spur_dbc(KNOWN, 2.4e9, 0, -25.0, value, amplitude=0.05)
+                                  for value in transfer], abs=0.01)
+
+
 def test_rejection_is_the_inverse_transfer():
     assert spur.rejection_db(0.01) == pytest.approx(40.0)
     assert spur.rejection_db(-0.1j) == pytest.approx(20.0)
+
+
+# slope and worst spur of the model bench
+
+# Ron(Vg) = RON_AT_0V + RON_PER_V * Vg, 16 ohm at VREG
+VREG_V = 1.4
+RON_PER_V = -15.0
+RON_AT_0V = 16.0 - RON_PER_V * VREG_V
+SWEEP_HZ = np.logspace(4, 9, 101)
+SPOT_HZ = np.linspace(10e6, 300e6, 30)
+
+
+def ron_at(gate):
+    return RON_AT_0V + RON_PER_V * gate
+
+
+@pytest.mark.parametrize("intercept, slope, step", [(RON_AT_0V, RON_PER_V, 5e-3), (3.0, 8.0, 2e-3)])
+def test_slope_of_an_on_resistance_linear_in_the_gate(intercept, slope, step):
+    ron_up = intercept + slope * (VREG_V + step)
+    ron_down = intercept + slope * (VREG_V - step)
+    found = bench.on_resistance_slope(ron_up, ron_down, step)
+    print(f"Ron {ron_down:.4f} and {ron_up:.4f} ohm at +-{step * 1e3:g} mV: dRon/dVg {found:.4f} ohm/V, "
+          f"known {slope:g} ohm/V")
+    assert found == pytest.approx(slope, rel=1e-9)
+
+
+def test_slope_of_fitted_on_resistances_gives_the_closed_form_spur():
+    step = bench.GATE_STEP_V
+    reference = bare_lattice(ron=ron_at(VREG_V))
+    fitted = {}
+    for name, gate in (("up", VREG_V + step), ("down", VREG_V - step)):
+        measured = lattice.single_ended_s(bare_lattice(ron=ron_at(gate)), FREQUENCY, 0)
+        fitted[name] = fit.fit_on_resistance(FREQUENCY, measured, reference)
+    slope = bench.on_resistance_slope(fitted["up"], fitted["down"], step)
+    found = spur.spur_dbc(reference, 2.4e9, 0, slope, 0.01)
+    expected = closed_form_spur(RON_PER_V, 0.01, 0.05)
+    print(f"fitted Ron {fitted['down']:.5f} and {fitted['up']:.5f} ohm: dRon/dVg {slope:.4f} ohm/V, "
+          f"known {RON_PER_V:g} ohm/V")
+    print(f"|H| = 0.01: spur {found:.3f} dBc, closed form {expected:.3f} dBc")
+    assert slope == pytest.approx(RON_PER_V, rel=1e-3)
+    assert found == pytest.approx(expected, abs=0.01)
+
+
+def merged_transfer(shape, outside=()):
+    """The two supply sweeps merged as the bench merges them, with any points outside the band added."""
+    outside = np.asarray(outside, dtype=float)
+    return bench.transfer_record(SPOT_HZ, shape(SPOT_HZ), SWEEP_HZ, shape(SWEEP_HZ),
+                                 outside, np.ones(len(outside), dtype=complex))
+
+
+@pytest.mark.parametrize("centre", [10 ** 5.3, 10e3, 300e6])
+def test_worst_spur_figures_at_a_known_peak(centre):
+    merged = merged_transfer(peaked_transfer([(centre, 0.05)]), outside=[10e3 * (1 - 2e-6), 300e6 * (1 + 2e-6)])
+    print(f"check: a 0.052 V/V peak at {centre / 1e3:g} kHz, 1 V/V 2 ppm outside either end of the band")
+    figures = bench.worst_spur_figures(bare_lattice(), -25.0, merged)
+    expected = closed_form_spur(-25.0, 0.052, 0.05)
+    print(f"printed {', '.join(f'{name} = {value:.4f}' for name, value in figures)}, "
+          f"closed form {expected:.4f} dBc at {centre / 1e3:.4f} kHz")
+    assert [name for name, _ in figures] == ["spur_worst_dbc", "spur_worst_khz"]
+    values = dict(figures)
+    assert values["spur_worst_khz"] == pytest.approx(centre / 1e3, rel=1e-9)
+    assert values["spur_worst_dbc"] == pytest.approx(expected, abs=0.01)
+
+
+def test_worst_spur_figures_follow_the_slope():
+    merged = merged_transfer(peaked_transfer([(1e6, 0.05)]))
+    base = dict(bench.worst_spur_figures(bare_lattice(), -25.0, merged))["spur_worst_dbc"]
+    doubled = dict(bench.worst_spur_figures(bare_lattice(), -50.0, merged))["spur_worst_dbc"]
+    print(f"worst spur {base:.3f} dBc, with twice the slope {doubled:.3f} dBc")
+    assert doubled - base == pytest.approx(20 * np.log10(2), abs=0.01)
+
+
+def fake_simulate(centre):
+    """Stand-in for ngspice that writes each model deck's output files from a known lattice and transfer."""
+    shape = peaked_transfer([(centre, 0.05)])
+
+    def on_lattice(gate):
+        return KNOWN.with_arms(ron=ron_at(gate))
+
+    def simulate(name, folder, tokens):
+        folder.mkdir(parents=True, exist_ok=True)
+        if name == "supply.sp":
+            (folder / "vreg.txt").write_text(f"v(xdut.vreg) = {VREG_V:.6e}\n")
+            write_wrdata(folder / "supply_sweep.txt", "frequency", SWEEP_HZ, {"h": shape(SWEEP_HZ)})
+            write_wrdata(folder / "supply_spot.txt", "frequency", SPOT_HZ, {"h": shape(SPOT_HZ)})
+        elif name == "core.sp":
+            # each driven port's voltages, from S = 2 V - I
+            for tag, gate, state in (("s0", "VGATE", 0), ("s1", "VGATE", 1), ("up", "VGATE_UP", 0),
+                                     ("down", "VGATE_DOWN", 0)):
+                s = lattice.single_ended_s(on_lattice(float(tokens[gate])), FREQUENCY, state)
+                for port in range(4):
+                    voltages = (s[:, :, port] + np.eye(4)[port]) / 2
+                    write_wrdata(folder / f"core_{tag}_p{port + 1}.txt", "frequency", FREQUENCY,
+                                 dict(zip(bench.PORT_COLUMNS, voltages.T)))
+        elif name == "bit.sp":
+            spots = np.array([2.4e9, 3.2e9, 4e9])
+            write_sparam_files(folder, spots, *(lattice.differential_s(on_lattice(VREG_V), spots, state)
+                                                for state in (0, 1)))
+        elif name == "ripple.sp":
+            ripple_case(folder, pm_deg=0.01)
+        else:
+            raise AssertionError(f"no stand-in for {name}")
+
+    return simulate, shape, on_lattice(VREG_V)
+
+
+@pytest.mark.parametrize("centre", [10 ** 5.3, 10e3])
+def test_bench_prints_the_slope_and_worst_spur_of_known_blocks(tmp_path, monkeypatch, capsys, centre):
+    simulate, shape, known = fake_simulate(centre)
+    monkeypatch.setattr(bench, "simulate", simulate)
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "netlist.spice"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, value)
+    print(f"check: Ron {RON_AT_0V:g} {RON_PER_V:+g} Vg ohm, a 0.052 V/V peak in the transfer at {centre / 1e3:g} kHz")
+    code = bench.main()
+    printed = capsys.readouterr().out
+    print(printed, end="")
+    assert code == 0
+    figures = {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", printed, re.MULTILINE)}
+    result = json.loads((tmp_path / "model.json").read_text())
+
+    # slope, spur at 20 MHz and rejection from the known blocks
+    at_20mhz = spur.spur_dbc(known, 2.4e9, 0, RON_PER_V, shape(20e6))
+    print(f"dRon/dVg {result['ron_slope_ohm_per_v']:.4f} ohm/V, spur at 20 MHz {at_20mhz:.4f} dBc from the "
+          f"known blocks")
+    assert result["ron_slope_ohm_per_v"] == pytest.approx(RON_PER_V, rel=1e-3)
+    assert figures["spur_dbc"] == pytest.approx(at_20mhz, abs=0.01)
+    assert figures["rejection_db"] == pytest.approx(-20 * np.log10(abs(shape(20e6))), abs=1e-3)
+
+    # worst spur over the band, in kHz
+    worst = spur.spur_dbc(known, 2.4e9, 0, RON_PER_V, 0.052)
+    print(f"worst spur {worst:.4f} dBc at {centre / 1e3:.4f} kHz from the known blocks")
+    assert figures["spur_worst_dbc"] == pytest.approx(worst, abs=0.01)
+    assert figures["spur_worst_khz"] == pytest.approx(centre / 1e3, abs=1e-4)
+
+    # transistor spur of the phase-modulated carrier, half the modulation index in each sideband
+    transistors = 20 * np.log10(np.radians(0.01) / 2)
+    print(f"transistor spur {transistors:.4f} dBc for 0.01 degrees of phase modulation")
+    assert figures["transistor_spur_dbc"] == pytest.approx(transistors, abs=0.01)
+    assert figures["spur_error_db"] == pytest.approx(abs(figures["spur_dbc"] - transistors), abs=0.01)
 
 
 # bad inputs
