@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bit180model import bench, lattice
+from bit180model import bench, lattice, spur
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
@@ -40,16 +40,21 @@ def write_arms(path, model, seed=1):
     path.write_text(json.dumps(data))
 
 
-def write_model(folder, corner, model=KNOWN):
-    """A model.json as the model bench leaves it, with a supply transfer of one pole at 10 MHz."""
-    frequency = np.logspace(6, 9, 61)
-    transfer = 0.1 / (1 + 1j * frequency / 10e6)
-    spot = 0.1 / (1 + 2j)
+def one_pole(frequency):
+    """Supply transfer of 0.1 V/V with one pole at 10 MHz."""
+    return 0.1 / (1 + 1j * np.asarray(frequency) / 10e6)
+
+
+def write_model(folder, corner, model=KNOWN, frequency=np.logspace(6, 9, 61), shape=one_pole,
+                transistor_spur_dbc=-89.0):
+    """A model.json as the model bench leaves it, with the supply transfer of shape at each frequency."""
+    transfer = shape(frequency)
+    spot = complex(shape(20e6))
     data = {"corner": corner, "lattice": bench.lattice_dict(model), "ron_slope_ohm_per_v": -15.0, "vreg_v": 1.4,
             "block_fit_error": 0.004,
             "transfer": {"frequency": frequency.tolist(), "real": transfer.real.tolist(),
                          "imag": transfer.imag.tolist()},
-            "transfer_20mhz": [spot.real, spot.imag], "transistor_spur_dbc": -89.0}
+            "transfer_20mhz": [spot.real, spot.imag], "transistor_spur_dbc": transistor_spur_dbc}
     path = folder / "spec" / "model" / corner / "model.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data))
@@ -138,6 +143,96 @@ def test_share_falls_for_a_large_spread():
     print(f"15 % spread, 10 % inductance: phase share {phase_share:.3f}, imbalance share {imbalance_share:.3f}")
     assert phase_share < 0.9
     assert imbalance_share < 1.0
+
+
+# spur record against known transfers
+
+# 1 to 10 kHz lie below the record's band, and 300 MHz is held exactly
+WIDE_HZ = np.union1d(np.logspace(3, 9, 121), [300e6])
+RECORD_HZ = np.union1d(WIDE_HZ[(WIDE_HZ >= 10e3) & (WIDE_HZ <= 300e6)], [20e6])
+
+
+def spur_record(tmp_path, shapes, transistor_spurs):
+    """The spur record of models at the four corners, each with its own transfer and transistor spur."""
+    runs = tmp_path / "runs"
+    for corner in records.CORNERS:
+        write_model(runs, corner, frequency=WIDE_HZ, shape=shapes[corner],
+                    transistor_spur_dbc=transistor_spurs[corner])
+    code = record_spur.main(["--runs", str(runs), "--out", str(tmp_path / "out")])
+    return code, read_csv(tmp_path / "out" / "spur_vs_ripple.csv")[1]
+
+
+def expected_spur(shape, frequency):
+    """The model's spur for 100 mVpp, which is 50 mV of amplitude."""
+    return spur.spur_dbc(KNOWN, 2.4e9, 0, -15.0, shape(frequency), amplitude=0.05)
+
+
+def test_spur_rows_from_10_khz_to_300_mhz_follow_the_transfer(tmp_path):
+    shapes = dict.fromkeys(records.CORNERS, one_pole)
+    code, rows = spur_record(tmp_path, shapes, dict.fromkeys(records.CORNERS, -89.0))
+    assert code == 0
+    model = [row for row in rows if row["corner"] == "tt" and row["source"] == "model"]
+    print(f"tt: {len(model)} model rows from {model[0]['ripple_mhz']} to {model[-1]['ripple_mhz']} MHz, "
+          f"{len(RECORD_HZ)} transfer points from 10 kHz to 300 MHz with 20 MHz added")
+    assert model[0]["ripple_mhz"] == "0.0100" and model[-1]["ripple_mhz"] == "300.0000"
+    assert [float(row["ripple_mhz"]) for row in model] == pytest.approx(RECORD_HZ / 1e6, abs=6e-5)
+
+    # 1 MHz and 20 MHz against the spur of the known transfer
+    for mhz in (1, 20):
+        found = [float(row["spur_dbc"]) for row in model if row["ripple_mhz"] == f"{mhz:.4f}"]
+        expected = expected_spur(one_pole, mhz * 1e6)
+        print(f"tt at {mhz} MHz: record {found} dBc, spur for 50 mV with |H| = {abs(one_pole(mhz * 1e6)):.5f} "
+              f"{expected:.3f} dBc")
+        assert found == [pytest.approx(expected, abs=0.01)]
+    values = np.array([float(row["spur_dbc"]) for row in model])
+    assert np.allclose(values, expected_spur(one_pole, RECORD_HZ), atol=0.01)
+
+    transistors = [row for row in rows if row["corner"] == "tt" and row["source"] == "transistors"]
+    assert [(row["ripple_mhz"], row["spur_dbc"]) for row in transistors] == [("20.0000", "-89.00")]
+
+
+def test_spur_rows_over_the_limit_are_unmet(tmp_path):
+    def peaked(frequency):
+        return one_pole(frequency) + 0.8 / (1 + (np.log(np.asarray(frequency) / 200e3) / 0.3) ** 2)
+
+    shapes = dict(dict.fromkeys(records.CORNERS, one_pole), ss_hot=peaked)
+    transistor_spurs = dict(dict.fromkeys(records.CORNERS, -89.0), ff_cold=-50.0)
+    code, rows = spur_record(tmp_path, shapes, transistor_spurs)
+    assert code == 0
+    print(f"limit {records.SPUR_LIMIT_DBC:g} dBc")
+    assert records.SPUR_LIMIT_DBC == -55
+    for corner in records.CORNERS:
+        found = [row for row in rows if row["corner"] == corner]
+        model = [row for row in found if row["source"] == "model"]
+        values = expected_spur(shapes[corner], RECORD_HZ)
+        expected = ["met" if value <= -55 else "unmet" for value in values]
+        transistors = [row for row in found if row["source"] == "transistors"]
+        unmet = [row["ripple_mhz"] for row in found if row["status"] == "unmet"]
+        print(f"{corner}: highest model spur {values.max():.2f} dBc, transistors {transistors[0]['spur_dbc']} dBc, "
+              f"unmet at {', '.join(unmet) or 'none'} MHz")
+        assert [row["status"] for row in model] == expected
+        assert transistors[0]["status"] == ("met" if transistor_spurs[corner] <= -55 else "unmet")
+    assert "unmet" in [row["status"] for row in rows if row["corner"] == "ss_hot" and row["source"] == "model"]
+    assert {row["status"] for row in rows if row["corner"] == "tt"} == {"met"}
+
+
+def test_spur_status_at_the_limit():
+    print(f"at {records.SPUR_LIMIT_DBC:g} dBc: {record_spur.status(records.SPUR_LIMIT_DBC)}, "
+          f"0.01 dB above: {record_spur.status(records.SPUR_LIMIT_DBC + 0.01)}")
+    assert record_spur.status(records.SPUR_LIMIT_DBC) == "met"
+    assert record_spur.status(records.SPUR_LIMIT_DBC + 0.01) == "unmet"
+    assert record_spur.status(records.SPUR_LIMIT_DBC - 0.01) == "met"
+
+
+def test_transistor_spur_that_is_not_finite_fails_its_corner(tmp_path):
+    shapes = dict.fromkeys(records.CORNERS, one_pole)
+    code, rows = spur_record(tmp_path, shapes, dict(dict.fromkeys(records.CORNERS, -89.0), ss_cold=float("nan")))
+    text = (tmp_path / "out" / "spur_vs_ripple.csv").read_text()
+    found = [row for row in rows if row["corner"] == "ss_cold"]
+    print(f"ss_cold rows: {found}")
+    assert code == 1
+    assert len(found) == 1 and found[0]["status"] == "failed" and "not finite" in found[0]["reason"]
+    assert "nan" not in text.lower()
 
 
 # failed corners and samples
