@@ -496,9 +496,12 @@ class Record:
     def number(self, row, name):
         text = self.column(row, name)
         try:
-            return float(text)
+            value = float(text)
+            if not math.isfinite(value):
+                raise ValueError
         except (TypeError, ValueError):
             raise DatasheetError(f"{shown(self.path)}: {name} '{text}' is not a number") from None
+        return value
 
 
 def read_record(records, name):
@@ -546,6 +549,12 @@ def spur_text(record, limit):
             f"at {' and '.join(f'{frequency:.3g}' for frequency in frequencies)} MHz over the corners.")
 
 
+def rounded_down(value, digits=2):
+    """value cut to digits significant figures, so that a quoted ripple never lets the spur pass its limit."""
+    scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
+    return math.floor(value / scale) * scale
+
+
 def ripple_guidance(record, limit):
     """Where the model's spur for 100 mVpp passes the limit, and the ripple that keeps it under."""
     model = [row for row in record.rows if record.column(row, "source") == "model"]
@@ -559,12 +568,12 @@ def ripple_guidance(record, limit):
                 f"{number(record.number(worst, 'spur_dbc'))} dBc ({record.column(worst, 'corner')}), and stays "
                 f"below the {bound:g} dBc that the specification sets at 20 MHz at every ripple frequency from "
                 f"{frequency_text(ripple[0])} to {frequency_text(ripple[-1])}.")
-    allowed = 100 * 10 ** ((bound - record.number(worst, "spur_dbc")) / 20)
+    allowed = rounded_down(100 * 10 ** ((bound - record.number(worst, "spur_dbc")) / 20))
     return (f"The regulator rejects least near {frequency_text(record.number(worst, 'ripple_mhz'))}, where the "
             f"model's spur for 100 mVpp reaches {number(record.number(worst, 'spur_dbc'))} dBc "
             f"({record.column(worst, 'corner')}). From {frequency_text(over[0])} to {frequency_text(over[-1])} it is "
             f"above the {bound:g} dBc that the specification sets at 20 MHz, so keep supply ripple in that range below "
-            f"{allowed:.0f} mVpp.")
+            f"{allowed:g} mVpp.")
 
 
 def population_text(record):

@@ -1,6 +1,7 @@
 """Datasheet generator: figures, sources and missing inputs."""
 
 import importlib.util
+import math
 import shutil
 from pathlib import Path
 
@@ -182,6 +183,67 @@ def test_highest_spur_of_the_record(tmp_path, capsys, first, second):
     assert f"highest near {frequency}, at {highest:.2f} dBc ({corner})" in ripple
 
 
+def spur_case(tmp_path, tt_300, ss_hot_10k, tt_transistors, ss_hot_transistors):
+    """The case's spur record with a tt row at 300 MHz, an ss_hot row at 10 kHz and both transistor rows set.
+
+    The 10 kHz row follows tt's rows, so the record's model rows are not in frequency order."""
+    folder = case_copy(tmp_path)
+    record = folder / "records" / "spur_vs_ripple.csv"
+    text = record.read_text()
+    for old, new in (("tt,300,model,-80.2,", f"tt,300,model,{tt_300},"),
+                     ("ss_hot,1,model,-94.0,", f"ss_hot,0.01,model,{ss_hot_10k},met,\nss_hot,1,model,-94.0,"),
+                     ("tt,20,transistors,-89.27,", f"tt,20,transistors,{tt_transistors},"),
+                     ("ss_hot,20,transistors,-88.40,", f"ss_hot,20,transistors,{ss_hot_transistors},")):
+        assert text.count(old) == 1, f"no single row {old} in the case"
+        text = text.replace(old, new)
+    record.write_text(text)
+    return folder
+
+
+@pytest.mark.parametrize("tt_300, ss_hot_10k, tt_transistors, ss_hot_transistors",
+                         [(-70.5, -64.2, -89.27, -88.40), (-64.2, -70.5, -88.40, -89.27)])
+def test_spur_record_sentences_quote_the_highest_spur_and_the_band(tmp_path, capsys, tt_300, ss_hot_10k,
+                                                                    tt_transistors, ss_hot_transistors):
+    folder = spur_case(tmp_path, tt_300, ss_hot_10k, tt_transistors, ss_hot_transistors)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    text = out.read_text()
+    record = paragraph(text, "Spur against ripple frequency (records/spur_vs_ripple.csv")
+    ripple = paragraph(text, "With 100 mVpp of ripple at 20 MHz")
+    highest, corner, frequency = max((tt_300, "tt", "300 MHz"), (ss_hot_10k, "ss_hot", "10 kHz"))
+    least, greatest = sorted((tt_transistors, ss_hot_transistors))
+    print(f"    tt {tt_300} dBc at 300 MHz, ss_hot {ss_hot_10k} dBc at 10 kHz, transistors tt {tt_transistors} "
+          f"and ss_hot {ss_hot_transistors} dBc")
+    print(f"    record: {record}")
+    print(f"    ripple: {ripple.split('. ')[1]}")
+    assert (f"The model's spur at a 2.4 GHz carrier, for 100 mVpp of ripple from 10 kHz to 300 MHz, is at most "
+            f"{highest:.2f} dBc ({corner} at {frequency}), against a limit of at most -55 dBc. The transistors give "
+            f"{least:.2f} to {greatest:.2f} dBc at 20 MHz over the corners.") in record
+    assert (f"the model's spur for 100 mVpp is highest near {frequency}, at {highest:.2f} dBc ({corner}), and stays "
+            "below the -55 dBc that the specification sets at 20 MHz at every ripple frequency from 10 kHz to "
+            "300 MHz.") in ripple
+
+
+@pytest.mark.parametrize("tt_300, ss_hot_10k", [(-52.0, -50.5), (-50.5, -52.0)])
+def test_spurs_over_the_limit_name_their_band_and_the_highest(tmp_path, capsys, tt_300, ss_hot_10k):
+    folder = spur_case(tmp_path, tt_300, ss_hot_10k, -89.27, -88.40)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    ripple = paragraph(out.read_text(), "With 100 mVpp of ripple at 20 MHz")
+    highest, corner, frequency = max((tt_300, "tt", "300 MHz"), (ss_hot_10k, "ss_hot", "10 kHz"))
+    allowed = 100 * 10 ** ((-55 - highest) / 20)
+    print(f"    tt {tt_300} dBc at 300 MHz, ss_hot {ss_hot_10k} dBc at 10 kHz, ripple allowed {allowed:.2f} mVpp")
+    print(f"    {ripple}")
+    assert (f"The regulator rejects least near {frequency}, where the model's spur for 100 mVpp reaches "
+            f"{highest:.2f} dBc ({corner}). From 10 kHz to 300 MHz it is above the -55 dBc that the specification "
+            f"sets at 20 MHz, so keep supply ripple in that range below {int(allowed)} mVpp.") in ripple
+
+    # the quoted ripple keeps the spur within the limit
+    quoted = float(ripple.split("below ")[-1].split(" mVpp")[0])
+    print(f"    spur at {quoted:g} mVpp: {highest + 20 * math.log10(quoted / 100):.3f} dBc")
+    assert highest + 20 * math.log10(quoted / 100) <= -55
+
+
 def test_spur_over_the_limit_gives_the_ripple_to_keep_under(tmp_path, capsys):
     folder = case_copy(tmp_path)
     record = folder / "records" / "spur_vs_ripple.csv"
@@ -271,6 +333,20 @@ def test_missing_record_fails(tmp_path, capsys, record):
     out = tmp_path / "datasheet.md"
     code, error = generate(folder, out, capsys)
     assert code == 1 and f"{record}.csv" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("row, value", [("ss_hot,20,transistors,-88.40", "nan"), ("tt,20,model,-86.5", "nan"),
+                                        ("tt,300,model,-80.2", "inf")])
+def test_record_value_that_is_not_finite_fails(tmp_path, capsys, row, value):
+    folder = case_copy(tmp_path)
+    record = folder / "records" / "spur_vs_ripple.csv"
+    changed = row.rsplit(",", 1)[0] + f",{value}"
+    assert record.read_text().count(row + ",") == 1
+    record.write_text(record.read_text().replace(row + ",", changed + ","))
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and f"spur_dbc '{value}' is not a number" in error
     assert not out.exists()
 
 
