@@ -37,6 +37,14 @@ MODEL_SOURCES = {
 # at this charge for each edge of STATE (benches/rejection.sp).
 EDGE_CHARGE_C = 0.6e-12
 
+# Rejection under large ripple, from a transient run outside the sign-off runs
+TRANSIENT_REJECTION = (
+    "These rejection figures are small-signal (AC). With 100 mVpp of ripple on a VDD of 1.62 V, the low end of "
+    "its range, the rejection is up to 2 dB less near the crossover of the regulator's loop, because the trough "
+    "of the ripple nearly takes the pass device out of saturation. That shortfall comes from a transient run of "
+    "the whole bit with the extracted core at ss_cold, with 100 mVpp at 200 kHz and at 647 kHz and 5 uA drawn "
+    "from VREG, which gave 1.3 to 1.8 dB less rejection than the AC figure.")
+
 STATE_PULSE = re.compile(r"^\s*vstate\s.*\bpulse\s*\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
 SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -866,7 +874,7 @@ def write(root, runs, records_folder, out):
         f"up to {updates_text(row_loads(rejection)[-1] / EDGE_CHARGE_C)} updates a second.\n")
     add("### Supply and reference\n")
     ripple_figure, startup_figure = by_name[ripple["name"]], by_name[startup["name"]]
-    add(f"VDD is the shared digital supply. {rejection_text(bit, rejection)}\n")
+    add(f"VDD is the shared digital supply. {rejection_text(bit, rejection)} {TRANSIENT_REJECTION}\n")
     add(f"With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz "
         f"carrier is at most {ripple_figure.worst} ({ripple_figure.worst_place}). "
         f"{ripple_guidance(records['spur_vs_ripple'], ripple)} "

@@ -244,6 +244,20 @@ def test_spurs_over_the_limit_name_their_band_and_the_highest(tmp_path, capsys, 
     assert highest + 20 * math.log10(quoted / 100) <= -55
 
 
+def test_rejection_is_stated_as_small_signal(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(CASE, out, capsys)[0] == 0
+    supply = paragraph(out.read_text(), "VDD is the shared digital supply.")
+    print(f"    supply: {supply}")
+    assert "from the AC transfer of the whole bit" in supply
+    assert "These rejection figures are small-signal (AC)." in supply
+    assert ("With 100 mVpp of ripple on a VDD of 1.62 V, the low end of its range, the rejection is up to 2 dB less "
+            "near the crossover of the regulator's loop, because the trough of the ripple nearly takes the pass "
+            "device out of saturation.") in supply
+    assert ("a transient run of the whole bit with the extracted core at ss_cold, with 100 mVpp at 200 kHz and at "
+            "647 kHz and 5 uA drawn from VREG, which gave 1.3 to 1.8 dB less rejection than the AC figure.") in supply
+
+
 def test_spur_over_the_limit_gives_the_ripple_to_keep_under(tmp_path, capsys):
     folder = case_copy(tmp_path)
     record = folder / "records" / "spur_vs_ripple.csv"
