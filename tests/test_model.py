@@ -294,6 +294,18 @@ def test_worst_spur_figures_at_a_known_peak(centre):
     assert values["spur_worst_dbc"] == pytest.approx(expected, abs=0.01)
 
 
+def test_worst_spur_figures_are_those_of_the_reference_state():
+    arms = (KNOWN_ARM, replace(KNOWN_ARM, ron=22.0), replace(KNOWN_ARM, c_mim=1.4e-12), replace(KNOWN_ARM, coff=55e-15))
+    unequal = replace(KNOWN, arms=arms)
+    merged = merged_transfer(peaked_transfer([(1e6, 0.05)]))
+    found = dict(bench.worst_spur_figures(unequal, -25.0, merged))["spur_worst_dbc"]
+    reference, inverted = (spur.spur_dbc(unequal, 2.4e9, state, -25.0, 0.052) for state in (0, 1))
+    print(f"unequal arms: worst spur {found:.3f} dBc, reference state {reference:.3f} dBc, "
+          f"inverted state {inverted:.3f} dBc")
+    assert abs(reference - inverted) > 0.1
+    assert found == pytest.approx(reference, abs=0.01)
+
+
 def test_worst_spur_figures_follow_the_slope():
     merged = merged_transfer(peaked_transfer([(1e6, 0.05)]))
     base = dict(bench.worst_spur_figures(bare_lattice(), -25.0, merged))["spur_worst_dbc"]

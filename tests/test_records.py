@@ -3,6 +3,7 @@
 import csv
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -214,6 +215,24 @@ def test_spur_rows_over_the_limit_are_unmet(tmp_path):
         assert transistors[0]["status"] == ("met" if transistor_spurs[corner] <= -55 else "unmet")
     assert "unmet" in [row["status"] for row in rows if row["corner"] == "ss_hot" and row["source"] == "model"]
     assert {row["status"] for row in rows if row["corner"] == "tt"} == {"met"}
+
+
+def test_spur_rows_are_those_of_the_reference_state(tmp_path):
+    unequal = lattice.Lattice(arms=(KNOWN_ARM, replace(KNOWN_ARM, ron=20.0), replace(KNOWN_ARM, c_mim=1.6e-12),
+                                    replace(KNOWN_ARM, coff=52e-15)), c_p_in=KNOWN.c_p_in, c_p_out=KNOWN.c_p_out)
+    runs = tmp_path / "runs"
+    for corner in records.CORNERS:
+        write_model(runs, corner, model=unequal)
+    assert record_spur.main(["--runs", str(runs), "--out", str(tmp_path / "out")]) == 0
+    _, rows = read_csv(tmp_path / "out" / "spur_vs_ripple.csv")
+    found = [float(row["spur_dbc"]) for row in rows
+             if row["corner"] == "tt" and row["source"] == "model" and row["ripple_mhz"] == "20.0000"]
+    reference, inverted = (spur.spur_dbc(unequal, 2.4e9, state, -15.0, one_pole(20e6), amplitude=0.05)
+                           for state in (0, 1))
+    print(f"unequal arms at 20 MHz: record {found} dBc, reference state {reference:.3f} dBc, "
+          f"inverted state {inverted:.3f} dBc")
+    assert abs(reference - inverted) > 0.1
+    assert found == [pytest.approx(reference, abs=0.01)]
 
 
 def test_spur_status_at_the_limit():
