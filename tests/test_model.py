@@ -325,7 +325,10 @@ def fake_simulate(centre):
         folder.mkdir(parents=True, exist_ok=True)
         if name == "supply.sp":
             (folder / "vreg.txt").write_text(f"v(xdut.vreg) = {VREG_V:.6e}\n")
-            write_wrdata(folder / "supply_sweep.txt", "frequency", SWEEP_HZ, {"h": shape(SWEEP_HZ)})
+
+            # Move the decade sweep 0.01 ppm off the spot frequencies, as a sweep by repeated steps would land
+            sweep = SWEEP_HZ * (1 + 1e-8)
+            write_wrdata(folder / "supply_sweep.txt", "frequency", sweep, {"h": shape(sweep)})
             write_wrdata(folder / "supply_spot.txt", "frequency", SPOT_HZ, {"h": shape(SPOT_HZ)})
         elif name == "core.sp":
             # each driven port's voltages, from S = 2 V - I
@@ -370,6 +373,13 @@ def test_bench_prints_the_slope_and_worst_spur_of_known_blocks(tmp_path, monkeyp
     assert result["ron_slope_ohm_per_v"] == pytest.approx(RON_PER_V, rel=1e-3)
     assert figures["spur_dbc"] == pytest.approx(at_20mhz, abs=0.01)
     assert figures["rejection_db"] == pytest.approx(-20 * np.log10(abs(shape(20e6))), abs=1e-3)
+
+    # spot points kept where the two sweeps meet, at 10 and 100 MHz
+    merged = np.array(result["transfer"]["frequency"])
+    kept = [frequency for frequency in SPOT_HZ if np.any(merged == frequency)]
+    print(f"{len(kept)} of {len(SPOT_HZ)} spot points kept exactly in the {len(merged)} merged points")
+    assert len(kept) == len(SPOT_HZ)
+    assert len(merged) == len(SPOT_HZ) + len(SWEEP_HZ) - 2
 
     # worst spur over the band, in kHz
     worst = spur.spur_dbc(known, 2.4e9, 0, RON_PER_V, 0.052)
