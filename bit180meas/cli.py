@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import compression, demodulation, loopgain, rejection, sparams, spectrum, startup, toggle
+from . import compression, demodulation, gateripple, loopgain, rejection, sparams, spectrum, startup, toggle
 from .errors import MeasurementError
 
 CARRIER_HZ = 2.4e9
@@ -43,6 +43,11 @@ def build_parser():
                            help="greatest on-gate error at the operating point in %% (default 2)")
 
     # transient
+    gating = benches.add_parser("gate_ripple", parents=[common], help="large supply ripple on an on-gate")
+    gating.add_argument("--ratio", type=ratio, default=7 / 6, help="on-gate target over vref (default 7/6)")
+    gating.add_argument("--tolerance-pct", type=positive, default=2.0,
+                        help="greatest on-gate error in %% (default 2)")
+
     ripple = benches.add_parser("ripple", parents=[common], help="supply ripple spur")
     ripple.add_argument("--window", type=positive, default=200e-9, help="FFT window in s (default 200e-9)")
     ripple.add_argument("--carrier", type=positive, default=CARRIER_HZ, help="carrier in Hz (default 2.4e9)")
@@ -73,6 +78,8 @@ def build_parser():
 def measure(args, folder):
     if args.bench == "sparam":
         return sparams.measure(folder)
+    if args.bench == "gate_ripple":
+        return gateripple.measure(folder, args.ratio, args.tolerance_pct)
     if args.bench == "ripple":
         return spectrum.measure(folder, args.window, args.carrier, args.ripple)
     if args.bench == "switching":

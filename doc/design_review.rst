@@ -11,7 +11,9 @@ enable input, the drawn driver and regulator) were reviewed before that work and
 added E1 to E5. The regulator's new compensation, a route that the plan had not
 named, was reviewed by reading and by ngspice runs on the schematic at the corners
 and 48 crossings, which added D1 to D4. B9 comes from the review of the second
-landing.
+landing. The landed compensation was reviewed again with the runs of a clean-clone
+CI run and mutations of the new model, record and datasheet code, which added G1 to
+G4.
 
 .. list-table::
    :header-rows: 1
@@ -283,4 +285,46 @@ landing.
      - minor
      - The sleep switches must discharge VREG slowly enough to keep X above ground.
      - Not built yet. The enable input stands in signoff/pending.
-
+   * - G1
+     - The rejection rows are small-signal. With 100 mVpp of ripple in a transient
+       at ss_cold, the rejection at the on-gate was 1.3 to 1.8 dB below the AC figure
+       near 200 and 647 kHz, because the ripple's troughs nearly take the pass device
+       out of saturation.
+     - minor
+     - A transient bench (gate_ripple) runs 100 mVpp at 200 kHz, 647 kHz and 20 MHz
+       with 5 uA on VREG at every corner, and the datasheet quotes its least value
+       beside the AC figure.
+     - Row supply_rejection_large, at least 20 dB, and the datasheet tests on that
+       sentence in both orders.
+   * - G2
+     - Of 39 single slips in the model, record and datasheet code, 14 passed every
+       test, among them dRon/dVg taken over one gate step, the worst-spur band
+       starting at 100 kHz, the peak-to-peak ripple taken as the amplitude and a NaN
+       written into the spur record.
+     - serious
+     - dRon/dVg and the worst-spur figures are functions of their own, and every slip
+       has a known-answer test (a transfer with a known peak on either band edge, a
+       known Ron against gate voltage, a record with known rows and statuses, and
+       datasheet cases in both orders). The tests found two faults, a NaN from a
+       record reaching the datasheet and an allowed ripple rounded up, both mended.
+     - tests/test_model.py, tests/test_records.py and tests/test_datasheet.py. 44
+       single slips applied to a copy of the project, the named ones among them, each
+       fail at least one test.
+   * - G3
+     - CI had grown to almost 16 minutes. The ripple bench took most of it, 700 ns
+       of transient at 5 ps steps in each state.
+     - minor
+     - The ripple bench and the model bench's ripple deck settle for 200 ns and run
+       at 10 ps, which moves every spur by at most 0.18 dB at tt and ss_hot, both
+       states. At 20 ps the numerical floor lifts the spur by 7 dB or more.
+     - The comparison in the document Ripple bench step and settling, and the time
+       of a clean-clone CI run.
+   * - G4
+     - At every corner VREG rose to 1.21 to 1.30 V during start-up, stalled and fell
+       27 to 38 mV before it settled, which the 2 % start-up row allowed.
+     - minor
+     - The output cascode cut off while the loop slewed. Two 1 uA keep-alive sources
+       into the mirror keep it conducting (Design failures, section "Start-up stall
+       at the end of the slew").
+     - Row startup_monotonic, at most 10 mV of fall before the 2 % band, at every
+       corner.

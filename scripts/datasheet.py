@@ -37,20 +37,13 @@ MODEL_SOURCES = {
 # at this charge for each edge of STATE (benches/rejection.sp).
 EDGE_CHARGE_C = 0.6e-12
 
-# Rejection under large ripple, from a transient run outside the sign-off runs
-TRANSIENT_REJECTION = (
-    "These rejection figures are small-signal (AC). With 100 mVpp of ripple on a VDD of 1.62 V, the low end of "
-    "its range, the rejection is up to 2 dB less near the crossover of the regulator's loop, because the trough "
-    "of the ripple nearly takes the pass device out of saturation. That shortfall comes from a transient run of "
-    "the whole bit with the extracted core at ss_cold, with 100 mVpp at 200 kHz and at 647 kHz and 5 uA drawn "
-    "from VREG, which gave 1.3 to 1.8 dB less rejection than the AC figure.")
-
 STATE_PULSE = re.compile(r"^\s*vstate\s.*\bpulse\s*\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
 SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 STRETCH_NOTE = re.compile(r"stretch row (?P<row>\w+), (?P<status>met|unmet|not met)\b")
-SETTING_UNITS = {"iload": (1e6, "uA"), "temp": (1, "C"), "vdd": (1, "V"), "vref": (1, "V")}
+SETTING_UNITS = {"iload": (1e6, "uA"), "temp": (1, "C"), "vdd": (1, "V"), "vref": (1, "V"),
+                 "fripple": (1e-3, "kHz")}
 
 PORTS = {
     "RFIN_P": ("RF", "Differential input with RFIN_N, 100 ohm. The core's bias resistors hold it at 0 V DC, "
@@ -487,6 +480,33 @@ def rejection_text(run, row):
             "only up to that load.")
 
 
+def large_ripple_text(run, row, small_signal):
+    """The transient rejection of a large ripple against the AC rejection at the same corner and load."""
+    loads = row_loads(row)
+    values = run.values[row["name"]]
+    least = min(values, key=lambda value: value.value)
+    load = float(least.settings.get("iload", loads[0]))
+    same = [value for value in run.values[small_signal["name"]]
+            if value.corner == least.corner and setting_matches(value, "iload", load)]
+    if not same:
+        raise DatasheetError(f"row {small_signal['name']} has no value at {least.corner} with {load_text(load)}")
+    alternating = min(value.value for value in same)
+    ripples = sorted({float(value.settings["fripple"]) for value in values if "fripple" in value.settings})
+    if not ripples:
+        raise DatasheetError(f"row {row['name']}: no fripple setting in its values")
+    listed = [frequency_text(hz / 1e6) for hz in ripples]
+    listed = listed[0] if len(listed) == 1 else ", ".join(listed[:-1]) + " and " + listed[-1]
+    shortfall = alternating - least.value
+    compared = (f"{number(shortfall)} dB less than the least AC rejection at that corner and load "
+                f"({number(alternating)} dB)" if shortfall > 0 else
+                f"no less than the least AC rejection at that corner and load ({number(alternating)} dB)")
+    return (f"These rejection figures are small-signal (AC). A transient run of the whole bit on the "
+            f"{run.core_source()}, with 100 mVpp of ripple at {listed} and {load_text(load)}, gives at least "
+            f"{number(least.value)} dB ({least.corner}, {frequency_text(float(least.settings['fripple']) / 1e6)}), "
+            f"{compared}. The troughs of a large ripple at the low supply nearly take the pass device out of "
+            "saturation, which is why the transient figure can be lower.")
+
+
 # Records
 
 @dataclass
@@ -874,7 +894,9 @@ def write(root, runs, records_folder, out):
         f"up to {updates_text(row_loads(rejection)[-1] / EDGE_CHARGE_C)} updates a second.\n")
     add("### Supply and reference\n")
     ripple_figure, startup_figure = by_name[ripple["name"]], by_name[startup["name"]]
-    add(f"VDD is the shared digital supply. {rejection_text(bit, rejection)} {TRANSIENT_REJECTION}\n")
+    large = spec_row(bit.config, "supply_rejection_large")
+    add(f"VDD is the shared digital supply. {rejection_text(bit, rejection)} "
+        f"{large_ripple_text(bit, large, rejection)}\n")
     add(f"With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz "
         f"carrier is at most {ripple_figure.worst} ({ripple_figure.worst_place}). "
         f"{ripple_guidance(records['spur_vs_ripple'], ripple)} "

@@ -225,6 +225,19 @@ def cubic_a3(a1, p1db_dbm):
     return (4 / 3) * a1 * (1 - 10 ** (-1 / 20)) / amplitude_squared
 
 
+def gate_ripple_case(folder, gate_mv=0.5, frequency=647e3, periods=10, gate_dc=1.4, early_mv=None):
+    """50 mV of ripple on VDD and gate_mv on the gate, 30 degrees behind, with a second harmonic.
+    early_mv replaces the gate ripple over the first half of the record."""
+    time = np.linspace(0, periods / frequency, periods * 400 + 1)
+    phase = 2 * np.pi * frequency * time
+    vdd = 1.62 + 0.05 * np.sin(phase)
+    amplitude = np.full_like(time, gate_mv * 1e-3)
+    if early_mv is not None:
+        amplitude[time < time[-1] / 2] = early_mv * 1e-3
+    gate = gate_dc + amplitude * np.sin(phase - np.radians(30)) + 0.2e-3 * np.sin(2 * phase)
+    write_wrdata(folder / "gate_ripple.txt", "time", time, {"vdd": vdd, "vref": np.full_like(time, 1.2), "gate": gate})
+
+
 CASES = {
     "sparam": sparam_case,
     "ripple": ripple_case,
@@ -233,6 +246,7 @@ CASES = {
     "startup": startup_case,
     "loopgain": loopgain_case,
     "p1db": p1db_case,
+    "gate_ripple": gate_ripple_case,
 }
 
 

@@ -19,6 +19,7 @@ FIRST_FILE = {
     "startup": "startup.txt",
     "loopgain": "loopgain.txt",
     "p1db": "p1db_00.txt",
+    "gate_ripple": "gate_ripple.txt",
 }
 
 FIGURES = {
@@ -29,6 +30,7 @@ FIGURES = {
     "startup": {"settle_us", "overshoot_mv"},
     "loopgain": {"phase_margin_deg"},
     "p1db": {"input_p1db_dbm"},
+    "gate_ripple": {"rejection_db", "ripple_mvpp", "ripple_khz", "gate_error_pct"},
 }
 
 

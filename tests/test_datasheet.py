@@ -251,11 +251,38 @@ def test_rejection_is_stated_as_small_signal(tmp_path, capsys):
     print(f"    supply: {supply}")
     assert "from the AC transfer of the whole bit" in supply
     assert "These rejection figures are small-signal (AC)." in supply
-    assert ("With 100 mVpp of ripple on a VDD of 1.62 V, the low end of its range, the rejection is up to 2 dB less "
-            "near the crossover of the regulator's loop, because the trough of the ripple nearly takes the pass "
-            "device out of saturation.") in supply
-    assert ("a transient run of the whole bit with the extracted core at ss_cold, with 100 mVpp at 200 kHz and at "
-            "647 kHz and 5 uA drawn from VREG, which gave 1.3 to 1.8 dB less rejection than the AC figure.") in supply
+    assert ("A transient run of the whole bit on the extracted core, with 100 mVpp of ripple at 200 kHz, 647 kHz "
+            "and 20 MHz and 5 uA drawn from VREG, gives at least 29.85 dB (ss_hot, 647 kHz), 1.35 dB less than "
+            "the least AC rejection at that corner and load (31.20 dB).") in supply
+
+
+@pytest.mark.parametrize("low_corner, low_ripple, low_db, ac_db", [
+    ("tt", "200000.0", 25.00, "40.75"), ("ff_cold", "20000000.0", 50.00, "44.86")])
+def test_large_ripple_quotes_its_least_value(tmp_path, capsys, low_corner, low_ripple, low_db, ac_db):
+    folder = case_copy(tmp_path)
+    values = folder / "runs" / "bit180" / "spec" / "values.csv"
+    lines = values.read_text().splitlines()
+
+    # lift every transient value to 60 dB, then lower one
+    edited = []
+    for line in lines:
+        if line.startswith("supply_rejection_large,"):
+            row, where, value, unit, netlist = line.split(",")
+            value = f"{low_db:.2f}" if where.startswith(f"{low_corner} fripple={low_ripple}") else "60.00"
+            line = ",".join((row, where, value, unit, netlist))
+        edited.append(line)
+    values.write_text("\n".join(edited) + "\n")
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    supply = paragraph(out.read_text(), "VDD is the shared digital supply.")
+    print(f"    supply: {supply}")
+    ripple = {"200000.0": "200 kHz", "20000000.0": "20 MHz"}[low_ripple]
+    assert f"gives at least {low_db:.2f} dB ({low_corner}, {ripple})" in supply
+    if low_db < float(ac_db):
+        assert f"{float(ac_db) - low_db:.2f} dB less than the least AC rejection at that corner and load ({ac_db} dB)" \
+            in supply
+    else:
+        assert f"no less than the least AC rejection at that corner and load ({ac_db} dB)" in supply
 
 
 def test_spur_over_the_limit_gives_the_ripple_to_keep_under(tmp_path, capsys):

@@ -36,6 +36,14 @@ unit = "dB"
 at = {iload = [0, 5e-6]}
 
 [[spec]]
+name = "supply_rejection_large"
+about = "Rejection of 100 mVpp of supply ripple at an on-gate"
+figure = "gate_ripple.rejection_db"
+min = 20
+unit = "dB"
+at = {fripple = [200e3, 647e3, 20e6], iload = 5e-6}
+
+[[spec]]
 name = "spur_every_frequency"
 about = "Model's worst spur"
 figure = "model.spur_worst_dbc"
