@@ -5,7 +5,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/bit180.toml
-BENCHES := sparam loopgain startup idle switching function ripple toggle rejection p1db model
+BENCHES := sparam loopgain startup idle switching function ripple toggle rejection gate_ripple p1db model
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # klayout.db comes with the EDA Python, not with the venv

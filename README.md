@@ -16,8 +16,8 @@ and a bench reference, so that supply ripple from nearby logic does not modulate
 carrier. The OTA's input pair is cascoded, and the compensation capacitor feeds the
 cascode's source rather than the pass gate, so the pass gate follows VDD where the
 loop runs out of gain. Supply ripple from 10 kHz to 300 MHz reaches the switch
-gates at least 32 dB down at the four corners, with up to 8 million state updates a
-second.
+gates at least 32 dB down at the four corners in AC, and 100 mVpp of it at least
+31 dB down, with up to 8 million state updates a second.
 
 ```
  VDD 1.62-1.98 V (shared digital)      VREF 1.2 V (bench reference)
@@ -40,9 +40,10 @@ second.
 
 Every row of the specification is judged by `signoff run signoff/bit180.toml` with the
 switch core extracted from its layout (capacitance only) and the drivers and regulator
-as schematics. The extracted columns below come from that run. The schematic column
-comes from `signoff sim signoff/bit180.toml sparam ripple switching function idle
-loopgain startup toggle rejection p1db --schematic`, where the core is its schematic
+as schematics. The extracted columns below come from that run, made by `.ci/run`
+in a clean clone. The schematic column comes from `signoff sim signoff/bit180.toml
+sparam ripple switching function idle loopgain startup toggle rejection gate_ripple
+p1db --schematic --corner tt,ss_cold,ss_hot,ff_cold`, where the core is its schematic
 without wiring estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C) and ff_cold (1.98 V, -40 C), with vref moved by 2.5 % towards the side that
 hurts.
@@ -54,30 +55,32 @@ records.
 
 | Figure | Bench | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|---|---|
-| Phase difference, 0.5 to 4 GHz | sparam | 179.97 to 180.03 deg (ss_cold) | 180.00 to 180.02 deg | 180.02 deg (tt) | 176 to 184 deg |
-| Phase difference, 30 mismatch samples | sparam | 179.98 to 180.23 deg | 179.85 to 180.18 deg | | 176 to 184 deg |
+| Phase difference, 0.5 to 4 GHz | sparam | 180.00 to 180.03 deg (ff_cold) | 180.00 to 180.02 deg | 180.02 deg (ss_hot) | 176 to 184 deg |
+| Phase difference, 30 mismatch samples | sparam | 179.98 to 180.02 deg | 179.98 to 180.03 deg | | 176 to 184 deg |
 | Insertion loss, worse state | sparam | 2.69 dB (ss_hot) | 2.11 dB | 2.75 dB (ss_hot) | at most 3.5 dB |
-| Amplitude imbalance | sparam | 0.004 dB (ss_cold) | 0.003 dB | 0.003 dB (tt) | at most 0.5 dB |
-| S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -12.9 dB | -12.1 dB (ss_hot) | at most -10 dB |
-| Spur, 100 mVpp at 20 MHz on VDD | ripple | -106.4 dBc (ss_hot) | -109.5 dBc | -106.5 dBc (ss_hot) | at most -55 dBc |
+| Amplitude imbalance | sparam | 0.004 dB (ff_cold) | 0.001 dB | 0.001 dB (ss_hot) | at most 0.5 dB |
+| S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -13.0 dB | -12.1 dB (ss_hot) | at most -10 dB |
+| Spur, 100 mVpp at 20 MHz on VDD | ripple | -106.0 dBc (ss_hot) | -109.3 dBc | -106.1 dBc (ss_hot) | at most -55 dBc |
 | State change to within 2 degrees | switching | 5.4 ns (ss_hot) | 6.0 ns | 7.5 ns (ss_hot) | at most 50 ns |
 | Carrier flip in transient | function | 180.01 deg (ss_hot) | 180.00 to 180.01 deg | 180.01 deg (ss_hot) | 176 to 184 deg |
-| Supply current | idle | 15.4 uA (tt) | 15.4 uA | | at most 120 uA |
-| Regulator phase margin, 0 / 50 uA load | loopgain | 61.6 deg (ff_cold, 0 uA) | 63.7 / 88.0 deg | 61.6 deg (ff_cold, 0 uA) | at least 45 deg |
-| Regulator output error, 0 / 50 uA load | loopgain | 0.25 % (ss_hot, 50 uA) | 0.15 / 0.17 % | 0.25 % (ss_hot, 50 uA) | at most 1 % |
-| Regulator output error at ff and 85 C, 1.62 and 1.98 V | loopgain | 0.44 % (1.98 V, vref 1.17 V) | | 0.44 % (1.98 V, vref 1.17 V) | at most 1 % |
-| Start-up time to within 2 % | startup | 6.89 us (ss_hot) | 4.95 us | 6.88 us (ss_hot) | at most 10 us |
-| Start-up overshoot | startup | 4.5 mV (ff_cold) | 3.9 mV | 4.5 mV (ff_cold) | at most 100 mV |
-| Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 32.7 dB (ss_cold, 5 uA) | 40.8 / 40.7 dB | 32.7 dB (ss_cold, 5 uA) | at least 20 dB |
-| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.90 % (ff_cold) | 1.12 % | 1.21 % (ff_cold) | at most 2 % |
+| Supply current | idle | 19.0 uA (tt) | 19.0 uA | | at most 120 uA |
+| Regulator phase margin, 0 / 50 uA load | loopgain | 61.5 deg (ff_cold, 0 uA) | 63.6 / 88.0 deg | 61.5 deg (ff_cold, 0 uA) | at least 45 deg |
+| Regulator output error, 0 / 50 uA load | loopgain | 0.28 % (ss_hot, 50 uA) | 0.11 / 0.20 % | 0.28 % (ss_hot, 50 uA) | at most 1 % |
+| Regulator output error at ff and 85 C, 1.62 and 1.98 V | loopgain | 0.34 % (1.62 V, vref 1.23 V, 50 uA) | | 0.34 % (1.62 V, vref 1.23 V, 50 uA) | at most 1 % |
+| Start-up time to within 2 % | startup | 6.87 us (ss_hot) | 4.95 us | 6.87 us (ss_hot) | at most 10 us |
+| Start-up overshoot | startup | 4.0 mV (ff_cold) | 3.4 mV | 4.0 mV (ff_cold) | at most 100 mV |
+| Start-up fall below its running peak before the 2 % band | startup | 0 mV | 0 mV | 0 mV | at most 10 mV |
+| Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 32.8 dB (ss_cold, 5 uA) | 40.6 / 40.5 dB | 32.8 dB (ss_cold, 5 uA) | at least 20 dB |
+| Rejection of 100 mVpp at 200 kHz, 647 kHz and 20 MHz in transient, 5 uA load | gate_ripple | 31.4 dB (ss_cold, 647 kHz) | 41.7 dB (647 kHz) | 31.4 dB (ss_cold, 647 kHz) | at least 20 dB |
+| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.94 % (ff_cold) | 1.16 % | 1.25 % (ff_cold) | at most 2 % |
 | Input P1dB (stretch) | p1db | 13.5 dBm (tt) | 13.2 dBm | | at least 6 dBm |
-| Extracted core's phase difference from 180 degrees at 2.4 GHz | model | | 0.012 deg | 0.012 deg (tt) | at most 1 deg |
-| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.016 deg | 0.027 deg (ss_cold) | at most 1 deg |
-| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.019 dB | 0.020 dB (ff_cold) | at most 0.2 dB |
-| Model against transistors, 20 MHz spur | model | | 0.08 dB | 0.59 dB (ss_hot) | at most 3 dB |
-| Model's spur, 100 mVpp at 20 MHz | model | | -109.7 dBc | -107.1 dBc (ss_hot) | at most -55 dBc |
-| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -89.2 dBc | -88.2 dBc (ss_hot, 178 kHz) | at most -55 dBc |
-| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 61.2 dB | 61.2 dB (tt) | at least 20 dB |
+| Extracted core's phase difference from 180 degrees at 2.4 GHz | model | | 0.009 deg | 0.009 deg (ss_hot) | at most 1 deg |
+| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.025 deg | 0.027 deg (ss_cold) | at most 1 deg |
+| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.024 dB | 0.024 dB (tt) | at most 0.2 dB |
+| Model against transistors, 20 MHz spur | model | | 0.17 dB | 0.70 dB (ss_cold) | at most 3 dB |
+| Model's spur, 100 mVpp at 20 MHz | model | | -109.5 dBc | -106.5 dBc (ss_hot) | at most -55 dBc |
+| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -89.1 dBc | -87.6 dBc (ss_hot, 178 kHz) | at most -55 dBc |
+| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 61.0 dB | 61.0 dB (tt) | at least 20 dB |
 
 The model rows come from the model bench of the same run and compare bit180model
 with the whole bit on the extracted core. Earlier runs showed up to 0.7 degrees of
@@ -86,13 +89,16 @@ drain-source voltage, a simulation artefact that 1 pV of DC on a port removes
 (doc/failures.md). It depends on residues of the operating point, and this run does
 not show it.
 
-The regulator rows, the output error at ff and 85 C, the rejection, the droop and
-every model row but the phase difference are project rows. The output error at ff and
-85 C is a crossing of the specification's ranges. It is held on the ff_cold corner
-with the temperature and supply moved, at both supply ends and with both vref
-tolerances. The rejection is held with no load on VREG and with 5 uA, the drivers'
-average current at 8 million state updates a second. The droop toggles STATE ten
-times at the 1 MHz update rate that the datasheet states.
+The regulator rows, the output error at ff and 85 C, the start-up fall, both
+rejection rows, the droop and every model row but the phase difference are project
+rows. The output error at ff and 85 C is a crossing of the specification's ranges. It
+is held on the ff_cold corner with the temperature and supply moved, at both supply
+ends and with both vref tolerances. The AC rejection is held with no load on VREG and
+with 5 uA, the drivers' average current at 8 million state updates a second. The
+transient rejection puts 100 mVpp on VDD near the loop's crossover and at 20 MHz,
+because the troughs of a large ripple at the low supply nearly take the pass device
+out of saturation, and it is 1.3 dB below the AC figure at ss_cold. The droop toggles
+STATE ten times at the 1 MHz update rate that the datasheet states.
 
 The core alone is judged by `signoff run signoff/lattice_core.toml` at tt, ss_hot and
 ff_cold. It passes DRC in the kit's KLayout deck and in Magic's full rules with zero
@@ -116,7 +122,7 @@ Each block's shortest bench was also run at the crossings that the specification
 ranges allow (slow and cold, fast and hot at low supply, and slow or fast transistors
 against the opposite passives). Every figure met its row, and doc/crossings.md lists
 them all. The thinnest margins there are a match of -11.2 dB with slow transistors
-and low passives at 85 C, and a least rejection of 24.1 dB with 5 uA of load at ff,
+and low passives at 85 C, and a least rejection of 24.3 dB with 5 uA of load at ff,
 85 C, 1.62 V and vref 1.23 V.
 
 ## Ports
@@ -137,7 +143,7 @@ and low passives at 85 C, and a least rejection of 24.1 dB with 5 uA of load at 
 | lattice_core | circuits/lattice_core.spice, drawn by layout/lattice_core.py | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors and 75 kohm channel bias resistors |
 | inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.25 to 8 GHz (tests/test_inductor.py), a causal R-L network |
 | gate_driver | circuits/gate_driver.spice | two CMOS inverters on VREG |
-| regulator | circuits/regulator.spice | 5T OTA with an 8 uA tail and a cascoded input pair, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), 34 pF output capacitor, 12 pF of compensation from VREG into the cascode source and 11 pF from the pass gate to VDD |
+| regulator | circuits/regulator.spice | 5T OTA with an 8 uA tail and a cascoded input pair, two 1 uA keep-alive sources into the mirror, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), 34 pF output capacitor, 12 pF of compensation from VREG into the cascode source and 11 pF from the pass gate to VDD |
 | bit180 | circuits/bit180.spice | top level with the four inductors and the inductor-lead and wiring estimates between the blocks |
 
 The MIM capacitor is larger than the 1.13 pF that an ideal lattice with 11.3 nH
@@ -157,9 +163,17 @@ capacitor feeds the source of the output-side cascode, a node that VREF holds. T
 pass gate then sees only the mirror, the cascode and the 11 pF to VDD, and follows
 the supply. The 11 pF also keeps VREG from following the supply ramp past its
 target. The 34 pF output capacitor carries the 0.6 pC that each STATE edge draws.
-The rejection from VDD to the gate of an on switch is 40.8 to 45.4 dB at its least
-from 10 kHz to 300 MHz, near 200 to 500 kHz, and 61.2 to 61.3 dB at 20 MHz (rejection
-and model benches of `signoff run signoff/bit180.toml`, extracted core).
+The rejection from VDD to the gate of an on switch is 40.6 to 45.1 dB at its least
+from 10 kHz to 300 MHz with no load, near 180 to 600 kHz, and 61.0 to 61.1 dB at
+20 MHz (rejection and model benches of `signoff run signoff/bit180.toml`, extracted
+core).
+
+While the loop slews at start-up, the compensation capacitor takes the whole tail
+current. Two 1 uA sources from VDD, one into the pass gate and a matched one into the
+mirror's diode, keep the output cascode conducting then. Without them the cascode cut
+off, and VREG stalled and fell 27 to 38 mV before it settled (doc/failures.md). VREG
+now rises to its target without a fall at every corner. The sources add 3.6 uA at tt,
+most of it in their bias branch.
 
 ## Layout of the core
 
@@ -254,22 +268,22 @@ P1dB, which come from the transistors with the extracted core in the same runs.
 
 | Record | Target | Main result |
 |---|---|---|
-| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -107.1 to -112.9 dBc at 20 MHz, within 0.6 dB of the transistors' ripple transient at each corner. The spur is highest between 180 and 400 kHz, at -88.2 dBc (ss_hot) to -97.1 dBc (ff_cold). |
+| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -106.5 to -112.7 dBc at 20 MHz, within 0.7 dB of the transistors' ripple transient at each corner. The spur is highest between 180 and 400 kHz, at -87.6 dBc (ss_hot) to -96.8 dBc (ff_cold). |
 | Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.60 to 181.17 deg and imbalance at most 0.071 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
-| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 2.99 dB of loss and -12.5 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.5 dB at ss_hot). |
-| Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.46 dBm (ss_hot) to 14.01 dBm (ss_cold) |
+| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 2.99 dB of loss and -12.5 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.6 dB at ss_hot). |
+| Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.45 dBm (ss_hot) to 14.01 dBm (ss_cold) |
 
 The population draws every arm element on its own. Each element's spread is fitted so
 that the model's standard deviation of the phase difference and of the imbalance at
 each frequency best matches that of the 30 transistor mismatch samples of the core.
-The fitted model gives 0.024 to 0.081 degrees from 0.5 to 4 GHz against the samples'
-0.008 to 0.108 degrees (the record's check section). A per-arm fit of each sample was
+The fitted model gives 0.019 to 0.088 degrees from 0.5 to 4 GHz against the samples'
+0.008 to 0.120 degrees (the record's check section). A per-arm fit of each sample was
 tried first, but its residual is as large as the mismatch itself, so it gave less than
 half of the samples' spread.
 
 The spur against ripple frequency shows where the regulator rejects least. Near the
-loop's crossover, 180 to 400 kHz, the spur for 100 mVpp peaks at -88.2 dBc (ss_hot),
-33 dB inside the -55 dBc that the specification sets at 20 MHz. Below the crossover
+loop's crossover, 180 to 400 kHz, the spur for 100 mVpp peaks at -87.6 dBc (ss_hot),
+32 dB inside the -55 dBc that the specification sets at 20 MHz. Below the crossover
 the loop corrects the ripple, and above it the output capacitor filters it while the
 pass gate follows VDD.
 
@@ -282,7 +296,7 @@ limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNO
 OPEN means that everything that failed is on the pending list.
 
 Run every bench at the typical corner in one `signoff sim` and print its results
-table (about four minutes, most of it the p1db sweep and the model bench):
+table (about three minutes, most of it the p1db sweep and the model bench):
 
 ```
 make typical
@@ -308,7 +322,7 @@ Three more targets run outside CI:
 
 | Target | Writes | Time |
 |---|---|---|
-| `make records` | the long records in doc/records/, each a CSV and a PNG (see Records) | about 9 minutes |
+| `make records` | the long records in doc/records/, each a CSV and a PNG (see Records) | about 8 minutes |
 | `make touchstone` | build/touchstone/bit180_CORNER_stateK.s2p, the differential two-port of each state at each corner, 100 ohm, for your array simulations | seconds |
 | `make datasheet` | doc/datasheet.md from the last `make test` and the records | seconds |
 
@@ -321,7 +335,9 @@ both states on one instance. The decks write their waveforms with `wrdata`, and 
 measurement package `bit180meas` (numpy and scikit-rf) turns them into figures as
 each bench's post script. Phase differences are reduced modulo 360 into [0, 360)
 before any minimum or maximum, because the nominal 180 degrees sits on the wrap point
-of the angle.
+of the angle. The carrier transients run at 5 or 10 ps steps against the carrier's
+417 ps period. The ripple bench settles for 200 ns and runs at 10 ps, and the
+comparison behind that choice is in doc/ripple_bench.md.
 
 ## Open items
 
@@ -345,6 +361,6 @@ In the faults check of `signoff run signoff/bit180.toml`, the swapped pair leave
 VREG off its target for the whole 20 us start-up run at every corner, and the
 capacitor on the pass gate takes the least rejection to -0.3 to -1.0 dB. The output
 capacitor on VDD takes the transistors' rejection from VDD to the on-gates at 20 MHz
-from 61 dB down to 1.2 to 1.7 dB at every corner, the spur at 20 MHz up to -47.2 to
+from 61 dB down to 1.2 to 1.7 dB at every corner, the spur at 20 MHz up to -47.1 to
 -52.9 dBc in both the model and the transistors, and the model's worst spur from
-10 kHz to 300 MHz up to -45.7 dBc (ss_hot).
+10 kHz to 300 MHz up to -45.3 dBc (ss_hot).

@@ -40,169 +40,175 @@ of the run (iload for loopgain), and is empty where the bench has none.
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.4122 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.0634 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.0634 | no row | none |  | not judged |
-| startup | settle_us |  | 6.6329 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 1.4746 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 66.553 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.885 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.079589 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.16355 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 42.339 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 32.694 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| switching | settle_ns |  | 7.4196 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.0908 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.0908 | no row | none |  | not judged |
+| startup | settle_us |  | 6.8088 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 1.1346 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 66.482 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.85 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.051859 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.18009 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 42.535 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 32.779 | at least 20 dB | supply_rejection | extracted lattice_core | met |
 | rejection | rejection_min_khz | iload=0 | 322.95 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.0796 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0519 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 647.1 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0239 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0012 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.1079 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.1085 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
 | sparam | imbalance_db |  | 0.0007 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
 | sparam | match_db |  | -12.836 | at most -10 dB | return_loss | extracted lattice_core | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -142.6 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6696 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.7775 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.6701 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.778 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_high_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 4.6758 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.1963 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.1963 | no row | none |  | not judged |
-| startup | settle_us |  | 5.2629 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 21.266 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 67.824 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.602 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.24632 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.29977 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 31.37 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 24.078 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| switching | settle_ns |  | 4.6822 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.2796 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.2796 | no row | none |  | not judged |
+| startup | settle_us |  | 4.2304 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 3.0387 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 67.524 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.519 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.16171 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.33621 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 31.779 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 24.294 | at least 20 dB | supply_rejection | extracted lattice_core | met |
 | rejection | rejection_min_khz | iload=0 | 287.63 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.2477 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.163 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0899 | no row | none |  | not judged |
-| sparam | phase_diff_deg |  | 179.7 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| rejection | gate_error_pct | iload=5e-06 | 0.0231 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.2208 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
-| sparam | imbalance_db |  | 0.0403 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
-| sparam | match_db |  | -12.98 | at most -10 dB | return_loss | extracted lattice_core | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.39 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.9671 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.9984 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180.05 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.2256 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.008 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -12.963 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -137.42 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.9713 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.0077 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_low_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.2254 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.1642 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.1642 | no row | none |  | not judged |
-| startup | settle_us |  | 5.1643 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 4.7349 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 66.568 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.496 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.27888 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.27822 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 43.46 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 40.3 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_khz | iload=0 | 80.442 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.2804 | no row | none |  | not judged |
+| switching | settle_ns |  | 5.239 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.2548 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.2548 | no row | none |  | not judged |
+| startup | settle_us |  | 4.2453 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 3.6001 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 66.262 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.433 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.18667 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.31938 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 44.723 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 40.433 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_khz | iload=0 | 180.97 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.188 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 815.79 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.1077 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0353 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.3307 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
-| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
-| sparam | match_db |  | -12.9 | at most -10 dB | return_loss | extracted lattice_core | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.39 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.0633 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.0855 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180.37 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.3335 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.0486 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -12.767 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -137.41 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 2.0697 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.135 | no row | none |  | not judged |
 
 ### ss_cold_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 6.7948 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.2497 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.2497 | no row | none |  | not judged |
-| startup | settle_us |  | 4.6561 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 1.3583 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 69.056 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.982 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.086096 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.15292 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 40.768 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 32.725 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| switching | settle_ns |  | 6.7992 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.2804 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.2804 | no row | none |  | not judged |
+| startup | settle_us |  | 4.7969 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 0.9223 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 68.981 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.939 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.055056 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.17333 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 41.023 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 32.847 | at least 20 dB | supply_rejection | extracted lattice_core | met |
 | rejection | rejection_min_khz | iload=0 | 513.29 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.0861 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0551 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 915.98 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0366 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0078 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 1.8395 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 1.84 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
 | sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
 | sparam | match_db |  | -11.787 | at most -10 dB | return_loss | extracted lattice_core | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -138.83 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6121 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.8395 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.6127 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.84 | no row | none |  | not judged |
 
 ### ss_hot_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 6.6503 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.2458 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.2458 | no row | none |  | not judged |
-| startup | settle_us |  | 5.1772 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 2.4014 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 69.566 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.677 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.16119 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.24385 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 50.479 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 39.009 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_khz | iload=0 | 10 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.1612 | no row | none |  | not judged |
+| switching | settle_ns |  | 6.6594 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.3023 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.3023 | no row | none |  | not judged |
+| startup | settle_us |  | 5.3137 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 1.6424 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 69.445 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.622 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.10374 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.27682 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 52.379 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 39.152 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_khz | iload=0 | 726.57 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.1038 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 815.79 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0678 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0164 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.4223 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.4238 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
 | sparam | imbalance_db |  | 0.0009 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
-| sparam | match_db |  | -11.217 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | match_db |  | -11.216 | at most -10 dB | return_loss | extracted lattice_core | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -139.19 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.141 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.3582 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 2.1424 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.3594 | no row | none |  | not judged |
 
 ### ff_cold_high_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.5436 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.0348 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.0348 | no row | none |  | not judged |
-| startup | settle_us |  | 4.9715 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 5.0635 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 58.95 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.505 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.12036 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.11827 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 46.702 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 45.475 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| switching | settle_ns |  | 5.546 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.0678 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.0678 | no row | none |  | not judged |
+| startup | settle_us |  | 4.8868 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 4.6068 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=0 | 58.866 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.466 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.086799 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.13918 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 46.541 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 45.142 | at least 20 dB | supply_rejection | extracted lattice_core | met |
 | rejection | rejection_min_khz | iload=0 | 256.17 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.1204 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0868 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0621 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0318 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 1.7972 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 1.7978 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
 | sparam | imbalance_db |  | 0.0005 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
 | sparam | match_db |  | -13.045 | at most -10 dB | return_loss | extracted lattice_core | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -141.01 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.4099 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.3785 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.4104 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.3789 | no row | none |  | not judged |
 
 ## Summary
 

@@ -73,24 +73,26 @@ The Run column names the configuration whose last `signoff run` gave each figure
 
 | Parameter | Conditions | Least | Typical (tt) | Greatest | Limit | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Phase difference between states, 0.5 to 4 GHz | every corner | 180.00 (tt) | 180.00 to 180.02 | 180.02 (tt) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
-| Phase difference between states over mismatch, 0.5 to 4 GHz | 30 mismatch samples at tt | 179.85 (sample 23) | 179.85 to 180.18 | 180.18 (sample 30) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
+| Phase difference between states, 0.5 to 4 GHz | every corner | 180.00 (tt) | 180.00 to 180.02 | 180.02 (ss_hot) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
+| Phase difference between states over mismatch, 0.5 to 4 GHz | 30 mismatch samples at tt | 179.98 (sample 9) | 179.98 to 180.03 | 180.03 (sample 29) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
 | Insertion loss, worse state, 0.5 to 4 GHz | every corner | 1.54 (ff_cold) | 2.11 | 2.75 (ss_hot) | at most 3.5 | dB | extracted core | signoff/bit180.toml | met |
-| Amplitude imbalance between states, 0.5 to 4 GHz | every corner | 0.0006 (ff_cold) | 0.0031 | 0.0031 (tt) | at most 0.5 | dB | extracted core | signoff/bit180.toml | met |
-| S11 and S22, both states, 0.5 to 4 GHz | every corner | -13.67 (ff_cold) | -12.95 | -12.07 (ss_hot) | at most -10 | dB | extracted core | signoff/bit180.toml | met |
-| Spur at a 2.4 GHz carrier with 100 mVpp at 20 MHz on VDD | every corner | -112.81 (ff_cold) | -109.59 to -109.52 | -106.48 (ss_hot) | at most -55 | dBc | extracted core | signoff/bit180.toml | met |
-| Control edge to phase within 2 degrees of final | every corner | 4.63 (ff_cold) | 5.97 | 7.45 (ss_hot) | at most 50 | ns | extracted core | signoff/bit180.toml | met |
-| Supply current at typical | tt only | 15.35 (tt) | 15.35 | 15.35 (tt) | at most 120 | uA | extracted core | signoff/bit180.toml | met |
+| Amplitude imbalance between states, 0.5 to 4 GHz | every corner | 0.0006 (ff_cold) | 0.0007 | 0.0008 (ss_hot) | at most 0.5 | dB | extracted core | signoff/bit180.toml | met |
+| S11 and S22, both states, 0.5 to 4 GHz | every corner | -13.67 (ff_cold) | -12.95 | -12.06 (ss_hot) | at most -10 | dB | extracted core | signoff/bit180.toml | met |
+| Spur at a 2.4 GHz carrier with 100 mVpp at 20 MHz on VDD | every corner | -112.27 (ff_cold) | -109.31 to -109.30 | -106.13 (ss_hot) | at most -55 | dBc | extracted core | signoff/bit180.toml | met |
+| Control edge to phase within 2 degrees of final | every corner | 4.63 (ff_cold) | 5.98 | 7.46 (ss_hot) | at most 50 | ns | extracted core | signoff/bit180.toml | met |
+| Supply current at typical | tt only | 19.02 (tt) | 19.02 | 19.02 (tt) | at most 120 | uA | extracted core | signoff/bit180.toml | met |
 | Input 1 dB compression point at typical (transistors) | tt only | 13.22 (tt) | 13.22 | 13.22 (tt) | at least 6 (stretch) | dBm | extracted core | signoff/bit180.toml | met |
 | Whole circuit in transient: carrier phase flip between states, typical corner | tt only | 180.00 (tt) | 180.00 to 180.01 | 180.01 (tt) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
 | Whole circuit in transient: carrier phase flip between states | every corner | 180.00 (ff_cold) | 180.00 to 180.01 | 180.01 (ss_hot) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
-| Regulator loop phase margin, idle and under the drivers' switching load | every corner, iload 0 and 50 uA | 61.58 (ff_cold, iload 0 uA) | 63.68 to 88.02 | 89.11 (ss_hot, iload 50 uA) | at least 45 | deg | extracted core | signoff/bit180.toml | met |
-| Supply ramp start to regulator output within 2 % of its target for good | every corner | 3.55 (ff_cold) | 4.95 | 6.88 (ss_hot) | at most 10 | us | extracted core | signoff/bit180.toml | met |
-| Highest regulator output above its target during start-up | every corner | 1.47 (ss_cold) | 3.90 | 4.55 (ff_cold) | at most 100 | mV | extracted core | signoff/bit180.toml | met |
-| Regulator output from its target (divider ratio times vref) at the loop-gain operating point | every corner, iload 0 and 50 uA | 0.0796 (ss_cold, iload 0 uA) | 0.151 to 0.17 | 0.252 (ss_hot, iload 50 uA) | at most 1 | % | extracted core | signoff/bit180.toml | met |
-| Regulator output from its target at ff and 85 C, both supply ends and both vref tolerances | ff_cold only, temp 85 C, vdd 1.62 and 1.98 V, vref 1.17 and 1.23 V, iload 0 and 50 uA | 0.212 (ff_cold, iload 50 uA, vdd 1.98 V, vref 1.23 V) | not run at tt | 0.437 (ff_cold, iload 0 uA, vdd 1.98 V, vref 1.17 V) | at most 1 | % | extracted core | signoff/bit180.toml | met |
-| Least rejection from VDD to the gate of an on switch inside the core, 10 kHz to 300 MHz, both states | every corner, iload 0 and 5 uA | 32.69 (ss_cold, iload 5 uA) | 40.75 to 40.77 | 45.41 (ff_cold, iload 0 uA) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
-| Lowest on-gate voltage 50 ns after a STATE edge below 7/6 vref, ten edges at 1 MHz | every corner | 1.03 (ss_hot) | 1.12 | 1.21 (ff_cold) | at most 2 | % | extracted core | signoff/bit180.toml | met |
+| Regulator loop phase margin, idle and under the drivers' switching load | every corner, iload 0 and 50 uA | 61.49 (ff_cold, iload 0 uA) | 63.58 to 87.97 | 89.06 (ss_hot, iload 50 uA) | at least 45 | deg | extracted core | signoff/bit180.toml | met |
+| Supply ramp start to regulator output within 2 % of its target for good | every corner | 3.55 (ff_cold) | 4.95 | 6.87 (ss_hot) | at most 10 | us | extracted core | signoff/bit180.toml | met |
+| Highest regulator output above its target during start-up | every corner | 1.13 (ss_cold) | 3.38 | 4.05 (ff_cold) | at most 100 | mV | extracted core | signoff/bit180.toml | met |
+| Regulator output from its target (divider ratio times vref) at the loop-gain operating point | every corner, iload 0 and 50 uA | 0.0519 (ss_cold, iload 0 uA) | 0.106 to 0.198 | 0.278 (ss_hot, iload 50 uA) | at most 1 | % | extracted core | signoff/bit180.toml | met |
+| Regulator output from its target at ff and 85 C, both supply ends and both vref tolerances | ff_cold only, temp 85 C, vdd 1.62 and 1.98 V, vref 1.17 and 1.23 V, iload 0 and 50 uA | 0.162 (ff_cold, iload 0 uA, vdd 1.62 V, vref 1.23 V) | not run at tt | 0.336 (ff_cold, iload 50 uA, vdd 1.62 V, vref 1.23 V) | at most 1 | % | extracted core | signoff/bit180.toml | met |
+| Largest fall of the regulator output below its running peak before it first comes within 2 % of its target | every corner | 0.00 (tt) | 0.00 | 0.00 (tt) | at most 10 | mV | extracted core | signoff/bit180.toml | met |
+| Least rejection from VDD to the gate of an on switch inside the core, 10 kHz to 300 MHz, both states | every corner, iload 0 and 5 uA | 32.78 (ss_cold, iload 5 uA) | 40.49 to 40.62 | 45.11 (ff_cold, iload 0 uA) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
+| Rejection of 100 mVpp of supply ripple at an on-gate inside the core, transient, 5 uA on VREG | every corner, fripple 200 and 647 and 20000 kHz, iload 5 uA | 31.43 (ss_cold, fripple 647 kHz) | 41.73 to 61.04 | 61.04 (tt, fripple 20000 kHz) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
+| Lowest on-gate voltage 50 ns after a STATE edge below 7/6 vref, ten edges at 1 MHz | every corner | 1.08 (ss_hot) | 1.16 | 1.25 (ff_cold) | at most 2 | % | extracted core | signoff/bit180.toml | met |
 
 The mismatch row holds the range over its 30 samples at tt. Input P1dB is a stretch goal, which is reported but gates nothing.
 
@@ -109,13 +111,13 @@ bit180model is a lumped model of the lattice, which is fitted at each corner to 
 
 | Parameter | Conditions | Least | Typical (tt) | Greatest | Limit | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Model against transistors: phase difference at 2.4 GHz | every corner | 0.0082 (ff_cold) | 0.0118 | 0.0118 (tt) | at most 1 | deg | model against extracted core | signoff/bit180.toml | met |
-| Model's worst spur at a 2.4 GHz carrier with 100 mVpp on VDD, 10 kHz to 300 MHz | every corner | -97.06 (ff_cold) | -89.25 | -88.24 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
-| Model against transistors: reference-state S21 phase at 2.4 GHz | every corner | 0.0029 (ss_hot) | 0.0163 | 0.027 (ss_cold) | at most 1 | deg | model against extracted core | signoff/bit180.toml | met |
-| Model against transistors: insertion loss at 2.4 and 4 GHz, both states | every corner | 0.015 (ss_hot) | 0.0187 | 0.02 (ff_cold) | at most 0.2 | dB | model against extracted core | signoff/bit180.toml | met |
-| Model against transistors: spur with 100 mVpp at 20 MHz on VDD | every corner | 0.077 (tt) | 0.077 | 0.587 (ss_hot) | at most 3 | dB | model against extracted core | signoff/bit180.toml | met |
-| Model's spur with 100 mVpp at 20 MHz on VDD | every corner | -112.91 (ff_cold) | -109.67 | -107.08 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
-| Model's rejection from VDD to the on-gates at 20 MHz | every corner | 61.20 (tt) | 61.20 | 61.29 (ss_cold) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
+| Model against transistors: phase difference at 2.4 GHz | every corner | 0.0082 (ff_cold) | 0.0086 | 0.0091 (ss_hot) | at most 1 | deg | model against extracted core | signoff/bit180.toml | met |
+| Model's worst spur at a 2.4 GHz carrier with 100 mVpp on VDD, 10 kHz to 300 MHz | every corner | -96.75 (ff_cold) | -89.07 | -87.55 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
+| Model against transistors: reference-state S21 phase at 2.4 GHz | every corner | 0.005 (ss_hot) | 0.025 | 0.0269 (ss_cold) | at most 1 | deg | model against extracted core | signoff/bit180.toml | met |
+| Model against transistors: insertion loss at 2.4 and 4 GHz, both states | every corner | 0.0149 (ss_hot) | 0.0238 | 0.0238 (tt) | at most 0.2 | dB | model against extracted core | signoff/bit180.toml | met |
+| Model against transistors: spur with 100 mVpp at 20 MHz on VDD | every corner | 0.167 (tt) | 0.167 | 0.698 (ss_cold) | at most 3 | dB | model against extracted core | signoff/bit180.toml | met |
+| Model's spur with 100 mVpp at 20 MHz on VDD | every corner | -112.69 (ff_cold) | -109.47 | -106.49 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
+| Model's rejection from VDD to the on-gates at 20 MHz | every corner | 61.03 (tt) | 61.03 | 61.09 (ss_cold) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
 
 ## Main curves
 
@@ -143,13 +145,13 @@ The drawn switch core is one arm placed four times, as drawn, mirrored and turne
 
 The records are made outside CI by `make records`, and each is a CSV with its plot in doc/records.
 
-Spur against ripple frequency (records/spur_vs_ripple.csv and .png). The model's spur at a 2.4 GHz carrier, for 100 mVpp of ripple from 10 kHz to 300 MHz, is at most -88.24 dBc (ss_hot at 178 kHz), against a limit of at most -55 dBc. The transistors give -112.81 to -106.49 dBc at 20 MHz over the corners.
+Spur against ripple frequency (records/spur_vs_ripple.csv and .png). The model's spur at a 2.4 GHz carrier, for 100 mVpp of ripple from 10 kHz to 300 MHz, is at most -87.55 dBc (ss_hot at 178 kHz), against a limit of at most -55 dBc. The transistors give -112.27 to -106.15 dBc at 20 MHz over the corners.
 
-Population (records/population.csv and .png), 10,000 model samples at tt with every arm element drawn on its own. The spread of each element is fitted so that the model's spread of the phase difference and the imbalance at each frequency matches that of the 30 transistor mismatch samples of the core, and each inductor has a 1 % (one sigma) tolerance. The model's phase difference over the population runs from 178.60 to 181.17 degrees, with a sigma of 0.239 degrees, mostly from the 1 % inductor tolerance, and its imbalance is at most 0.0709 dB. The shares of samples are 100 % with a phase difference within 176 to 184 degrees and 100 % with an imbalance within 0.5 dB. The 30 transistor samples themselves give 179.68 to 180.13 degrees.
+Population (records/population.csv and .png), 10,000 model samples at tt with every arm element drawn on its own. The spread of each element is fitted so that the model's spread of the phase difference and the imbalance at each frequency matches that of the 30 transistor mismatch samples of the core, and each inductor has a 1 % (one sigma) tolerance. The model's phase difference over the population runs from 178.60 to 181.17 degrees, with a sigma of 0.238 degrees, mostly from the 1 % inductor tolerance, and its imbalance is at most 0.0713 dB. The shares of samples are 100 % with a phase difference within 176 to 184 degrees and 100 % with an imbalance within 0.5 dB. The 30 transistor samples themselves give 179.68 to 180.13 degrees.
 
 Loss and match against inductor Q (records/loss_vs_q.csv and .png), from the model at each corner. Every corner meets the loss and match limits over the whole record, from Q = 6 to 15, and the highest loss at Q = 6 is 2.99 dB (ss_hot).
 
-Input P1dB over the corners (records/p1db.csv and .png), from the p1db bench on the extracted core. The input P1dB at 2.4 GHz is 12.46 dBm (ss_hot) to 14.01 dBm (ss_cold) over the corners, which meets the stretch goal of at least 6 dBm.
+Input P1dB over the corners (records/p1db.csv and .png), from the p1db bench on the extracted core. The input P1dB at 2.4 GHz is 12.45 dBm (ss_hot) to 14.01 dBm (ss_cold) over the corners, which meets the stretch goal of at least 6 dBm.
 
 ## Using bit180
 
@@ -157,7 +159,7 @@ Figures in this section come from the signoff/bit180.toml run in the tables abov
 
 ### Inductors
 
-You place the four inductors outside the switch core, 11.3 nH each with a Q of 10. The figures above include 30 fF of lead capacitance at each end of every inductor. A lower Q adds the inductor's series resistance to the selected path of the arms. At tt, the worse state's insertion loss is 2.09 dB with Q = 10 and 2.36 dB with Q = 6, and the worst match moves from -12.83 to -13.23 dB. The Records section gives the loss and match from Q = 6 to 15 at every corner.
+You place the four inductors outside the switch core, 11.3 nH each with a Q of 10. The figures above include 30 fF of lead capacitance at each end of every inductor. A lower Q adds the inductor's series resistance to the selected path of the arms. At tt, the worse state's insertion loss is 2.09 dB with Q = 10 and 2.36 dB with Q = 6, and the worst match moves from -12.89 to -13.29 dB. The Records section gives the loss and match from Q = 6 to 15 at every corner.
 
 ### RF ports
 
@@ -165,15 +167,15 @@ The RF ports are 100 ohm differential. A single-ended system needs a balun on ea
 
 ### STATE
 
-The phase is within 2 degrees of its final value at most 7.45 ns after an edge of STATE (ss_hot), with STATE driven through 2 kohm with 100 ps edges as in the testbenches. STATE must swing from VSS to VDD. The first inverter of the driver runs from VREG, which sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not pulled fully low and the driver draws current from VREG.
+The phase is within 2 degrees of its final value at most 7.46 ns after an edge of STATE (ss_hot), with STATE driven through 2 kohm with 100 ps edges as in the testbenches. STATE must swing from VSS to VDD. The first inverter of the driver runs from VREG, which sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not pulled fully low and the driver draws current from VREG.
 
-The bit is specified at up to 1 MHz of STATE updates, one update to each edge. At that rate the gate that an edge turns on is at most 1.21 % below its target of 7/6 of VREF 50 ns after the edge (ff_cold), over the ten edges of the toggle bench. Each edge draws its charge from VREG, and faster updates load the regulator more. The supply rejection below holds up to 8 million updates a second.
+The bit is specified at up to 1 MHz of STATE updates, one update to each edge. At that rate the gate that an edge turns on is at most 1.25 % below its target of 7/6 of VREF 50 ns after the edge (ff_cold), over the ten edges of the toggle bench. Each edge draws its charge from VREG, and faster updates load the regulator more. The supply rejection below holds up to 8 million updates a second.
 
 ### Supply and reference
 
-VDD is the shared digital supply. From 10 kHz to 300 MHz, the rejection from VDD to the gates of the on switches is at least 40.77 dB (tt) with no load on VREG and 32.69 dB (ss_cold) with 5 uA drawn from VREG, from the AC transfer of the whole bit in both states on the extracted core. The drivers draw 5 uA on average at 8 million state updates a second, and the rejection is specified only up to that load.
+VDD is the shared digital supply. From 10 kHz to 300 MHz, the rejection from VDD to the gates of the on switches is at least 40.62 dB (tt) with no load on VREG and 32.78 dB (ss_cold) with 5 uA drawn from VREG, from the AC transfer of the whole bit in both states on the extracted core. The drivers draw 5 uA on average at 8 million state updates a second, and the rejection is specified only up to that load. These rejection figures are small-signal (AC). A transient run of the whole bit on the extracted core, with 100 mVpp of ripple at 200 kHz, 647 kHz and 20 MHz and 5 uA drawn from VREG, gives at least 31.43 dB (ss_cold, 647 kHz), 1.35 dB less than the least AC rejection at that corner and load (32.78 dB). The troughs of a large ripple at the low supply nearly take the pass device out of saturation, which is why the transient figure can be lower.
 
-With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz carrier is at most -106.48 dBc (ss_hot). In records/spur_vs_ripple.csv, the model's spur for 100 mVpp is highest near 178 kHz, at -88.24 dBc (ss_hot), and stays below the -55 dBc that the specification sets at 20 MHz at every ripple frequency from 10 kHz to 300 MHz. The supply current is 15.35 uA at tt. VREF is a high-impedance reference of 1.2 V within 2.5 %. Noise on VREF appears on VREG, multiplied by 7/6 within the regulator's loop bandwidth, and moves the switch gates as supply ripple would. After VDD ramps, VREG is within 2 % of its target at most 6.88 us later (ss_hot), and the bit holds its figures only after that.
+With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz carrier is at most -106.13 dBc (ss_hot). In records/spur_vs_ripple.csv, the model's spur for 100 mVpp is highest near 178 kHz, at -87.55 dBc (ss_hot), and stays below the -55 dBc that the specification sets at 20 MHz at every ripple frequency from 10 kHz to 300 MHz. The supply current is 19.02 uA at tt. VREF is a high-impedance reference of 1.2 V within 2.5 %. Noise on VREF appears on VREG, multiplied by 7/6 within the regulator's loop bandwidth, and moves the switch gates as supply ripple would. After VDD ramps, VREG is within 2 % of its target at most 6.87 us later (ss_hot), and the bit holds its figures only after that.
 
 ### S-parameter files
 
