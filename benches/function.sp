@@ -13,6 +13,11 @@ VREF vref 0 dc {vref}
 VSTATE state_src 0 dc 0 pulse(0 {vdd} 60n 100p 100p 80n 1)
 RSTATE state_src state 2k
 
+* enable falls at 200 ns to isolate the RF path, 2 kohm source
+* The walk ends isolated, because a wake with the carrier on would take microseconds.
+VEN en_src 0 dc {vdd} pulse({vdd} 0 200n 100p 100p 1 2)
+REN en_src en 2k
+
 * input balun and port, 50 ohm a leg
 VINP src_p 0 dc 0 sin(0 {vcarrier/2} {fc} 0 0 0)
 VINN src_n 0 dc 0 sin(0 {vcarrier/2} {fc} 0 0 180)
@@ -23,18 +28,19 @@ RINN src_n in_n 50
 ROUTP out_p 0 50
 ROUTN out_n 0 50
 
-XDUT in_p in_n out_p out_n state vref vdd 0 bit180
+XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
-.save v(out_p) v(out_n) v(state)
+.save v(out_p) v(out_n) v(state) v(en)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 220n 0 5p
-linearize v(out_p) v(out_n) v(state)
+tran 5p 240n 0 5p
+linearize v(out_p) v(out_n) v(state) v(en)
 let vout = v(out_p) - v(out_n)
 let vstate = v(state)
-wrdata function.txt vout vstate
+let ven = v(en)
+wrdata function.txt vout vstate ven
 .endc
 .end

@@ -10,13 +10,17 @@ VREF vref 0 dc {vref}
 VSTATE state_src 0 dc 0
 RSTATE state_src state 2k
 
+* enable, 2 kohm source
+VEN en_src 0 dc {vdd}
+REN en_src en 2k
+
 * RF ports, 50 ohm a leg, no carrier
 RINP in_p 0 50
 RINN in_n 0 50
 ROUTP out_p 0 50
 ROUTN out_n 0 50
 
-XDUT in_p in_n out_p out_n state vref vdd 0 bit180
+XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
 .save i(vdd)
 

@@ -14,16 +14,20 @@ VREF vref 0 dc {vref}
 VSTATE state_src 0 dc 0
 RSTATE state_src state 2k
 
+* enable, 2 kohm source
+VEN en_src 0 dc {vdd}
+REN en_src en 2k
+
 * regulator, loop broken between the divider tap and the OTA input
 * FB is a gate, so the injection sees a high impedance on the amplifier side.
-XREG vdd vref tap fb vreg 0 regulator
+XREG vdd vref tap fb vreg en enb 0 regulator
 VINJ fb tap dc 0 ac 1
 
 * drivers' average load
 ILOAD vreg 0 dc {iload}
 
 * drivers and their real load
-XDRV state s1 s2 vreg 0 gate_driver
+XDRV state en enb s1 s2 vreg vdd 0 gate_driver
 XCORE in_p in_n out_p out_n ind1 ind2 ind3 ind4 s1 s2 0 lattice_core
 XL1 ind1 out_p inductor_q10
 XL2 ind2 out_n inductor_q10
@@ -48,6 +52,7 @@ CLB4 out_p 0 30f
 CWS1 s1 0 20f
 CWS2 s2 0 20f
 CWREG vreg 0 10f
+CWENB enb 0 10f
 
 .save v(vdd) v(vref) v(vreg) v(tap) v(fb)
 

@@ -15,6 +15,10 @@ VREF vref 0 dc {vref}
 VSTATE state_src 0 dc {state*vdd} pulse({state*vdd} {state*vdd} 0 100p 100p 1 2)
 RSTATE state_src state 2k
 
+* enable, 2 kohm source
+VEN en_src 0 dc {vdd}
+REN en_src en 2k
+
 * input balun and port, 50 ohm a leg
 * vsource is the differential open-circuit amplitude for the available power pav
 * (dBm) into 100 ohm.
@@ -27,7 +31,7 @@ RINN src_n in_n 50
 ROUTP out_p 0 50
 ROUTN out_n 0 50
 
-XDUT in_p in_n out_p out_n state vref vdd 0 bit180
+XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
 .save v(src_p) v(src_n) v(out_p) v(out_n)
 

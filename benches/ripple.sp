@@ -18,6 +18,9 @@ VREF vref 0 dc {vref}
 VSTATE state_src 0 dc {state*vdd}
 RSTATE state_src state 2k
 
+* enable, high from logic on the same supply, 2 kohm source
+REN vdd en 2k
+
 * input balun and port, 50 ohm a leg
 VINP src_p 0 dc 0 sin(0 {vcarrier/2} {fc} 0 0 0)
 VINN src_n 0 dc 0 sin(0 {vcarrier/2} {fc} 0 0 180)
@@ -28,7 +31,7 @@ RINN src_n in_n 50
 ROUTP out_p 0 50
 ROUTN out_n 0 50
 
-XDUT in_p in_n out_p out_n state vref vdd 0 bit180
+XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
 .save v(out_p) v(out_n)
 

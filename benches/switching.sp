@@ -13,6 +13,10 @@ VREF vref 0 dc {vref}
 VSTATE state_src 0 dc 0 pulse(0 {vdd} 20n 100p 100p 70n 1)
 RSTATE state_src state 2k
 
+* enable, 2 kohm source
+VEN en_src 0 dc {vdd}
+REN en_src en 2k
+
 * input balun and port, 50 ohm a leg
 VINP src_p 0 dc 0 sin(0 {vcarrier/2} {fc} 0 0 0)
 VINN src_n 0 dc 0 sin(0 {vcarrier/2} {fc} 0 0 180)
@@ -23,7 +27,7 @@ RINN src_n in_n 50
 ROUTP out_p 0 50
 ROUTN out_n 0 50
 
-XDUT in_p in_n out_p out_n state vref vdd 0 bit180
+XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
 .save v(out_p) v(out_n) v(state)
 

@@ -36,6 +36,7 @@ def build_parser():
 
     # frequency domain
     benches.add_parser("sparam", parents=[common], help="phase difference, loss, imbalance and match")
+    benches.add_parser("isolation", parents=[common], help="isolation with the enable low")
     benches.add_parser("loopgain", parents=[common], help="regulator phase margin")
     rejecting = benches.add_parser("rejection", parents=[common], help="supply rejection to the on-gates, both states")
     rejecting.add_argument("--ratio", type=ratio, default=7 / 6, help="on-gate target over vref (default 7/6)")
@@ -61,9 +62,18 @@ def build_parser():
     function = benches.add_parser("function", parents=[common], help="carrier phase flip per state change")
     function.add_argument("--carrier", type=positive, default=CARRIER_HZ, help="carrier in Hz (default 2.4e9)")
 
+    disabling = benches.add_parser("disable", parents=[common], help="carrier cut after the enable falls")
+    disabling.add_argument("--carrier", type=positive, default=CARRIER_HZ, help="carrier in Hz (default 2.4e9)")
+    disabling.add_argument("--drop-db", type=positive, default=20.0,
+                           help="fall of the carrier that counts as cut, in dB (default 20)")
+
     start = benches.add_parser("startup", parents=[common], help="regulator start-up time and overshoot")
     start.add_argument("--ratio", type=ratio, default=7 / 6, help="target over final vref (default 7/6)")
     start.add_argument("--tolerance-pct", type=positive, default=2.0, help="settling band in %% (default 2)")
+
+    waking = benches.add_parser("wake", parents=[common], help="regulator start-up from sleep as EN rises")
+    waking.add_argument("--ratio", type=ratio, default=7 / 6, help="target over final vref (default 7/6)")
+    waking.add_argument("--tolerance-pct", type=positive, default=2.0, help="settling band in %% (default 2)")
 
     toggling = benches.add_parser("toggle", parents=[common], help="on-gate droop after each state edge")
     toggling.add_argument("--ratio", type=ratio, default=7 / 6, help="target over vref (default 7/6)")
@@ -80,14 +90,20 @@ def measure(args, folder):
         return sparams.measure(folder)
     if args.bench == "gate_ripple":
         return gateripple.measure(folder, args.ratio, args.tolerance_pct)
+    if args.bench == "isolation":
+        return sparams.measure_isolation(folder)
     if args.bench == "ripple":
         return spectrum.measure(folder, args.window, args.carrier, args.ripple)
     if args.bench == "switching":
         return demodulation.measure_switching(folder, args.carrier, args.final, args.tolerance)
     if args.bench == "function":
         return demodulation.measure_function(folder, args.carrier)
+    if args.bench == "disable":
+        return demodulation.measure_disable(folder, args.carrier, args.drop_db)
     if args.bench == "startup":
         return startup.measure(folder, args.ratio, args.tolerance_pct)
+    if args.bench == "wake":
+        return startup.measure_wake(folder, args.ratio, args.tolerance_pct)
     if args.bench == "loopgain":
         return loopgain.measure(folder)
     if args.bench == "rejection":

@@ -140,9 +140,66 @@ def flips_deg(time, vout, vstate, carrier):
     return [float(wrap_360(after - before)) for before, after in zip(phases[:-1], phases[1:])]
 
 
-def read_transient(folder, name):
-    table = read_wrdata(folder / name, "time", real=("vout", "vstate"))
-    return table["time"], table["vout"], table["vstate"]
+def falling_edge(time, ven):
+    """The one falling edge of the enable, which must end low."""
+    edges = control_edges(time, ven)
+    if len(edges) != 1 or ven[-1] > ven[0]:
+        raise MeasurementError(f"en must fall once, and has {len(edges)} edge(s) ending at {ven[-1]:.3g} V")
+    return edges[0]
+
+
+def tail_amplitude(centres, phasors, period, start, end):
+    tail = periods_within(centres, period, end - FUNCTION_TAIL * (end - start), end)
+    if not tail.any():
+        raise MeasurementError(f"segment ending at {end * 1e9:.3f} ns holds no whole carrier period")
+    return float(np.mean(np.abs(phasors[tail])))
+
+
+def isolated_db(time, vout, vstate, ven, carrier):
+    """Carrier after the enable falls against the carrier of the state before it."""
+    edge = falling_edge(time, ven)
+    before = time <= edge
+    state_edges = control_edges(time[before], vstate[before])
+    centres, phasors = carrier_phasors(time, vout, carrier)
+    period = 1.0 / carrier
+    enabled = tail_amplitude(centres, phasors, period, state_edges[-1], edge)
+    isolated = tail_amplitude(centres, phasors, period, edge, time[-1])
+    if enabled <= 0:
+        raise MeasurementError("no carrier before the enable falls")
+    return 20 * np.log10(max(isolated, 1e-12 * enabled) / enabled)
+
+
+def disable_ns(time, vout, ven, carrier, drop_db):
+    """Time from the enable's falling edge until the carrier stays drop_db below its level before the edge.
+    A carrier that is still above at the end prints the time from the edge to the end."""
+    edge = falling_edge(time, ven)
+    period = 1.0 / carrier
+    centres, phasors = carrier_phasors(time, vout, carrier)
+    amplitude = np.abs(phasors)
+
+    # level before the edge
+    before = periods_within(centres, period, time[0] + 0.5 * (edge - time[0]), edge)
+    if not before.any():
+        raise MeasurementError("no whole carrier period before the enable falls")
+    threshold = np.mean(amplitude[before]) * 10 ** (-drop_db / 20)
+
+    # last period above the threshold after the edge
+    after = centres > edge
+    if not after.any():
+        raise MeasurementError("no carrier period after the enable falls")
+    above = np.flatnonzero(after & (amplitude > threshold))
+    if len(above) == 0:
+        return 0.0
+    last = above[-1]
+    if last == len(centres) - 1:
+        return (time[-1] - edge) * 1e9
+    fraction = (amplitude[last] - threshold) / (amplitude[last] - amplitude[last + 1])
+    return (centres[last] + fraction * period - edge) * 1e9
+
+
+def read_transient(folder, name, columns=("vout", "vstate")):
+    table = read_wrdata(folder / name, "time", real=columns)
+    return [table["time"]] + [table[column] for column in columns]
 
 
 def measure_switching(folder, carrier, final, tolerance):
@@ -151,5 +208,12 @@ def measure_switching(folder, carrier, final, tolerance):
 
 
 def measure_function(folder, carrier):
-    time, vout, vstate = read_transient(folder, "function.txt")
-    return [("flip_deg", flip) for flip in flips_deg(time, vout, vstate, carrier)]
+    time, vout, vstate, ven = read_transient(folder, "function.txt", ("vout", "vstate", "ven"))
+    enabled = time <= falling_edge(time, ven)
+    figures = [("flip_deg", flip) for flip in flips_deg(time[enabled], vout[enabled], vstate[enabled], carrier)]
+    return figures + [("isolated_db", isolated_db(time, vout, vstate, ven, carrier))]
+
+
+def measure_disable(folder, carrier, drop_db):
+    time, vout, ven = read_transient(folder, "disable.txt", ("vout", "ven"))
+    return [("disable_ns", disable_ns(time, vout, ven, carrier, drop_db))]

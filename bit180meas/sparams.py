@@ -18,18 +18,18 @@ SPOT_HZ = {"2g4": 2.4e9, "4g": 4.0e9}
 MAGNITUDE_FLOOR = 1e-12
 
 
-def sweep_name(state, port):
-    return f"sparam_s{state}_p{port}.txt"
+def sweep_name(state, port, prefix="sparam"):
+    return f"{prefix}_s{state}_p{port}.txt"
 
 
 def same_sweep(first, second):
     return len(first) == len(second) and np.allclose(first, second, rtol=1e-7, atol=0)
 
 
-def read_state(folder, state):
+def read_state(folder, state, prefix="sparam"):
     """Two-port S-parameters of one state from its two driven-port sweeps."""
-    port1 = read_wrdata(folder / sweep_name(state, 1), "frequency", phasors=("v1", "v2"))
-    port2 = read_wrdata(folder / sweep_name(state, 2), "frequency", phasors=("v1", "v2"))
+    port1 = read_wrdata(folder / sweep_name(state, 1, prefix), "frequency", phasors=("v1", "v2"))
+    port2 = read_wrdata(folder / sweep_name(state, 2, prefix), "frequency", phasors=("v1", "v2"))
 
     frequency = port1["frequency"]
     if not same_sweep(frequency, port2["frequency"]):
@@ -124,3 +124,16 @@ def measure(folder):
             figures.append(("s21_phase_ref_deg_2g4", np.degrees(np.angle(states[0].s[index, 1, 0]))))
         figures.append((f"insertion_loss_db_{label}", loss[index]))
     return figures
+
+
+def measure_isolation(folder):
+    """Least isolation over the band with the enable low, worst of S21 and S12 at both STATE levels."""
+    networks = [read_state(folder, state, "isolation") for state in (0, 1)]
+    frequency = networks[0].f
+    if not same_sweep(frequency, networks[1].f):
+        raise MeasurementError("the two STATE levels have different frequencies")
+    band = band_mask(frequency)
+    isolation = np.min([-db(transmission) for network in networks for transmission in transmissions(network)],
+                       axis=0)
+    worst = int(np.argmin(np.where(band, isolation, np.inf)))
+    return [("isolation_db", isolation[worst]), ("isolation_ghz", frequency[worst] / 1e9)]

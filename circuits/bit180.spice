@@ -1,10 +1,10 @@
 * bit180 top level
 
-.subckt bit180 RFIN_P RFIN_N RFOUT_P RFOUT_N STATE VREF VDD VSS
+.subckt bit180 RFIN_P RFIN_N RFOUT_P RFOUT_N STATE EN VREF VDD VSS
 
 * supply and state
-Xreg VDD VREF FB FB VREG VSS regulator
-Xdrv STATE S1 S2 VREG VSS gate_driver
+Xreg VDD VREF FB FB VREG EN ENB VSS regulator
+Xdrv STATE EN ENB S1 S2 VREG VDD VSS gate_driver
 
 * switch core
 Xcore RFIN_P RFIN_N RFOUT_P RFOUT_N IND1 IND2 IND3 IND4 S1 S2 VSS lattice_core
@@ -31,5 +31,6 @@ CLB4 RFOUT_P VSS 30f
 CWS1 S1 VSS 20f
 CWS2 S2 VSS 20f
 CWREG VREG VSS 10f
+CWENB ENB VSS 10f
 
 .ends bit180

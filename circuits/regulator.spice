@@ -1,12 +1,12 @@
 * bit180 regulator
 
-.subckt regulator VDD VREF TAP FB VREG VSS
+.subckt regulator VDD VREF TAP FB VREG EN ENB VSS
 
 * tail bias, 4 uA in the diode and 8 uA in the tail at tt
 * The diode current comes straight from VDD through 300 kohm, so the bias rises
 * with the supply and needs no start-up circuit. The tail is two unit devices
 * because its current sets the slew of the pass gate at start-up.
-XRB VDD NB VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XRB NR NB VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XM6 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5A NT NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5B NT NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,14 +25,14 @@ XM2 X VREF NT VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XM3 ND ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM4 NG ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* cascodes of the input pair, gates on VREF
+* cascodes of the input pair, gates on VREF through a sleep switch
 * The compensation current enters at X, a low-impedance node set by VREF, so the
 * pass gate sees only the mirror and the cascode above the loop's crossover and
 * follows VDD. Miller feedback straight onto the gate made it swing against the
 * supply there and left 1 dB of rejection near 200 kHz. Low threshold leaves the
 * pair about 0.28 V of drain-source voltage at ss_cold.
-XMC1 ND VREF Y VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC2 NG VREF X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1 ND VC Y VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2 NG VC X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * keep-alive current, 1 uA from VDD into each side of the mirror
 * While the loop slews at start-up, the compensation capacitor takes the whole
@@ -81,6 +81,20 @@ XCO1 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
 XCO2 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
 XCO3 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
 XCO4 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
+
+* sleep switches, on while EN is low
+* The bias is cut at the top of its resistor and its diode held low, so the tail
+* and the keep-alive sources carry nothing. The pass gate is held at VDD, and VREG
+* falls through the divider in about 13 us. The cascode gates are taken off VREF
+* and grounded, and X is held at VSS, so the 12 pF keeps no charge that would pull
+* VREG below ground at the next wake. With the cascodes on VREF in sleep, X leaked
+* up to 1 V, and its fall at the wake drew VREG down to -0.12 V.
+XMSR NR ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSB NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSG NG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSC VC ENB VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSV VC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSX X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wiring estimates
 CWG NG VSS 5f

@@ -84,14 +84,14 @@ def lattice_s(frequency, za, zb):
     return network.s
 
 
-def write_sparam_files(folder, frequency, state0, state1):
+def write_sparam_files(folder, frequency, state0, state1, prefix="sparam"):
     for state, s in enumerate((state0, state1)):
         driven = {
             1: {"v1": (1 + s[:, 0, 0]) / 2, "v2": s[:, 1, 0] / 2},
             2: {"v1": s[:, 0, 1] / 2, "v2": (1 + s[:, 1, 1]) / 2},
         }
         for port, columns in driven.items():
-            write_wrdata(folder / f"sparam_s{state}_p{port}.txt", "frequency", frequency, columns)
+            write_wrdata(folder / f"{prefix}_s{state}_p{port}.txt", "frequency", frequency, columns)
 
 
 # transient waveforms
@@ -125,8 +125,9 @@ def carrier(time, phase_deg, amplitude=0.3):
     return amplitude * np.cos(2 * np.pi * CARRIER_HZ * time + np.radians(phase_deg))
 
 
-def write_transient(path, time, phase_deg, edges, falling_first=False):
-    """A bench record with vout carrying phase_deg and vstate toggling at edges."""
+def write_transient(path, time, phase_deg, edges, falling_first=False, en_edge=None, isolated_gain=1e-3):
+    """A bench record with vout carrying phase_deg and vstate toggling at edges.
+    With en_edge, ven falls there and the carrier drops by isolated_gain after it."""
     vstate = np.zeros_like(time)
     level = 1.365 if falling_first else 0.0
     vstate += level
@@ -134,7 +135,11 @@ def write_transient(path, time, phase_deg, edges, falling_first=False):
         target = 0.0 if level else 1.365
         vstate += logistic_step(time, edge, 0.0, target - level)
         level = target
-    write_wrdata(path, "time", time, {"vout": carrier(time, phase_deg), "vstate": vstate})
+    columns = {"vout": carrier(time, phase_deg), "vstate": vstate}
+    if en_edge is not None:
+        columns["vout"] = columns["vout"] * np.where(time > en_edge, isolated_gain, 1.0)
+        columns["ven"] = logistic_step(time, en_edge, 1.8, 0.0)
+    write_wrdata(path, "time", time, columns)
 
 
 # good cases for every bench
@@ -164,10 +169,10 @@ def switching_case(folder, tau=4e-9):
 
 
 def function_case(folder, start_deg=30.0, jumps=(180.0, -183.0)):
-    time = ngspice_time(90e-9, 10e-12)
+    time = ngspice_time(120e-9, 10e-12)
     edges = [30e-9, 60e-9]
     steps = [(edge, jump, 1e-9) for edge, jump in zip(edges, jumps)]
-    write_transient(folder / "function.txt", time, phase_steps(time, start_deg, steps), edges)
+    write_transient(folder / "function.txt", time, phase_steps(time, start_deg, steps), edges, en_edge=90e-9)
 
 
 def startup_supplies(time):
@@ -236,6 +241,38 @@ def gate_ripple_case(folder, gate_mv=0.5, frequency=647e3, periods=10, gate_dc=1
         amplitude[time < time[-1] / 2] = early_mv * 1e-3
     gate = gate_dc + amplitude * np.sin(phase - np.radians(30)) + 0.2e-3 * np.sin(2 * phase)
     write_wrdata(folder / "gate_ripple.txt", "time", time, {"vdd": vdd, "vref": np.full_like(time, 1.2), "gate": gate})
+def isolated_s(frequency, s21_db=-60.0, s12_db=-60.0):
+    """A two-port that reflects almost fully and passes s21_db and s12_db."""
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = 0.999
+    s[:, 1, 0] = 10 ** (np.asarray(s21_db) / 20) * np.exp(1j * 0.3)
+    s[:, 0, 1] = 10 ** (np.asarray(s12_db) / 20) * np.exp(1j * 0.3)
+    return s
+
+
+def isolation_case(folder, state0=None, state1=None):
+    frequency = sweep_hz()
+    state0 = isolated_s(frequency) if state0 is None else state0
+    state1 = isolated_s(frequency) if state1 is None else state1
+    write_sparam_files(folder, frequency, state0, state1, prefix="isolation")
+
+
+def wake_case(folder, vreg=None, en=None):
+    """EN rises at 1 us and VREG wakes as good_regulator does one microsecond later."""
+    time = np.linspace(0, 21e-6, 2101)
+    en = logistic_step(time, 1e-6, 0.0, 1.8) if en is None else en
+    vref = np.full_like(time, 1.2)
+    vreg = good_regulator(time - 1e-6) if vreg is None else vreg
+    write_wrdata(folder / "wake.txt", "time", time, {"en": en, "vref": vref, "vreg": vreg})
+
+
+def disable_case(folder, tau=2e-9, edge=20e-9, stop=100e-9, ven=None):
+    """Carrier that decays with tau after the enable falls at edge."""
+    time = ngspice_time(stop, 10e-12)
+    envelope = np.where(time > edge, np.exp(-(time - edge) / tau), 1.0)
+    ven = logistic_step(time, edge, 1.8, 0.0) if ven is None else ven
+    write_wrdata(folder / "disable.txt", "time", time,
+                 {"vout": carrier(time, np.full_like(time, 30.0)) * envelope, "ven": ven})
 
 
 CASES = {
@@ -247,6 +284,9 @@ CASES = {
     "loopgain": loopgain_case,
     "p1db": p1db_case,
     "gate_ripple": gate_ripple_case,
+    "isolation": isolation_case,
+    "wake": wake_case,
+    "disable": disable_case,
 }
 
 

@@ -20,17 +20,23 @@ FIRST_FILE = {
     "loopgain": "loopgain.txt",
     "p1db": "p1db_00.txt",
     "gate_ripple": "gate_ripple.txt",
+    "isolation": "isolation_s1_p2.txt",
+    "wake": "wake.txt",
+    "disable": "disable.txt",
 }
 
 FIGURES = {
     "sparam": {"phase_diff_deg", "insertion_loss_db", "imbalance_db", "match_db"},
     "ripple": {"spur_dbc"},
     "switching": {"settle_ns"},
-    "function": {"flip_deg"},
-    "startup": {"settle_us", "overshoot_mv"},
+    "function": {"flip_deg", "isolated_db"},
+    "startup": {"settle_us", "overshoot_mv", "fall_mv"},
     "loopgain": {"phase_margin_deg"},
     "p1db": {"input_p1db_dbm"},
     "gate_ripple": {"rejection_db", "ripple_mvpp", "ripple_khz", "gate_error_pct"},
+    "isolation": {"isolation_db", "isolation_ghz"},
+    "wake": {"settle_us", "overshoot_mv", "fall_mv"},
+    "disable": {"disable_ns"},
 }
 
 

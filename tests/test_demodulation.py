@@ -78,10 +78,10 @@ def test_edge_too_close_to_end_fails(tmp_path, run_bench):
 )
 def test_function_flips(tmp_path, run_bench, jumps, flips):
     print(f"check: carrier phase steps of {jumps[0]:+g} and {jumps[1]:+g} deg read as flips {flips}")
-    time = ngspice_time(90e-9, 10e-12)
+    time = ngspice_time(120e-9, 10e-12)
     edges = [30e-9, 60e-9]
     phase = phase_steps(time, 30.0, [(edge, jump, 1e-9) for edge, jump in zip(edges, jumps)])
-    write_transient(tmp_path / "function.txt", time, phase, edges)
+    write_transient(tmp_path / "function.txt", time, phase, edges, en_edge=90e-9)
     run = run_bench("function", tmp_path)
     assert run.code == 0
     assert run.figures["flip_deg"] == pytest.approx(flips, abs=0.05)
@@ -89,9 +89,9 @@ def test_function_flips(tmp_path, run_bench, jumps, flips):
 
 def test_function_state_too_short_fails(tmp_path, run_bench):
     print("check: a state that lasts 0.5 ns has no whole period in its tail and is refused")
-    time = ngspice_time(60e-9, 10e-12)
+    time = ngspice_time(90e-9, 10e-12)
     edges = [30e-9, 30.5e-9]
     phase = phase_steps(time, 30.0, [(30e-9, 180.0, 0.1e-9), (30.5e-9, -180.0, 0.1e-9)])
-    write_transient(tmp_path / "function.txt", time, phase, edges)
+    write_transient(tmp_path / "function.txt", time, phase, edges, en_edge=60e-9)
     run = run_bench("function", tmp_path)
     assert run.code != 0

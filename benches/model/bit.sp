@@ -12,6 +12,10 @@ VREF vref 0 dc {vref}
 VSTATE state_src 0 dc 0
 RSTATE state_src state 2k
 
+* enable, 2 kohm source
+VEN en_src 0 dc {vdd}
+REN en_src en 2k
+
 * port 1 balun, 50 ohm a leg
 V1P src1_p 0 dc 0 ac 0.5 0
 V1N src1_n 0 dc 0 ac 0.5 180
@@ -24,7 +28,7 @@ V2N src2_n 0 dc 0 ac 0 180
 R2P src2_p out_p 50
 R2N src2_n out_n 50
 
-XDUT in_p in_n out_p out_n state vref vdd 0 bit180
+XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
 .save v(in_p) v(in_n) v(out_p) v(out_n)
 

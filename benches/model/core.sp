@@ -10,11 +10,17 @@ bit180 model block: switch core with its inductors, four ports
 VREG vreg 0 dc @VGATE@
 VSTATE state_src 0 dc 0
 RSTATE state_src state 2k
-XDRV state s1 s2 vreg 0 gate_driver
+
+* supply of the enable inverter, enable high through 2 kohm
+VDD vdd 0 dc @VSTATE_HIGH@
+VEN en_src 0 dc @VSTATE_HIGH@
+REN en_src en 2k
+XDRV state en enb s1 s2 vreg vdd 0 gate_driver
 
 * wiring estimates, driver to core, as in the top level
 CWS1 s1 0 20f
 CWS2 s2 0 20f
+CWENB enb 0 10f
 
 * four single-ended ports, 50 ohm each, driven one at a time
 V1 src1 0 dc 0 ac 0

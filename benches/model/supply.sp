@@ -13,13 +13,16 @@ VREF vref 0 dc {vref}
 VSTATE state_src 0 dc 0
 RSTATE state_src state 2k
 
+* enable, high from logic on the same supply, 2 kohm source
+REN vdd en 2k
+
 * RF ports, 50 ohm a leg
 RINP in_p 0 50
 RINN in_n 0 50
 ROUTP out_p 0 50
 ROUTN out_n 0 50
 
-XDUT in_p in_n out_p out_n state vref vdd 0 bit180
+XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
 .save v(xdut.vreg) v(xdut.xcore.gl1)
 
