@@ -231,13 +231,17 @@ G4.
        regulator that never wakes.
      - serious
      - The wake is measured against 7/6 vref to the end of a run of at least 20 us.
-     - Not built yet. The enable input stands in signoff/pending.
+     - Rows wake_time, wake_overshoot and wake_monotonic at every corner. The wake
+       measurement refuses a run whose VREG is not asleep before EN rises, and prints
+       the run's length for a regulator that never wakes (tests/test_enable.py).
    * - E3
      - The planned driver fault (S2's pull-down left off the enable) cannot fail
        isolation, because VREG is 0 V with EN low.
      - serious
      - The fault is aimed at disable_time, entered from STATE = 1.
-     - Not built yet. The enable fault stands in signoff/pending.
+     - The planted fault s2_off_enable (tests/cases/faults/s2_off_enable.patch),
+       which leaves the carrier on to the end of the disable run, 80 ns after EN
+       falls, at every corner.
    * - E4
      - Once the driver and regulator are drawn, a schematic patch reaches no
        simulation, so the circuit faults escape.
@@ -250,7 +254,8 @@ G4.
        carrier on, over a million time points.
      - serious
      - The function walk ends at isolated, and the wake bench has no carrier.
-     - Not built yet. The enable input stands in signoff/pending.
+     - The function bench (240 ns, EN falls at 200 ns) and the wake bench (no
+       carrier), and the time of a clean-clone CI run.
    * - D1
      - At ff, 85 C and 1.98 V with no load the output error was 1.37 % (vref 1.17 V)
        and 1.31 % (vref 1.23 V), because the mirror's output device fell out of
@@ -283,8 +288,11 @@ G4.
        compensation capacitor. With a 40/0.15 um pull-down, X reached -0.55 to
        -0.65 V, which forward-biases its junctions.
      - minor
-     - The sleep switches must discharge VREG slowly enough to keep X above ground.
-     - Not built yet. The enable input stands in signoff/pending.
+     - VREG falls through the divider alone in sleep, X is held at VSS and the
+       cascode gates are grounded, so MC2 is off (Design failures, sections "VREG at
+       VDD in sleep" and "VREG below ground at the wake").
+     - Rows sleep_current, wake_time and wake_monotonic at every corner. A copy of
+       the wake decks with EN falling keeps X within 0.6 mV of ground for 60 us.
    * - G1
      - The rejection rows are small-signal. With 100 mVpp of ripple in a transient
        at ss_cold, the rejection at the on-gate was 1.3 to 1.8 dB below the AC figure

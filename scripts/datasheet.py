@@ -53,6 +53,8 @@ PORTS = {
                       "reciprocal, and both directions are verified."),
     "RFOUT_N": ("RF", "Differential output with RFOUT_P."),
     "STATE": ("input", "Low selects the reference state and high the inverted state, at CMOS levels of VDD."),
+    "EN": ("input", "High runs the bit. Low turns every switch off, which isolates the RF path, and puts the "
+                    "regulator to sleep, at CMOS levels of VDD."),
     "VREF": ("input", "Regulator reference, high impedance (the gate of the regulator's amplifier)."),
     "VDD": ("supply", "Shared digital supply."),
     "VSS": ("ground", "Substrate and RF ground."),
@@ -69,9 +71,11 @@ DIAGRAM = """\
       |                                      |
  +----v--------------------------------------v----+
  | regulator: cascoded 5T OTA, PMOS pass device,  |---- VREG, 7/6 of VREF
- | divider, output capacitor                      |       |
+ | divider, output capacitor, sleep switches      |       |
  +------------------------------------------------+       |
- STATE ---> gate_driver: INV1 -> S1, INV2 -> S2 <----------+
+ EN ------+---------------------------------------+       |
+ STATE ---+-> gate_driver: S1 = NOR(STATE, ENB),  |       |
+              S2 = NOR(S1, ENB), ENB on VDD  <----+-------+
                   | S1, S2
  +----------------v-------------------------------+
  | lattice_core: 8 nfet_01v8 switches,            |
@@ -507,6 +511,23 @@ def large_ripple_text(run, row, small_signal):
             "saturation, which is why the transient figure can be lower.")
 
 
+def enable_text(by_name, config):
+    """The enable's isolation, sleep current, disable and wake, each at its worst place."""
+    def worst(name):
+        figure = by_name[spec_row(config, name)["name"]]
+        return f"{figure.worst} ({figure.worst_place})"
+
+    return (f"While EN is low, every switch of the lattice is off and the bridge of off switches is balanced, so "
+            f"the isolation from 0.5 to 4 GHz in both directions is at least {worst('isolation')}, and at least "
+            f"{worst('isolation_mismatch')} over mismatch. It rests on the arms being alike, so your four "
+            "inductors and their leads must match for it as they do for the phase difference. Both RF ports "
+            f"reflect almost fully in this mode. The regulator sleeps, and the bit draws at most "
+            f"{worst('sleep_current')} with VREF present. After EN falls, the carrier is 20 dB down at most "
+            f"{worst('disable_time')} later, and after EN rises, VREG is within 2 % of its target at most "
+            f"{worst('wake_time')} later, with at most {worst('wake_overshoot')} of overshoot. The bit holds "
+            "its figures only after the wake.\n")
+
+
 # Records
 
 @dataclass
@@ -784,8 +805,10 @@ def write(root, runs, records_folder, out):
     add("## Block diagram\n")
     add("```\n" + DIAGRAM + "\n```\n")
     add("The regulator makes VREG from the shared digital supply, so that ripple from nearby logic reaches the "
-        "switch gates, and through them the carrier, only after the regulator's rejection. The two inverters of "
-        "the gate driver set S1 and S2 in opposite senses from STATE.\n")
+        "switch gates, and through them the carrier, only after the regulator's rejection. While EN is high, "
+        "the two NOR gates of the gate driver set S1 and S2 in opposite senses from STATE. While EN is low, "
+        "ENB, which an inverter on VDD makes from EN, holds both low, so every switch is off, and the regulator "
+        "sleeps with VREG at 0 V.\n")
 
     add("## Ports\n")
     port_rows = [[port, *PORTS[port]] for port in ports]
@@ -801,7 +824,7 @@ def write(root, runs, records_folder, out):
         ["VDD", f"{vdd_low:g} to {vdd_high:g} V, the shared digital supply"],
         ["Temperature", f"{temp_low:g} to {temp_high:g} C"],
         ["VREF", f"{vref:g} V within {vref_percent:g} %"],
-        ["STATE", "CMOS levels of VDD (low at VSS, high at VDD)"],
+        ["STATE and EN", "CMOS levels of VDD (low at VSS, high at VDD)"],
         ["STATE update rate", f"up to {rate / 1e6:g} MHz, one update to each edge"],
         ["RF source and load", "100 ohm differential"],
         ["Inductors", "11.3 nH, Q = 10"],
@@ -883,7 +906,7 @@ def write(root, runs, records_folder, out):
     settle_figure = by_name[settle["name"]]
     add(f"The phase is within 2 degrees of its final value at most {settle_figure.worst} after an edge of "
         f"STATE ({settle_figure.worst_place}), with STATE driven through 2 kohm with 100 ps edges as in the "
-        "testbenches. STATE must swing from VSS to VDD. The first inverter of the driver runs from VREG, which "
+        "testbenches. STATE must swing from VSS to VDD. The first NOR gate of the driver runs from VREG, which "
         "sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not "
         "pulled fully low and the driver draws current from VREG.\n")
     droop_figure = by_name[droop["name"]]
@@ -892,6 +915,8 @@ def write(root, runs, records_folder, out):
         f"50 ns after the edge ({droop_figure.worst_place}), over the ten edges of the toggle bench. Each edge "
         "draws its charge from VREG, and faster updates load the regulator more. The supply rejection below holds "
         f"up to {updates_text(row_loads(rejection)[-1] / EDGE_CHARGE_C)} updates a second.\n")
+    add("### Enable\n")
+    add(enable_text(by_name, bit.config))
     add("### Supply and reference\n")
     ripple_figure, startup_figure = by_name[ripple["name"]], by_name[startup["name"]]
     large = spec_row(bit.config, "supply_rejection_large")

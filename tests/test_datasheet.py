@@ -397,3 +397,16 @@ def test_failed_record_row_fails(tmp_path, capsys):
     record.write_text(record.read_text().replace("ss_hot,ss,1.62,85,12.46,met", "ss_hot,ss,1.62,85,,failed"))
     code, error = generate(folder, tmp_path / "datasheet.md", capsys)
     assert code == 1 and "ss_hot" in error
+
+
+def test_enable_quotes_each_worst_figure(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(CASE, out, capsys)[0] == 0
+    enable = paragraph(out.read_text(), "While EN is low")
+    print(f"    enable: {enable}")
+    assert "the isolation from 0.5 to 4 GHz in both directions is at least 71.10 dB (ff_cold)" in enable
+    assert "at least 64.45 dB (sample 2) over mismatch" in enable
+    assert "the bit draws at most 0.0016 uA (ss_hot) with VREF present" in enable
+    assert "the carrier is 20 dB down at most 3.75 ns (ss_hot) later" in enable
+    assert "VREG is within 2 % of its target at most 6.09 us (ss_hot) later" in enable
+    assert "with at most 4.02 mV (ff_cold) of overshoot" in enable

@@ -51,6 +51,49 @@ max = -55
 unit = "dBc"
 
 [[spec]]
+name = "isolation"
+about = "Least isolation with EN low"
+figure = "isolation.isolation_db"
+min = 40
+unit = "dB"
+
+[[spec]]
+name = "isolation_mismatch"
+about = "Least isolation with EN low over mismatch"
+figure = "isolation.isolation_db"
+min = 40
+unit = "dB"
+samples = 3
+
+[[spec]]
+name = "sleep_current"
+about = "Supply current with EN low"
+figure = "sleep.supply_ua"
+max = 1
+unit = "uA"
+
+[[spec]]
+name = "disable_time"
+about = "EN falling edge to the carrier 20 dB down"
+figure = "disable.disable_ns"
+max = 50
+unit = "ns"
+
+[[spec]]
+name = "wake_time"
+about = "EN rising edge to VREG within 2 %"
+figure = "wake.settle_us"
+max = 10
+unit = "us"
+
+[[spec]]
+name = "wake_overshoot"
+about = "Highest VREG above its target after EN rises"
+figure = "wake.overshoot_mv"
+max = 100
+unit = "mV"
+
+[[spec]]
 name = "toggle_droop"
 about = "On-gate droop after a STATE edge"
 figure = "toggle.droop_pct"

@@ -5,9 +5,9 @@ file, and run the target again after `make setup` to renew it.
 
 The locked corners pair slow transistors with high passives and fast transistors with low
 passives, each at one temperature and supply. The crossings below are the other combinations
-that the specification's ranges allow. Each block's shortest benches (loopgain, startup and
-rejection for the regulator, switching and toggle for the drivers, sparam for the core) run
-once at each crossing
+that the specification's ranges allow. Each block's shortest benches (loopgain, startup,
+wake, sleep and rejection for the regulator, switching and toggle for the drivers, sparam and
+isolation for the core) run once at each crossing
 through `signoff sim` with `--samples 0`, so no mismatch is drawn. The slow and cold crossing
 is the locked ss_cold corner, kept here so that the set is complete. vref is moved 2.5 % to
 the side that hurts, as at the locked corners. At fast and hot with low supply that side is
@@ -40,22 +40,30 @@ of the run (iload for loopgain), and is empty where the bench has none.
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.4196 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.0908 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.0908 | no row | none |  | not judged |
-| startup | settle_us |  | 6.8088 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 1.1346 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| switching | settle_ns |  | 7.817 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.0968 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.0968 | no row | none |  | not judged |
+| startup | settle_us |  | 6.8744 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 1.1113 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 66.482 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.85 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.051859 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.18009 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 42.535 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 32.779 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| wake | settle_us |  | 6.0682 | at most 10 us | wake_time | extracted lattice_core | met |
+| wake | overshoot_mv |  | 1.1113 | at most 100 mV | wake_overshoot | extracted lattice_core | met |
+| wake | fall_mv |  | 0.3919 | at most 10 mV | wake_monotonic | extracted lattice_core | met |
+| wake | x_min_mv |  | -0.00050792 | no row | none |  | not judged |
+| sleep | supply_ua |  | 1.1913e-05 | at most 1 uA | sleep_current | extracted lattice_core | met |
+| sleep | supply_avg |  | -1.1913e-11 | no row | none |  | not judged |
+| sleep | vreg_mv_avg |  | 4.8645e-07 | no row | none |  | not judged |
+| sleep | vreg_mv |  | 0.00048645 | no row | none |  | not judged |
+| loopgain | phase_margin_deg | iload=0 | 66.537 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.87 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.051293 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.18033 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 42.715 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 32.772 | at least 20 dB | supply_rejection | extracted lattice_core | met |
 | rejection | rejection_min_khz | iload=0 | 322.95 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.0519 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0513 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 647.1 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0012 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0017 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | insertion_loss_db |  | 2.1085 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
@@ -64,85 +72,115 @@ of the run (iload for loopgain), and is empty where the bench has none.
 | sparam | s21_phase_ref_deg_2g4 |  | -142.6 | no row | none |  | not judged |
 | sparam | insertion_loss_db_2g4 |  | 1.6701 | no row | none |  | not judged |
 | sparam | insertion_loss_db_4g |  | 1.778 | no row | none |  | not judged |
+| isolation | isolation_db |  | 73.775 | at least 40 dB | isolation | extracted lattice_core | met |
+| isolation | isolation_ghz |  | 3.85 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_high_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 4.6822 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.2796 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.2796 | no row | none |  | not judged |
-| startup | settle_us |  | 4.2304 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 3.0387 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| switching | settle_ns |  | 4.627 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.3005 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.3005 | no row | none |  | not judged |
+| startup | settle_us |  | 4.244 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 2.7835 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 67.524 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.519 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.16171 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.33621 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 31.779 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 24.294 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| wake | settle_us |  | 3.4029 | at most 10 us | wake_time | extracted lattice_core | met |
+| wake | overshoot_mv |  | 2.7828 | at most 100 mV | wake_overshoot | extracted lattice_core | met |
+| wake | fall_mv |  | 0.3751 | at most 10 mV | wake_monotonic | extracted lattice_core | met |
+| wake | x_min_mv |  | -0.0005224 | no row | none |  | not judged |
+| sleep | supply_ua |  | 0.075279 | at most 1 uA | sleep_current | extracted lattice_core | met |
+| sleep | supply_avg |  | -7.5279e-08 | no row | none |  | not judged |
+| sleep | vreg_mv_avg |  | 0.0076099 | no row | none |  | not judged |
+| sleep | vreg_mv |  | 7.6099 | no row | none |  | not judged |
+| loopgain | phase_margin_deg | iload=0 | 67.608 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.549 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.14628 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.36162 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 31.858 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 24.335 | at least 20 dB | supply_rejection | extracted lattice_core | met |
 | rejection | rejection_min_khz | iload=0 | 287.63 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.163 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.1482 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0231 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.007 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | phase_diff_deg |  | 180.05 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.2256 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
-| sparam | imbalance_db |  | 0.008 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
-| sparam | match_db |  | -12.963 | at most -10 dB | return_loss | extracted lattice_core | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.42 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.9713 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.0077 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.222 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -12.97 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -137.41 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.9656 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.0007 | no row | none |  | not judged |
+| isolation | isolation_db |  | 73.311 | at least 40 dB | isolation | extracted lattice_core | met |
+| isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_low_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.239 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.2548 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.2548 | no row | none |  | not judged |
-| startup | settle_us |  | 4.2453 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 3.6001 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| switching | settle_ns |  | 5.0801 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.2761 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.2761 | no row | none |  | not judged |
+| startup | settle_us |  | 4.2582 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 3.3451 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 66.262 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.433 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.18667 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.31938 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 44.723 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 40.433 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| wake | settle_us |  | 3.4769 | at most 10 us | wake_time | extracted lattice_core | met |
+| wake | overshoot_mv |  | 3.376 | at most 100 mV | wake_overshoot | extracted lattice_core | met |
+| wake | fall_mv |  | 0.3831 | at most 10 mV | wake_monotonic | extracted lattice_core | met |
+| wake | x_min_mv |  | -0.00053515 | no row | none |  | not judged |
+| sleep | supply_ua |  | 0.075279 | at most 1 uA | sleep_current | extracted lattice_core | met |
+| sleep | supply_avg |  | -7.5279e-08 | no row | none |  | not judged |
+| sleep | vreg_mv_avg |  | 0.0076099 | no row | none |  | not judged |
+| sleep | vreg_mv |  | 7.6099 | no row | none |  | not judged |
+| loopgain | phase_margin_deg | iload=0 | 66.342 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.453 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.17063 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.34499 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 44.467 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 40.429 | at least 20 dB | supply_rejection | extracted lattice_core | met |
 | rejection | rejection_min_khz | iload=0 | 180.97 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.188 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.1726 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 815.79 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0353 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0186 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | phase_diff_deg |  | 180.37 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.3335 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
-| sparam | imbalance_db |  | 0.0486 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
-| sparam | match_db |  | -12.767 | at most -10 dB | return_loss | extracted lattice_core | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.41 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.0697 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.135 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.3333 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
+| sparam | match_db |  | -12.898 | at most -10 dB | return_loss | extracted lattice_core | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -137.38 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 2.0657 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.0876 | no row | none |  | not judged |
+| isolation | isolation_db |  | 73.311 | at least 40 dB | isolation | extracted lattice_core | met |
+| isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ss_cold_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 6.7992 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.2804 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.2804 | no row | none |  | not judged |
-| startup | settle_us |  | 4.7969 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 0.9223 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| switching | settle_ns |  | 7.1334 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.2887 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.2887 | no row | none |  | not judged |
+| startup | settle_us |  | 4.8458 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 0.9003 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 68.981 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.939 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.055056 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.17333 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 41.023 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 32.847 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| wake | settle_us |  | 4.0234 | at most 10 us | wake_time | extracted lattice_core | met |
+| wake | overshoot_mv |  | 0.9004 | at most 100 mV | wake_overshoot | extracted lattice_core | met |
+| wake | fall_mv |  | 0.7142 | at most 10 mV | wake_monotonic | extracted lattice_core | met |
+| wake | x_min_mv |  | -0.00063875 | no row | none |  | not judged |
+| sleep | supply_ua |  | 1.1913e-05 | at most 1 uA | sleep_current | extracted lattice_core | met |
+| sleep | supply_avg |  | -1.1913e-11 | no row | none |  | not judged |
+| sleep | vreg_mv_avg |  | 3.6444e-07 | no row | none |  | not judged |
+| sleep | vreg_mv |  | 0.00036444 | no row | none |  | not judged |
+| loopgain | phase_margin_deg | iload=0 | 69.046 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.964 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.054245 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.17373 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 41.227 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 32.857 | at least 20 dB | supply_rejection | extracted lattice_core | met |
 | rejection | rejection_min_khz | iload=0 | 513.29 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.0551 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0542 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 915.98 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0078 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.007 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | insertion_loss_db |  | 1.84 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
@@ -151,56 +189,76 @@ of the run (iload for loopgain), and is empty where the bench has none.
 | sparam | s21_phase_ref_deg_2g4 |  | -138.83 | no row | none |  | not judged |
 | sparam | insertion_loss_db_2g4 |  | 1.6127 | no row | none |  | not judged |
 | sparam | insertion_loss_db_4g |  | 1.84 | no row | none |  | not judged |
+| isolation | isolation_db |  | 73.834 | at least 40 dB | isolation | extracted lattice_core | met |
+| isolation | isolation_ghz |  | 3.85 | no row | none |  | not judged |
 
 ### ss_hot_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 6.6594 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.3023 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.3023 | no row | none |  | not judged |
-| startup | settle_us |  | 5.3137 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 1.6424 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| switching | settle_ns |  | 6.6124 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.3115 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.3115 | no row | none |  | not judged |
+| startup | settle_us |  | 5.3208 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 1.6105 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 69.445 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.622 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.10374 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.27682 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 52.379 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 39.152 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_khz | iload=0 | 726.57 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.1038 | no row | none |  | not judged |
+| wake | settle_us |  | 4.516 | at most 10 us | wake_time | extracted lattice_core | met |
+| wake | overshoot_mv |  | 1.6105 | at most 100 mV | wake_overshoot | extracted lattice_core | met |
+| wake | fall_mv |  | 0.4297 | at most 10 mV | wake_monotonic | extracted lattice_core | met |
+| wake | x_min_mv |  | -0.00057596 | no row | none |  | not judged |
+| sleep | supply_ua |  | 0.0016369 | at most 1 uA | sleep_current | extracted lattice_core | met |
+| sleep | supply_avg |  | -1.6368e-09 | no row | none |  | not judged |
+| sleep | vreg_mv_avg |  | 0.00015872 | no row | none |  | not judged |
+| sleep | vreg_mv |  | 0.15872 | no row | none |  | not judged |
+| loopgain | phase_margin_deg | iload=0 | 69.465 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.624 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.10199 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.27813 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 51.951 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 39.198 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_khz | iload=0 | 647.1 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.102 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 815.79 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0164 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0148 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
-| sparam | insertion_loss_db |  | 2.4238 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
+| sparam | insertion_loss_db |  | 2.4239 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
 | sparam | imbalance_db |  | 0.0009 | at most 0.5 dB | amplitude_imbalance | extracted lattice_core | met |
 | sparam | match_db |  | -11.216 | at most -10 dB | return_loss | extracted lattice_core | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -139.19 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.1424 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 2.1425 | no row | none |  | not judged |
 | sparam | insertion_loss_db_4g |  | 2.3594 | no row | none |  | not judged |
+| isolation | isolation_db |  | 74.058 | at least 40 dB | isolation | extracted lattice_core | met |
+| isolation | isolation_ghz |  | 3.75 | no row | none |  | not judged |
 
 ### ff_cold_high_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.546 | at most 50 ns | state_change | extracted lattice_core | met |
-| toggle | droop_pct |  | 1.0678 | at most 2 % | toggle_droop | extracted lattice_core | met |
-| toggle | droop_first_pct |  | 1.0678 | no row | none |  | not judged |
-| startup | settle_us |  | 4.8868 | at most 10 us | startup_time | extracted lattice_core | met |
-| startup | overshoot_mv |  | 4.6068 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
+| switching | settle_ns |  | 5.6369 | at most 50 ns | state_change | extracted lattice_core | met |
+| toggle | droop_pct |  | 1.0722 | at most 2 % | toggle_droop | extracted lattice_core | met |
+| toggle | droop_first_pct |  | 1.0722 | no row | none |  | not judged |
+| startup | settle_us |  | 4.9172 | at most 10 us | startup_time | extracted lattice_core | met |
+| startup | overshoot_mv |  | 4.5914 | at most 100 mV | startup_overshoot | extracted lattice_core | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=0 | 58.866 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.466 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=0 | 0.086799 | at most 1 % | regulator_error | extracted lattice_core | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.13918 | at most 1 % | regulator_error | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=0 | 46.541 | at least 20 dB | supply_rejection | extracted lattice_core | met |
-| rejection | rejection_min_db | iload=5e-06 | 45.142 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| wake | settle_us |  | 4.1289 | at most 10 us | wake_time | extracted lattice_core | met |
+| wake | overshoot_mv |  | 4.591 | at most 100 mV | wake_overshoot | extracted lattice_core | met |
+| wake | fall_mv |  | 0.4665 | at most 10 mV | wake_monotonic | extracted lattice_core | met |
+| wake | x_min_mv |  | -0.00064399 | no row | none |  | not judged |
+| sleep | supply_ua |  | 0.00013194 | at most 1 uA | sleep_current | extracted lattice_core | met |
+| sleep | supply_avg |  | -1.3194e-10 | no row | none |  | not judged |
+| sleep | vreg_mv_avg |  | 1.3631e-06 | no row | none |  | not judged |
+| sleep | vreg_mv |  | 0.0013631 | no row | none |  | not judged |
+| loopgain | phase_margin_deg | iload=0 | 58.896 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.484 | at least 45 deg | regulator_phase_margin | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=0 | 0.086408 | at most 1 % | regulator_error | extracted lattice_core | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.13938 | at most 1 % | regulator_error | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=0 | 46.492 | at least 20 dB | supply_rejection | extracted lattice_core | met |
+| rejection | rejection_min_db | iload=5e-06 | 45.062 | at least 20 dB | supply_rejection | extracted lattice_core | met |
 | rejection | rejection_min_khz | iload=0 | 256.17 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.0868 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0864 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0318 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=5e-06 | 0.0314 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted lattice_core | met |
 | sparam | insertion_loss_db |  | 1.7978 | at most 3.5 dB | insertion_loss | extracted lattice_core | met |
@@ -209,6 +267,8 @@ of the run (iload for loopgain), and is empty where the bench has none.
 | sparam | s21_phase_ref_deg_2g4 |  | -141.01 | no row | none |  | not judged |
 | sparam | insertion_loss_db_2g4 |  | 1.4104 | no row | none |  | not judged |
 | sparam | insertion_loss_db_4g |  | 1.3789 | no row | none |  | not judged |
+| isolation | isolation_db |  | 73.05 | at least 40 dB | isolation | extracted lattice_core | met |
+| isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ## Summary
 

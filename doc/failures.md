@@ -255,3 +255,31 @@ and ff_cold but not at ss_cold, where the pass gate must first slew 2.5 us befor
 pass device conducts, and a doubled tail current, which only halved the fall. Sources
 of W/L = 2/4 left the one on the pass gate with too little drain-source voltage at ff,
 85 C and 1.98 V, and the output error there rose to 0.59 %, so they are 8/4.
+
+## VREG at VDD in sleep
+
+The first sleep switches held X at VSS while the cascode gates stayed on VREF, to keep
+X from being pulled below ground as VREG falls. With X at 0 V, the output cascode MC2
+had the whole of VREF as gate drive and pulled the pass gate down against its 2/0.15
+pull-up, so the pass device stayed on. `signoff sim signoff/bit180.toml sleep --corner
+tt,ss_cold,ss_hot,ff_cold` on that version (extracted core) gave VREG at VDD and 205 to
+414 uA of supply current in sleep. The switch on X was removed, and the sleep current
+fell to 0.001 to 0.002 uA in the same run.
+
+## VREG below ground at the wake
+
+Without a switch of its own, X was held only by MC2 in sleep. With the cascode gates
+on VREF and no tail current, MC2's leakage from the pass gate lifted X to about 1.0 V.
+At the wake the tail pulled X down to its operating point through the 12 pF from VREG
+before the pass gate had slewed low enough to conduct, so VREG went down to -0.12 V
+and the wake took 9.5 us at ss_hot. `signoff sim signoff/bit180.toml wake --corner
+tt,ss_cold,ss_hot,ff_cold` (extracted core) gave a fall of 89 to 116 mV below the
+starting 0 V and a wake time of 4.1 to 9.5 us on that version.
+
+The cascode gates now go to VREF through a PMOS switch and are grounded in sleep, and
+X is held at VSS, so MC2 is off and the 12 pF holds no charge at the wake. X then
+rises from 0 V at the wake, as at a supply ramp, and that pulls the pass gate down
+early. The same run gives a fall of 0.3 to 0.6 mV, a wake time of 2.8 to 6.1 us and an
+overshoot of at most 4.0 mV. While EN falls, X stays within 0.6 mV of ground as VREG
+falls through the divider (a copy of the tt, ss_hot and ff_cold wake decks with EN
+falling at 1 us and run for 60 us).
