@@ -10,10 +10,11 @@ and the other state swaps them. Because every arm is the same structure, the swa
 inverts S21 at every frequency, and only mismatch and asymmetry can move the phase
 difference away from 180 degrees.
 
-Two CMOS inverters set the switch gates from STATE. They run from VREG, which a
+Two NOR gates set the switch gates from STATE. They run from VREG, which a
 PMOS-pass regulator with a five-transistor OTA makes from the shared digital supply
 and a bench reference, so that supply ripple from nearby logic does not modulate the
-carrier. The OTA's input pair is cascoded, and the compensation capacitor feeds the
+carrier. EN low turns every switch off, which isolates the RF path, and puts the
+regulator to sleep. The OTA's input pair is cascoded, and the compensation capacitor feeds the
 cascode's source rather than the pass gate, so the pass gate follows VDD where the
 loop runs out of gain. Supply ripple from 10 kHz to 300 MHz reaches the switch
 gates at least 32 dB down at the four corners in AC, and 100 mVpp of it at least
@@ -24,9 +25,11 @@ gates at least 32 dB down at the four corners in AC, and 100 mVpp of it at least
       |                                    |
  +----v------------------------------------v----+
  | regulator: cascoded 5T OTA, PMOS pass,       |---- VREG 1.4 V
- | divider, Cout                                |       |
+ | divider, Cout, sleep switches                |       |
  +----------------------------------------------+       |
- STATE ---> gate_driver: INV1 -> S1, INV2 -> S2 <-------+
+ EN  ----+---------------------------------- ENB ---+   |
+ STATE --+-> gate_driver: S1 = NOR(STATE, ENB), <---+---+
+             S2 = NOR(S1, ENB), ENB inverter on VDD
                  | S1, S2
  +---------------v------------------------------+
  | lattice_core: 8 nfet_01v8 switches,          |
@@ -42,9 +45,9 @@ Every row of the specification is judged by `signoff run signoff/bit180.toml` wi
 switch core extracted from its layout (capacitance only) and the drivers and regulator
 as schematics. The extracted columns below come from that run, made by `.ci/run`
 in a clean clone. The schematic column comes from `signoff sim signoff/bit180.toml
-sparam ripple switching function idle loopgain startup toggle rejection gate_ripple
-p1db --schematic --corner tt,ss_cold,ss_hot,ff_cold`, where the core is its schematic
-without wiring estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+sparam isolation ripple switching function disable idle sleep loopgain startup wake
+toggle rejection gate_ripple p1db --schematic --corner tt,ss_cold,ss_hot,ff_cold`,
+where the core is its schematic without wiring estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C) and ff_cold (1.98 V, -40 C), with vref moved by 2.5 % towards the side that
 hurts.
 
@@ -55,32 +58,40 @@ records.
 
 | Figure | Bench | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|---|---|
-| Phase difference, 0.5 to 4 GHz | sparam | 180.00 to 180.03 deg (ff_cold) | 180.00 to 180.02 deg | 180.02 deg (ss_hot) | 176 to 184 deg |
-| Phase difference, 30 mismatch samples | sparam | 179.98 to 180.02 deg | 179.98 to 180.03 deg | | 176 to 184 deg |
+| Phase difference, 0.5 to 4 GHz | sparam | 180.00 deg (every corner) | 180.00 to 180.02 deg | 180.02 deg (ss_hot) | 176 to 184 deg |
+| Phase difference, 30 mismatch samples | sparam | 179.99 to 180.02 deg | 179.99 to 180.02 deg | | 176 to 184 deg |
 | Insertion loss, worse state | sparam | 2.69 dB (ss_hot) | 2.11 dB | 2.75 dB (ss_hot) | at most 3.5 dB |
-| Amplitude imbalance | sparam | 0.004 dB (ff_cold) | 0.001 dB | 0.001 dB (ss_hot) | at most 0.5 dB |
+| Amplitude imbalance | sparam | 0.000 dB | 0.001 dB | 0.001 dB (ss_hot) | at most 0.5 dB |
 | S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -13.0 dB | -12.1 dB (ss_hot) | at most -10 dB |
-| Spur, 100 mVpp at 20 MHz on VDD | ripple | -106.0 dBc (ss_hot) | -109.3 dBc | -106.1 dBc (ss_hot) | at most -55 dBc |
-| State change to within 2 degrees | switching | 5.4 ns (ss_hot) | 6.0 ns | 7.5 ns (ss_hot) | at most 50 ns |
-| Carrier flip in transient | function | 180.01 deg (ss_hot) | 180.00 to 180.01 deg | 180.01 deg (ss_hot) | 176 to 184 deg |
+| Spur, 100 mVpp at 20 MHz on VDD | ripple | -105.8 dBc (ss_hot) | -109.1 dBc | -106.0 dBc (ss_hot) | at most -55 dBc |
+| State change to within 2 degrees | switching | 5.4 ns (ss_cold) | 6.1 ns | 7.8 ns (ss_cold) | at most 50 ns |
+| Carrier flip in transient | function | 180.01 deg (ss_hot) | 180.00 to 180.01 deg | 179.99 to 180.01 deg (ff_cold, ss_hot) | 176 to 184 deg |
+| Carrier after EN falls, against the carrier before | function | -81.4 dB (ss_hot) | -76.4 dB | -74.7 dB (ss_cold) | at most -40 dB |
+| Isolation with EN low, 0.5 to 4 GHz | isolation | below the -240 dB floor (the bridge is exact) | 73.6 dB | 73.1 dB (ff_cold) | at least 40 dB |
+| Isolation with EN low, 30 mismatch samples | isolation | 72.8 dB | 67.6 dB | | at least 40 dB |
+| EN falling to the carrier 20 dB down, from STATE high | disable | 3.4 ns (ss_hot) | 3.2 ns | 3.8 ns (ss_hot) | at most 50 ns |
 | Supply current | idle | 19.0 uA (tt) | 19.0 uA | | at most 120 uA |
-| Regulator phase margin, 0 / 50 uA load | loopgain | 61.5 deg (ff_cold, 0 uA) | 63.6 / 88.0 deg | 61.5 deg (ff_cold, 0 uA) | at least 45 deg |
-| Regulator output error, 0 / 50 uA load | loopgain | 0.28 % (ss_hot, 50 uA) | 0.11 / 0.20 % | 0.28 % (ss_hot, 50 uA) | at most 1 % |
-| Regulator output error at ff and 85 C, 1.62 and 1.98 V | loopgain | 0.34 % (1.62 V, vref 1.23 V, 50 uA) | | 0.34 % (1.62 V, vref 1.23 V, 50 uA) | at most 1 % |
-| Start-up time to within 2 % | startup | 6.87 us (ss_hot) | 4.95 us | 6.87 us (ss_hot) | at most 10 us |
-| Start-up overshoot | startup | 4.0 mV (ff_cold) | 3.4 mV | 4.0 mV (ff_cold) | at most 100 mV |
+| Supply current with EN low, VREF present | sleep | 0.002 uA (ss_hot) | 0.0005 uA | 0.002 uA (ss_hot) | at most 1 uA |
+| Regulator phase margin, 0 / 50 uA load | loopgain | 61.6 deg (ff_cold, 0 uA) | 63.6 / 88.0 deg | 61.5 deg (ff_cold, 0 uA) | at least 45 deg |
+| Regulator output error, 0 / 50 uA load | loopgain | 0.28 % (ss_hot, 50 uA) | 0.10 / 0.20 % | 0.28 % (ss_hot, 50 uA) | at most 1 % |
+| Regulator output error at ff and 85 C, 1.62 and 1.98 V | loopgain | 0.36 % (1.62 V, vref 1.23 V, 50 uA) | | 0.36 % (1.62 V, vref 1.23 V, 50 uA) | at most 1 % |
+| Start-up time to within 2 % | startup | 6.88 us (ss_hot) | 4.96 us | 6.88 us (ss_hot) | at most 10 us |
+| Start-up overshoot | startup | 4.0 mV (ff_cold) | 3.3 mV | 4.0 mV (ff_cold) | at most 100 mV |
 | Start-up fall below its running peak before the 2 % band | startup | 0 mV | 0 mV | 0 mV | at most 10 mV |
-| Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 32.8 dB (ss_cold, 5 uA) | 40.6 / 40.5 dB | 32.8 dB (ss_cold, 5 uA) | at least 20 dB |
-| Rejection of 100 mVpp at 200 kHz, 647 kHz and 20 MHz in transient, 5 uA load | gate_ripple | 31.4 dB (ss_cold, 647 kHz) | 41.7 dB (647 kHz) | 31.4 dB (ss_cold, 647 kHz) | at least 20 dB |
-| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.94 % (ff_cold) | 1.16 % | 1.25 % (ff_cold) | at most 2 % |
+| Wake time to within 2 % after EN rises | wake | 6.09 us (ss_hot) | 4.16 us | 6.09 us (ss_hot) | at most 10 us |
+| Wake overshoot | wake | 4.0 mV (ff_cold) | 3.3 mV | 4.0 mV (ff_cold) | at most 100 mV |
+| Wake fall below its running peak before the 2 % band | wake | 0.6 mV (ff_cold) | 0.4 mV | 0.6 mV (ff_cold) | at most 10 mV |
+| Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 32.8 dB (ss_cold, 5 uA) | 40.5 / 40.4 dB | 32.8 dB (ss_cold, 5 uA) | at least 20 dB |
+| Rejection of 100 mVpp at 200 kHz, 647 kHz and 20 MHz in transient, 5 uA load | gate_ripple | 31.4 dB (ss_cold, 647 kHz) | 41.6 dB (647 kHz) | 31.4 dB (ss_cold, 647 kHz) | at least 20 dB |
+| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.94 % (ff_cold) | 1.17 % | 1.25 % (ff_cold) | at most 2 % |
 | Input P1dB (stretch) | p1db | 13.5 dBm (tt) | 13.2 dBm | | at least 6 dBm |
 | Extracted core's phase difference from 180 degrees at 2.4 GHz | model | | 0.009 deg | 0.009 deg (ss_hot) | at most 1 deg |
-| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.025 deg | 0.027 deg (ss_cold) | at most 1 deg |
-| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.024 dB | 0.024 dB (tt) | at most 0.2 dB |
-| Model against transistors, 20 MHz spur | model | | 0.17 dB | 0.70 dB (ss_cold) | at most 3 dB |
-| Model's spur, 100 mVpp at 20 MHz | model | | -109.5 dBc | -106.5 dBc (ss_hot) | at most -55 dBc |
-| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -89.1 dBc | -87.6 dBc (ss_hot, 178 kHz) | at most -55 dBc |
-| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 61.0 dB | 61.0 dB (tt) | at least 20 dB |
+| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.029 deg | 0.030 deg (ss_hot) | at most 1 deg |
+| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.020 dB | 0.035 dB (ss_hot) | at most 0.2 dB |
+| Model against transistors, 20 MHz spur | model | | 0.25 dB | 0.69 dB (ss_cold) | at most 3 dB |
+| Model's spur, 100 mVpp at 20 MHz | model | | -109.3 dBc | -106.6 dBc (ss_hot) | at most -55 dBc |
+| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -89.0 dBc | -87.6 dBc (ss_hot, 178 kHz) | at most -55 dBc |
+| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 60.8 dB | 60.7 dB (ff_cold) | at least 20 dB |
 
 The model rows come from the model bench of the same run and compare bit180model
 with the whole bit on the extracted core. Earlier runs showed up to 0.7 degrees of
@@ -89,7 +100,8 @@ drain-source voltage, a simulation artefact that 1 pV of DC on a port removes
 (doc/failures.md). It depends on residues of the operating point, and this run does
 not show it.
 
-The regulator rows, the output error at ff and 85 C, the start-up fall, both
+The regulator rows, the output error at ff and 85 C, the start-up fall, the enable's
+rows (isolation, the carrier after EN falls, disable, sleep current and wake), both
 rejection rows, the droop and every model row but the phase difference are project
 rows. The output error at ff and 85 C is a crossing of the specification's ranges. It
 is held on the ff_cold corner with the temperature and supply moved, at both supply
@@ -132,6 +144,7 @@ and low passives at 85 C, and a least rejection of 24.3 dB with 5 uA of load at 
 | RFIN_P, RFIN_N | RF | 100 ohm differential, held at 0 V DC by the core's bias resistors |
 | RFOUT_P, RFOUT_N | RF | 100 ohm differential, same bias, nearly reciprocal (both directions are measured) |
 | STATE | input | 0 selects the reference state, 1 the inverted state, CMOS levels of VDD |
+| EN | input | 1 runs the bit, 0 turns every switch off (isolation) and the regulator off (sleep), CMOS levels of VDD |
 | VREF | input | 1.2 V reference, high impedance (gate of the OTA) |
 | VDD | supply | shared digital supply, 1.62 to 1.98 V |
 | VSS | ground | substrate and RF ground |
@@ -142,8 +155,8 @@ and low passives at 85 C, and a least rejection of 24.3 dB with 5 uA of load at 
 |---|---|---|
 | lattice_core | circuits/lattice_core.spice, drawn by layout/lattice_core.py | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors and 75 kohm channel bias resistors |
 | inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.25 to 8 GHz (tests/test_inductor.py), a causal R-L network |
-| gate_driver | circuits/gate_driver.spice | two CMOS inverters on VREG |
-| regulator | circuits/regulator.spice | 5T OTA with an 8 uA tail and a cascoded input pair, two 1 uA keep-alive sources into the mirror, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), 34 pF output capacitor, 12 pF of compensation from VREG into the cascode source and 11 pF from the pass gate to VDD |
+| gate_driver | circuits/gate_driver.spice | two NOR gates on VREG (S1 = NOR(STATE, ENB), S2 = NOR(S1, ENB)) and the EN inverter on VDD that makes ENB |
+| regulator | circuits/regulator.spice | 5T OTA with an 8 uA tail and a cascoded input pair, two 1 uA keep-alive sources into the mirror, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), 34 pF output capacitor, 12 pF of compensation from VREG into the cascode source, 11 pF from the pass gate to VDD, and six sleep switches |
 | bit180 | circuits/bit180.spice | top level with the four inductors and the inductor-lead and wiring estimates between the blocks |
 
 The MIM capacitor is larger than the 1.13 pF that an ideal lattice with 11.3 nH
@@ -163,8 +176,8 @@ capacitor feeds the source of the output-side cascode, a node that VREF holds. T
 pass gate then sees only the mirror, the cascode and the 11 pF to VDD, and follows
 the supply. The 11 pF also keeps VREG from following the supply ramp past its
 target. The 34 pF output capacitor carries the 0.6 pC that each STATE edge draws.
-The rejection from VDD to the gate of an on switch is 40.6 to 45.1 dB at its least
-from 10 kHz to 300 MHz with no load, near 180 to 600 kHz, and 61.0 to 61.1 dB at
+The rejection from VDD to the gate of an on switch is 40.5 to 45.0 dB at its least
+from 10 kHz to 300 MHz with no load, near 180 to 410 kHz, and 60.7 to 60.9 dB at
 20 MHz (rejection and model benches of `signoff run signoff/bit180.toml`, extracted
 core).
 
@@ -174,6 +187,19 @@ mirror's diode, keep the output cascode conducting then. Without them the cascod
 off, and VREG stalled and fell 27 to 38 mV before it settled (doc/failures.md). VREG
 now rises to its target without a fall at every corner. The sources add 3.6 uA at tt,
 most of it in their bias branch.
+
+While EN is low, ENB holds S1 and S2 low through the NOR gates' pull-downs. ENB comes
+from an inverter on VDD, so the lines stay low after VREG has collapsed. With every
+switch off, the series and cross arms are again the same structure, the bridge is
+balanced, and S21 cancels at every frequency. The isolation then rests on how alike
+the arms are. The regulator's sleep switches cut its bias at the top of the bias
+resistor, hold the pass gate at VDD, ground the cascode gates and hold X at VSS, and
+VREG falls through the divider in about 13 us. Grounding the cascode gates keeps MC2
+off, because with its gate on VREF and X held low it pulled the pass gate down and left
+VREG at VDD, and holding X keeps the 12 pF from pulling VREG below ground at the next
+wake (doc/failures.md). On EN rising the regulator starts as it does on a supply ramp.
+The driver's PMOS devices see EN and STATE at VDD, above VREG, so they are fully off
+with their input high.
 
 ## Layout of the core
 
@@ -268,16 +294,16 @@ P1dB, which come from the transistors with the extracted core in the same runs.
 
 | Record | Target | Main result |
 |---|---|---|
-| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -106.5 to -112.7 dBc at 20 MHz, within 0.7 dB of the transistors' ripple transient at each corner. The spur is highest between 180 and 400 kHz, at -87.6 dBc (ss_hot) to -96.8 dBc (ff_cold). |
-| Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.60 to 181.17 deg and imbalance at most 0.071 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
-| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 2.99 dB of loss and -12.5 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.6 dB at ss_hot). |
+| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -106.6 to -112.3 dBc at 20 MHz, within 0.7 dB of the transistors' ripple transient at each corner. The spur is highest between 180 and 400 kHz, at -87.6 dBc (ss_hot) to -96.7 dBc (ff_cold). |
+| Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.61 to 181.21 deg and imbalance at most 0.072 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
+| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 2.99 dB of loss and -12.6 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.7 dB at ss_hot). |
 | Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.45 dBm (ss_hot) to 14.01 dBm (ss_cold) |
 
 The population draws every arm element on its own. Each element's spread is fitted so
 that the model's standard deviation of the phase difference and of the imbalance at
 each frequency best matches that of the 30 transistor mismatch samples of the core.
-The fitted model gives 0.019 to 0.088 degrees from 0.5 to 4 GHz against the samples'
-0.008 to 0.120 degrees (the record's check section). A per-arm fit of each sample was
+The fitted model gives 0.027 to 0.117 degrees from 0.5 to 4 GHz against the samples'
+0.005 to 0.167 degrees (the record's check section). A per-arm fit of each sample was
 tried first, but its residual is as large as the mismatch itself, so it gave less than
 half of the samples' spread.
 
@@ -330,8 +356,9 @@ The Touchstone files are never committed. They come from the sparam bench with t
 extracted core, so rerun the target after any change to the design.
 
 Benches are plain ngspice decks in benches/. Each drives the RF ports through ideal
-bench baluns (50 ohm a leg) and STATE through 2 kohm with 100 ps edges, and simulates
-both states on one instance. The decks write their waveforms with `wrdata`, and the
+bench baluns (50 ohm a leg) and STATE and EN through 2 kohm with 100 ps edges, and
+simulates both states on one instance. Where VDD carries ripple or a ramp, EN is tied
+to it through 2 kohm, as the output of logic on the same supply would be. The decks write their waveforms with `wrdata`, and the
 measurement package `bit180meas` (numpy and scikit-rf) turns them into figures as
 each bench's post script. Phase differences are reduced modulo 360 into [0, 360)
 before any minimum or maximum, because the nominal 180 degrees sits on the wrap point
@@ -344,10 +371,9 @@ comparison behind that choice is in doc/ripple_bench.md.
 signoff/pending lists every row that is not met and every part of the specification
 that is not built yet, and `make test` prints it at the end. Every row of both
 configurations is met. The pending list holds the parts of the plan that come next:
-the enable input with its benches, rows and planted fault, and the drawn gate driver
-and regulator, each with its own configuration and LEF.
+the drawn gate driver and regulator, each with its own configuration and LEF.
 
-Four planted faults are built, each a patch in tests/cases/faults/ that signoff
+Five planted faults are built, each a patch in tests/cases/faults/ that signoff
 applies to a copy of the project:
 
 | Fault | Patch | Must fail |
@@ -355,6 +381,7 @@ applies to a copy of the project:
 | The regulator's input pair gates swapped, which latches VREG | input_pair_swap.patch | startup_time in signoff/bit180.toml |
 | The regulator's compensation capacitor on the pass gate instead of the cascode source | cc_on_gate.patch | supply_rejection in signoff/bit180.toml |
 | The regulator's output capacitor with its bottom plates on VDD | cout_plate.patch | model_rejection in signoff/bit180.toml |
+| The gate driver's S2 a plain inverter of S1, left off the enable | s2_off_enable.patch | disable_time in signoff/bit180.toml |
 | One arm's MIM drawn 2 um short | mim_short.patch | LVS in signoff/lattice_core.toml |
 
 In the faults check of `signoff run signoff/bit180.toml`, the swapped pair leaves
@@ -364,3 +391,8 @@ capacitor on VDD takes the transistors' rejection from VDD to the on-gates at 20
 from 61 dB down to 1.2 to 1.7 dB at every corner, the spur at 20 MHz up to -47.1 to
 -52.9 dBc in both the model and the transistors, and the model's worst spur from
 10 kHz to 300 MHz up to -45.3 dBc (ss_hot).
+
+S2 left off the enable keeps the inverted state after EN falls from STATE high, so
+the carrier is still on at the end of the disable run, 80 ns after the edge, at every
+corner. It is entered from STATE high because with EN low VREG is at 0 V, so no driver
+output can rise in the isolation bench and a fault aimed there would escape.

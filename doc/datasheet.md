@@ -13,9 +13,11 @@ Each arm of the lattice holds an inductor path and a MIM capacitor path, each be
       |                                      |
  +----v--------------------------------------v----+
  | regulator: cascoded 5T OTA, PMOS pass device,  |---- VREG, 7/6 of VREF
- | divider, output capacitor                      |       |
+ | divider, output capacitor, sleep switches      |       |
  +------------------------------------------------+       |
- STATE ---> gate_driver: INV1 -> S1, INV2 -> S2 <----------+
+ EN ------+---------------------------------------+       |
+ STATE ---+-> gate_driver: S1 = NOR(STATE, ENB),  |       |
+              S2 = NOR(S1, ENB), ENB on VDD  <----+-------+
                   | S1, S2
  +----------------v-------------------------------+
  | lattice_core: 8 nfet_01v8 switches,            |
@@ -25,7 +27,7 @@ Each arm of the lattice holds an inductor path and a MIM capacitor path, each be
   RFIN_P/N   RFOUT_P/N   IND1 to IND4 --- four 11.3 nH inductors to RFOUT_P/N
 ```
 
-The regulator makes VREG from the shared digital supply, so that ripple from nearby logic reaches the switch gates, and through them the carrier, only after the regulator's rejection. The two inverters of the gate driver set S1 and S2 in opposite senses from STATE.
+The regulator makes VREG from the shared digital supply, so that ripple from nearby logic reaches the switch gates, and through them the carrier, only after the regulator's rejection. While EN is high, the two NOR gates of the gate driver set S1 and S2 in opposite senses from STATE. While EN is low, ENB, which an inverter on VDD makes from EN, holds both low, so every switch is off, and the regulator sleeps with VREG at 0 V.
 
 ## Ports
 
@@ -36,6 +38,7 @@ The regulator makes VREG from the shared digital supply, so that ripple from nea
 | RFOUT_P | RF | Differential output with RFOUT_N, 100 ohm, biased as RFIN_P. The lattice is nearly reciprocal, and both directions are verified. |
 | RFOUT_N | RF | Differential output with RFOUT_P. |
 | STATE | input | Low selects the reference state and high the inverted state, at CMOS levels of VDD. |
+| EN | input | High runs the bit. Low turns every switch off, which isolates the RF path, and puts the regulator to sleep, at CMOS levels of VDD. |
 | VREF | input | Regulator reference, high impedance (the gate of the regulator's amplifier). |
 | VDD | supply | Shared digital supply. |
 | VSS | ground | Substrate and RF ground. |
@@ -53,7 +56,7 @@ The inductor pins leave the core's edge on metal 4 at the same place in each arm
 | VDD | 1.62 to 1.98 V, the shared digital supply |
 | Temperature | -40 to 85 C |
 | VREF | 1.2 V within 2.5 % |
-| STATE | CMOS levels of VDD (low at VSS, high at VDD) |
+| STATE and EN | CMOS levels of VDD (low at VSS, high at VDD) |
 | STATE update rate | up to 1 MHz, one update to each edge |
 | RF source and load | 100 ohm differential |
 | Inductors | 11.3 nH, Q = 10 |
@@ -74,25 +77,33 @@ The Run column names the configuration whose last `signoff run` gave each figure
 | Parameter | Conditions | Least | Typical (tt) | Greatest | Limit | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | Phase difference between states, 0.5 to 4 GHz | every corner | 180.00 (tt) | 180.00 to 180.02 | 180.02 (ss_hot) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
-| Phase difference between states over mismatch, 0.5 to 4 GHz | 30 mismatch samples at tt | 179.98 (sample 9) | 179.98 to 180.03 | 180.03 (sample 29) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
+| Phase difference between states over mismatch, 0.5 to 4 GHz | 30 mismatch samples at tt | 179.99 (sample 9) | 179.99 to 180.02 | 180.02 (sample 4) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
 | Insertion loss, worse state, 0.5 to 4 GHz | every corner | 1.54 (ff_cold) | 2.11 | 2.75 (ss_hot) | at most 3.5 | dB | extracted core | signoff/bit180.toml | met |
 | Amplitude imbalance between states, 0.5 to 4 GHz | every corner | 0.0006 (ff_cold) | 0.0007 | 0.0008 (ss_hot) | at most 0.5 | dB | extracted core | signoff/bit180.toml | met |
 | S11 and S22, both states, 0.5 to 4 GHz | every corner | -13.67 (ff_cold) | -12.95 | -12.06 (ss_hot) | at most -10 | dB | extracted core | signoff/bit180.toml | met |
-| Spur at a 2.4 GHz carrier with 100 mVpp at 20 MHz on VDD | every corner | -112.27 (ff_cold) | -109.31 to -109.30 | -106.13 (ss_hot) | at most -55 | dBc | extracted core | signoff/bit180.toml | met |
-| Control edge to phase within 2 degrees of final | every corner | 4.63 (ff_cold) | 5.98 | 7.46 (ss_hot) | at most 50 | ns | extracted core | signoff/bit180.toml | met |
-| Supply current at typical | tt only | 19.02 (tt) | 19.02 | 19.02 (tt) | at most 120 | uA | extracted core | signoff/bit180.toml | met |
+| Spur at a 2.4 GHz carrier with 100 mVpp at 20 MHz on VDD | every corner | -111.93 (ff_cold) | -109.07 to -109.06 | -105.96 (ss_hot) | at most -55 | dBc | extracted core | signoff/bit180.toml | met |
+| Control edge to phase within 2 degrees of final | every corner | 4.93 (ff_cold) | 6.11 | 7.82 (ss_cold) | at most 50 | ns | extracted core | signoff/bit180.toml | met |
+| Supply current at typical | tt only | 18.95 (tt) | 18.95 | 18.95 (tt) | at most 120 | uA | extracted core | signoff/bit180.toml | met |
 | Input 1 dB compression point at typical (transistors) | tt only | 13.22 (tt) | 13.22 | 13.22 (tt) | at least 6 (stretch) | dBm | extracted core | signoff/bit180.toml | met |
 | Whole circuit in transient: carrier phase flip between states, typical corner | tt only | 180.00 (tt) | 180.00 to 180.01 | 180.01 (tt) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
-| Whole circuit in transient: carrier phase flip between states | every corner | 180.00 (ff_cold) | 180.00 to 180.01 | 180.01 (ss_hot) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
-| Regulator loop phase margin, idle and under the drivers' switching load | every corner, iload 0 and 50 uA | 61.49 (ff_cold, iload 0 uA) | 63.58 to 87.97 | 89.06 (ss_hot, iload 50 uA) | at least 45 | deg | extracted core | signoff/bit180.toml | met |
-| Supply ramp start to regulator output within 2 % of its target for good | every corner | 3.55 (ff_cold) | 4.95 | 6.87 (ss_hot) | at most 10 | us | extracted core | signoff/bit180.toml | met |
-| Highest regulator output above its target during start-up | every corner | 1.13 (ss_cold) | 3.38 | 4.05 (ff_cold) | at most 100 | mV | extracted core | signoff/bit180.toml | met |
-| Regulator output from its target (divider ratio times vref) at the loop-gain operating point | every corner, iload 0 and 50 uA | 0.0519 (ss_cold, iload 0 uA) | 0.106 to 0.198 | 0.278 (ss_hot, iload 50 uA) | at most 1 | % | extracted core | signoff/bit180.toml | met |
-| Regulator output from its target at ff and 85 C, both supply ends and both vref tolerances | ff_cold only, temp 85 C, vdd 1.62 and 1.98 V, vref 1.17 and 1.23 V, iload 0 and 50 uA | 0.162 (ff_cold, iload 0 uA, vdd 1.62 V, vref 1.23 V) | not run at tt | 0.336 (ff_cold, iload 50 uA, vdd 1.62 V, vref 1.23 V) | at most 1 | % | extracted core | signoff/bit180.toml | met |
+| Whole circuit in transient: carrier phase flip between states | every corner | 179.99 (ff_cold) | 180.00 to 180.01 | 180.01 (ss_hot) | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
+| Regulator loop phase margin, idle and under the drivers' switching load | every corner, iload 0 and 50 uA | 61.52 (ff_cold, iload 0 uA) | 63.61 to 87.99 | 89.08 (ss_hot, iload 50 uA) | at least 45 | deg | extracted core | signoff/bit180.toml | met |
+| Supply ramp start to regulator output within 2 % of its target for good | every corner | 3.57 (ff_cold) | 4.96 | 6.88 (ss_hot) | at most 10 | us | extracted core | signoff/bit180.toml | met |
+| Highest regulator output above its target during start-up | every corner | 1.11 (ss_cold) | 3.35 | 4.02 (ff_cold) | at most 100 | mV | extracted core | signoff/bit180.toml | met |
+| Regulator output from its target (divider ratio times vref) at the loop-gain operating point | every corner, iload 0 and 50 uA | 0.0513 (ss_cold, iload 0 uA) | 0.105 to 0.198 | 0.279 (ss_hot, iload 50 uA) | at most 1 | % | extracted core | signoff/bit180.toml | met |
+| Regulator output from its target at ff and 85 C, both supply ends and both vref tolerances | ff_cold only, temp 85 C, vdd 1.62 and 1.98 V, vref 1.17 and 1.23 V, iload 0 and 50 uA | 0.146 (ff_cold, iload 0 uA, vdd 1.62 V, vref 1.23 V) | not run at tt | 0.362 (ff_cold, iload 50 uA, vdd 1.62 V, vref 1.23 V) | at most 1 | % | extracted core | signoff/bit180.toml | met |
 | Largest fall of the regulator output below its running peak before it first comes within 2 % of its target | every corner | 0.00 (tt) | 0.00 | 0.00 (tt) | at most 10 | mV | extracted core | signoff/bit180.toml | met |
-| Least rejection from VDD to the gate of an on switch inside the core, 10 kHz to 300 MHz, both states | every corner, iload 0 and 5 uA | 32.78 (ss_cold, iload 5 uA) | 40.49 to 40.62 | 45.11 (ff_cold, iload 0 uA) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
-| Rejection of 100 mVpp of supply ripple at an on-gate inside the core, transient, 5 uA on VREG | every corner, fripple 200 and 647 and 20000 kHz, iload 5 uA | 31.43 (ss_cold, fripple 647 kHz) | 41.73 to 61.04 | 61.04 (tt, fripple 20000 kHz) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
-| Lowest on-gate voltage 50 ns after a STATE edge below 7/6 vref, ten edges at 1 MHz | every corner | 1.08 (ss_hot) | 1.16 | 1.25 (ff_cold) | at most 2 | % | extracted core | signoff/bit180.toml | met |
+| Least rejection from VDD to the gate of an on switch inside the core, 10 kHz to 300 MHz, both states | every corner, iload 0 and 5 uA | 32.77 (ss_cold, iload 5 uA) | 40.36 to 40.50 | 45.03 (ff_cold, iload 0 uA) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
+| Rejection of 100 mVpp of supply ripple at an on-gate inside the core, transient, 5 uA on VREG | every corner, fripple 200 and 647 and 20000 kHz, iload 5 uA | 31.43 (ss_cold, fripple 647 kHz) | 41.59 to 60.79 | 60.79 (tt, fripple 20000 kHz) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
+| Lowest on-gate voltage 50 ns after a STATE edge below 7/6 vref, ten edges at 1 MHz | every corner | 1.09 (ss_hot) | 1.17 | 1.25 (ff_cold) | at most 2 | % | extracted core | signoff/bit180.toml | met |
+| Least isolation with EN low, 0.5 to 4 GHz, both directions and both STATE levels | every corner | 73.10 (ff_cold) | 73.55 | 74.00 (ss_hot) | at least 40 | dB | extracted core | signoff/bit180.toml | met |
+| Least isolation with EN low over mismatch, 0.5 to 4 GHz | 30 mismatch samples at tt | 67.55 (sample 4) | 67.55 to 75.08 | 75.08 (sample 24) | at least 40 | dB | extracted core | signoff/bit180.toml | met |
+| Whole circuit in transient: carrier after EN falls against the carrier before it | every corner | -78.89 (ss_hot) | -76.38 | -74.71 (ss_cold) | at most -40 | dB | extracted core | signoff/bit180.toml | met |
+| Supply current with EN low and VREF present | every corner | 1.19e-05 (ss_cold) | 0.000542 | 0.00164 (ss_hot) | at most 1 | uA | extracted core | signoff/bit180.toml | met |
+| EN falling edge to the carrier 20 dB below its level before the edge, from STATE high | every corner | 2.83 (ff_cold) | 3.23 | 3.75 (ss_hot) | at most 50 | ns | extracted core | signoff/bit180.toml | met |
+| EN rising edge to the regulator output within 2 % of its target for good | every corner | 2.77 (ff_cold) | 4.16 | 6.09 (ss_hot) | at most 10 | us | extracted core | signoff/bit180.toml | met |
+| Highest regulator output above its target after EN rises | every corner | 1.11 (ss_cold) | 3.35 | 4.02 (ff_cold) | at most 100 | mV | extracted core | signoff/bit180.toml | met |
+| Largest fall of the regulator output below its running peak after EN rises, before it first comes within 2 % of its target | every corner | 0.341 (ss_hot) | 0.45 | 0.588 (ff_cold) | at most 10 | mV | extracted core | signoff/bit180.toml | met |
 
 The mismatch row holds the range over its 30 samples at tt. Input P1dB is a stretch goal, which is reported but gates nothing.
 
@@ -112,12 +123,12 @@ bit180model is a lumped model of the lattice, which is fitted at each corner to 
 | Parameter | Conditions | Least | Typical (tt) | Greatest | Limit | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | Model against transistors: phase difference at 2.4 GHz | every corner | 0.0082 (ff_cold) | 0.0086 | 0.0091 (ss_hot) | at most 1 | deg | model against extracted core | signoff/bit180.toml | met |
-| Model's worst spur at a 2.4 GHz carrier with 100 mVpp on VDD, 10 kHz to 300 MHz | every corner | -96.75 (ff_cold) | -89.07 | -87.55 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
-| Model against transistors: reference-state S21 phase at 2.4 GHz | every corner | 0.005 (ss_hot) | 0.025 | 0.0269 (ss_cold) | at most 1 | deg | model against extracted core | signoff/bit180.toml | met |
-| Model against transistors: insertion loss at 2.4 and 4 GHz, both states | every corner | 0.0149 (ss_hot) | 0.0238 | 0.0238 (tt) | at most 0.2 | dB | model against extracted core | signoff/bit180.toml | met |
-| Model against transistors: spur with 100 mVpp at 20 MHz on VDD | every corner | 0.167 (tt) | 0.167 | 0.698 (ss_cold) | at most 3 | dB | model against extracted core | signoff/bit180.toml | met |
-| Model's spur with 100 mVpp at 20 MHz on VDD | every corner | -112.69 (ff_cold) | -109.47 | -106.49 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
-| Model's rejection from VDD to the on-gates at 20 MHz | every corner | 61.03 (tt) | 61.03 | 61.09 (ss_cold) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
+| Model's worst spur at a 2.4 GHz carrier with 100 mVpp on VDD, 10 kHz to 300 MHz | every corner | -96.67 (ff_cold) | -89.04 | -87.58 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
+| Model against transistors: reference-state S21 phase at 2.4 GHz | every corner | 0.0196 (ff_cold) | 0.0289 | 0.0297 (ss_hot) | at most 1 | deg | model against extracted core | signoff/bit180.toml | met |
+| Model against transistors: insertion loss at 2.4 and 4 GHz, both states | every corner | 0.0185 (ss_cold) | 0.0198 | 0.0349 (ss_hot) | at most 0.2 | dB | model against extracted core | signoff/bit180.toml | met |
+| Model against transistors: spur with 100 mVpp at 20 MHz on VDD | every corner | 0.248 (tt) | 0.248 | 0.685 (ss_cold) | at most 3 | dB | model against extracted core | signoff/bit180.toml | met |
+| Model's spur with 100 mVpp at 20 MHz on VDD | every corner | -112.32 (ff_cold) | -109.31 | -106.58 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
+| Model's rejection from VDD to the on-gates at 20 MHz | every corner | 60.68 (ff_cold) | 60.78 | 60.89 (ss_hot) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
 
 ## Main curves
 
@@ -145,9 +156,9 @@ The drawn switch core is one arm placed four times, as drawn, mirrored and turne
 
 The records are made outside CI by `make records`, and each is a CSV with its plot in doc/records.
 
-Spur against ripple frequency (records/spur_vs_ripple.csv and .png). The model's spur at a 2.4 GHz carrier, for 100 mVpp of ripple from 10 kHz to 300 MHz, is at most -87.55 dBc (ss_hot at 178 kHz), against a limit of at most -55 dBc. The transistors give -112.27 to -106.15 dBc at 20 MHz over the corners.
+Spur against ripple frequency (records/spur_vs_ripple.csv and .png). The model's spur at a 2.4 GHz carrier, for 100 mVpp of ripple from 10 kHz to 300 MHz, is at most -87.58 dBc (ss_hot at 178 kHz), against a limit of at most -55 dBc. The transistors give -111.93 to -105.97 dBc at 20 MHz over the corners.
 
-Population (records/population.csv and .png), 10,000 model samples at tt with every arm element drawn on its own. The spread of each element is fitted so that the model's spread of the phase difference and the imbalance at each frequency matches that of the 30 transistor mismatch samples of the core, and each inductor has a 1 % (one sigma) tolerance. The model's phase difference over the population runs from 178.60 to 181.17 degrees, with a sigma of 0.238 degrees, mostly from the 1 % inductor tolerance, and its imbalance is at most 0.0713 dB. The shares of samples are 100 % with a phase difference within 176 to 184 degrees and 100 % with an imbalance within 0.5 dB. The 30 transistor samples themselves give 179.68 to 180.13 degrees.
+Population (records/population.csv and .png), 10,000 model samples at tt with every arm element drawn on its own. The spread of each element is fitted so that the model's spread of the phase difference and the imbalance at each frequency matches that of the 30 transistor mismatch samples of the core, and each inductor has a 1 % (one sigma) tolerance. The model's phase difference over the population runs from 178.60 to 181.21 degrees, with a sigma of 0.24 degrees, mostly from the 1 % inductor tolerance, and its imbalance is at most 0.0718 dB. The shares of samples are 100 % with a phase difference within 176 to 184 degrees and 100 % with an imbalance within 0.5 dB. The 30 transistor samples themselves give 179.80 to 180.44 degrees.
 
 Loss and match against inductor Q (records/loss_vs_q.csv and .png), from the model at each corner. Every corner meets the loss and match limits over the whole record, from Q = 6 to 15, and the highest loss at Q = 6 is 2.99 dB (ss_hot).
 
@@ -159,7 +170,7 @@ Figures in this section come from the signoff/bit180.toml run in the tables abov
 
 ### Inductors
 
-You place the four inductors outside the switch core, 11.3 nH each with a Q of 10. The figures above include 30 fF of lead capacitance at each end of every inductor. A lower Q adds the inductor's series resistance to the selected path of the arms. At tt, the worse state's insertion loss is 2.09 dB with Q = 10 and 2.36 dB with Q = 6, and the worst match moves from -12.89 to -13.29 dB. The Records section gives the loss and match from Q = 6 to 15 at every corner.
+You place the four inductors outside the switch core, 11.3 nH each with a Q of 10. The figures above include 30 fF of lead capacitance at each end of every inductor. A lower Q adds the inductor's series resistance to the selected path of the arms. At tt, the worse state's insertion loss is 2.09 dB with Q = 10 and 2.36 dB with Q = 6, and the worst match moves from -12.87 to -13.27 dB. The Records section gives the loss and match from Q = 6 to 15 at every corner.
 
 ### RF ports
 
@@ -167,15 +178,19 @@ The RF ports are 100 ohm differential. A single-ended system needs a balun on ea
 
 ### STATE
 
-The phase is within 2 degrees of its final value at most 7.46 ns after an edge of STATE (ss_hot), with STATE driven through 2 kohm with 100 ps edges as in the testbenches. STATE must swing from VSS to VDD. The first inverter of the driver runs from VREG, which sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not pulled fully low and the driver draws current from VREG.
+The phase is within 2 degrees of its final value at most 7.82 ns after an edge of STATE (ss_cold), with STATE driven through 2 kohm with 100 ps edges as in the testbenches. STATE must swing from VSS to VDD. The first NOR gate of the driver runs from VREG, which sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not pulled fully low and the driver draws current from VREG.
 
 The bit is specified at up to 1 MHz of STATE updates, one update to each edge. At that rate the gate that an edge turns on is at most 1.25 % below its target of 7/6 of VREF 50 ns after the edge (ff_cold), over the ten edges of the toggle bench. Each edge draws its charge from VREG, and faster updates load the regulator more. The supply rejection below holds up to 8 million updates a second.
 
+### Enable
+
+While EN is low, every switch of the lattice is off and the bridge of off switches is balanced, so the isolation from 0.5 to 4 GHz in both directions is at least 73.10 dB (ff_cold), and at least 67.55 dB (sample 4) over mismatch. It rests on the arms being alike, so your four inductors and their leads must match for it as they do for the phase difference. Both RF ports reflect almost fully in this mode. The regulator sleeps, and the bit draws at most 0.00164 uA (ss_hot) with VREF present. After EN falls, the carrier is 20 dB down at most 3.75 ns (ss_hot) later, and after EN rises, VREG is within 2 % of its target at most 6.09 us (ss_hot) later, with at most 4.02 mV (ff_cold) of overshoot. The bit holds its figures only after the wake.
+
 ### Supply and reference
 
-VDD is the shared digital supply. From 10 kHz to 300 MHz, the rejection from VDD to the gates of the on switches is at least 40.62 dB (tt) with no load on VREG and 32.78 dB (ss_cold) with 5 uA drawn from VREG, from the AC transfer of the whole bit in both states on the extracted core. The drivers draw 5 uA on average at 8 million state updates a second, and the rejection is specified only up to that load. These rejection figures are small-signal (AC). A transient run of the whole bit on the extracted core, with 100 mVpp of ripple at 200 kHz, 647 kHz and 20 MHz and 5 uA drawn from VREG, gives at least 31.43 dB (ss_cold, 647 kHz), 1.35 dB less than the least AC rejection at that corner and load (32.78 dB). The troughs of a large ripple at the low supply nearly take the pass device out of saturation, which is why the transient figure can be lower.
+VDD is the shared digital supply. From 10 kHz to 300 MHz, the rejection from VDD to the gates of the on switches is at least 40.50 dB (tt) with no load on VREG and 32.77 dB (ss_cold) with 5 uA drawn from VREG, from the AC transfer of the whole bit in both states on the extracted core. The drivers draw 5 uA on average at 8 million state updates a second, and the rejection is specified only up to that load. These rejection figures are small-signal (AC). A transient run of the whole bit on the extracted core, with 100 mVpp of ripple at 200 kHz, 647 kHz and 20 MHz and 5 uA drawn from VREG, gives at least 31.43 dB (ss_cold, 647 kHz), 1.34 dB less than the least AC rejection at that corner and load (32.77 dB). The troughs of a large ripple at the low supply nearly take the pass device out of saturation, which is why the transient figure can be lower.
 
-With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz carrier is at most -106.13 dBc (ss_hot). In records/spur_vs_ripple.csv, the model's spur for 100 mVpp is highest near 178 kHz, at -87.55 dBc (ss_hot), and stays below the -55 dBc that the specification sets at 20 MHz at every ripple frequency from 10 kHz to 300 MHz. The supply current is 19.02 uA at tt. VREF is a high-impedance reference of 1.2 V within 2.5 %. Noise on VREF appears on VREG, multiplied by 7/6 within the regulator's loop bandwidth, and moves the switch gates as supply ripple would. After VDD ramps, VREG is within 2 % of its target at most 6.87 us later (ss_hot), and the bit holds its figures only after that.
+With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz carrier is at most -105.96 dBc (ss_hot). In records/spur_vs_ripple.csv, the model's spur for 100 mVpp is highest near 178 kHz, at -87.58 dBc (ss_hot), and stays below the -55 dBc that the specification sets at 20 MHz at every ripple frequency from 10 kHz to 300 MHz. The supply current is 18.95 uA at tt. VREF is a high-impedance reference of 1.2 V within 2.5 %. Noise on VREF appears on VREG, multiplied by 7/6 within the regulator's loop bandwidth, and moves the switch gates as supply ripple would. After VDD ramps, VREG is within 2 % of its target at most 6.88 us later (ss_hot), and the bit holds its figures only after that.
 
 ### S-parameter files
 
