@@ -23,12 +23,19 @@ $(VENV)/.done: requirements.txt
 
 setup: $(VENV)/.done
 
-# Drawn switch core
-layout: build/gds/lattice_core.gds
+# Drawn blocks, each with its GDS and, for those in LEF_BLOCKS, its LEF in build/lef
+LAYOUTS := lattice_core
+LEF_BLOCKS :=
+layout: $(LAYOUTS:%=build/gds/%.gds)
 
-build/gds/lattice_core.gds: layout/lattice_core.py
-	@mkdir -p $(dir $@)
-	$(KLAYOUT_PYTHON) layout/lattice_core.py $@
+build/gds/%.gds: layout/%.py layout/drawing.py
+	@mkdir -p build/gds build/lef
+	$(KLAYOUT_PYTHON) layout/$*.py $@ $(if $(filter $*,$(LEF_BLOCKS)),build/lef/$*.lef)
+
+# Renew the committed LEF views from the drawn blocks
+.PHONY: lef
+lef: layout
+	@for block in $(LEF_BLOCKS); do cp build/lef/$$block.lef lef/$$block.lef; echo "lef: lef/$$block.lef"; done
 
 # Picture of the drawn core for the documents
 layout-plot: layout
@@ -64,7 +71,7 @@ plots: setup  # after make signoff
 
 # Corner crossings outside CI, written to doc/crossings.md
 .PHONY: crossings
-crossings: setup $(if $(wildcard layout/lattice_core.py),layout)
+crossings: setup layout
 	$(VENV)/bin/python scripts/crossings.py
 
 clean:
@@ -83,7 +90,7 @@ record-p1db: setup layout
 
 # Model records outside CI, written to doc/records
 RECORDS := build/records
-RECORD_INPUTS := $(CONFIG) build/gds/lattice_core.gds \
+RECORD_INPUTS := $(CONFIG) $(LAYOUTS:%=build/gds/%.gds) \
     $(wildcard circuits/* bit180model/*.py bit180meas/*.py benches/model/* layout/*)
 
 .PHONY: records record-spur record-population record-q

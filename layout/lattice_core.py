@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as db
 
+from drawing import GRID, TOP_INSET, Drawing, resistor_span
+
 # Sizes, as in circuits/lattice_core.spice
 WSW = 70.0
 NFSW = 14
@@ -12,27 +14,6 @@ WMIM = 29.0
 LMIM = 29.0
 LRG = 31.3
 LRB = 79.8
-WRES = 0.35
-
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "rpm": (86, 20),
-    "met1pin": (68, 16), "met2pin": (69, 16), "met4pin": (71, 16), "met5pin": (72, 16),
-}
-
-# Cut size, spacing, lower and upper enclosure
-VIAS = {
-    "via1": (0.15, 0.17, 0.085, 0.085),
-    "via2": (0.20, 0.20, 0.085, 0.065),
-    "via3": (0.20, 0.20, 0.09, 0.065),
-    "via4": (0.80, 0.80, 0.19, 0.31),
-}
-METALS = ["met1", "met2", "met3", "met4", "met5"]
-GRID = 0.005
 
 # Switch fingers, 0.29 um diffusion strips between gates
 FINGER = WSW / NFSW
@@ -44,10 +25,6 @@ STACK = (NFSW + 1) * STRIP + NFSW * LSW
 # each. Metal laid along every strip put 12 fF between drain and source, and
 # the off M_C then shunts the inductor path.
 COLLECTORS = [round(FINGER * (2 * line + 1) / 12 / GRID) * GRID for line in range(6)]
-
-# Resistor heads, as the kit's res_high_po generator draws them
-HEAD = 2.16
-HEAD_OVERLAP = 0.08
 
 # Band along the outer edge, from the tap ring inwards
 TAP_Y = 0.3
@@ -76,9 +53,7 @@ TAP_X = X_DIFF - 5.3
 Y_MIM = BAND + 1.2
 X_MIM = Y_MIM + LMIM + 1.6
 
-# The met4 top plate stays 2 um inside the capm edge, so that the bottom plate
-# shields its fringe. This takes about 0.8 fF off node B.
-TOP_INSET = 2.0
+# Node B meets the top plate just inside its inset edge
 B_REACH = X_MIM + TOP_INSET + 0.8
 SIDE = X_MIM + Y_MIM + WMIM + LMIM + 3.8
 
@@ -87,62 +62,7 @@ RB_IN = DRAIN_BUS[0] - 0.05
 RB_OUT = 3.0
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def resistor_span(length):
-    return 2 * (HEAD - HEAD_OVERLAP) + length
-
-
-class Drawing:
-    def __init__(self, layout, cell, trans=db.DTrans()):
-        self.layout = layout
-        self.cell = cell
-        self.trans = trans
-
-    def box(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*LAYERS[layer])
-        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
-        self.cell.shapes(index).insert(box.transformed(self.trans))
-
-    def pin(self, layer, text, x, y, size):
-        # Label a port on a pin shape
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.DText(text, self.trans * db.DTrans(snap(x), snap(y))))
-
-    def cuts(self, layer, x0, y0, x1, y1, size, space):
-        # Fill an area with centred cuts
-        pitch = size + space
-        columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
-        rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
-        for column in range(columns):
-            for row in range(rows):
-                x = snap(left + column * pitch)
-                y = snap(bottom + row * pitch)
-                self.box(layer, x, y, x + size, y + size)
-
-    def stack(self, x0, y0, x1, y1, low, high):
-        # Stack metals and vias over one area
-        first = METALS.index(low)
-        last = METALS.index(high)
-        for level in range(first, last + 1):
-            self.box(METALS[level], x0, y0, x1, y1)
-        for level in range(first, last):
-            name = "via%d" % (level + 1)
-            size, space, below, above = VIAS[name]
-            margin = max(below, above)
-            self.cuts(name, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, space)
-
-    def via1(self, x, y):
-        # Drop one via1 with its pads
-        self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        self.box("met1", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-        self.box("met2", x - 0.15, y - 0.16, x + 0.15, y + 0.16)
-
+class CoreDrawing(Drawing):
     def switch(self, x0, y0, bar, drain_span, source_span):
         # Draw an nfet with horizontal fingers
         self.box("diff", x0, y0, x0 + FINGER, y0 + STACK)
@@ -170,44 +90,10 @@ class Drawing:
         self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
-    def resistor(self, x0, y0, length, near_metal=True):
-        # Draw a straight res_high_po along x and return its far end
-        body = x0 + HEAD - HEAD_OVERLAP
-        x1 = x0 + resistor_span(length)
-        self.box("poly", x0, y0, x1, y0 + WRES)
-        self.box("polyres", body, y0, body + length, y0 + WRES)
-        self.box("rpm", x0 - 0.2, y0 - 0.46, x1 + 0.2, y0 + WRES + 0.46)
-        self.box("psdm", x0 - 0.11, y0 - 0.11, x1 + 0.11, y0 + WRES + 0.11)
-        self.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y0 + WRES + 0.095)
-        for left in (x0, x1 - HEAD):
-            self.box("licon", left + 0.08, y0 + 0.08, left + 2.08, y0 + 0.27)
-            self.box("li", left, y0, left + HEAD, y0 + WRES)
-            if near_metal or left > x0:
-                self.cuts("mcon", left + 0.1, y0 + 0.09, left + HEAD - 0.1, y0 + 0.26, 0.17, 0.19)
-                self.box("met1", left + 0.03, y0 + 0.05, left + HEAD - 0.03, y0 + 0.30)
-        return x1
-
-    def tap(self, x0, y0, x1, y1):
-        # Draw a p-tap up to met1
-        self.box("tap", x0, y0, x1, y1)
-        self.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-        self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
-        self.box("li", x0, y0, x1, y1)
-        self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
-        self.box("met1", x0, y0, x1, y1)
-
-    def mim(self, x0, y0, width, length):
-        # Draw a cap_mim_m3_1 with its met3 bottom plate and met4 top plate
-        self.box("capm", x0, y0, x0 + width, y0 + length)
-        self.box("met3", x0 - 0.2, y0 - 0.2, x0 + width + 0.2, y0 + length + 0.2)
-        inset = TOP_INSET + 0.1
-        self.cuts("via3", x0 + inset, y0 + inset, x0 + width - inset, y0 + length - inset, 0.2, 0.2)
-        self.box("met4", x0 + TOP_INSET, y0 + TOP_INSET, x0 + width - TOP_INSET, y0 + length - TOP_INSET)
-
 
 def draw_arm(layout, name, mim_width, mim_length):
     cell = layout.create_cell(name)
-    arm = Drawing(layout, cell)
+    arm = CoreDrawing(layout, cell)
 
     # Place M_L by the band and M_C above it
     bar_low = (X_DIFF - 0.43, PAD_LOW[1], X_DIFF - 0.13, Y_LOW + STACK - STRIP)
