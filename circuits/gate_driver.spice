@@ -22,9 +22,4 @@ XMP2B S2 S1 P2 VREG sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XMN2A S2 S1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN2B S2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wiring estimates
-CW1 S1 VSS 3f
-CW2 S2 VSS 3f
-CWE ENB VSS 3f
-
 .ends gate_driver

@@ -10,8 +10,8 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
     "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "rpm": (86, 20),
-    "met1pin": (68, 16), "met2pin": (69, 16), "met4pin": (71, 16), "met5pin": (72, 16),
+    "npc": (95, 20), "rpm": (86, 20), "nwell": (64, 20), "lvtn": (125, 44),
+    "met1pin": (68, 16), "met2pin": (69, 16), "met3pin": (70, 16), "met4pin": (71, 16), "met5pin": (72, 16),
 }
 
 # Cut size, spacing, lower and upper enclosure
@@ -27,6 +27,14 @@ GRID = 0.005
 # Resistor heads, as the kit's res_high_po generator draws them
 HEAD = 2.16
 HEAD_OVERLAP = 0.08
+
+# Contacted source and drain strip between gates
+SD = 0.29
+
+# Implant enclosure of diffusion, well enclosure of p+ diffusion and of an n-tap
+IMPLANT = 0.125
+WELL = 0.18
+LVT = 0.18
 
 # The met4 top plate of a MIM stays 2 um inside the capm edge, so that the
 # bottom plate shields its fringe.
@@ -115,6 +123,56 @@ class Drawing:
         self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
         self.box("met1", x0, y0, x1, y1)
 
+    def ntap(self, x0, y0, x1, y1):
+        # Draw an n-tap up to met1 inside its own well
+        self.box("tap", x0, y0, x1, y1)
+        self.box("nsdm", x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+        self.box("nwell", x0 - WELL, y0 - WELL, x1 + WELL, y1 + WELL)
+        self.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.17)
+        self.box("li", x0, y0, x1, y1)
+        self.cuts("mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.19)
+        self.box("met1", x0, y0, x1, y1)
+
+    def mos(self, x0, y0, width, length, gates, kind, lvt=False, well=True):
+        """Draw a row of vertical gates across one diffusion, with a contacted strip before,
+        between and after them, and return the centres of the strips and of the gates."""
+        span = (gates + 1) * SD + gates * length
+        self.box("diff", x0, y0, x0 + span, y0 + width)
+        implant = "nsdm" if kind == "n" else "psdm"
+        self.box(implant, x0 - IMPLANT, y0 - IMPLANT, x0 + span + IMPLANT, y0 + width + IMPLANT)
+        if kind == "p" and well:
+            self.box("nwell", x0 - WELL, y0 - WELL, x0 + span + WELL, y0 + width + WELL)
+        if lvt:
+            self.box("lvtn", x0 - LVT, y0 - LVT, x0 + span + LVT, y0 + width + LVT)
+        strips = [x0 + index * (SD + length) + SD / 2 for index in range(gates + 1)]
+        centres = [x0 + SD + index * (SD + length) + length / 2 for index in range(gates)]
+
+        # Contact every strip from li to met1
+        for x in strips:
+            self.cuts("licon", x - 0.085, y0 + 0.1, x + 0.085, y0 + width - 0.1, 0.17, 0.17)
+            self.box("li", x - 0.085, y0 + 0.02, x + 0.085, y0 + width - 0.02)
+            self.cuts("mcon", x - 0.085, y0 + 0.1, x + 0.085, y0 + width - 0.1, 0.17, 0.19)
+            self.box("met1", x - 0.115, y0 + 0.04, x + 0.115, y0 + width - 0.04)
+
+        # Gates with their end caps
+        for x in centres:
+            self.box("poly", x - length / 2, y0 - 0.13, x + length / 2, y0 + width + 0.13)
+        return strips, centres
+
+    def poly_contact(self, x, y, npc=True):
+        # Contact poly to li, inside its own npc unless a shared one covers it
+        self.box("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
+        self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        if npc:
+            self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box("li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
+
+    def li_to_met1(self, x, y):
+        # Drop one mcon with its li and met1 pads
+        self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        self.box("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
     def mim(self, x0, y0, width, length):
         # Draw a cap_mim_m3_1 with its met3 bottom plate and met4 top plate
         self.box("capm", x0, y0, x0 + width, y0 + length)
@@ -127,7 +185,7 @@ class Drawing:
 # LEF view
 
 PIN_LAYERS = {"met1pin": "met1", "met2pin": "met2", "met3pin": "met3", "met4pin": "met4", "met5pin": "met5"}
-LEF_METALS = {"met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
+LEF_METALS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
 
 
 def rect_lines(region, scale):
@@ -148,6 +206,8 @@ def write_lef(layout, cell, path, pins, generator):
     metal as OBS. pins maps each port to its DIRECTION and USE."""
     scale = layout.dbu
     bbox = cell.bbox()
+    if bbox.left != 0 or bbox.bottom != 0:
+        raise ValueError("%s starts at (%g, %g), not at the origin" % (cell.name, bbox.left * scale, bbox.bottom * scale))
     found = {}
     for pin_layer, metal in PIN_LAYERS.items():
         index = layout.find_layer(*LAYERS[pin_layer]) if pin_layer in LAYERS else None
@@ -167,7 +227,7 @@ def write_lef(layout, cell, path, pins, generator):
 
     lines = ["# Generated by %s from the drawn layout, do not edit." % generator,
              "VERSION 5.7 ;", "BUSBITCHARS \"[]\" ;", "DIVIDERCHAR \"/\" ;", "",
-             "MACRO %s" % cell.name, "  CLASS BLOCK ;", "  ORIGIN %.3f %.3f ;" % (-bbox.left * scale, -bbox.bottom * scale),
+             "MACRO %s" % cell.name, "  CLASS BLOCK ;", "  ORIGIN 0 0 ;",
              "  SIZE %.3f BY %.3f ;" % (bbox.width() * scale, bbox.height() * scale)]
     pin_area = {metal: db.Region() for metal in LEF_METALS}
     for name, (direction, use) in pins.items():
