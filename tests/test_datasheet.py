@@ -42,6 +42,9 @@ EXPECTED = {
     "Model's worst spur": ("-97.06 (ff_cold)", "-89.25", "-88.24 (ss_hot)", "model"),
     "Phase difference of the core alone": ("179.71 (tt)", "179.71 to 180.01", "180.02 (ss_hot)", "extracted core"),
     "Area of the drawn switch core": ("13,642", "13,642", "13,642", "layout"),
+    "Edge to a switch gate within 10 % of its final level": ("6.45 (tt)", "6.45 to 9.93", "11.22 (ss_hot)",
+                                                             "extracted layout"),
+    "Area of the drawn gate driver": ("77.65", "77.65", "77.65", "layout"),
 }
 
 
@@ -106,7 +109,7 @@ def test_rows_hold_least_typical_greatest_and_source(tmp_path, capsys):
         cells = rows[parameter]
         print(f"    {parameter}: {cells[2]} / {cells[3]} / {cells[4]}, {cells[7]}")
         assert (cells[2], cells[3], cells[4], cells[7]) == (least, typical, greatest, source)
-        assert cells[8] in ("signoff/bit180.toml", "signoff/lattice_core.toml")
+        assert cells[8] in ("signoff/bit180.toml", "signoff/lattice_core.toml", "signoff/gate_driver.toml")
 
 
 def test_schematic_label_of_values_is_not_copied(tmp_path, capsys):
@@ -357,7 +360,7 @@ def test_missing_corner_fails(tmp_path, capsys):
     assert code == 1 and "insertion_loss" in error and "ss_hot" in error
 
 
-@pytest.mark.parametrize("run", ["bit180", "lattice_core"])
+@pytest.mark.parametrize("run", ["bit180", "lattice_core", "gate_driver"])
 def test_missing_report_fails(tmp_path, capsys, run):
     folder = case_copy(tmp_path)
     (folder / "runs" / run / "report.json").unlink()
@@ -410,3 +413,49 @@ def test_enable_quotes_each_worst_figure(tmp_path, capsys):
     assert "the carrier is 20 dB down at most 3.75 ns (ss_hot) later" in enable
     assert "VREG is within 2 % of its target at most 6.09 us (ss_hot) later" in enable
     assert "with at most 4.02 mV (ff_cold) of overshoot" in enable
+
+
+def test_drawn_block_without_configuration_is_left_out(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    (folder / "signoff" / "gate_driver.toml").unlink()
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    text = out.read_text()
+    print("    gate driver section present:", "### Gate driver alone" in text)
+    assert "### Gate driver alone" not in text
+    assert "### Switch core alone" in text
+
+
+@pytest.mark.parametrize("extracted, expected", [
+    (["lattice_core"], "on the switch core extracted from its layout (capacitance only), with the gate drivers and "
+                       "the regulator as schematic transistors"),
+    (["lattice_core", "gate_driver"], "on the switch core and the gate drivers extracted from their layouts "
+                                      "(capacitance only), with the regulator as schematic transistors"),
+    (["lattice_core", "gate_driver", "regulator"], "on the switch core, the gate drivers and the regulator "
+                                                   "extracted from their layouts (capacitance only), which"),
+])
+def test_netlists_name_every_extracted_block(tmp_path, capsys, extracted, expected):
+    folder = case_copy(tmp_path)
+    netlists = folder / "runs" / "bit180" / "netlists"
+    for cell in extracted[1:]:
+        (netlists / f"{cell}.schematic.spice").unlink()
+        (netlists / f"{cell}.spice").write_text(f"* {cell}, extracted by Magic\n")
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    text = " ".join(out.read_text().split())
+    print(f"    expect: {expected}")
+    assert expected in text
+
+
+def test_verdicts_and_header_name_every_run(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    report = folder / "runs" / "gate_driver" / "report.json"
+    report.write_text(report.read_text().replace('"verdict": "PASS"', '"verdict": "OPEN"'))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    text = " ".join(out.read_text().split())
+    print("    checking the verdicts of bit180, lattice_core and gate_driver")
+    assert ("The runs ended SIGNOFF PASS for signoff/bit180.toml, SIGNOFF PASS for signoff/lattice_core.toml and "
+            "SIGNOFF OPEN for signoff/gate_driver.toml.") in text
+    assert ("from the last `signoff run` of signoff/bit180.toml, signoff/lattice_core.toml and "
+            "signoff/gate_driver.toml and from the records") in text

@@ -1,0 +1,1 @@
+* gate_driver, extracted by Magic
