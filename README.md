@@ -214,8 +214,8 @@ bias resistors sit in a half cell that is placed twice by the 180-degree turn, s
 whole core is symmetric under the turn.
 
 RFIN_P and RFIN_N lie at opposite corners and RFOUT_P and RFOUT_N at the other two,
-so no RF wire crosses inside the core. The RF ports are labelled on metal 5 at these
-corners, and you connect to them from above. Each IND pin leaves the core's edge on
+so no RF wire crosses inside the core. The RF ports are labelled on metal 5, the top
+metal, at these corners, and you connect to them on metal 5. Each IND pin leaves the core's edge on
 metal 4 at the same place in its arm's frame, and the inductor from it must return
 to the RFOUT port that the arm serves (IND1 and IND4 to RFOUT_P, IND2 and IND3 to
 RFOUT_N). S1 and S2 run as two metal 2 rings inside a p-tap ring on VSS, and every
@@ -232,8 +232,8 @@ bench run named in doc/failures.md).
 | MIM top plate node of each arm | 7.1 fF |
 
 Magic also extracts the metal 4 over metal 3 overlap of each MIM (59 fF) beside the
-cap_mim_m3_1 device, which adds about 3.5 % to each arm's capacitance. It makes up
-most of the 561 fF of extracted wiring capacitance.
+cap_mim_m3_1 device, which adds about 3.5 % to each arm's capacitance. The four of
+them make up 236 fF, 42 % of the 561 fF of extracted wiring capacitance.
 
 Design failures met on the way are in doc/failures.md, and the review of the plan is
 in doc/design_review.rst.
