@@ -71,8 +71,9 @@ class Drawing:
         pitch = size + space
         columns = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
         rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        left = (x0 + x1 - (columns - 1) * pitch - size) / 2
-        bottom = (y0 + y1 - (rows - 1) * pitch - size) / 2
+        # Snap the first cut only, so that every pitch stays exact
+        left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+        bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
         for column in range(columns):
             for row in range(rows):
                 x = snap(left + column * pitch)
