@@ -24,8 +24,8 @@ $(VENV)/.done: requirements.txt
 setup: $(VENV)/.done
 
 # Drawn blocks, each with its GDS and, for those in LEF_BLOCKS, its LEF in build/lef
-LAYOUTS := lattice_core gate_driver
-LEF_BLOCKS := gate_driver
+LAYOUTS := lattice_core gate_driver regulator
+LEF_BLOCKS := gate_driver regulator
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/drawing.py

@@ -55,15 +55,32 @@ XMP VREG NG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1.5 ad=17.4 as=17.4 pd=12
 
 * compensation, 12 pF from VREG into the cascode source
 * The current buffer leaves no right-half-plane zero, so no nulling resistor.
-XCC1 X VREG sky130_fd_pr__cap_mim_m3_1 w=50 l=60
-XCC2 X VREG sky130_fd_pr__cap_mim_m3_1 w=50 l=60
+* Every MIM of the block is the same 1.2 pF unit of the drawn array, so ten here.
+XCC1 X VREG sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCC2 X VREG sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCC3 X VREG sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCC4 X VREG sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCC5 X VREG sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCC6 X VREG sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCC7 X VREG sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCC8 X VREG sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCC9 X VREG sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCC10 X VREG sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
-* gate to supply, 11 pF
+* gate to supply, 10.8 pF
 * This holds the pass gate near VDD while the supply ramps, which keeps VREG from
 * running past its target before the amplifier wakes (5.6 pF let it overshoot by
-* 133 mV at ss_hot), and keeps the gate on VDD above the crossover.
-XCF1 VDD NG sky130_fd_pr__cap_mim_m3_1 w=50 l=56
-XCF2 VDD NG sky130_fd_pr__cap_mim_m3_1 w=50 l=56
+* 133 mV at ss_hot), and keeps the gate on VDD above the crossover. The top plate
+* is on NG, so the VDD bottom plate shields the gate from the substrate.
+XCF1 NG VDD sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCF2 NG VDD sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCF3 NG VDD sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCF4 NG VDD sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCF5 NG VDD sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCF6 NG VDD sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCF7 NG VDD sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCF8 NG VDD sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCF9 NG VDD sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 * divider, seven equal 40 kohm units, tap at 6/7
 XRD1 VREG TAP VSS sky130_fd_pr__res_high_po w=0.35 l=39.2
@@ -74,13 +91,38 @@ XRD5 D4 D5 VSS sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD6 D5 D6 VSS sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD7 D6 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=39.2
 
-* output capacitor, 34 pF
+* output capacitor, 34.8 pF
 * Each STATE edge takes about 0.6 pC from it before the loop can answer. With
 * 25 pF the on-gates sat 1.5 % below target 50 ns after an edge at ff_cold.
-XCO1 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
-XCO2 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
-XCO3 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
-XCO4 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=70
+XCO1 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO2 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO3 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO4 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO5 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO6 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO7 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO8 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO9 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO10 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO11 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO12 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO13 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO14 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO15 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO16 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO17 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO18 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO19 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO20 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO21 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO22 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO23 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO24 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO25 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO26 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO27 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO28 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCO29 VREG VSS sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 * sleep switches, on while EN is low
 * The bias is cut at the top of its resistor and its diode held low, so the tail
@@ -95,10 +137,5 @@ XMSG NG EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XMSC VC ENB VREF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSV VC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSX X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wiring estimates
-CWG NG VSS 5f
-CWX X VSS 2f
-CWF FB VSS 2f
 
 .ends regulator

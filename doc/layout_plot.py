@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["lattice_core", "gate_driver"]
+BLOCKS = ["lattice_core", "gate_driver", "regulator"]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PROPERTIES = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 PIXELS = 900

@@ -143,7 +143,7 @@ and low passives at 85 C, and a least rejection of 24.3 dB with 5 uA of load at 
 | lattice_core | circuits/lattice_core.spice, drawn by layout/lattice_core.py | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors and 75 kohm channel bias resistors |
 | inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.25 to 8 GHz (tests/test_inductor.py), a causal R-L network |
 | gate_driver | circuits/gate_driver.spice | two CMOS inverters on VREG |
-| regulator | circuits/regulator.spice | 5T OTA with an 8 uA tail and a cascoded input pair, two 1 uA keep-alive sources into the mirror, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), 34 pF output capacitor, 12 pF of compensation from VREG into the cascode source and 11 pF from the pass gate to VDD |
+| regulator | circuits/regulator.spice, drawn by layout/regulator.py | 5T OTA with an 8 uA tail and a cascoded input pair, two 1 uA keep-alive sources into the mirror, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), and 48 MIM units of 1.2 pF: 34.8 pF of output capacitor, 12 pF of compensation from VREG into the cascode source and 10.8 pF from the pass gate to VDD |
 | bit180 | circuits/bit180.spice | top level with the four inductors and the inductor-lead and wiring estimates between the blocks |
 
 The MIM capacitor is larger than the 1.13 pF that an ideal lattice with 11.3 nH
@@ -160,9 +160,9 @@ capacitor onto the pass gate drove the gate against the supply, and ripple reach
 the switch gates almost unchanged (doc/failures.md). The input pair now has
 low-threshold cascodes with their gates on VREF, and the 12 pF compensation
 capacitor feeds the source of the output-side cascode, a node that VREF holds. The
-pass gate then sees only the mirror, the cascode and the 11 pF to VDD, and follows
-the supply. The 11 pF also keeps VREG from following the supply ramp past its
-target. The 34 pF output capacitor carries the 0.6 pC that each STATE edge draws.
+pass gate then sees only the mirror, the cascode and the 10.8 pF to VDD, and follows
+the supply. The 10.8 pF also keeps VREG from following the supply ramp past its
+target. The 34.8 pF output capacitor carries the 0.6 pC that each STATE edge draws.
 The rejection from VDD to the gate of an on switch is 40.6 to 45.1 dB at its least
 from 10 kHz to 300 MHz with no load, near 180 to 600 kHz, and 61.0 to 61.1 dB at
 20 MHz (rejection and model benches of `signoff run signoff/bit180.toml`, extracted
@@ -208,6 +208,95 @@ bench run named in doc/failures.md).
 Magic also extracts the metal 4 over metal 3 overlap of each MIM (59 fF) beside the
 cap_mim_m3_1 device, which adds about 3.5 % to each arm's capacitance. It makes up
 most of the 561 fF of extracted wiring capacitance.
+
+## Layout of the regulator
+
+![Layout of the regulator](doc/regulator.png)
+
+The regulator is drawn by layout/regulator.py in the same way, and `make layout`
+writes build/gds/regulator.gds and its LEF view, build/lef/regulator.lef (`make lef`
+copies it to lef/). Its own configuration, signoff/regulator.toml, holds DRC, LVS, the
+LEF view and the loop of the regulator alone. Every row of signoff/bit180.toml
+simulates its extraction (capacitance only), as for the core and the gate driver.
+
+The block is 212.7 x 182.8 um, and most of it is the MIM array. It holds 48 equal
+units of 24.3 x 24.3 um (1.2 pF), eight columns by six rows, and the schematic has one
+instance for each unit. CC takes ten units in the two lower rows on the left, CF nine
+units in the three lower rows on the right, and CO the 29 above them. Neighbouring
+units of one capacitor share their bottom plates in met3 across the 2 um gaps and
+their top plates through met4 straps. CO's top plate joins CC's bottom plate, both
+VREG, through via3 in the gap between them, and CO's bottom plate is tied to the VSS
+tap ring along the top edge. X is on CC's top plate and NG on CF's, so each sensitive
+node is shielded from the substrate by a bottom plate on VREG or VDD.
+
+The circuit lies in a strip along the bottom edge, under CC and the first column of
+CF. The resistors run along x on the left: the seven 39.2 um divider units side by
+side with a dummy tied to VSS below and above, and over them the 300 kohm bias
+resistor as four 75 um units in series. Each unit carries its own head resistance,
+so the bias resistor simulates about 1 % higher than one 300 um unit, while LVS
+compares their summed length. To the right are a row of NMOS and a row of PMOS in one
+n-well on VDD, wired on met1 to met2 tracks between the rows. X, NG, VREG and VDD come
+down from the array on met3.
+
+| Devices | Row | Drawn as |
+|---|---|---|
+| M1, M2 (input pair) | NMOS | ABBA, two fingers of 0.5/4 um each, a dummy tied to Y at each end |
+| M5A, M6, M5B, MNB (tail, bias diode, keep-alive bias) | NMOS | four 2/2 um devices side by side in the same orientation, M6 between M5A and M5B |
+| MC1, MC2 (cascodes) | NMOS | ABBA, two fingers of 2/0.5 um each, a dummy tied to ND at each end |
+| M3, M4 (mirror) | PMOS | ABBA, two fingers of 8/2 um each, a dummy tied to ND at each end |
+| MPB, MU1, MU2 (keep-alive sources) | PMOS | MPB as four fingers of 8/4 um, MU1 and MU2 sharing their source |
+| MP (pass device) | PMOS | eight fingers of 7.5/1.5 um |
+
+`signoff run signoff/regulator.toml --only drawn` gives zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, matches the schematic in LVS and passes the
+LEF check. Magic extracts 2.51 pF of wiring capacitance, most of it the metal 4 over
+metal 3 inside each MIM that it adds beside the device, as in the core.
+
+| Net | Extracted capacitance |
+|---|---|
+| VREG | 1.40 pF to VSS (CO), 431 fF to X (CC), 6.7 fF to VDD |
+| NG | 394 fF to VDD (CF), 11.1 fF to VSS, 7.8 fF to VREG |
+| X | 9.2 fF to VSS besides CC |
+| FB | 3.6 fF to VSS, 1.1 fF to VREF |
+
+The row regulator_alone_phase_margin is held by the bench regloop, the regulator
+alone with its loop broken between TAP and FB. It is loaded as bit180 loads it, by
+kit devices in the place of the drivers' NOR gates and the eight switch gates behind
+their 30 kohm resistors, with EN high through 2 kohm and ENB from an inverter on VDD.
+`signoff sim signoff/regulator.toml regloop --corner tt,ss_cold,ss_hot,ff_cold` gives
+(extracted regulator):
+
+| Corner | Phase margin, 0 / 50 uA | Output error, 0 / 50 uA |
+|---|---|---|
+| tt | 64.5 / 88.1 deg | 0.11 / 0.21 % |
+| ss_cold | 67.8 / 89.0 deg | 0.05 / 0.19 % |
+| ss_hot | 67.8 / 89.2 deg | 0.10 / 0.31 % |
+| ff_cold | 61.7 / 86.1 deg | 0.09 / 0.13 % |
+
+With the extracted regulator in the whole bit, `signoff sim signoff/bit180.toml
+loopgain startup wake sleep rejection gate_ripple toggle idle --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0` and the model bench at tt hold every row they
+judge. The table gives the figures that moved by more than 3 % against the same runs
+with the schematic regulator of the branch point (33.8 pF of output capacitor in four
+MIMs, with its wiring estimates), worst corner first.
+
+| Figure | Schematic regulator | Extracted regulator |
+|---|---|---|
+| Start-up time to within 2 % | 6.88 us (ss_hot) | 7.41 us (ss_hot) |
+| Wake time to within 2 % | 6.09 us (ss_hot) | 6.62 us (ss_hot) |
+| Start-up overshoot | 4.02 mV (ff_cold) | 3.81 mV (ff_cold) |
+| On-gate droop 50 ns after a STATE edge | 1.25 % (ff_cold) | 1.18 % (ff_cold) |
+| Regulator output error at 50 uA | 0.28 % (ss_hot) | 0.31 % (ss_hot) |
+| Transient rejection of 100 mVpp at 20 MHz | 57.8 dB (ss_cold) | 57.1 dB (ss_cold), 2.4 dB less at ff_cold |
+| Model's rejection to the on-gates at 20 MHz, tt | 60.7 dB | 59.0 dB |
+
+The output capacitor is now 34.8 pF of units with 1.4 pF of extracted metal to VSS,
+7 % more than before, CC has 0.43 pF of extracted metal beside its 12 pF, and the bias
+current is about 1 % lower. Together they slow the start-up and the wake by up to
+9 %, and the larger output capacitor lowers the droop and the overshoot. The rejection
+at 20 MHz loses 1.5 to 2.4 dB, mostly to the 6.7 fF of wiring from VDD to VREG. The schematic regulator with that capacitance added gives
+59.3 dB at tt and 59.0 dB at ff_cold in the transient at 20 MHz (scratch copy, not
+recorded).
 
 Design failures met on the way are in doc/failures.md, and the review of the plan is
 in doc/design_review.rst.
@@ -342,10 +431,8 @@ comparison behind that choice is in doc/ripple_bench.md.
 ## Open items
 
 signoff/pending lists every row that is not met and every part of the specification
-that is not built yet, and `make test` prints it at the end. Every row of both
-configurations is met. The pending list holds the parts of the plan that come next:
-the enable input with its benches, rows and planted fault, and the drawn gate driver
-and regulator, each with its own configuration and LEF.
+that is not built yet, and `make test` prints it at the end. Every block is now drawn
+with its own configuration, and the list is empty.
 
 Four planted faults are built, each a patch in tests/cases/faults/ that signoff
 applies to a copy of the project:
@@ -357,10 +444,14 @@ applies to a copy of the project:
 | The regulator's output capacitor with its bottom plates on VDD | cout_plate.patch | model_rejection in signoff/bit180.toml |
 | One arm's MIM drawn 2 um short | mim_short.patch | LVS in signoff/lattice_core.toml |
 
-In the faults check of `signoff run signoff/bit180.toml`, the swapped pair leaves
-VREG off its target for the whole 20 us start-up run at every corner, and the
-capacitor on the pass gate takes the least rejection to -0.3 to -1.0 dB. The output
-capacitor on VDD takes the transistors' rejection from VDD to the on-gates at 20 MHz
-from 61 dB down to 1.2 to 1.7 dB at every corner, the spur at 20 MHz up to -47.1 to
--52.9 dBc in both the model and the transistors, and the model's worst spur from
-10 kHz to 300 MHz up to -45.3 dBc (ss_hot).
+The three regulator faults change the schematic and layout/regulator.py alike, so
+that the patched layout still matches its schematic in LVS, and the faults check runs
+`make layout` after each patch. On a patched copy of the project, `signoff sim
+signoff/bit180.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --samples 0` with the
+extracted regulator gives the figures below. The swapped pair leaves VREG off its
+target for the whole 20 us start-up run at every corner, and the capacitor on the pass
+gate takes the least rejection to -0.3 to -1.1 dB. The output capacitor on VDD takes
+the model's rejection from VDD to the on-gates at 20 MHz from 59.0 dB (tt) down to
+1.2 to 1.7 dB at every corner, the spur at 20 MHz up to -46.7 to -52.8 dBc in the
+model and -47.2 to -52.9 dBc in the transistors, and the model's worst spur from
+10 kHz to 300 MHz up to -44.8 dBc (ss_hot).

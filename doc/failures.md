@@ -283,3 +283,19 @@ early. The same run gives a fall of 0.3 to 0.6 mV, a wake time of 2.8 to 6.1 us 
 overshoot of at most 4.0 mV. While EN falls, X stays within 0.6 mV of ground as VREG
 falls through the divider (a copy of the tt, ss_hot and ff_cold wake decks with EN
 falling at 1 us and run for 60 us).
+
+## Contact spacing on the regulator's VDD rail
+
+The first drawing of the regulator failed licon.2 in both decks, at ten places along
+the n-tap rail of its PMOS well (`signoff run signoff/regulator.toml --only drawn`).
+The drawing code placed the first contact of an array off the 5 nm grid and snapped
+each contact on its own, so some pitches came out at 0.335 um. layout/drawing.py now
+snaps the first contact and steps by the exact pitch. The core and the gate driver
+give the same GDS as before, with an empty XOR on every layer.
+
+## MIM spacing to the VREG link
+
+The same run failed Magic's capm.11 at 15 places. Where CO's top plate meets CC's
+bottom plate, the met3 tab under the via3 reached to 1.0 um from CO's capm. Magic
+counts that VREG metal as unrelated to CO, whose bottom plate is on VSS, and asks for
+1.34 um. The tab now stops 1.4 um from CO's capm.
