@@ -34,14 +34,15 @@ XM4 NG ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 XMC1 ND VC Y VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 NG VC X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* keep-alive current, 1 uA from VDD into each side of the mirror
+* keep-alive current, 1.3 uA from VDD into each side of the mirror
 * While the loop slews at start-up, the compensation capacitor takes the whole
 * tail current. Without these sources the output cascode then cut off, X rose
 * about 0.24 V, and its return drew VREG down 27 to 38 mV before it settled. The
 * current into NG keeps that cascode conducting, and the matched current into ND
-* keeps the pair balanced.
+* keeps the pair balanced. 1 uA still let VREG fall 15 to 31 mV at ff, 85 C, 1.62 V
+* and vref 1.23 V, and more slows the start-up at ss_hot.
 XMNB VP NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPB VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMPB VP VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMU1 ND VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMU2 NG VP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

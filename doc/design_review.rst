@@ -331,7 +331,7 @@ G4.
      - At every corner VREG rose to 1.21 to 1.30 V during start-up, stalled and fell
        27 to 38 mV before it settled, which the 2 % start-up row allowed.
      - minor
-     - The output cascode cut off while the loop slewed. Two 1 uA keep-alive sources
+     - The output cascode cut off while the loop slewed. Two 1.3 uA keep-alive sources
        into the mirror keep it conducting (Design failures, section "Start-up stall
        at the end of the slew").
      - Row startup_monotonic, at most 10 mV of fall before the 2 % band, at every

@@ -62,7 +62,7 @@ NMOS_GROUPS = [
 PMOS_GROUPS = [
     ("p", 2.0, 0.15, [(["NR", "VDD"], ["ENB"])], False),
     ("p", 2.0, 0.15, [(["VC", "VREF"], ["ENB"])], False),
-    ("p", 8.0, 4.0, [(["VP", "VDD", "VP", "VDD", "VP"], ["VP"] * 4), (["ND", "VDD", "NG"], ["VP"] * 2)], True),
+    ("p", 8.0, 4.0, [(["VP", "VDD", "VP", "VDD"], ["VP"] * 3), (["ND", "VDD", "NG"], ["VP"] * 2)], True),
     ("p", 8.0, 2.0, [(["ND", "ND", "VDD", "NG", "VDD", "ND", "ND"], ["ND"] * 6)], True),
     ("p", 7.5, 1.5, [(["VDD", "VREG"] * 4 + ["VDD"], ["NG"] * 8)], True),
     ("p", 2.0, 0.15, [(["VDD", "NG"], ["EN"])], False),

@@ -43,15 +43,19 @@ def describe(corner):
     return text
 
 
-def core_extracted(netlists):
-    """Whether signoff's closing line reports the switch core as extracted."""
+def core_extracted(netlists, folder=None):
+    """Whether signoff's closing line, or the run folder's netlists where every block runs
+    as configured, report the switch core as extracted."""
     if netlists.startswith("Extracted"):
         return True
+    if netlists.startswith("Configured") and folder is not None:
+        path = Path(folder) / "netlists" / f"{CORE}.spice"
+        return path.is_file() and "extracted" in path.read_text(errors="replace").split("\n", 1)[0]
     match = re.match(r"Schematic of (.*)", netlists)
     return bool(match) and CORE not in [cell.strip() for cell in match.group(1).split(",")]
 
 
-def outcomes(bench, output, code):
+def outcomes(bench, output, code, folder=None):
     """Each corner's failure as signoff printed it, or None for a run that printed its figures."""
     failures = {}
     netlists = None
@@ -68,7 +72,7 @@ def outcomes(bench, output, code):
     # Fail every corner unless the run used the drawn core, because the outputs say so.
     if netlists is None:
         core = f"signoff printed no closing line (exit {code})"
-    elif not core_extracted(netlists):
+    elif not core_extracted(netlists, folder):
         core = f"the run did not use the extracted {CORE} ({netlists})"
     else:
         core = None
@@ -101,4 +105,4 @@ def simulate(bench, out, label):
     log.write_text(result.stdout + result.stderr)
     print(f"{label}: signoff exited with {result.returncode}, its output is in {os.path.relpath(log, ROOT)}",
           flush=True)
-    return outcomes(bench, result.stdout, result.returncode)
+    return outcomes(bench, result.stdout, result.returncode, out)

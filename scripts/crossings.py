@@ -110,16 +110,29 @@ def settings(where):
     return dict(token.split("=", 1) for token in where.split()[1:] if "=" in token)
 
 
-def netlist_text(summary):
+def extracted_in(folder, cell):
+    """Whether a run folder's netlists hold cell as extracted from its layout."""
+    path = Path(folder) / "netlists" / f"{cell}.spice"
+    return path.is_file() and "extracted" in path.read_text(errors="replace").split("\n", 1)[0]
+
+
+def netlist_text(summary, folder=None):
     """Which blocks ran extracted, from signoff's closing line.
 
     values.csv marks a value "schematic" whenever any block of the run is a
-    schematic, so the split is taken from the closing line instead.
+    schematic, so the split is taken from the closing line instead. Where every
+    block runs as configured, the closing line names none, and the run folder's
+    netlists tell which are extracted.
     """
     cells = ["lattice_core", "gate_driver", "regulator"]
     match = re.match(r"Schematic of (.*)", summary)
-    schematic = [cell.strip() for cell in match.group(1).split(",")] if match else []
-    if not match and not summary.startswith("Extracted"):
+    if match:
+        schematic = [cell.strip() for cell in match.group(1).split(",")]
+    elif summary.startswith("Extracted"):
+        schematic = []
+    elif summary.startswith("Configured") and folder is not None:
+        schematic = [cell for cell in cells if not extracted_in(folder, cell)]
+    else:
         return "unknown"
     extracted = [cell for cell in cells if cell not in schematic]
     if not extracted:
@@ -166,7 +179,8 @@ def judge(run, rows, condition_keys, stdout, values_path):
                     verdict += " (stretch)"
                 figure = row["figure"].split(".")[1]
                 run.lines.append(Line(row["name"], figure, entry["where"], f"{value:.5g}",
-                                      limit_text(row), netlist_text(run.netlists), verdict))
+                                      limit_text(row), netlist_text(run.netlists, values_path.parent.parent),
+                                      verdict))
                 judged.add((entry["where"], row["name"]))
 
     # Flag rows that got no value, and list figures that no row judges

@@ -192,7 +192,7 @@ def netlists(runs):
     summaries = [match["netlists"] for match in map(SUMMARY_LINE.match, lines) if match]
     if not summaries:
         return f"not known, {shown(log)} holds no closing line of signoff."
-    text = netlist_text(summaries[-1])
+    text = netlist_text(summaries[-1], runs)
     if text == "schematic":
         return "every block as its transistor-level schematic."
     if text.startswith("extracted"):

@@ -92,3 +92,23 @@ def test_failed_measurement_is_recorded(tmp_path, monkeypatch):
     assert rows["ss_cold"]["status"].startswith("failed: gain never compresses")
     assert rows["ff_cold"]["status"].startswith("failed:") and "0 p1db_NN.txt file(s)" in rows["ff_cold"]["status"]
     assert rows["tt"]["status"] == rows["ss_hot"]["status"] == "met"
+
+
+@pytest.mark.parametrize("first_line, extracted", [("* lattice_core, extracted by Magic", True),
+                                                    ("* bit180 lattice switch core", False)])
+def test_configured_netlists_read_from_the_run(tmp_path, first_line, extracted):
+    print(f"check: 'Configured netlists' with a core netlist '{first_line}' counts as extracted: {extracted}")
+    output = SIGNOFF_OUTPUT.replace("Schematic of regulator, gate_driver", "Configured netlists")
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "lattice_core.spice").write_text(first_line + "\n")
+    failures = corner_runs.outcomes("p1db", output, 1, tmp_path)
+    assert (failures["tt"] is None) == extracted
+    if not extracted:
+        assert "did not use the extracted lattice_core" in failures["tt"]
+
+
+def test_configured_netlists_without_a_folder_fail(tmp_path):
+    print("check: 'Configured netlists' with no run folder to read is not taken for an extracted core")
+    output = SIGNOFF_OUTPUT.replace("Schematic of regulator, gate_driver", "Configured netlists")
+    failures = corner_runs.outcomes("p1db", output, 0)
+    assert all(failures.values())

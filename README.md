@@ -17,7 +17,7 @@ carrier. EN low turns every switch off, which isolates the RF path, and puts the
 regulator to sleep. The OTA's input pair is cascoded, and the compensation capacitor feeds the
 cascode's source rather than the pass gate, so the pass gate follows VDD where the
 loop runs out of gain. Supply ripple from 10 kHz to 300 MHz reaches the switch
-gates at least 32 dB down at the four corners in AC, and 100 mVpp of it at least
+gates at least 33 dB down at the four corners in AC, and 100 mVpp of it at least
 31 dB down, with up to 8 million state updates a second.
 
 ```
@@ -42,8 +42,8 @@ gates at least 32 dB down at the four corners in AC, and 100 mVpp of it at least
 ## Results
 
 Every row of the specification is judged by `signoff run signoff/bit180.toml` with the
-switch core extracted from its layout (capacitance only) and the drivers and regulator
-as schematics. The extracted columns below come from that run, made by `.ci/run`
+switch core, the gate driver and the regulator extracted from their layouts
+(capacitance only), and the wiring estimates between the blocks. The extracted columns below come from that run, made by `.ci/run`
 in a clean clone. The schematic column comes from `signoff sim signoff/bit180.toml
 sparam isolation ripple switching function disable idle sleep loopgain startup wake
 toggle rejection gate_ripple p1db --schematic --corner tt,ss_cold,ss_hot,ff_cold`,
@@ -59,39 +59,39 @@ records.
 | Figure | Bench | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|---|---|
 | Phase difference, 0.5 to 4 GHz | sparam | 180.00 deg (every corner) | 180.00 to 180.02 deg | 180.02 deg (ss_hot) | 176 to 184 deg |
-| Phase difference, 30 mismatch samples | sparam | 179.99 to 180.02 deg | 179.99 to 180.02 deg | | 176 to 184 deg |
+| Phase difference, 30 mismatch samples | sparam | 179.98 to 180.04 deg | 179.99 to 180.03 deg | | 176 to 184 deg |
 | Insertion loss, worse state | sparam | 2.69 dB (ss_hot) | 2.11 dB | 2.75 dB (ss_hot) | at most 3.5 dB |
 | Amplitude imbalance | sparam | 0.000 dB | 0.001 dB | 0.001 dB (ss_hot) | at most 0.5 dB |
 | S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -13.0 dB | -12.1 dB (ss_hot) | at most -10 dB |
-| Spur, 100 mVpp at 20 MHz on VDD | ripple | -105.8 dBc (ss_hot) | -109.1 dBc | -106.0 dBc (ss_hot) | at most -55 dBc |
-| State change to within 2 degrees | switching | 5.4 ns (ss_cold) | 6.1 ns | 7.8 ns (ss_cold) | at most 50 ns |
+| Spur, 100 mVpp at 20 MHz on VDD | ripple | -106.1 dBc (ss_hot) | -107.3 dBc | -104.8 dBc (ss_hot) | at most -55 dBc |
+| State change to within 2 degrees | switching | 5.3 ns (ss_cold) | 6.1 ns | 7.8 ns (ss_cold) | at most 50 ns |
 | Carrier flip in transient | function | 180.01 deg (ss_hot) | 180.00 to 180.01 deg | 179.99 to 180.01 deg (ff_cold, ss_hot) | 176 to 184 deg |
-| Carrier after EN falls, against the carrier before | function | -81.4 dB (ss_hot) | -76.4 dB | -74.7 dB (ss_cold) | at most -40 dB |
+| Carrier after EN falls, against the carrier before | function | -81.7 dB (ss_hot) | -76.4 dB | -74.7 dB (ss_cold) | at most -40 dB |
 | Isolation with EN low, 0.5 to 4 GHz | isolation | below the -240 dB floor (the bridge is exact) | 73.6 dB | 73.1 dB (ff_cold) | at least 40 dB |
-| Isolation with EN low, 30 mismatch samples | isolation | 72.8 dB | 67.6 dB | | at least 40 dB |
-| EN falling to the carrier 20 dB down, from STATE high | disable | 3.4 ns (ss_hot) | 3.2 ns | 3.8 ns (ss_hot) | at most 50 ns |
-| Supply current | idle | 19.0 uA (tt) | 19.0 uA | | at most 120 uA |
-| Supply current with EN low, VREF present | sleep | 0.002 uA (ss_hot) | 0.0005 uA | 0.002 uA (ss_hot) | at most 1 uA |
-| Regulator phase margin, 0 / 50 uA load | loopgain | 61.6 deg (ff_cold, 0 uA) | 63.6 / 88.0 deg | 61.5 deg (ff_cold, 0 uA) | at least 45 deg |
-| Regulator output error, 0 / 50 uA load | loopgain | 0.28 % (ss_hot, 50 uA) | 0.10 / 0.20 % | 0.28 % (ss_hot, 50 uA) | at most 1 % |
-| Regulator output error at ff and 85 C, 1.62 and 1.98 V | loopgain | 0.36 % (1.62 V, vref 1.23 V, 50 uA) | | 0.36 % (1.62 V, vref 1.23 V, 50 uA) | at most 1 % |
-| Start-up time to within 2 % | startup | 6.88 us (ss_hot) | 4.96 us | 6.88 us (ss_hot) | at most 10 us |
-| Start-up overshoot | startup | 4.0 mV (ff_cold) | 3.3 mV | 4.0 mV (ff_cold) | at most 100 mV |
+| Isolation with EN low, 30 mismatch samples | isolation | 75.7 dB | 69.1 dB | | at least 40 dB |
+| EN falling to the carrier 20 dB down, from STATE high | disable | 3.4 ns (ss_hot) | 3.3 ns | 3.8 ns (ss_hot) | at most 50 ns |
+| Supply current | idle | 19.0 uA (tt) | 18.8 uA | | at most 120 uA |
+| Supply current with EN low, VREF present | sleep | 0.002 uA (ss_hot) | 0.0006 uA | 0.002 uA (ss_hot) | at most 1 uA |
+| Regulator phase margin, 0 / 50 uA load | loopgain | 61.7 deg (ff_cold, 0 uA) | 64.5 / 88.1 deg | 61.7 deg (ff_cold, 0 uA) | at least 45 deg |
+| Regulator output error, 0 / 50 uA load | loopgain | 0.28 % (ss_hot, 50 uA) | 0.11 / 0.21 % | 0.31 % (ss_hot, 50 uA) | at most 1 % |
+| Regulator output error at ff and 85 C, 1.62 and 1.98 V | loopgain | 0.36 % (1.62 V, vref 1.23 V, 50 uA) | | 0.37 % (1.62 V, vref 1.23 V, 50 uA) | at most 1 % |
+| Start-up time to within 2 % | startup | 6.81 us (ss_hot) | 5.18 us | 7.41 us (ss_hot) | at most 10 us |
+| Start-up overshoot | startup | 3.8 mV (ff_cold) | 3.0 mV | 3.8 mV (ff_cold) | at most 100 mV |
 | Start-up fall below its running peak before the 2 % band | startup | 0 mV | 0 mV | 0 mV | at most 10 mV |
-| Wake time to within 2 % after EN rises | wake | 6.09 us (ss_hot) | 4.16 us | 6.09 us (ss_hot) | at most 10 us |
-| Wake overshoot | wake | 4.0 mV (ff_cold) | 3.3 mV | 4.0 mV (ff_cold) | at most 100 mV |
-| Wake fall below its running peak before the 2 % band | wake | 0.6 mV (ff_cold) | 0.4 mV | 0.6 mV (ff_cold) | at most 10 mV |
-| Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 32.8 dB (ss_cold, 5 uA) | 40.5 / 40.4 dB | 32.8 dB (ss_cold, 5 uA) | at least 20 dB |
-| Rejection of 100 mVpp at 200 kHz, 647 kHz and 20 MHz in transient, 5 uA load | gate_ripple | 31.4 dB (ss_cold, 647 kHz) | 41.6 dB (647 kHz) | 31.4 dB (ss_cold, 647 kHz) | at least 20 dB |
-| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.94 % (ff_cold) | 1.17 % | 1.25 % (ff_cold) | at most 2 % |
+| Wake time to within 2 % after EN rises | wake | 6.01 us (ss_hot) | 4.39 us | 6.62 us (ss_hot) | at most 10 us |
+| Wake overshoot | wake | 3.8 mV (ff_cold) | 3.0 mV | 3.8 mV (ff_cold) | at most 100 mV |
+| Wake fall below its running peak before the 2 % band | wake | 0.6 mV (ff_cold) | 0.5 mV | 0.6 mV (ff_cold) | at most 10 mV |
+| Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 33.3 dB (ss_cold, 5 uA) | 40.0 / 39.7 dB | 33.0 dB (ss_cold, 5 uA) | at least 20 dB |
+| Rejection of 100 mVpp at 200 kHz, 647 kHz and 20 MHz in transient, 5 uA load | gate_ripple | 31.9 dB (ss_cold, 647 kHz) | 40.9 dB (647 kHz) | 31.7 dB (ss_cold, 647 kHz) | at least 20 dB |
+| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.91 % (ff_cold) | 1.09 % | 1.18 % (ff_cold) | at most 2 % |
 | Input P1dB (stretch) | p1db | 13.5 dBm (tt) | 13.2 dBm | | at least 6 dBm |
 | Extracted core's phase difference from 180 degrees at 2.4 GHz | model | | 0.009 deg | 0.009 deg (ss_hot) | at most 1 deg |
-| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.029 deg | 0.030 deg (ss_hot) | at most 1 deg |
-| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.020 dB | 0.035 dB (ss_hot) | at most 0.2 dB |
-| Model against transistors, 20 MHz spur | model | | 0.25 dB | 0.69 dB (ss_cold) | at most 3 dB |
-| Model's spur, 100 mVpp at 20 MHz | model | | -109.3 dBc | -106.6 dBc (ss_hot) | at most -55 dBc |
-| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -89.0 dBc | -87.6 dBc (ss_hot, 178 kHz) | at most -55 dBc |
-| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 60.8 dB | 60.7 dB (ff_cold) | at least 20 dB |
+| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.019 deg | 0.030 deg (ss_hot) | at most 1 deg |
+| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.019 dB | 0.035 dB (ss_hot) | at most 0.2 dB |
+| Model against transistors, 20 MHz spur | model | | 0.07 dB | 0.59 dB (ss_cold) | at most 3 dB |
+| Model's spur, 100 mVpp at 20 MHz | model | | -107.3 dBc | -104.6 dBc (ss_hot) | at most -55 dBc |
+| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -88.2 dBc | -86.5 dBc (ss_hot, 178 kHz) | at most -55 dBc |
+| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 59.0 dB | 58.3 dB (ff_cold) | at least 20 dB |
 
 The model rows come from the model bench of the same run and compare bit180model
 with the whole bit on the extracted core. Earlier runs showed up to 0.7 degrees of
@@ -156,7 +156,7 @@ and low passives at 85 C, and a least rejection of 24.3 dB with 5 uA of load at 
 | lattice_core | circuits/lattice_core.spice, drawn by layout/lattice_core.py | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors and 75 kohm channel bias resistors |
 | inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.25 to 8 GHz (tests/test_inductor.py), a causal R-L network |
 | gate_driver | circuits/gate_driver.spice, drawn by layout/gate_driver.py | two NOR gates on VREG (S1 = NOR(STATE, ENB), S2 = NOR(S1, ENB)) and the EN inverter on VDD that makes ENB |
-| regulator | circuits/regulator.spice, drawn by layout/regulator.py | 5T OTA with an 8 uA tail and a cascoded input pair, two 1 uA keep-alive sources into the mirror, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), 48 MIM units of 1.2 pF (34.8 pF of output capacitor, 12 pF of compensation from VREG into the cascode source and 10.8 pF from the pass gate to VDD), and six sleep switches |
+| regulator | circuits/regulator.spice, drawn by layout/regulator.py | 5T OTA with an 8 uA tail and a cascoded input pair, two 1.3 uA keep-alive sources into the mirror, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), 48 MIM units of 1.2 pF (34.8 pF of output capacitor, 12 pF of compensation from VREG into the cascode source and 10.8 pF from the pass gate to VDD), and six sleep switches |
 | bit180 | circuits/bit180.spice | top level with the four inductors and the inductor-lead and wiring estimates between the blocks |
 
 The MIM capacitor is larger than the 1.13 pF that an ideal lattice with 11.3 nH
@@ -176,13 +176,13 @@ capacitor feeds the source of the output-side cascode, a node that VREF holds. T
 pass gate then sees only the mirror, the cascode and the 10.8 pF to VDD, and follows
 the supply. The 10.8 pF also keeps VREG from following the supply ramp past its
 target. The 34.8 pF output capacitor carries the 0.6 pC that each STATE edge draws.
-The rejection from VDD to the gate of an on switch is 40.5 to 45.0 dB at its least
-from 10 kHz to 300 MHz with no load, near 180 to 410 kHz, and 60.7 to 60.9 dB at
+The rejection from VDD to the gate of an on switch is 40.0 to 44.1 dB at its least
+from 10 kHz to 300 MHz with no load, near 180 to 410 kHz, and 58.3 to 59.6 dB at
 20 MHz (rejection and model benches of `signoff run signoff/bit180.toml`, extracted
 core).
 
 While the loop slews at start-up, the compensation capacitor takes the whole tail
-current. Two 1 uA sources from VDD, one into the pass gate and a matched one into the
+current. Two 1.3 uA sources from VDD, one into the pass gate and a matched one into the
 mirror's diode, keep the output cascode conducting then. Without them the cascode cut
 off, and VREG stalled and fell 27 to 38 mV before it settled (doc/failures.md). VREG
 now rises to its target without a fall at every corner. The sources add 3.6 uA at tt,
@@ -234,6 +234,28 @@ bench run named in doc/failures.md).
 Magic also extracts the metal 4 over metal 3 overlap of each MIM (59 fF) beside the
 cap_mim_m3_1 device, which adds about 3.5 % to each arm's capacitance. The four of
 them make up 236 fF, 42 % of the 561 fF of extracted wiring capacitance.
+
+## Layout of the gate driver
+
+![Layout of the gate driver](doc/gate_driver.png)
+
+The gate driver is drawn by layout/gate_driver.py, and `make layout` writes
+build/gds/gate_driver.gds and its LEF view, build/lef/gate_driver.lef (`make lef`
+copies it to lef/). The block is 7.65 x 10.15 um. The EN inverter sits at the left
+in its own well on VDD, and the two NOR gates share a well on VREG, 1.3 um away. Each
+gate is a column with its NMOS row below and its PMOS row above, and the poly of each
+input runs straight from one row to the other. The gate contacts share the gap
+between the rows, one beside each gate, so the lower contacts take STATE and S1 and
+the upper ones ENB. ENB runs along the gap on met2 to both NOR gates, and S1 runs on
+met2 to the second gate. The n-taps of the two wells are the VDD and VREG rails on
+met1 along the top, inside a p-tap ring on VSS.
+
+The ports are labelled on met1 at the input contacts (STATE, EN), on the outputs in
+the gap (S1, S2) and on the rails, and ENB on its met2 track. Its own configuration,
+signoff/gate_driver.toml, holds DRC, LVS, the LEF view and the bench drive, where the
+driver runs from a VREG source at its target and loads each line with four switch
+gates behind 30 kohm, as the core does. The row driver_edge holds the time from a
+STATE or EN edge until such a gate is within 10 % of its final level to 20 ns.
 
 ## Layout of the regulator
 
@@ -360,14 +382,14 @@ adds beside each MIM.
 
 | Element | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ron (ohm) | 14.26 | 12.77 | 19.00 | 9.86 |
-| dRon/dVg (ohm/V) | -14.8 | -13.8 | -20.1 | -10.3 |
-| Coff (fF) | 13.5 | 12.8 | 13.8 | 13.4 |
+| Ron (ohm) | 14.27 | 12.78 | 19.01 | 9.86 |
+| dRon/dVg (ohm/V) | -15.2 | -13.9 | -22.2 | -10.3 |
+| Coff (fF) | 13.4 | 12.8 | 13.8 | 13.4 |
 | C_MIM (pF) | 1.758 | 1.966 | 1.965 | 1.562 |
-| C_a, C_b (fF) | 44.7, 59.5 | 47.9, 63.8 | 51.2, 64.1 | 38.4, 56.2 |
-| C_p_in, C_p_out (fF) | 174.6, 25.7 | 191.3, 25.3 | 196.2, 28.5 | 149.2, 21.6 |
-| VREG (V) | 1.4021 | 1.4361 | 1.3671 | 1.4369 |
-| Worst error of a fitted S entry | 0.0037 | 0.0032 | 0.0100 | 0.0036 |
+| C_a, C_b (fF) | 44.2, 59.4 | 47.9, 63.8 | 48.8, 63.8 | 38.4, 56.2 |
+| C_p_in, C_p_out (fF) | 176.6, 24.8 | 191.4, 25.2 | 203.8, 26.4 | 149.2, 21.6 |
+| VREG (V) | 1.4015 | 1.4357 | 1.3664 | 1.4363 |
+| Worst error of a fitted S entry | 0.0050 | 0.0033 | 0.0070 | 0.0036 |
 
 The model stays close to the transistors on every figure that symmetry does not fix
 (see the results table), so the records that need more runs than CI can afford are

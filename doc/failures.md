@@ -299,3 +299,30 @@ The same run failed Magic's capm.11 at 15 places. Where CO's top plate meets CC'
 bottom plate, the met3 tab under the via3 reached to 1.0 um from CO's capm. Magic
 counts that VREG metal as unrelated to CO, whose bottom plate is on VSS, and asks for
 1.34 um. The tab now stops 1.4 um from CO's capm.
+
+## Output shorted to the series node in the first gate driver
+
+The first drawing of the gate driver failed LVS (`signoff extract
+signoff/gate_driver.toml gate_driver`) with S1 and S2 each tied to the middle node of
+their NOR gate's series PMOS pair. The met1 that joins each output's PMOS and NMOS
+drains ran up to the bottom of the PMOS row, where the middle strip of the pair
+begins. The join now turns 0.2 um below the PMOS row. The same drawing failed DRC on
+implant spacing between the two NOR gates and at the ring's corners, on li spacing
+between the gate contacts and the NMOS strips, and on met1 area at the contact pads.
+The implants of neighbouring rows are now merged, the contacts sit 0.35 um above the
+NMOS row, and the pads are 0.29 um square.
+
+## Start-up stall at the fast and hot crossing
+
+The corner crossings of `make crossings`, with the drawn regulator, showed the
+start-up stall again at ff, 85 C, 1.62 V and vref 1.23 V. VREG fell 21 mV before it
+settled at start-up and 23 mV at the wake, against the 10 mV of the rows
+startup_monotonic and wake_monotonic, and `signoff sim build/crossings/crossings.toml
+startup wake --corner ff_hot_low_supply_high_vref --schematic` gave 15 and 31 mV with
+the schematic regulator. X rose to 0.95 V against 0.66 V in operation, so the 1 uA
+keep-alive current no longer held the output cascode on while the loop slewed with
+that little headroom. The keep-alive sources now carry 1.3 uA, from a bias diode of
+three 8/4 um fingers instead of four. The same runs on the drawn regulator give no
+fall at that crossing and at most 0.6 mV at every locked corner, and the start-up at
+ss_hot takes 7.6 us instead of 7.4 us. 1.5 uA also removed the fall on the schematic
+but slowed the start-up more.
