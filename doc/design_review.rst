@@ -248,7 +248,9 @@ G4.
      - serious
      - From the drawing on, each circuit fault patches the schematic and the layout
        script together.
-     - Not built yet. The drawn driver and regulator stand in signoff/pending.
+     - The faults input_pair_swap, cc_on_gate, cout_plate and s2_off_enable, each
+       with build = "make layout" in signoff/bit180.toml, caught at every corner in
+       the faults check with the extracted driver and regulator.
    * - E5
      - A function bench that walks from isolated back to enabled runs a wake with the
        carrier on, over a million time points.

@@ -59,39 +59,39 @@ records.
 | Figure | Bench | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|---|---|
 | Phase difference, 0.5 to 4 GHz | sparam | 180.00 deg (every corner) | 180.00 to 180.02 deg | 180.02 deg (ss_hot) | 176 to 184 deg |
-| Phase difference, 30 mismatch samples | sparam | 179.98 to 180.04 deg | 179.99 to 180.03 deg | | 176 to 184 deg |
+| Phase difference, 30 mismatch samples | sparam | 179.98 to 180.21 deg | 179.99 to 180.17 deg | | 176 to 184 deg |
 | Insertion loss, worse state | sparam | 2.69 dB (ss_hot) | 2.11 dB | 2.75 dB (ss_hot) | at most 3.5 dB |
 | Amplitude imbalance | sparam | 0.000 dB | 0.001 dB | 0.001 dB (ss_hot) | at most 0.5 dB |
 | S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -13.0 dB | -12.1 dB (ss_hot) | at most -10 dB |
-| Spur, 100 mVpp at 20 MHz on VDD | ripple | -106.1 dBc (ss_hot) | -107.3 dBc | -104.8 dBc (ss_hot) | at most -55 dBc |
+| Spur, 100 mVpp at 20 MHz on VDD | ripple | -106.1 dBc (ss_hot) | -107.4 dBc | -104.9 dBc (ss_hot) | at most -55 dBc |
 | State change to within 2 degrees | switching | 5.3 ns (ss_cold) | 6.1 ns | 7.8 ns (ss_cold) | at most 50 ns |
 | Carrier flip in transient | function | 180.01 deg (ss_hot) | 180.00 to 180.01 deg | 179.99 to 180.01 deg (ff_cold, ss_hot) | 176 to 184 deg |
 | Carrier after EN falls, against the carrier before | function | -81.7 dB (ss_hot) | -76.4 dB | -74.7 dB (ss_cold) | at most -40 dB |
 | Isolation with EN low, 0.5 to 4 GHz | isolation | below the -240 dB floor (the bridge is exact) | 73.6 dB | 73.1 dB (ff_cold) | at least 40 dB |
-| Isolation with EN low, 30 mismatch samples | isolation | 75.7 dB | 69.1 dB | | at least 40 dB |
+| Isolation with EN low, 30 mismatch samples | isolation | 75.7 dB | 69.4 dB | | at least 40 dB |
 | EN falling to the carrier 20 dB down, from STATE high | disable | 3.4 ns (ss_hot) | 3.3 ns | 3.8 ns (ss_hot) | at most 50 ns |
-| Supply current | idle | 19.0 uA (tt) | 18.8 uA | | at most 120 uA |
+| Supply current | idle | 18.9 uA (tt) | 18.8 uA | | at most 120 uA |
 | Supply current with EN low, VREF present | sleep | 0.002 uA (ss_hot) | 0.0006 uA | 0.002 uA (ss_hot) | at most 1 uA |
-| Regulator phase margin, 0 / 50 uA load | loopgain | 61.7 deg (ff_cold, 0 uA) | 64.5 / 88.1 deg | 61.7 deg (ff_cold, 0 uA) | at least 45 deg |
-| Regulator output error, 0 / 50 uA load | loopgain | 0.28 % (ss_hot, 50 uA) | 0.11 / 0.21 % | 0.31 % (ss_hot, 50 uA) | at most 1 % |
-| Regulator output error at ff and 85 C, 1.62 and 1.98 V | loopgain | 0.36 % (1.62 V, vref 1.23 V, 50 uA) | | 0.37 % (1.62 V, vref 1.23 V, 50 uA) | at most 1 % |
-| Start-up time to within 2 % | startup | 6.81 us (ss_hot) | 5.18 us | 7.41 us (ss_hot) | at most 10 us |
-| Start-up overshoot | startup | 3.8 mV (ff_cold) | 3.0 mV | 3.8 mV (ff_cold) | at most 100 mV |
+| Regulator phase margin, 0 / 50 uA load | loopgain | 61.7 deg (ff_cold, 0 uA) | 64.4 / 88.1 deg | 61.6 deg (ff_cold, 0 uA) | at least 45 deg |
+| Regulator output error, 0 / 50 uA load | loopgain | 0.28 % (ss_hot, 50 uA) | 0.09 / 0.22 % | 0.31 % (ss_hot, 50 uA) | at most 1 % |
+| Regulator output error at ff and 85 C, 1.62 and 1.98 V | loopgain | 0.38 % (1.62 V, vref 1.23 V, 50 uA) | | 0.39 % (1.62 V, vref 1.23 V, 50 uA) | at most 1 % |
+| Start-up time to within 2 % | startup | 7.00 us (ss_hot) | 5.33 us | 7.64 us (ss_hot) | at most 10 us |
+| Start-up overshoot | startup | 3.6 mV (ff_cold) | 2.7 mV | 3.5 mV (ff_cold) | at most 100 mV |
 | Start-up fall below its running peak before the 2 % band | startup | 0 mV | 0 mV | 0 mV | at most 10 mV |
-| Wake time to within 2 % after EN rises | wake | 6.01 us (ss_hot) | 4.39 us | 6.62 us (ss_hot) | at most 10 us |
-| Wake overshoot | wake | 3.8 mV (ff_cold) | 3.0 mV | 3.8 mV (ff_cold) | at most 100 mV |
+| Wake time to within 2 % after EN rises | wake | 6.20 us (ss_hot) | 4.53 us | 6.84 us (ss_hot) | at most 10 us |
+| Wake overshoot | wake | 3.6 mV (ff_cold) | 2.7 mV | 3.5 mV (ff_cold) | at most 100 mV |
 | Wake fall below its running peak before the 2 % band | wake | 0.6 mV (ff_cold) | 0.5 mV | 0.6 mV (ff_cold) | at most 10 mV |
-| Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 33.3 dB (ss_cold, 5 uA) | 40.0 / 39.7 dB | 33.0 dB (ss_cold, 5 uA) | at least 20 dB |
-| Rejection of 100 mVpp at 200 kHz, 647 kHz and 20 MHz in transient, 5 uA load | gate_ripple | 31.9 dB (ss_cold, 647 kHz) | 40.9 dB (647 kHz) | 31.7 dB (ss_cold, 647 kHz) | at least 20 dB |
-| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.91 % (ff_cold) | 1.09 % | 1.18 % (ff_cold) | at most 2 % |
+| Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 33.3 dB (ss_cold, 5 uA) | 39.9 / 39.6 dB | 33.1 dB (ss_cold, 5 uA) | at least 20 dB |
+| Rejection of 100 mVpp at 200 kHz, 647 kHz and 20 MHz in transient, 5 uA load | gate_ripple | 31.9 dB (ss_cold, 647 kHz) | 40.9 dB (647 kHz) | 31.8 dB (ss_cold, 647 kHz) | at least 20 dB |
+| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.93 % (ff_cold) | 1.11 % | 1.19 % (ff_cold) | at most 2 % |
 | Input P1dB (stretch) | p1db | 13.5 dBm (tt) | 13.2 dBm | | at least 6 dBm |
 | Extracted core's phase difference from 180 degrees at 2.4 GHz | model | | 0.009 deg | 0.009 deg (ss_hot) | at most 1 deg |
-| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.019 deg | 0.030 deg (ss_hot) | at most 1 deg |
-| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.019 dB | 0.035 dB (ss_hot) | at most 0.2 dB |
-| Model against transistors, 20 MHz spur | model | | 0.07 dB | 0.59 dB (ss_cold) | at most 3 dB |
-| Model's spur, 100 mVpp at 20 MHz | model | | -107.3 dBc | -104.6 dBc (ss_hot) | at most -55 dBc |
-| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -88.2 dBc | -86.5 dBc (ss_hot, 178 kHz) | at most -55 dBc |
-| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 59.0 dB | 58.3 dB (ff_cold) | at least 20 dB |
+| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.031 deg | 0.031 deg (tt) | at most 1 deg |
+| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.029 dB | 0.035 dB (ss_hot) | at most 0.2 dB |
+| Model against transistors, 20 MHz spur | model | | 0.07 dB | 0.70 dB (ss_hot) | at most 3 dB |
+| Model's spur, 100 mVpp at 20 MHz | model | | -107.4 dBc | -105.6 dBc (ss_hot) | at most -55 dBc |
+| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -88.2 dBc | -87.2 dBc (ss_hot, 178 kHz) | at most -55 dBc |
+| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 59.1 dB | 58.5 dB (ff_cold) | at least 20 dB |
 
 The model rows come from the model bench of the same run and compare bit180model
 with the whole bit on the extracted core. Earlier runs showed up to 0.7 degrees of
@@ -132,9 +132,11 @@ signoff/bit180.toml, with the extracted core.
 
 Each block's shortest bench was also run at the crossings that the specification's
 ranges allow (slow and cold, fast and hot at low supply, and slow or fast transistors
-against the opposite passives). Every figure met its row, and doc/crossings.md lists
-them all. The thinnest margins there are a match of -11.2 dB with slow transistors
-and low passives at 85 C, and a least rejection of 24.3 dB with 5 uA of load at ff,
+against the opposite passives), with every block extracted, by `make crossings`. Every
+figure met its row, and doc/crossings.md lists them all. The crossing of ff, 85 C,
+1.62 V and vref 1.23 V once showed a start-up stall, which the keep-alive current now
+prevents (doc/failures.md). The thinnest margins there are a match of -11.2 dB with slow transistors
+and low passives at 85 C, and a least rejection of 24.8 dB with 5 uA of load at ff,
 85 C, 1.62 V and vref 1.23 V.
 
 ## Ports
@@ -176,8 +178,8 @@ capacitor feeds the source of the output-side cascode, a node that VREF holds. T
 pass gate then sees only the mirror, the cascode and the 10.8 pF to VDD, and follows
 the supply. The 10.8 pF also keeps VREG from following the supply ramp past its
 target. The 34.8 pF output capacitor carries the 0.6 pC that each STATE edge draws.
-The rejection from VDD to the gate of an on switch is 40.0 to 44.1 dB at its least
-from 10 kHz to 300 MHz with no load, near 180 to 410 kHz, and 58.3 to 59.6 dB at
+The rejection from VDD to the gate of an on switch is 39.9 to 44.1 dB at its least
+from 10 kHz to 300 MHz with no load, near 180 to 410 kHz, and 58.5 to 59.8 dB at
 20 MHz (rejection and model benches of `signoff run signoff/bit180.toml`, extracted
 core).
 
@@ -185,8 +187,8 @@ While the loop slews at start-up, the compensation capacitor takes the whole tai
 current. Two 1.3 uA sources from VDD, one into the pass gate and a matched one into the
 mirror's diode, keep the output cascode conducting then. Without them the cascode cut
 off, and VREG stalled and fell 27 to 38 mV before it settled (doc/failures.md). VREG
-now rises to its target without a fall at every corner. The sources add 3.6 uA at tt,
-most of it in their bias branch.
+now rises to its target without a fall at every corner and at the crossings. The
+sources add 3.6 uA at tt, most of it in their bias branch.
 
 While EN is low, ENB holds S1 and S2 low through the NOR gates' pull-downs. ENB comes
 from an inverter on VDD, so the lines stay low after VREG has collapsed. With every
@@ -255,7 +257,10 @@ the gap (S1, S2) and on the rails, and ENB on its met2 track. Its own configurat
 signoff/gate_driver.toml, holds DRC, LVS, the LEF view and the bench drive, where the
 driver runs from a VREG source at its target and loads each line with four switch
 gates behind 30 kohm, as the core does. The row driver_edge holds the time from a
-STATE or EN edge until such a gate is within 10 % of its final level to 20 ns.
+STATE or EN edge until such a gate is within 10 % of its final level to 20 ns, and
+`signoff run signoff/gate_driver.toml` in the clean-clone run gives 5.4 ns (ff_cold)
+to 11.4 ns (ss_cold) on the extracted driver, with zero DRC errors in both decks, an
+LVS match and 12.9 fF of extracted wiring capacitance.
 
 ## Layout of the regulator
 
@@ -311,39 +316,21 @@ The row regulator_alone_phase_margin is held by the bench regloop, the regulator
 alone with its loop broken between TAP and FB. It is loaded as bit180 loads it, by
 kit devices in the place of the drivers' NOR gates and the eight switch gates behind
 their 30 kohm resistors, with EN high through 2 kohm and ENB from an inverter on VDD.
-`signoff sim signoff/regulator.toml regloop --corner tt,ss_cold,ss_hot,ff_cold` gives
-(extracted regulator):
+The regloop bench of `signoff run signoff/regulator.toml` (extracted regulator) gives:
 
 | Corner | Phase margin, 0 / 50 uA | Output error, 0 / 50 uA |
 |---|---|---|
-| tt | 64.5 / 88.1 deg | 0.11 / 0.21 % |
-| ss_cold | 67.8 / 89.0 deg | 0.05 / 0.19 % |
-| ss_hot | 67.8 / 89.2 deg | 0.10 / 0.31 % |
-| ff_cold | 61.7 / 86.1 deg | 0.09 / 0.13 % |
+| tt | 64.5 / 88.1 deg | 0.09 / 0.22 % |
+| ss_cold | 67.7 / 89.0 deg | 0.04 / 0.20 % |
+| ss_hot | 67.7 / 89.2 deg | 0.08 / 0.31 % |
+| ff_cold | 61.7 / 86.1 deg | 0.08 / 0.14 % |
 
-With the extracted regulator in the whole bit, `signoff sim signoff/bit180.toml
-loopgain startup wake sleep rejection gate_ripple toggle idle --corner
-tt,ss_cold,ss_hot,ff_cold --samples 0` and the model bench at tt hold every row they
-judge. The table gives the figures that moved by more than 3 % against the same runs
-with the schematic regulator of the branch point (33.8 pF of output capacitor in four
-MIMs, with its wiring estimates), worst corner first.
-
-| Figure | Schematic regulator | Extracted regulator |
-|---|---|---|
-| Start-up time to within 2 % | 6.88 us (ss_hot) | 7.41 us (ss_hot) |
-| Wake time to within 2 % | 6.09 us (ss_hot) | 6.62 us (ss_hot) |
-| Start-up overshoot | 4.02 mV (ff_cold) | 3.81 mV (ff_cold) |
-| On-gate droop 50 ns after a STATE edge | 1.25 % (ff_cold) | 1.18 % (ff_cold) |
-| Regulator output error at 50 uA | 0.28 % (ss_hot) | 0.31 % (ss_hot) |
-| Transient rejection of 100 mVpp at 20 MHz | 57.8 dB (ss_cold) | 57.1 dB (ss_cold), 2.4 dB less at ff_cold |
-| Model's rejection to the on-gates at 20 MHz, tt | 60.7 dB | 59.0 dB |
-
-The output capacitor is now 34.8 pF of units with 1.4 pF of extracted metal to VSS,
-7 % more than before, CC has 0.43 pF of extracted metal beside its 12 pF, and the bias
-current is about 1 % lower. Together they slow the start-up and the wake by up to
-9 %, and the larger output capacitor lowers the droop and the overshoot. The rejection
-at 20 MHz loses 1.5 to 2.4 dB, mostly to the 6.7 fF of wiring from VDD to VREG. The schematic regulator with that capacitance added gives
-59.3 dB at tt and 59.0 dB at ff_cold in the transient at 20 MHz (scratch copy, not
+The Results table gives every bit180 row with the extracted regulator beside the
+schematic one. The drawn regulator adds 1.4 pF of metal to VREG and 0.43 pF beside CC,
+which slows the start-up and the wake by about 9 % (7.00 against 7.64 us at ss_hot),
+and 6.7 fF of wiring from VDD to VREG, which costs about 2 dB of rejection at 20 MHz
+(60.9 against 59.1 dB in the transient at tt). The schematic regulator with that
+capacitance added gave 59.3 dB at tt in a scratch copy of the gate_ripple deck (not
 recorded).
 
 Design failures met on the way are in doc/failures.md, and the review of the plan is
@@ -405,21 +392,21 @@ P1dB, which come from the transistors with the extracted core in the same runs.
 
 | Record | Target | Main result |
 |---|---|---|
-| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -106.6 to -112.3 dBc at 20 MHz, within 0.7 dB of the transistors' ripple transient at each corner. The spur is highest between 180 and 400 kHz, at -87.6 dBc (ss_hot) to -96.7 dBc (ff_cold). |
-| Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.61 to 181.21 deg and imbalance at most 0.072 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
+| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -105.6 to -110.1 dBc at 20 MHz, within 0.7 dB of the transistors' ripple transient at each corner. The spur is highest between 180 and 400 kHz, at -87.2 dBc (ss_hot) to -95.6 dBc (ff_cold). |
+| Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.59 to 181.18 deg and imbalance at most 0.071 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
 | Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 2.99 dB of loss and -12.6 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.7 dB at ss_hot). |
 | Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.45 dBm (ss_hot) to 14.01 dBm (ss_cold) |
 
 The population draws every arm element on its own. Each element's spread is fitted so
 that the model's standard deviation of the phase difference and of the imbalance at
 each frequency best matches that of the 30 transistor mismatch samples of the core.
-The fitted model gives 0.027 to 0.117 degrees from 0.5 to 4 GHz against the samples'
-0.005 to 0.167 degrees (the record's check section). A per-arm fit of each sample was
+The fitted model gives 0.007 to 0.103 degrees from 0.5 to 4 GHz against the samples'
+0.006 to 0.130 degrees (the record's check section). A per-arm fit of each sample was
 tried first, but its residual is as large as the mismatch itself, so it gave less than
 half of the samples' spread.
 
 The spur against ripple frequency shows where the regulator rejects least. Near the
-loop's crossover, 180 to 400 kHz, the spur for 100 mVpp peaks at -87.6 dBc (ss_hot),
+loop's crossover, 180 to 400 kHz, the spur for 100 mVpp peaks at -87.2 dBc (ss_hot),
 32 dB inside the -55 dBc that the specification sets at 20 MHz. Below the crossover
 the loop corrects the ripple, and above it the output capacitor filters it while the
 pass gate follows VDD.
@@ -497,15 +484,14 @@ applies to a copy of the project:
 
 The three regulator faults change the schematic and layout/regulator.py alike, so
 that the patched layout still matches its schematic in LVS, and the faults check runs
-`make layout` after each patch. On a patched copy of the project, `signoff sim
-signoff/bit180.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold --samples 0` with the
-extracted regulator gives the figures below. The swapped pair leaves VREG off its
-target for the whole 20 us start-up run at every corner, and the capacitor on the pass
-gate takes the least rejection to -0.3 to -1.1 dB. The output capacitor on VDD takes
-the model's rejection from VDD to the on-gates at 20 MHz from 59.0 dB (tt) down to
-1.2 to 1.7 dB at every corner, the spur at 20 MHz up to -46.7 to -52.8 dBc in the
-model and -47.2 to -52.9 dBc in the transistors, and the model's worst spur from
-10 kHz to 300 MHz up to -44.8 dBc (ss_hot).
+`make layout` after each patch. In the faults check of `signoff run
+signoff/bit180.toml`, with the extracted regulator, the swapped pair leaves VREG off
+its target for the whole 20 us start-up run at every corner, and the capacitor on the
+pass gate takes the least rejection to -0.3 to -1.1 dB. The output capacitor on VDD
+takes the transistors' rejection from VDD to the on-gates at 20 MHz from 59.1 dB (tt)
+down to 1.2 to 1.7 dB at every corner, the spur at 20 MHz up to -47.5 to -52.8 dBc in
+the model and -47.2 to -52.9 dBc in the transistors, and the model's worst spur from
+10 kHz to 300 MHz up to -45.7 dBc (ss_hot).
 
 S2 left off the enable keeps the inverted state after EN falls from STATE high, so
 the carrier is still on at the end of the disable run, 80 ns after the edge, at every

@@ -40,238 +40,238 @@ of the run (iload for loopgain), and is empty where the bench has none.
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.7789 | at most 50 ns | state_change | unknown | met |
-| toggle | droop_pct |  | 1.0278 | at most 2 % | toggle_droop | unknown | met |
-| toggle | droop_first_pct |  | 1.0278 | no row | none |  | not judged |
-| startup | settle_us |  | 7.1929 | at most 10 us | startup_time | unknown | met |
-| startup | overshoot_mv |  | 0.9281 | at most 100 mV | startup_overshoot | unknown | met |
-| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | unknown | met |
-| wake | settle_us |  | 6.3791 | at most 10 us | wake_time | unknown | met |
-| wake | overshoot_mv |  | 0.9281 | at most 100 mV | wake_overshoot | unknown | met |
-| wake | fall_mv |  | 0.4056 | at most 10 mV | wake_monotonic | unknown | met |
-| wake | x_min_mv |  | -0.00059068 | no row | none |  | not judged |
-| sleep | supply_ua |  | 3.1581e-05 | at most 1 uA | sleep_current | unknown | met |
-| sleep | supply_avg |  | -3.1581e-11 | no row | none |  | not judged |
+| switching | settle_ns |  | 7.7815 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.0396 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.0396 | no row | none |  | not judged |
+| startup | settle_us |  | 7.4009 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 0.7697 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
+| wake | settle_us |  | 6.583 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 0.7697 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.4056 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00059063 | no row | none |  | not judged |
+| sleep | supply_ua |  | 3.157e-05 | at most 1 uA | sleep_current | extracted | met |
+| sleep | supply_avg |  | -3.157e-11 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 3.8823e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0038823 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 67.737 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.972 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | vreg_error_pct | iload=0 | 0.050831 | at most 1 % | regulator_error | unknown | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.19384 | at most 1 % | regulator_error | unknown | met |
-| rejection | rejection_min_db | iload=0 | 44.052 | at least 20 dB | supply_rejection | unknown | met |
-| rejection | rejection_min_db | iload=5e-06 | 33.049 | at least 20 dB | supply_rejection | unknown | met |
+| loopgain | phase_margin_deg | iload=0 | 67.689 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.942 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | vreg_error_pct | iload=0 | 0.038957 | at most 1 % | regulator_error | extracted | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.19608 | at most 1 % | regulator_error | extracted | met |
+| rejection | rejection_min_db | iload=0 | 44.099 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 33.076 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 362.62 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.0508 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.039 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 647.1 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0052 | no row | none |  | not judged |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | insertion_loss_db |  | 2.1085 | at most 3.5 dB | insertion_loss | unknown | met |
-| sparam | imbalance_db |  | 0.0007 | at most 0.5 dB | amplitude_imbalance | unknown | met |
-| sparam | match_db |  | -12.836 | at most -10 dB | return_loss | unknown | met |
+| rejection | gate_error_pct | iload=5e-06 | 0.0148 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 2.1088 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0.0007 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -12.836 | at most -10 dB | return_loss | extracted | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -142.6 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6701 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.778 | no row | none |  | not judged |
-| isolation | isolation_db |  | 73.775 | at least 40 dB | isolation | unknown | met |
+| sparam | insertion_loss_db_2g4 |  | 1.6703 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.7782 | no row | none |  | not judged |
+| isolation | isolation_db |  | 73.775 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 3.85 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_high_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 4.626 | at most 50 ns | state_change | unknown | met |
-| toggle | droop_pct |  | 1.2154 | at most 2 % | toggle_droop | unknown | met |
-| toggle | droop_first_pct |  | 1.2154 | no row | none |  | not judged |
-| startup | settle_us |  | 4.5081 | at most 10 us | startup_time | unknown | met |
-| startup | overshoot_mv |  | 2.6371 | at most 100 mV | startup_overshoot | unknown | met |
-| startup | fall_mv |  | 21.348 | at most 10 mV | startup_monotonic | unknown | missed |
-| wake | settle_us |  | 3.7231 | at most 10 us | wake_time | unknown | met |
-| wake | overshoot_mv |  | 2.6351 | at most 100 mV | wake_overshoot | unknown | met |
-| wake | fall_mv |  | 23.375 | at most 10 mV | wake_monotonic | unknown | missed |
-| wake | x_min_mv |  | -0.00062001 | no row | none |  | not judged |
-| sleep | supply_ua |  | 0.075105 | at most 1 uA | sleep_current | unknown | met |
+| switching | settle_ns |  | 4.6265 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.2386 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.2386 | no row | none |  | not judged |
+| startup | settle_us |  | 4.3749 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 2.341 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
+| wake | settle_us |  | 3.6018 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 2.344 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.4004 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00061998 | no row | none |  | not judged |
+| sleep | supply_ua |  | 0.075105 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -7.5105e-08 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.0075631 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 7.5631 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 67.949 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.541 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | vreg_error_pct | iload=0 | 0.1466 | at most 1 % | regulator_error | unknown | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.37003 | at most 1 % | regulator_error | unknown | met |
-| rejection | rejection_min_db | iload=0 | 32.497 | at least 20 dB | supply_rejection | unknown | met |
-| rejection | rejection_min_db | iload=5e-06 | 24.674 | at least 20 dB | supply_rejection | unknown | met |
+| loopgain | phase_margin_deg | iload=0 | 67.928 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.494 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | vreg_error_pct | iload=0 | 0.12315 | at most 1 % | regulator_error | extracted | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.38772 | at most 1 % | regulator_error | extracted | met |
+| rejection | rejection_min_db | iload=0 | 32.633 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 24.76 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 287.63 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.1485 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.1251 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0053 | no row | none |  | not judged |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | insertion_loss_db |  | 2.222 | at most 3.5 dB | insertion_loss | unknown | met |
-| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | unknown | met |
-| sparam | match_db |  | -12.97 | at most -10 dB | return_loss | unknown | met |
+| rejection | gate_error_pct | iload=5e-06 | 0.0204 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 2.2225 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -12.969 | at most -10 dB | return_loss | extracted | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -137.41 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.9656 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.0007 | no row | none |  | not judged |
-| isolation | isolation_db |  | 73.311 | at least 40 dB | isolation | unknown | met |
+| sparam | insertion_loss_db_2g4 |  | 1.966 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.0011 | no row | none |  | not judged |
+| isolation | isolation_db |  | 73.311 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_low_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.066 | at most 50 ns | state_change | unknown | met |
-| toggle | droop_pct |  | 1.1898 | at most 2 % | toggle_droop | unknown | met |
-| toggle | droop_first_pct |  | 1.1898 | no row | none |  | not judged |
-| startup | settle_us |  | 4.3972 | at most 10 us | startup_time | unknown | met |
-| startup | overshoot_mv |  | 3.1519 | at most 100 mV | startup_overshoot | unknown | met |
-| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | unknown | met |
-| wake | settle_us |  | 3.5947 | at most 10 us | wake_time | unknown | met |
-| wake | overshoot_mv |  | 3.1763 | at most 100 mV | wake_overshoot | unknown | met |
-| wake | fall_mv |  | 0.406 | at most 10 mV | wake_monotonic | unknown | met |
-| wake | x_min_mv |  | -0.0006326 | no row | none |  | not judged |
-| sleep | supply_ua |  | 0.075105 | at most 1 uA | sleep_current | unknown | met |
+| switching | settle_ns |  | 5.0685 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.2139 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.2139 | no row | none |  | not judged |
+| startup | settle_us |  | 4.5448 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 2.8793 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
+| wake | settle_us |  | 3.7454 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 2.8872 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.406 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00063256 | no row | none |  | not judged |
+| sleep | supply_ua |  | 0.075105 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -7.5105e-08 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.0075631 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 7.5631 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 66.738 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.468 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | vreg_error_pct | iload=0 | 0.17156 | at most 1 % | regulator_error | unknown | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.35367 | at most 1 % | regulator_error | unknown | met |
-| rejection | rejection_min_db | iload=0 | 43.668 | at least 20 dB | supply_rejection | unknown | met |
-| rejection | rejection_min_db | iload=5e-06 | 40.081 | at least 20 dB | supply_rejection | unknown | met |
+| loopgain | phase_margin_deg | iload=0 | 66.726 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.428 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | vreg_error_pct | iload=0 | 0.14709 | at most 1 % | regulator_error | extracted | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.37386 | at most 1 % | regulator_error | extracted | met |
+| rejection | rejection_min_db | iload=0 | 43.513 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 40.145 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 203.2 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.1736 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.1491 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 815.79 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0171 | no row | none |  | not judged |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | insertion_loss_db |  | 2.3333 | at most 3.5 dB | insertion_loss | unknown | met |
-| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | unknown | met |
-| sparam | match_db |  | -12.898 | at most -10 dB | return_loss | unknown | met |
+| rejection | gate_error_pct | iload=5e-06 | 0.0103 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 2.3339 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -12.898 | at most -10 dB | return_loss | extracted | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -137.38 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.0657 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.0876 | no row | none |  | not judged |
-| isolation | isolation_db |  | 73.311 | at least 40 dB | isolation | unknown | met |
+| sparam | insertion_loss_db_2g4 |  | 2.0662 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.088 | no row | none |  | not judged |
+| isolation | isolation_db |  | 73.311 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ss_cold_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.1312 | at most 50 ns | state_change | unknown | met |
-| toggle | droop_pct |  | 1.2146 | at most 2 % | toggle_droop | unknown | met |
-| toggle | droop_first_pct |  | 1.2146 | no row | none |  | not judged |
-| startup | settle_us |  | 5.1045 | at most 10 us | startup_time | unknown | met |
-| startup | overshoot_mv |  | 0.808 | at most 100 mV | startup_overshoot | unknown | met |
-| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | unknown | met |
-| wake | settle_us |  | 4.2749 | at most 10 us | wake_time | unknown | met |
-| wake | overshoot_mv |  | 0.808 | at most 100 mV | wake_overshoot | unknown | met |
-| wake | fall_mv |  | 0.5107 | at most 10 mV | wake_monotonic | unknown | met |
-| wake | x_min_mv |  | -0.00074318 | no row | none |  | not judged |
-| sleep | supply_ua |  | 3.158e-05 | at most 1 uA | sleep_current | unknown | met |
-| sleep | supply_avg |  | -3.158e-11 | no row | none |  | not judged |
+| switching | settle_ns |  | 7.1313 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.2276 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.2276 | no row | none |  | not judged |
+| startup | settle_us |  | 5.2549 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 0.622 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
+| wake | settle_us |  | 4.4202 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 0.622 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.5107 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00074313 | no row | none |  | not judged |
+| sleep | supply_ua |  | 3.1569e-05 | at most 1 uA | sleep_current | extracted | met |
+| sleep | supply_avg |  | -3.1569e-11 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 2.9085e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0029085 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 70.148 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.103 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | vreg_error_pct | iload=0 | 0.053561 | at most 1 % | regulator_error | unknown | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.18719 | at most 1 % | regulator_error | unknown | met |
-| rejection | rejection_min_db | iload=0 | 42.159 | at least 20 dB | supply_rejection | unknown | met |
-| rejection | rejection_min_db | iload=5e-06 | 33.104 | at least 20 dB | supply_rejection | unknown | met |
+| loopgain | phase_margin_deg | iload=0 | 70.099 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.069 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | vreg_error_pct | iload=0 | 0.040418 | at most 1 % | regulator_error | extracted | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.19102 | at most 1 % | regulator_error | extracted | met |
+| rejection | rejection_min_db | iload=0 | 42.234 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 33.146 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 576.32 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.0536 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0404 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 915.98 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0037 | no row | none |  | not judged |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | insertion_loss_db |  | 1.84 | at most 3.5 dB | insertion_loss | unknown | met |
-| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | unknown | met |
-| sparam | match_db |  | -11.787 | at most -10 dB | return_loss | unknown | met |
+| rejection | gate_error_pct | iload=5e-06 | 0.0075 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 1.8402 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -11.787 | at most -10 dB | return_loss | extracted | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -138.83 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6127 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.84 | no row | none |  | not judged |
-| isolation | isolation_db |  | 73.834 | at least 40 dB | isolation | unknown | met |
+| sparam | insertion_loss_db_2g4 |  | 1.6129 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.8402 | no row | none |  | not judged |
+| isolation | isolation_db |  | 73.834 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 3.85 | no row | none |  | not judged |
 
 ### ss_hot_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 6.584 | at most 50 ns | state_change | unknown | met |
-| toggle | droop_pct |  | 1.2292 | at most 2 % | toggle_droop | unknown | met |
-| toggle | droop_first_pct |  | 1.2292 | no row | none |  | not judged |
-| startup | settle_us |  | 5.7785 | at most 10 us | startup_time | unknown | met |
-| startup | overshoot_mv |  | 1.4333 | at most 100 mV | startup_overshoot | unknown | met |
-| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | unknown | met |
-| wake | settle_us |  | 4.975 | at most 10 us | wake_time | unknown | met |
-| wake | overshoot_mv |  | 1.4334 | at most 100 mV | wake_overshoot | unknown | met |
-| wake | fall_mv |  | 0.4508 | at most 10 mV | wake_monotonic | unknown | met |
-| wake | x_min_mv |  | -0.00067215 | no row | none |  | not judged |
-| sleep | supply_ua |  | 0.001625 | at most 1 uA | sleep_current | unknown | met |
+| switching | settle_ns |  | 6.5885 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.2524 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.2524 | no row | none |  | not judged |
+| startup | settle_us |  | 6.011 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 1.1154 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
+| wake | settle_us |  | 5.1977 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 1.1154 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.4507 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00067211 | no row | none |  | not judged |
+| sleep | supply_ua |  | 0.001625 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -1.625e-09 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.00015243 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.15243 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 71.062 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.913 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | vreg_error_pct | iload=0 | 0.10129 | at most 1 % | regulator_error | unknown | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.30575 | at most 1 % | regulator_error | unknown | met |
-| rejection | rejection_min_db | iload=0 | 50.051 | at least 20 dB | supply_rejection | unknown | met |
-| rejection | rejection_min_db | iload=5e-06 | 38.333 | at least 20 dB | supply_rejection | unknown | met |
-| rejection | rejection_min_khz | iload=0 | 726.57 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.1013 | no row | none |  | not judged |
+| loopgain | phase_margin_deg | iload=0 | 71.002 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.871 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | vreg_error_pct | iload=0 | 0.077771 | at most 1 % | regulator_error | extracted | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.31436 | at most 1 % | regulator_error | extracted | met |
+| rejection | rejection_min_db | iload=0 | 50.006 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 38.412 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_khz | iload=0 | 647.1 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0778 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 726.57 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0081 | no row | none |  | not judged |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | insertion_loss_db |  | 2.4239 | at most 3.5 dB | insertion_loss | unknown | met |
-| sparam | imbalance_db |  | 0.0009 | at most 0.5 dB | amplitude_imbalance | unknown | met |
-| sparam | match_db |  | -11.216 | at most -10 dB | return_loss | unknown | met |
+| rejection | gate_error_pct | iload=5e-06 | 0.0124 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 2.4246 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0.0009 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -11.216 | at most -10 dB | return_loss | extracted | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -139.19 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.1425 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.3594 | no row | none |  | not judged |
-| isolation | isolation_db |  | 74.058 | at least 40 dB | isolation | unknown | met |
+| sparam | insertion_loss_db_2g4 |  | 2.1431 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.3599 | no row | none |  | not judged |
+| isolation | isolation_db |  | 74.058 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 3.75 | no row | none |  | not judged |
 
 ### ff_cold_high_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.6197 | at most 50 ns | state_change | unknown | met |
-| toggle | droop_pct |  | 1.0038 | at most 2 % | toggle_droop | unknown | met |
-| toggle | droop_first_pct |  | 1.0038 | no row | none |  | not judged |
-| startup | settle_us |  | 5.041 | at most 10 us | startup_time | unknown | met |
-| startup | overshoot_mv |  | 4.3502 | at most 100 mV | startup_overshoot | unknown | met |
-| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | unknown | met |
-| wake | settle_us |  | 4.2543 | at most 10 us | wake_time | unknown | met |
-| wake | overshoot_mv |  | 4.3494 | at most 100 mV | wake_overshoot | unknown | met |
-| wake | fall_mv |  | 0.4812 | at most 10 mV | wake_monotonic | unknown | met |
-| wake | x_min_mv |  | -0.00073676 | no row | none |  | not judged |
-| sleep | supply_ua |  | 0.00015706 | at most 1 uA | sleep_current | unknown | met |
+| switching | settle_ns |  | 5.6207 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.0172 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.0172 | no row | none |  | not judged |
+| startup | settle_us |  | 5.1442 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 4.0151 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
+| wake | settle_us |  | 4.3532 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 4.0156 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.4812 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00073671 | no row | none |  | not judged |
+| sleep | supply_ua |  | 0.00015706 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -1.5706e-10 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 5.7918e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0057918 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 59.085 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.523 | at least 45 deg | regulator_phase_margin | unknown | met |
-| loopgain | vreg_error_pct | iload=0 | 0.086266 | at most 1 % | regulator_error | unknown | met |
-| loopgain | vreg_error_pct | iload=5e-05 | 0.14133 | at most 1 % | regulator_error | unknown | met |
-| rejection | rejection_min_db | iload=0 | 45.37 | at least 20 dB | supply_rejection | unknown | met |
-| rejection | rejection_min_db | iload=5e-06 | 43.79 | at least 20 dB | supply_rejection | unknown | met |
+| loopgain | phase_margin_deg | iload=0 | 59.035 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.494 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | vreg_error_pct | iload=0 | 0.07281 | at most 1 % | regulator_error | extracted | met |
+| loopgain | vreg_error_pct | iload=5e-05 | 0.14615 | at most 1 % | regulator_error | extracted | met |
+| rejection | rejection_min_db | iload=0 | 45.324 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 43.713 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 256.17 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=0 | 0.0863 | no row | none |  | not judged |
+| rejection | gate_error_pct | iload=0 | 0.0728 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
-| rejection | gate_error_pct | iload=5e-06 | 0.0308 | no row | none |  | not judged |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | unknown | met |
-| sparam | insertion_loss_db |  | 1.7978 | at most 3.5 dB | insertion_loss | unknown | met |
-| sparam | imbalance_db |  | 0.0005 | at most 0.5 dB | amplitude_imbalance | unknown | met |
-| sparam | match_db |  | -13.045 | at most -10 dB | return_loss | unknown | met |
+| rejection | gate_error_pct | iload=5e-06 | 0.0194 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 1.798 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0.0005 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -13.046 | at most -10 dB | return_loss | extracted | met |
 | sparam | s21_phase_ref_deg_2g4 |  | -141.01 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.4104 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.3789 | no row | none |  | not judged |
-| isolation | isolation_db |  | 73.05 | at least 40 dB | isolation | unknown | met |
+| sparam | insertion_loss_db_2g4 |  | 1.4105 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.3791 | no row | none |  | not judged |
+| isolation | isolation_db |  | 73.05 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ## Summary
 
 signoff reported these netlists: Configured netlists.
 
-0 of 54 runs failed and 2 figures miss their limits or have no value. Each of them must be mended or listed in signoff/pending.
+Every run printed its figures, and every figure that a row judges meets its limit.
