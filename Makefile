@@ -32,10 +32,10 @@ build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/gds build/lef
 	$(KLAYOUT_PYTHON) layout/$*.py $@ $(if $(filter $*,$(LEF_BLOCKS)),build/lef/$*.lef)
 
-# Renew the committed LEF views from the drawn blocks
+# LEF views of the drawn blocks, written beside their GDS
 .PHONY: lef
 lef: layout
-	@for block in $(LEF_BLOCKS); do cp build/lef/$$block.lef lef/$$block.lef; echo "lef: lef/$$block.lef"; done
+	@for block in $(LEF_BLOCKS); do echo "lef: build/lef/$$block.lef"; done
 
 # Picture of the drawn core for the documents
 layout-plot: layout

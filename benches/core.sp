@@ -3,11 +3,9 @@ bit180 switch core alone
 .include ../circuits/inductor_q10.spice
 
 .param state=0
-.param vsupply={vdd}
-.param vgate={min(7/6*vref, vsupply)}
+.param vgate={7/6*vref}
 
 * gate drive, VREG and 0 V behind the drivers' output resistance
-* VREG is 7/6 of vref, and it can never rise above the supply.
 * 1 kohm stands for a minimum inverter's output. It is small beside the 30 kohm
 * gate resistors, so its value barely matters.
 VS1 s1_src 0 dc {(1-state)*vgate}

@@ -242,8 +242,8 @@ them make up 236 fF, 42 % of the 561 fF of extracted wiring capacitance.
 ![Layout of the gate driver](doc/gate_driver.png)
 
 The gate driver is drawn by layout/gate_driver.py, and `make layout` writes
-build/gds/gate_driver.gds and its LEF view, build/lef/gate_driver.lef (`make lef`
-copies it to lef/). The block is 7.65 x 10.15 um. The EN inverter sits at the left
+build/gds/gate_driver.gds and its LEF view, build/lef/gate_driver.lef. The LEF views
+are generated and never committed. The block is 7.65 x 10.15 um. The EN inverter sits at the left
 in its own well on VDD, and the two NOR gates share a well on VREG, 1.3 um away. Each
 gate is a column with its NMOS row below and its PMOS row above, and the poly of each
 input runs straight from one row to the other. The gate contacts share the gap
@@ -267,8 +267,7 @@ LVS match and 12.9 fF of extracted wiring capacitance.
 ![Layout of the regulator](doc/regulator.png)
 
 The regulator is drawn by layout/regulator.py in the same way, and `make layout`
-writes build/gds/regulator.gds and its LEF view, build/lef/regulator.lef (`make lef`
-copies it to lef/). Its own configuration, signoff/regulator.toml, holds DRC, LVS, the
+writes build/gds/regulator.gds and its LEF view, build/lef/regulator.lef. Its own configuration, signoff/regulator.toml, holds DRC, LVS, the
 LEF view and the loop of the regulator alone. Every row of signoff/bit180.toml
 simulates its extraction (capacitance only), as for the core and the gate driver.
 
