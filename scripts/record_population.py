@@ -283,7 +283,8 @@ def main(argv=None):
         f"numpy default_rng({SEED}) for the {args.draws} model samples. The transistor samples carry "
         f"signoff's mismatch seeds {records.sample_seeds({sample['seed'] for sample in samples})}.",
         [f"Every arm element is drawn on its own, normal about the pooled mean with its relative sigma, "
-         f"with {100 * INDUCTANCE_SIGMA:g} % (one sigma) on each inductance. Band 0.5 to 4 GHz at 36 points, "
+         f"with {100 * INDUCTANCE_SIGMA:g} % (one sigma) on each inductance, so the record holds for inductors "
+         f"matched to {100 * INDUCTANCE_SIGMA:g} % (one sigma) with equal leads. Band 0.5 to 4 GHz at 36 points, "
          "phase difference of S21 modulo 360 into [0, 360). "
          f"Limits {records.PHASE_LIMITS_DEG[0]:g} to {records.PHASE_LIMITS_DEG[1]:g} deg and "
          f"{records.IMBALANCE_LIMIT_DB:g} dB."])
