@@ -7,34 +7,43 @@ import itertools
 import json
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
+from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "scripts" / "datasheet_template.md"
 TYPICAL = "tt"
 BIT = "bit180"
 CORE = "lattice_core"
 RECORDS = ("spur_vs_ripple", "population", "loss_vs_q", "p1db")
-
-# Drawn blocks with a configuration of their own, beside the core
-DRAWN = {
-    "gate_driver": ("Gate driver alone", "Area of the drawn gate driver",
-                    "judges the drawn gate driver by itself (DRC, LVS, extraction and its LEF view) and simulates it "
-                    "extracted, driving four switch gates behind 30 kohm on each line from a VREG source."),
-    "regulator": ("Regulator alone", "Area of the drawn regulator",
-                  "judges the drawn regulator by itself (DRC, LVS, extraction and its LEF view) and simulates its "
-                  "loop extracted, loaded as bit180 loads it."),
-}
+TABLE_RECORDS = ("schematic", "silicon")
 NOMINAL_Q = 10.0
 
-# Model bench figures by what they compare. The rejection is the AC transfer of
-# the whole bit from VDD to an on-gate, a transistor figure that the model uses.
-# Both spurs are the model's own, computed from that transfer at 20 MHz and at
-# every point from 10 kHz to 300 MHz.
+# Drawn blocks with a configuration of their own, beside the core
+DRAWN = ("gate_driver", "regulator")
+AREA_LABELS = {
+    CORE: "Area of the drawn switch core",
+    "gate_driver": "Area of the drawn gate driver",
+    "regulator": "Area of the drawn regulator",
+}
+BLOCK_NAMES = {CORE: "the switch core", "gate_driver": "the gate drivers", "regulator": "the regulator"}
+
+# The locked labels of these two rows read as model figures. The model gives
+# exactly 180 degrees at 2.4 GHz by symmetry, so the agreement row is the
+# extracted core's own distance from 180 degrees, and the rejection is the
+# transistors' transfer that the model takes as its input.
+ROW_LABELS = {
+    "model_agreement": "Extracted core's distance from 180 degrees of the phase difference at 2.4 GHz",
+    "model_rejection": "Transistors' rejection from VDD to the on-gates at 20 MHz (AC transfer of the whole bit)",
+}
+
+# Model bench figures by what they compare
 MODEL_SOURCES = {
-    "agreement_deg": "model against {core}",
+    "agreement_deg": "{core}",
     "reference_phase_error_deg": "model against {core}",
     "loss_error_db": "model against {core}",
     "spur_error_db": "model against {core}",
@@ -47,6 +56,7 @@ MODEL_SOURCES = {
 # at this charge for each edge of STATE (benches/rejection.sp).
 EDGE_CHARGE_C = 0.6e-12
 
+SOURCE_LINE = r"^\s*{name}\s+\S+\s+\S+\s+(?:dc\s+)?(\S+)"
 STATE_PULSE = re.compile(r"^\s*vstate\s.*\bpulse\s*\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
 SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -55,44 +65,9 @@ STRETCH_NOTE = re.compile(r"stretch row (?P<row>\w+), (?P<status>met|unmet|not m
 SETTING_UNITS = {"iload": (1e6, "uA"), "temp": (1, "C"), "vdd": (1, "V"), "vref": (1, "V"),
                  "fripple": (1e-3, "kHz")}
 
-PORTS = {
-    "RFIN_P": ("RF", "Differential input with RFIN_N, 100 ohm. The core's bias resistors hold it at 0 V DC, "
-                     "so you must not drive a DC level onto it."),
-    "RFIN_N": ("RF", "Differential input with RFIN_P."),
-    "RFOUT_P": ("RF", "Differential output with RFOUT_N, 100 ohm, biased as RFIN_P. The lattice is nearly "
-                      "reciprocal, and both directions are verified."),
-    "RFOUT_N": ("RF", "Differential output with RFOUT_P."),
-    "STATE": ("input", "Low selects the reference state and high the inverted state, at CMOS levels of VDD."),
-    "EN": ("input", "High runs the bit. Low turns every switch off, which isolates the RF path, and puts the "
-                    "regulator to sleep, at CMOS levels of VDD."),
-    "VREF": ("input", "Regulator reference, high impedance (the gate of the regulator's amplifier)."),
-    "VDD": ("supply", "Shared digital supply."),
-    "VSS": ("ground", "Substrate and RF ground."),
-}
-INDUCTOR_PINS = {
-    "IND1": ("RFOUT_P", "series arm from RFIN_P"),
-    "IND2": ("RFOUT_N", "series arm from RFIN_N"),
-    "IND3": ("RFOUT_N", "cross arm from RFIN_P"),
-    "IND4": ("RFOUT_P", "cross arm from RFIN_N"),
-}
-
-DIAGRAM = """\
- VDD (shared digital)                      VREF
-      |                                      |
- +----v--------------------------------------v----+
- | regulator: cascoded 5T OTA, PMOS pass device,  |---- VREG, 7/6 of VREF
- | divider, output capacitor, sleep switches      |       |
- +------------------------------------------------+       |
- EN ------+---------------------------------------+       |
- STATE ---+-> gate_driver: S1 = NOR(STATE, ENB),  |       |
-              S2 = NOR(S1, ENB), ENB on VDD  <----+-------+
-                  | S1, S2
- +----------------v-------------------------------+
- | lattice_core: 8 nfet_01v8 switches,            |
- | 4 MIM capacitors, gate and bias resistors      |
- +---+-----------+-----------+--------------------+
-     |           |           |
-  RFIN_P/N   RFOUT_P/N   IND1 to IND4 --- four 11.3 nH inductors to RFOUT_P/N"""
+PLACEHOLDER = re.compile(r"\{\{\s*([a-z][a-z0-9_]*)\s*\}\}")
+FRAGMENT = re.compile(r"<!-- fragment ([a-z][a-z0-9_]*) -->\n(.*?)\n<!-- end \1 -->\n?", re.DOTALL)
+PICTURE = re.compile(r"!\[[^\]]*\]\(([^)\s]+)\)")
 
 
 class DatasheetError(Exception):
@@ -105,6 +80,98 @@ def shown(path):
         return str(path.resolve().relative_to(ROOT))
     except ValueError:
         return str(path)
+
+
+def listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+# Template
+
+def unwrap(text):
+    """Join the wrapped lines of each paragraph, and leave code, tables, headings and pictures as written."""
+    lines, paragraph, fenced = [], [], False
+
+    def flush():
+        if paragraph:
+            lines.append(" ".join(paragraph))
+            paragraph.clear()
+
+    for line in text.split("\n"):
+        if line.startswith("```"):
+            flush()
+            fenced = not fenced
+            lines.append(line)
+        elif fenced or not line.strip() or line.startswith(("|", "#", "![", "- ", "<!--")):
+            flush()
+            lines.append(line)
+        else:
+            paragraph.append(line.strip())
+    flush()
+    return "\n".join(lines)
+
+
+class Template:
+    """The datasheet's text with {{name}} placeholders and named fragments that the script fills zero or more times."""
+
+    def __init__(self, path):
+        print(f"datasheet: reading {shown(path)}")
+        if not path.is_file():
+            raise DatasheetError(f"{shown(path)}: template not found")
+        text = path.read_text()
+        self.path = path
+        self.fragments = {}
+        for match in FRAGMENT.finditer(text):
+            if match[1] in self.fragments:
+                raise DatasheetError(f"{shown(path)}: fragment {match[1]} is defined twice")
+            self.fragments[match[1]] = unwrap(match[2].strip("\n"))
+        self.body = unwrap(FRAGMENT.sub("", text))
+        stray = re.search(r"<!-- (fragment|end) [^>]*-->", self.body)
+        if stray:
+            raise DatasheetError(f"{shown(path)}: unmatched marker '{stray[0]}'")
+        self.used = set()
+
+    def fill(self, text, values, where):
+        names = set(PLACEHOLDER.findall(text))
+        problems = [f"placeholder {{{{{name}}}}} in {where} has no value" for name in sorted(names - set(values))]
+        problems += [f"value {name} has no placeholder in {where}" for name in sorted(set(values) - names)]
+        problems += [f"value {name} is not text" for name, value in sorted(values.items())
+                     if not isinstance(value, str)]
+        if problems:
+            raise DatasheetError(f"{shown(self.path)}: {'; '.join(problems)}")
+        return PLACEHOLDER.sub(lambda match: values[match[1]], text)
+
+    def fragment(self, name, items):
+        """The fragment filled once for each item, joined by blank lines."""
+        if name not in self.fragments:
+            raise DatasheetError(f"{shown(self.path)}: no fragment {name}")
+        self.used.add(name)
+        return "\n\n".join(self.fill(self.fragments[name], item, f"fragment {name}") for item in items)
+
+    def choose(self, name, values, *others):
+        """One fragment of a set of alternatives, filled once, the others left out."""
+        for other in others:
+            self.fragment(other, [])
+        return self.fragment(name, [values])
+
+    def table_column(self, heading):
+        """First cells of the first table under a heading of the body, as written in the template."""
+        section = self.body.split(f"\n{heading}\n", 1)
+        if len(section) != 2:
+            raise DatasheetError(f"{shown(self.path)}: no heading '{heading}'")
+        rows = []
+        for line in section[1].split("\n## ", 1)[0].splitlines():
+            if line.startswith("|") and not line.startswith("|---"):
+                rows.append([cell.strip() for cell in line.strip("|").split("|")])
+        return rows[1:]
+
+    def render(self, values):
+        unused = sorted(set(self.fragments) - self.used)
+        if unused:
+            raise DatasheetError(f"{shown(self.path)}: fragment {', '.join(unused)} is never filled")
+        text = self.fill(self.body, values, "the body")
+        return re.sub(r"\n{3,}", "\n\n", text).strip() + "\n"
 
 
 # Configurations
@@ -175,6 +242,15 @@ class Run:
     values_path: Path
     extracted: set
     schematic: set
+    date: str
+
+    @property
+    def report(self):
+        return self.values_path.parent.parent / "report.json"
+
+    @property
+    def corners(self):
+        return [corner["name"] for corner in self.config["corner"]]
 
     def core_source(self):
         """The switch core's netlist in this run, from the netlists that signoff wrote."""
@@ -184,6 +260,41 @@ class Run:
             return "schematic"
         raise DatasheetError(f"run {self.name}: no netlist of {CORE} in its netlists folder")
 
+    def figure(self, key):
+        if key not in self.figures:
+            raise DatasheetError(f"{shown(self.report)}: no figure {key}")
+        try:
+            value = float(self.figures[key])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{shown(self.report)}: figure {key} is '{self.figures[key]}', not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{shown(self.report)}: figure {key} is {value}")
+        return value
+
+
+def read_values(path, hint):
+    """Every value of every row in a values.csv of signoff, after any comment lines."""
+    print(f"datasheet: reading {shown(path)}")
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)}: not found, {hint}")
+    lines = path.read_text().splitlines()
+    comments = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
+    reader = csv.DictReader(line for line in lines if line.strip() and not line.startswith("#"))
+    missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or [])
+    if missing:
+        raise DatasheetError(f"{shown(path)}: no column {', '.join(sorted(missing))}")
+    values = {}
+    for line in reader:
+        try:
+            value = float(line["value"])
+            if not math.isfinite(value):
+                raise ValueError
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{shown(path)}: row {line['row']} at {line['where']} has "
+                                 f"value '{line['value']}', not a number") from None
+        values.setdefault(line["row"], []).append(Value(line["where"], value))
+    return comments, values
+
 
 def read_run(root, runs, name):
     config_path = f"signoff/{name}.toml"
@@ -191,7 +302,7 @@ def read_run(root, runs, name):
     folder = runs / name
     hint = f"run `signoff run {config_path}` first"
 
-    # verdict and row statuses
+    # verdict, figures and row statuses
     report = folder / "report.json"
     print(f"datasheet: reading {shown(report)}")
     if not report.is_file():
@@ -209,27 +320,11 @@ def read_run(root, runs, name):
                 statuses[match["row"]] = match["status"]
     except (ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"{shown(report)}: not a signoff report ({error})") from None
+    date = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
     # every value of every row
     values_path = folder / "spec" / "values.csv"
-    print(f"datasheet: reading {shown(values_path)}")
-    if not values_path.is_file():
-        raise DatasheetError(f"{shown(values_path)}: not found, {hint}")
-    values = {}
-    with values_path.open(newline="") as stream:
-        reader = csv.DictReader(stream)
-        missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or [])
-        if missing:
-            raise DatasheetError(f"{shown(values_path)}: no column {', '.join(sorted(missing))}")
-        for line in reader:
-            try:
-                value = float(line["value"])
-                if not math.isfinite(value):
-                    raise ValueError
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{shown(values_path)}: row {line['row']} at {line['where']} has "
-                                     f"value '{line['value']}', not a number") from None
-            values.setdefault(line["row"], []).append(Value(line["where"], value))
+    _, values = read_values(values_path, hint)
 
     # Take each cell's netlist from the netlists folder, because values.csv
     # labels every row of a models run "schematic" even with a drawn core.
@@ -240,7 +335,25 @@ def read_run(root, runs, name):
             schematic.add(cell)
         elif "extracted" in path.read_text().split("\n", 1)[0]:
             extracted.add(cell)
-    return Run(name, config_path, config, verdict, figures, statuses, values, values_path, extracted, schematic)
+    return Run(name, config_path, config, verdict, figures, statuses, values, values_path, extracted, schematic, date)
+
+
+def checkout(runs):
+    """Commit of the git checkout that holds the runs, and whether its tree is clean."""
+    def git(*args):
+        try:
+            result = subprocess.run(["git", "-C", str(runs), *args], capture_output=True, text=True, check=True)
+        except (OSError, subprocess.CalledProcessError) as error:
+            detail = getattr(error, "stderr", "") or str(error)
+            raise DatasheetError(f"{shown(runs)}: git {' '.join(args)} failed, so the runs cannot be tied to a "
+                                 f"commit ({detail.strip()})") from None
+        return result.stdout
+
+    commit = git("rev-parse", "HEAD").strip()
+    changed = [line for line in git("status", "--porcelain").splitlines() if line.strip()]
+    if not changed:
+        return commit, "clean tree"
+    return commit, f"with uncommitted changes in {len(changed)} file{'s' if len(changed) > 1 else ''}"
 
 
 # Rows
@@ -305,10 +418,7 @@ class Figure:
     status: str
     worst: str = ""
     worst_place: str = ""
-
-    def cells(self):
-        return [self.about, self.conditions, self.least, self.typical, self.greatest, self.limit,
-                self.unit, self.source, self.run, self.status]
+    schematic: str = ""
 
 
 def where_label(value, varying):
@@ -317,32 +427,35 @@ def where_label(value, varying):
     return ", ".join(parts)
 
 
-def expected_values(run, row, values):
+def row_settings(row):
+    return {key: setting if isinstance(setting, list) else [setting] for key, setting in row.get("at", {}).items()}
+
+
+def expected_values(path, corners, row, values):
     """Fail unless every corner or sample that the row names has a value."""
-    name = run.values_path
     if row.get("samples"):
         count = int(row["samples"])
         found = {value.sample for value in values if value.sample is not None}
         missing = sorted(set(range(1, count + 1)) - found)
         if missing:
-            raise DatasheetError(f"{shown(name)}: row {row['name']} has no value for "
+            raise DatasheetError(f"{shown(path)}: row {row['name']} has no value for "
                                  f"{len(missing)} of its {count} samples (first: sample {missing[0]})")
         return
-    corners = row.get("corners") or [corner["name"] for corner in run.config["corner"]]
+    corners = row.get("corners") or corners
     found = {value.corner for value in values}
     missing = [corner for corner in corners if corner not in found]
     if missing:
-        raise DatasheetError(f"{shown(name)}: row {row['name']} has no value at {', '.join(missing)}")
+        raise DatasheetError(f"{shown(path)}: row {row['name']} has no value at {', '.join(missing)}")
 
     # every corner holds every combination of the settings that the row lists
-    settings = {key: setting if isinstance(setting, list) else [setting] for key, setting in row.get("at", {}).items()}
+    settings = row_settings(row)
     for combination in itertools.product(*settings.values()):
         wanted = dict(zip(settings, combination))
         for corner in corners:
             if not any(value.corner == corner and all(setting_matches(value, key, item) for key, item in wanted.items())
                        for value in values):
-                listed = ", ".join(setting_text(key, item) for key, item in wanted.items())
-                raise DatasheetError(f"{shown(name)}: row {row['name']} has no value at {corner} with {listed}")
+                listing = ", ".join(setting_text(key, item) for key, item in wanted.items())
+                raise DatasheetError(f"{shown(path)}: row {row['name']} has no value at {corner} with {listing}")
 
 
 def setting_matches(value, key, item):
@@ -368,24 +481,30 @@ def row_source(run, row):
 
 def status_text(run, row):
     if row["name"] not in run.statuses:
-        raise DatasheetError(f"{shown(run.values_path.parent.parent / 'report.json')}: "
-                             f"no spec item for row {row['name']}")
+        raise DatasheetError(f"{shown(run.report)}: no spec item for row {row['name']}")
     status = run.statuses[row["name"]]
     return {"pass": "met", "fail": "unmet"}.get(status, status)
+
+
+def one_sided_worst(row, values):
+    """The least value of a row with only a lower limit, else the greatest."""
+    if "min" in row and "max" not in row:
+        return min(values, key=lambda value: value.value)
+    return max(values, key=lambda value: value.value)
 
 
 def summarize(run, row, every):
     values = run.values.get(row["name"])
     if not values:
         raise DatasheetError(f"{shown(run.values_path)}: no value of row {row['name']}")
-    expected_values(run, row, values)
+    expected_values(run.values_path, run.corners, row, values)
 
     # settings that differ between the row's values name their extremes
     keys = sorted({key for value in values for key in value.settings})
     varying = [key for key in keys if len({value.settings.get(key) for value in values}) > 1]
     least = min(values, key=lambda value: value.value)
     greatest = max(values, key=lambda value: value.value)
-    worst = least if "min" in row and "max" not in row else greatest
+    worst = one_sided_worst(row, values)
     typical = [value.value for value in values if value.corner == TYPICAL]
     if not typical:
         typical_text = f"not run at {TYPICAL}"
@@ -396,8 +515,8 @@ def summarize(run, row, every):
 
     return Figure(
         name=row["name"],
-        about=row.get("about", row["name"]),
-        conditions=conditions_text(row, [corner["name"] for corner in run.config["corner"]], every),
+        about=ROW_LABELS.get(row["name"], row.get("about", row["name"])),
+        conditions=conditions_text(row, run.corners, every),
         least=f"{number(least.value)} ({where_label(least, varying)})",
         typical=typical_text,
         greatest=f"{number(greatest.value)} ({where_label(greatest, varying)})",
@@ -411,11 +530,23 @@ def summarize(run, row, every):
     )
 
 
-BLOCK_NAMES = {CORE: "the switch core", "gate_driver": "the gate drivers", "regulator": "the regulator"}
-
-
-def listed(names):
-    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+def schematic_range(record, corners, row):
+    """Least to greatest of the schematic record over the row's own corners, settings and samples."""
+    values = record.values.get(row["name"])
+    if not values:
+        return "-"
+    if row.get("samples"):
+        chosen = [value for value in values if value.sample is not None and value.sample <= int(row["samples"])]
+    else:
+        wanted = row.get("corners") or corners
+        chosen = [value for value in values if value.sample is None and value.corner in wanted]
+    settings = row_settings(row)
+    chosen = [value for value in chosen
+              if all(any(setting_matches(value, key, item) for item in items) for key, items in settings.items())]
+    expected_values(record.path, corners, row, chosen)
+    least = min(value.value for value in chosen)
+    greatest = max(value.value for value in chosen)
+    return number(least) if number(least) == number(greatest) else f"{number(least)} to {number(greatest)}"
 
 
 def netlist_text(run):
@@ -432,12 +563,9 @@ def netlist_text(run):
     return text + ", which the Source column calls extracted core"
 
 
-def area_figure(run, cell, about):
-    key = f"{cell}.area_um2"
-    if key not in run.figures:
-        raise DatasheetError(f"{shown(run.values_path.parent.parent / 'report.json')}: no figure {key}")
-    area = number(float(run.figures[key]))
-    return Figure(name="area", about=about, conditions="drawn block", least=area,
+def area_figure(run, cell):
+    area = number(run.figure(f"{cell}.area_um2"))
+    return Figure(name="area", about=AREA_LABELS[cell], conditions="drawn block", least=area,
                   typical=area, greatest=area, limit="none", unit="um2", source="layout", run=run.label,
                   status="not judged")
 
@@ -449,16 +577,20 @@ def spice_number(text):
     return float(match[1]) * SPICE_SCALES.get((match[2] or "").lower(), 1)
 
 
+def run_deck(run, bench, corner):
+    deck = run.values_path.parent / bench / corner / "run.sp"
+    print(f"datasheet: reading {shown(deck)}")
+    if not deck.is_file():
+        raise DatasheetError(f"{shown(deck)}: not found, run `signoff run {run.label}` first")
+    return deck
+
+
 def update_rate(run, row):
     """State updates a second in the decks that the row's bench ran, two edges to each STATE period."""
     bench = row["figure"].split(".", 1)[0]
-    corners = row.get("corners") or [corner["name"] for corner in run.config["corner"]]
     rates = {}
-    for corner in corners:
-        deck = run.values_path.parent / bench / corner / "run.sp"
-        print(f"datasheet: reading {shown(deck)}")
-        if not deck.is_file():
-            raise DatasheetError(f"{shown(deck)}: not found, run `signoff run {run.label}` first")
+    for corner in row.get("corners") or run.corners:
+        deck = run_deck(run, bench, corner)
         match = STATE_PULSE.search(deck.read_text())
         if not match:
             raise DatasheetError(f"{shown(deck)}: no pulse on VSTATE")
@@ -471,9 +603,26 @@ def update_rate(run, row):
             raise DatasheetError(f"{shown(deck)}: the STATE pulse has a period of {fields[6]}")
         rates[corner] = 2 / period
     if len(set(rates.values())) > 1:
-        listed = ", ".join(f"{corner} {rate / 1e6:g} MHz" for corner, rate in rates.items())
-        raise DatasheetError(f"row {row['name']}: the {bench} decks toggle STATE at different rates ({listed})")
+        listing = ", ".join(f"{corner} {rate / 1e6:g} MHz" for corner, rate in rates.items())
+        raise DatasheetError(f"row {row['name']}: the {bench} decks toggle STATE at different rates ({listing})")
     return next(iter(rates.values()))
+
+
+def control_level(deck, name):
+    """Whether a control source of a deck sits at VSS or at VDD, from its DC value."""
+    match = re.search(SOURCE_LINE.format(name=name), deck.read_text(), re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"{shown(deck)}: no source {name}")
+    level = match[1].lower()
+    if level == "{vdd}":
+        return "high"
+    try:
+        volts = spice_number(level)
+    except ValueError:
+        raise DatasheetError(f"{shown(deck)}: {name} sits at '{match[1]}', neither 0 nor {{vdd}}") from None
+    if volts == 0:
+        return "low"
+    raise DatasheetError(f"{shown(deck)}: {name} sits at '{match[1]}', neither 0 nor {{vdd}}")
 
 
 def row_loads(row):
@@ -491,67 +640,19 @@ def updates_text(rate):
     return f"{rate / 1e6:.0f} million" if rate >= 1e6 else f"{rate:,.0f}"
 
 
-def rejection_text(run, row):
-    """Least rejection at each load on VREG, and the update rate that the largest load stands for."""
-    loads = row_loads(row)
-    parts = []
-    for load in loads:
-        values = [value for value in run.values[row["name"]] if setting_matches(value, "iload", load)]
-        least = min(values, key=lambda value: value.value)
-        parts.append(f"{number(least.value)} {row.get('unit', '')} ({least.corner}) with {load_text(load)}")
-    listed = parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1]
-    held = updates_text(loads[-1] / EDGE_CHARGE_C)
-    return (f"From 10 kHz to 300 MHz, the rejection from VDD to the gates of the on switches is at least {listed}, "
-            f"from the AC transfer of the whole bit in both states on the {run.core_source()}. The drivers draw "
-            f"{loads[-1] * 1e6:g} uA on average at {held} state updates a second, and the rejection is specified "
-            "only up to that load.")
-
-
-def large_ripple_text(run, row, small_signal):
-    """The transient rejection of a large ripple against the AC rejection at the same corner and load."""
-    loads = row_loads(row)
-    values = run.values[row["name"]]
-    least = min(values, key=lambda value: value.value)
-    load = float(least.settings.get("iload", loads[0]))
-    same = [value for value in run.values[small_signal["name"]]
-            if value.corner == least.corner and setting_matches(value, "iload", load)]
-    if not same:
-        raise DatasheetError(f"row {small_signal['name']} has no value at {least.corner} with {load_text(load)}")
-    alternating = min(value.value for value in same)
-    ripples = sorted({float(value.settings["fripple"]) for value in values if "fripple" in value.settings})
-    if not ripples:
-        raise DatasheetError(f"row {row['name']}: no fripple setting in its values")
-    listed = [frequency_text(hz / 1e6) for hz in ripples]
-    listed = listed[0] if len(listed) == 1 else ", ".join(listed[:-1]) + " and " + listed[-1]
-    shortfall = alternating - least.value
-    compared = (f"{number(shortfall)} dB less than the least AC rejection at that corner and load "
-                f"({number(alternating)} dB)" if shortfall > 0 else
-                f"no less than the least AC rejection at that corner and load ({number(alternating)} dB)")
-    return (f"These rejection figures are small-signal (AC). A transient run of the whole bit on the "
-            f"{run.core_source()}, with 100 mVpp of ripple at {listed} and {load_text(load)}, gives at least "
-            f"{number(least.value)} dB ({least.corner}, {frequency_text(float(least.settings['fripple']) / 1e6)}), "
-            f"{compared}. The troughs of a large ripple at the low supply nearly take the pass device out of "
-            "saturation, which is why the transient figure can be lower.")
-
-
-def enable_text(by_name, config):
-    """The enable's isolation, sleep current, disable and wake, each at its worst place."""
-    def worst(name):
-        figure = by_name[spec_row(config, name)["name"]]
-        return f"{figure.worst} ({figure.worst_place})"
-
-    return (f"While EN is low, every switch of the lattice is off and the bridge of off switches is balanced, so "
-            f"the isolation from 0.5 to 4 GHz in both directions is at least {worst('isolation')}, and at least "
-            f"{worst('isolation_mismatch')} over mismatch. It rests on the arms being alike, so your four "
-            "inductors and their leads must match for it as they do for the phase difference. Both RF ports "
-            f"reflect almost fully in this mode. The regulator sleeps, and the bit draws at most "
-            f"{worst('sleep_current')} with VREF present. After EN falls, the carrier is 20 dB down at most "
-            f"{worst('disable_time')} later, and after EN rises, VREG is within 2 % of its target at most "
-            f"{worst('wake_time')} later, with at most {worst('wake_overshoot')} of overshoot. The bit holds "
-            "its figures only after the wake.\n")
+def frequency_text(mhz):
+    return f"{mhz:.3g} MHz" if mhz >= 1 else f"{mhz * 1e3:.3g} kHz"
 
 
 # Records
+
+def record_header(path, comments):
+    """A record's comment lines as one sentence."""
+    if not comments:
+        raise DatasheetError(f"{shown(path)}: no comment line names the run that made the record")
+    text = " ".join(comments)
+    return text if text.endswith(".") else text + "."
+
 
 @dataclass
 class Record:
@@ -559,6 +660,10 @@ class Record:
     path: Path
     comments: list
     rows: list
+
+    @property
+    def header(self):
+        return record_header(self.path, self.comments)
 
     def column(self, row, name):
         if name not in row:
@@ -576,11 +681,10 @@ class Record:
         return value
 
 
-def read_record(records, name):
+def read_record(records, name, picture=True):
     path = records / f"{name}.csv"
-    picture = records / f"{name}.png"
     print(f"datasheet: reading {shown(path)}")
-    for file in (path, picture):
+    for file in (path, records / f"{name}.png") if picture else (path,):
         if not file.is_file():
             raise DatasheetError(f"{shown(file)}: record not found, run `make records` first")
     lines = path.read_text().splitlines()
@@ -600,11 +704,26 @@ def read_record(records, name):
     return Record(name, path, comments, rows)
 
 
-def frequency_text(mhz):
-    return f"{mhz:.3g} MHz" if mhz >= 1 else f"{mhz * 1e3:.3g} kHz"
+@dataclass
+class ValuesRecord:
+    path: Path
+    comments: list
+    values: dict
+
+    @property
+    def header(self):
+        return record_header(self.path, self.comments)
 
 
-def spur_text(record, limit):
+def read_schematic(records):
+    path = records / "schematic.csv"
+    comments, values = read_values(path, "the schematic record is written from a schematic `signoff sim` run")
+    if not values:
+        raise DatasheetError(f"{shown(path)}: no rows")
+    return ValuesRecord(path, comments, values)
+
+
+def spur_values(record, limit):
     model = [row for row in record.rows if record.column(row, "source") == "model"]
     transistors = [row for row in record.rows if record.column(row, "source") == "transistors"]
     if not model or not transistors:
@@ -613,12 +732,17 @@ def spur_text(record, limit):
     ripple = sorted(record.number(row, "ripple_mhz") for row in model)
     spurs = sorted(transistors, key=lambda row: record.number(row, "spur_dbc"))
     frequencies = sorted({record.number(row, "ripple_mhz") for row in transistors})
-    return (f"The model's spur at a 2.4 GHz carrier, for 100 mVpp of ripple from {frequency_text(ripple[0])} to "
-            f"{frequency_text(ripple[-1])}, is at most {number(record.number(worst, 'spur_dbc'))} dBc "
-            f"({record.column(worst, 'corner')} at {frequency_text(record.number(worst, 'ripple_mhz'))}), against a "
-            f"limit of {limit_text(limit)} dBc. The transistors give "
-            f"{number(record.number(spurs[0], 'spur_dbc'))} to {number(record.number(spurs[-1], 'spur_dbc'))} dBc "
-            f"at {' and '.join(f'{frequency:.3g}' for frequency in frequencies)} MHz over the corners.")
+    return {
+        "spur_band_low": frequency_text(ripple[0]),
+        "spur_band_high": frequency_text(ripple[-1]),
+        "spur_model_highest": number(record.number(worst, "spur_dbc")),
+        "spur_model_place": f"{record.column(worst, 'corner')} at "
+                            f"{frequency_text(record.number(worst, 'ripple_mhz'))}",
+        "ripple_limit": limit_text(limit),
+        "spur_transistors_least": number(record.number(spurs[0], "spur_dbc")),
+        "spur_transistors_greatest": number(record.number(spurs[-1], "spur_dbc")),
+        "spur_transistors_frequencies": " and ".join(f"{frequency:.3g}" for frequency in frequencies),
+    }
 
 
 def rounded_down(value, digits=2):
@@ -627,59 +751,67 @@ def rounded_down(value, digits=2):
     return math.floor(value / scale) * scale
 
 
-def ripple_guidance(record, limit):
+def ripple_guidance(template, record, limit):
     """Where the model's spur for 100 mVpp passes the limit, and the ripple that keeps it under."""
     model = [row for row in record.rows if record.column(row, "source") == "model"]
     bound = float(limit["max"])
     over = sorted(record.number(row, "ripple_mhz") for row in model if record.number(row, "spur_dbc") > bound)
     worst = max(model, key=lambda row: record.number(row, "spur_dbc"))
     ripple = sorted(record.number(row, "ripple_mhz") for row in model)
+    values = {"frequency": frequency_text(record.number(worst, "ripple_mhz")),
+              "spur": number(record.number(worst, "spur_dbc")), "corner": record.column(worst, "corner"),
+              "limit": f"{bound:g}"}
     if not over:
-        return (f"In records/spur_vs_ripple.csv, the model's spur for 100 mVpp is highest near "
-                f"{frequency_text(record.number(worst, 'ripple_mhz'))}, at "
-                f"{number(record.number(worst, 'spur_dbc'))} dBc ({record.column(worst, 'corner')}), and stays "
-                f"below the {bound:g} dBc that the specification sets at 20 MHz at every ripple frequency from "
-                f"{frequency_text(ripple[0])} to {frequency_text(ripple[-1])}.")
+        return template.choose("ripple_within_limit", values | {
+            "band_low": frequency_text(ripple[0]), "band_high": frequency_text(ripple[-1])}, "ripple_over_limit")
     allowed = rounded_down(100 * 10 ** ((bound - record.number(worst, "spur_dbc")) / 20))
-    return (f"The regulator rejects least near {frequency_text(record.number(worst, 'ripple_mhz'))}, where the "
-            f"model's spur for 100 mVpp reaches {number(record.number(worst, 'spur_dbc'))} dBc "
-            f"({record.column(worst, 'corner')}). From {frequency_text(over[0])} to {frequency_text(over[-1])} it is "
-            f"above the {bound:g} dBc that the specification sets at 20 MHz, so keep supply ripple in that range below "
-            f"{allowed:g} mVpp.")
+    return template.choose("ripple_over_limit", values | {
+        "over_low": frequency_text(over[0]), "over_high": frequency_text(over[-1]), "allowed": f"{allowed:g}"},
+        "ripple_within_limit")
 
 
-def population_text(record):
+def population_value(record, section, name, statistic, source):
+    for row in record.rows:
+        if (record.column(row, "section"), record.column(row, "name"), record.column(row, "statistic"),
+                record.column(row, "source")) == (section, name, statistic, source):
+            return record.number(row, "value")
+    raise DatasheetError(f"{shown(record.path)}: no row {section}, {name}, {statistic}, {source}")
+
+
+def share_name(name):
+    match = re.fullmatch(r"phase_diff_within_([\d.]+)_([\d.]+)_deg", name)
+    if match:
+        return f"with a phase difference within {match[1]} to {match[2]} degrees"
+    match = re.fullmatch(r"imbalance_within_([\d.]+)_db", name)
+    if match:
+        return f"with an imbalance within {match[1]} dB"
+    return name.replace("_", " ")
+
+
+def population_values(record):
     """Model population: its range, its shares within the limits, and the transistor samples beside it."""
-    def value(section, name, statistic, source):
-        for row in record.rows:
-            if (record.column(row, "section"), record.column(row, "name"), record.column(row, "statistic"),
-                    record.column(row, "source")) == (section, name, statistic, source):
-                return record.number(row, "value")
-        raise DatasheetError(f"{shown(record.path)}: no row {section}, {name}, {statistic}, {source}")
-
     shares = [row for row in record.rows if record.column(row, "section") == "share"]
     if not shares:
         raise DatasheetError(f"{shown(record.path)}: no share within the limits")
-    def share_name(name):
-        match = re.fullmatch(r"phase_diff_within_([\d.]+)_([\d.]+)_deg", name)
-        if match:
-            return f"with a phase difference within {match[1]} to {match[2]} degrees"
-        match = re.fullmatch(r"imbalance_within_([\d.]+)_db", name)
-        if match:
-            return f"with an imbalance within {match[1]} dB"
-        return name.replace("_", " ")
+    return {
+        "population_least": number(population_value(record, "population", "phase_diff_lowest_deg", "least", "model")),
+        "population_greatest": number(population_value(record, "population", "phase_diff_highest_deg", "greatest",
+                                                        "model")),
+        "population_sigma": number(population_value(record, "population", "phase_diff_highest_deg", "sigma",
+                                                    "model")),
+        "population_imbalance": number(population_value(record, "population", "imbalance_db", "greatest", "model")),
+        "population_shares": " and ".join(f"{100 * record.number(row, 'value'):g} % "
+                                          f"{share_name(record.column(row, 'name'))}" for row in shares),
+        "samples_least": number(population_value(record, "samples", "phase_diff_lowest_deg", "least",
+                                                 "transistors")),
+        "samples_greatest": number(population_value(record, "samples", "phase_diff_highest_deg", "greatest",
+                                                    "transistors")),
+    }
 
-    share_text = " and ".join(f"{100 * record.number(row, 'value'):g} % {share_name(record.column(row, 'name'))}"
-                              for row in shares)
-    return (f"The model's phase difference over the population runs from "
-            f"{number(value('population', 'phase_diff_lowest_deg', 'least', 'model'))} to "
-            f"{number(value('population', 'phase_diff_highest_deg', 'greatest', 'model'))} degrees, with a sigma "
-            f"of {number(value('population', 'phase_diff_highest_deg', 'sigma', 'model'))} degrees, mostly from "
-            f"the 1 % inductor tolerance, and its imbalance is at most "
-            f"{number(value('population', 'imbalance_db', 'greatest', 'model'))} dB. The shares of samples are "
-            f"{share_text}. The 30 transistor samples themselves give "
-            f"{number(value('samples', 'phase_diff_lowest_deg', 'least', 'transistors'))} to "
-            f"{number(value('samples', 'phase_diff_highest_deg', 'greatest', 'transistors'))} degrees.")
+
+def inductor_tolerance(record):
+    """The inductors' relative sigma that the population drew, in percent."""
+    return f"{100 * population_value(record, 'spread', 'inductance', 'relative_sigma', 'tolerance'):g}"
 
 
 def q_points(record):
@@ -695,7 +827,7 @@ def meets(row, value):
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
 
 
-def q_limit_text(record, loss_row, match_row):
+def q_limits(template, record, loss_row, match_row):
     """The lowest Q from which every corner meets the loss and match limits."""
     points = q_points(record)
     failures = []
@@ -709,17 +841,17 @@ def q_limit_text(record, loss_row, match_row):
     if not failures:
         corner, loss = max(((corner, loss) for corner, rows in points.items() for q, loss, _ in rows
                             if q == qs[0]), key=lambda pair: pair[1])
-        return (f"Every corner meets the loss and match limits over the whole record, from Q = {qs[0]:g} "
-                f"to {qs[-1]:g}, and the highest loss at Q = {qs[0]:g} is {number(loss)} dB ({corner}).")
+        return template.choose("q_all_met", {"lowest_q": f"{qs[0]:g}", "highest_q": f"{qs[-1]:g}",
+                                             "loss": number(loss), "corner": corner}, "q_met_from", "q_never_met")
     q, corner, figure, value = max(failures)
     above = [point for point in qs if point > q]
     if not above:
-        return f"No Q in the record meets both limits at every corner ({corner} fails on {figure})."
-    return (f"Every corner meets the loss and match limits from Q = {above[0]:g} upwards, and below that "
-            f"{corner} fails first, on {figure} ({number(value)} dB at Q = {q:g}).")
+        return template.choose("q_never_met", {"corner": corner, "figure": figure}, "q_all_met", "q_met_from")
+    return template.choose("q_met_from", {"q": f"{above[0]:g}", "corner": corner, "figure": figure,
+                                          "value": number(value), "failing_q": f"{q:g}"}, "q_all_met", "q_never_met")
 
 
-def q_cost_text(record, nominal_q):
+def q_cost_values(record, nominal_q):
     """What a lower Q costs at the typical corner."""
     points = q_points(record)
     if TYPICAL not in points:
@@ -729,23 +861,108 @@ def q_cost_text(record, nominal_q):
         raise DatasheetError(f"{shown(record.path)}: no row at {TYPICAL} with q = {nominal_q:g}")
     lowest = min(typical)
     (loss_nominal, match_nominal), (loss_lowest, match_lowest) = typical[nominal_q], typical[lowest]
-    return (f"At {TYPICAL}, the worse state's insertion loss is {number(loss_nominal)} dB with Q = "
-            f"{nominal_q:g} and {number(loss_lowest)} dB with Q = {lowest:g}, and the worst match moves from "
-            f"{number(match_nominal)} to {number(match_lowest)} dB.")
+    return {"q_nominal": f"{nominal_q:g}", "q_nominal_loss": number(loss_nominal),
+            "q_nominal_match": number(match_nominal), "q_lowest": f"{lowest:g}",
+            "q_lowest_loss": number(loss_lowest), "q_lowest_match": number(match_lowest)}
 
 
-def p1db_text(record, goal):
+def p1db_values(record, goal):
     rows = sorted(record.rows, key=lambda row: record.number(row, "input_p1db_dbm"))
     low, high = rows[0], rows[-1]
     unmet = [record.column(row, "corner") for row in rows if record.column(row, "status") != "met"]
-    verdict = "meets" if not unmet else f"misses at {', '.join(unmet)}"
-    return (f"The input P1dB at 2.4 GHz is {number(record.number(low, 'input_p1db_dbm'))} dBm "
-            f"({record.column(low, 'corner')}) to {number(record.number(high, 'input_p1db_dbm'))} dBm "
-            f"({record.column(high, 'corner')}) over the corners, which {verdict} the stretch goal of "
-            f"{limit_text(goal).replace(' (stretch)', '')} dBm.")
+    return {"p1db_least": number(record.number(low, "input_p1db_dbm")),
+            "p1db_least_corner": record.column(low, "corner"),
+            "p1db_greatest": number(record.number(high, "input_p1db_dbm")),
+            "p1db_greatest_corner": record.column(high, "corner"),
+            "p1db_verdict": "meets" if not unmet else f"misses at {', '.join(unmet)}",
+            "p1db_goal": limit_text(goal).replace(" (stretch)", "")}
 
 
-# Document
+def worst_item(row, items, value):
+    """The item nearest to the row's limit: the least under a lower limit, the greatest under an upper one,
+    and the one with the least margin to either limit of a range."""
+    if "min" in row and "max" in row:
+        return min(items, key=lambda item: min(value(item) - row["min"], row["max"] - value(item)))
+    if "min" in row:
+        return min(items, key=value)
+    if "max" in row:
+        return max(items, key=value)
+    raise DatasheetError(f"row {row['name']}: no limit, so it has no worst value")
+
+
+def silicon_table(record, configs):
+    """Worst of each row on Magic's extraction and in the silicon estimate, each with its place."""
+    by_row = {}
+    for item in record.rows:
+        by_row.setdefault(record.column(item, "row"), []).append(item)
+    lines = []
+    for name, items in by_row.items():
+        rows = [row for config in configs for row in config["spec"] if row["name"] == name]
+        if not rows:
+            raise DatasheetError(f"{shown(record.path)}: row {name} is in no configuration")
+        row = rows[0]
+        units = {record.column(item, "unit") for item in items}
+        if units != {row.get("unit", "")}:
+            raise DatasheetError(f"{shown(record.path)}: row {name} is in {', '.join(sorted(units))}, "
+                                 f"the configuration in {row.get('unit', 'no unit')}")
+
+        def place(item):
+            setting = record.column(item, "setting").strip()
+            return record.column(item, "corner") + (f", {setting}" if setting else "")
+
+        cells = [ROW_LABELS.get(name, row.get("about", name))]
+        for column in ("magic", "silicon"):
+            worst = worst_item(row, items, lambda item: record.number(item, column))
+            cells.append(f"{number(record.number(worst, column))} ({place(worst)})")
+        lines.append(cells + [limit_text(row), row.get("unit", "")])
+    return table(["Parameter", "Magic's extraction, worst", "Silicon estimate, worst", "Limit", "Unit"], lines)
+
+
+# Text of the Using section
+
+def rejection_values(run, row):
+    """Least rejection at each load on VREG, and the update rate that the largest load stands for."""
+    loads = row_loads(row)
+    parts = []
+    for load in loads:
+        values = [value for value in run.values[row["name"]] if setting_matches(value, "iload", load)]
+        least = min(values, key=lambda value: value.value)
+        parts.append(f"{number(least.value)} {row.get('unit', '')} ({least.corner}) with {load_text(load)}")
+    return {"rejection_by_load": listed(parts), "rejection_load": f"{loads[-1] * 1e6:g}",
+            "rejection_updates": updates_text(loads[-1] / EDGE_CHARGE_C)}
+
+
+def large_ripple_values(template, run, row, small_signal):
+    """The transient rejection of a large ripple against the AC rejection at the same corner and load."""
+    loads = row_loads(row)
+    values = run.values[row["name"]]
+    least = min(values, key=lambda value: value.value)
+    load = float(least.settings.get("iload", loads[0]))
+    same = [value for value in run.values[small_signal["name"]]
+            if value.corner == least.corner and setting_matches(value, "iload", load)]
+    if not same:
+        raise DatasheetError(f"row {small_signal['name']} has no value at {least.corner} with {load_text(load)}")
+    alternating = min(value.value for value in same)
+    ripples = sorted({float(value.settings["fripple"]) for value in values if "fripple" in value.settings})
+    if not ripples:
+        raise DatasheetError(f"row {row['name']}: no fripple setting in its values")
+    shortfall = alternating - least.value
+    if shortfall > 0:
+        compared = template.choose("large_ripple_below_ac", {"shortfall": number(shortfall),
+                                                             "ac": number(alternating)}, "large_ripple_not_below_ac")
+    else:
+        compared = template.choose("large_ripple_not_below_ac", {"ac": number(alternating)}, "large_ripple_below_ac")
+    return {"large_ripple_frequencies": listed(frequency_text(hz / 1e6) for hz in ripples),
+            "large_ripple_load": load_text(load), "large_ripple_least": number(least.value),
+            "large_ripple_place": f"{least.corner}, {frequency_text(float(least.settings['fripple']) / 1e6)}",
+            "large_ripple_against_ac": compared}
+
+
+def worst_text(figure):
+    return f"{figure.worst} ({figure.worst_place})"
+
+
+# Tables
 
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
@@ -753,10 +970,16 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def figure_table(figures):
-    header = ["Parameter", "Conditions", "Least", "Typical (tt)", "Greatest", "Limit", "Unit", "Source", "Run",
-              "Status"]
-    return table(header, [figure.cells() for figure in figures])
+def figure_table(figures, schematic=False):
+    header = ["Parameter", "Conditions", "Least", "Typical (tt)", "Greatest"]
+    header += ["Schematic"] if schematic else []
+    header += ["Limit", "Unit", "Source", "Run", "Status"]
+    rows = []
+    for figure in figures:
+        cells = [figure.about, figure.conditions, figure.least, figure.typical, figure.greatest]
+        cells += [figure.schematic] if schematic else []
+        rows.append(cells + [figure.limit, figure.unit, figure.source, figure.run, figure.status])
+    return table(header, rows)
 
 
 def corner_range(corners, key):
@@ -770,214 +993,168 @@ def reference(corners):
     return nominal, spread / nominal * 100
 
 
-def write(root, runs, records_folder, out):
-    bit = read_run(root, runs, BIT)
-    core = read_run(root, runs, CORE)
-    records = {name: read_record(records_folder, name) for name in RECORDS}
+# Document
 
-    # ports against the netlists
+def check_ports(root, template):
+    """The ports table of the template against the netlists of the bit and of its core."""
     ports = subcircuit_ports(root / "circuits" / f"{BIT}.spice", BIT)
     core_ports = subcircuit_ports(root / "circuits" / f"{CORE}.spice", CORE)
-    if sorted(ports) != sorted(PORTS):
-        raise DatasheetError(f"the ports of {BIT} ({', '.join(ports)}) differ from the ports table")
-    missing = [pin for pin in INDUCTOR_PINS if pin not in core_ports]
+    rows = template.table_column("## Ports")
+    written = [row[0] for row in rows if row[1] != "inductor"]
+    if sorted(ports) != sorted(written):
+        raise DatasheetError(f"the ports of {BIT} ({', '.join(ports)}) differ from the ports table "
+                             f"({', '.join(written)})")
+    missing = [row[0] for row in rows if row[1] == "inductor" and row[0] not in core_ports]
     if missing:
         raise DatasheetError(f"{CORE} has no pin {', '.join(missing)}")
+
+
+def check_pictures(text, doc):
+    """Every picture that the datasheet shows, relative to the doc folder."""
+    for link in PICTURE.findall(text):
+        path = doc / link
+        print(f"datasheet: picture {shown(path)}")
+        if not path.is_file():
+            raise DatasheetError(f"{shown(path)}: picture not found, run `make plots` (or `make records`, "
+                                 "`make layout-plot`) first")
+
+
+def write(root, runs, records_folder, doc, template_path, out):
+    template = Template(template_path)
+    check_ports(root, template)
+
+    # runs and records
+    bit = read_run(root, runs, BIT)
+    core = read_run(root, runs, CORE)
+    blocks = {cell: read_run(root, runs, cell) for cell in DRAWN if (root / "signoff" / f"{cell}.toml").is_file()}
+    commit, tree = checkout(runs)
+    records = {name: read_record(records_folder, name) for name in RECORDS}
+    schematic = read_schematic(records_folder)
+    silicon = read_record(records_folder, "silicon", picture=False)
 
     # figures of every row
     print(f"datasheet: {len(bit.config['spec'])} rows of {bit.label}, {len(core.config['spec'])} of {core.label}")
     model_rows = [row for row in bit.config["spec"] if row["figure"].startswith("model.")]
     main_rows = [row for row in bit.config["spec"] if row not in model_rows]
-    every = [corner["name"] for corner in bit.config["corner"]]
+    every = bit.corners
     main = [summarize(bit, row, every) for row in main_rows]
+    for figure, row in zip(main, main_rows):
+        figure.schematic = schematic_range(schematic, every, row)
+    absent = [row["name"] for row in main_rows if row["name"] not in schematic.values]
+    if absent:
+        print(f"datasheet: {shown(schematic.path)} holds no value of {', '.join(absent)}, shown as a dash")
     model = [summarize(bit, row, every) for row in model_rows]
-    alone = [summarize(core, row, every) for row in core.config["spec"]] + [
-        area_figure(core, CORE, "Area of the drawn switch core")]
-    drawn = {}
-    for cell, (title, about, description) in DRAWN.items():
-        if not (root / "signoff" / f"{cell}.toml").is_file():
-            continue
-        block = read_run(root, runs, cell)
-        drawn[cell] = (title, description, block, [summarize(block, row, every) for row in block.config["spec"]]
-                       + [area_figure(block, cell, about)])
+    alone = [summarize(core, row, every) for row in core.config["spec"]] + [area_figure(core, CORE)]
     by_name = {figure.name: figure for figure in main + model}
+
+    def worst(name):
+        return worst_text(by_name[spec_row(bit.config, name)["name"]])
 
     # conditions
     corners = bit.config["corner"]
     vdd_low, vdd_high = corner_range(corners, "vdd")
     temp_low, temp_high = corner_range(corners, "temp")
     vref, vref_percent = reference(corners)
-    core_source = bit.core_source()
-    settle = spec_row(bit.config, "state_change")
+    rate = update_rate(bit, spec_row(bit.config, "toggle_droop"))
     ripple = spec_row(bit.config, "ripple_spur")
-    current = spec_row(bit.config, "supply_current")
-    startup = spec_row(bit.config, "startup_time")
-    rejection = spec_row(bit.config, "supply_rejection")
-    droop = spec_row(bit.config, "toggle_droop")
-    rate = update_rate(bit, droop)
+    current = by_name[spec_row(bit.config, "supply_current")["name"]]
 
-    text = []
-    add = text.append
-    add(f"# {BIT} datasheet\n")
-    labels = [bit.label, core.label] + [block.label for _, _, block, _ in drawn.values()]
-    add(f"This file is generated by `make datasheet` (scripts/datasheet.py) from the last `signoff run` of "
-        f"{listed(labels)} and from the records in doc/records, and must not be edited by hand.\n")
+    # modes, with the supply current of the state that the idle deck holds
+    idle = run_deck(bit, "idle", TYPICAL)
+    if control_level(idle, "ven") != "high":
+        raise DatasheetError(f"{shown(idle)}: EN is low, so the idle current is no running mode's")
+    idle_state = control_level(idle, "vstate")
+    running = f"supply current {current.typical} {current.unit} at {TYPICAL}"
+    modes = {"low": ("reference", "inverted"), "high": ("inverted", "reference")}[idle_state]
 
-    add(f"{BIT} is a wideband 180-degree phase-shifter bit for the beam-steering front end of a SKY130 "
-        "phased-array radio. It carries a 100 ohm differential signal from 0.5 to 4 GHz through a balanced "
-        "symmetric lattice of four identical switched arms, and it contains the gate drivers of the switches "
-        "and a regulator that supplies them. STATE selects the reference state or the inverted state.\n")
-    add("Each arm of the lattice holds an inductor path and a MIM capacitor path, each behind an nfet_01v8 "
-        "series switch. In the reference state the series arms select the inductor and the cross arms the "
-        "capacitor, and the inverted state swaps them. Because the four arms are the same structure, the swap "
-        "inverts S21 at every frequency, so only mismatch and asymmetry between the arms can move the phase "
-        "difference away from 180 degrees. A switched high-pass/low-pass bit, by contrast, holds 180 degrees "
-        "only near its centre frequency.\n")
+    values = {
+        "run_labels": listed([bit.label, core.label] + [block.label for block in blocks.values()]),
+        "bit_label": bit.label,
+        "core_label": core.label,
+        "core_source": bit.core_source(),
+        "typical": TYPICAL,
+        "commit": commit,
+        "tree_state": tree,
+        "netlist_text": netlist_text(bit),
+        f"{modes[0]}_figures": running,
+        f"{modes[1]}_figures": "-",
+        "isolated_figures": f"isolation at least {worst('isolation')}, supply current at most "
+                            f"{worst('sleep_current')}",
+        "idle_state": idle_state,
+        "idle_other_mode": modes[1],
+        "vdd_range": f"{vdd_low:g} to {vdd_high:g}",
+        "temp_range": f"{temp_low:g} to {temp_high:g}",
+        "vref": f"{vref:g}",
+        "vref_tolerance": f"{vref_percent:g}",
+        "update_rate": f"{rate / 1e6:g}",
+        "inductor_tolerance": inductor_tolerance(records["population"]),
+        "corner_table": table(
+            ["Corner", "Transistors", "Resistors and capacitors", "VDD (V)", "Temperature (C)", "VREF (V)"],
+            [[corner["name"], corner["process"], corner.get("res", "typical"), f"{corner['vdd']:g}",
+              f"{corner['temp']:g}", f"{corner['params']['vref']:g}"] for corner in corners]),
+        "runs_table": table(["Configuration", "Verdict", "Date of the run"],
+                            [[run.label, f"SIGNOFF {run.verdict}", run.date]
+                             for run in [bit, core, *blocks.values()]]),
+        "main_table": figure_table(main, schematic=True),
+        "mismatch_samples": str(spec_row(bit.config, "phase_difference_mismatch")["samples"]),
+        "schematic_header": schematic.header,
+        "core_table": figure_table(alone),
+        "silicon_header": silicon.header,
+        "silicon_table": silicon_table(silicon, [bit.config, core.config]),
+        "model_table": figure_table(model),
+        "core_area": number(core.figure(f"{CORE}.area_um2")),
+        "core_wiring": number(core.figure(f"{CORE}.wiring_fF")),
+        "settle_worst": by_name[spec_row(bit.config, "state_change")["name"]].worst,
+        "settle_place": by_name[spec_row(bit.config, "state_change")["name"]].worst_place,
+        "droop_worst": by_name[spec_row(bit.config, "toggle_droop")["name"]].worst,
+        "droop_place": by_name[spec_row(bit.config, "toggle_droop")["name"]].worst_place,
+        "isolation_worst": worst("isolation"),
+        "isolation_mismatch_worst": worst("isolation_mismatch"),
+        "sleep_worst": worst("sleep_current"),
+        "disable_worst": worst("disable_time"),
+        "wake_worst": worst("wake_time"),
+        "wake_overshoot_worst": worst("wake_overshoot"),
+        "ripple_worst": by_name[ripple["name"]].worst,
+        "ripple_place": by_name[ripple["name"]].worst_place,
+        "supply_current": f"{current.typical} {current.unit}".rstrip(),
+        "startup_worst": by_name[spec_row(bit.config, "startup_time")["name"]].worst,
+        "startup_place": by_name[spec_row(bit.config, "startup_time")["name"]].worst_place,
+    }
 
-    add("## Block diagram\n")
-    add("```\n" + DIAGRAM + "\n```\n")
-    add("The regulator makes VREG from the shared digital supply, so that ripple from nearby logic reaches the "
-        "switch gates, and through them the carrier, only after the regulator's rejection. While EN is high, "
-        "the two NOR gates of the gate driver set S1 and S2 in opposite senses from STATE. While EN is low, "
-        "ENB, which an inverter on VDD makes from EN, holds both low, so every switch is off, and the regulator "
-        "sleeps with VREG at 0 V.\n")
+    # drawn blocks, each from its own configuration's run
+    drawn_rows = [[CORE, core.label, number(core.figure(f"{CORE}.area_um2")),
+                   number(core.figure(f"{CORE}.wiring_fF"))]]
+    for cell in DRAWN:
+        block = blocks.get(cell)
+        if block is None:
+            print(f"datasheet: no signoff/{cell}.toml, so {cell} has no section of its own")
+        alone_items, drawn_items = [], []
+        if block is not None:
+            figures = [summarize(block, row, every) for row in block.config["spec"]] + [area_figure(block, cell)]
+            area, wiring = number(block.figure(f"{cell}.area_um2")), number(block.figure(f"{cell}.wiring_fF"))
+            alone_items = [{"label": block.label, "table": figure_table(figures)}]
+            drawn_items = [{"label": block.label, "area": area, "wiring": wiring}]
+            drawn_rows.append([cell, block.label, area, wiring])
+        values[f"{cell}_alone"] = template.fragment(f"{cell}_alone", alone_items)
+        values[f"{cell}_drawn"] = template.fragment(f"{cell}_drawn", drawn_items)
+    values["drawn_table"] = table(["Block", "Run", "Area (um2)", "Wiring capacitance (fF)"], drawn_rows)
 
-    add("## Ports\n")
-    port_rows = [[port, *PORTS[port]] for port in ports]
-    port_rows += [[pin, "inductor", f"Pin of the switch core for the inductor of the {arm}. Connect its "
-                   f"inductor from here to {output}."] for pin, (output, arm) in INDUCTOR_PINS.items()]
-    add(table(["Port", "Kind", "Description"], port_rows) + "\n")
-    add("The inductor pins leave the core's edge on metal 4 at the same place in each arm, and the RF ports are "
-        "labelled on metal 5 at the core's corners. Keep the four inductors and their leads identical, because "
-        "any difference between the arms moves the phase difference.\n")
+    # records
+    values |= spur_values(records["spur_vs_ripple"], ripple)
+    values |= population_values(records["population"])
+    values["q_limits"] = q_limits(template, records["loss_vs_q"], spec_row(bit.config, "insertion_loss"),
+                                  spec_row(bit.config, "return_loss"))
+    values |= p1db_values(records["p1db"], spec_row(bit.config, "input_p1db"))
+    values |= q_cost_values(records["loss_vs_q"], NOMINAL_Q)
+    values["ripple_guidance"] = ripple_guidance(template, records["spur_vs_ripple"], ripple)
+    values |= rejection_values(bit, spec_row(bit.config, "supply_rejection"))
+    values |= large_ripple_values(template, bit, spec_row(bit.config, "supply_rejection_large"),
+                                  spec_row(bit.config, "supply_rejection"))
 
-    add("## Operating conditions\n")
-    add(table(["Condition", "Range"], [
-        ["VDD", f"{vdd_low:g} to {vdd_high:g} V, the shared digital supply"],
-        ["Temperature", f"{temp_low:g} to {temp_high:g} C"],
-        ["VREF", f"{vref:g} V within {vref_percent:g} %"],
-        ["STATE and EN", "CMOS levels of VDD (low at VSS, high at VDD)"],
-        ["STATE update rate", f"up to {rate / 1e6:g} MHz, one update to each edge"],
-        ["RF source and load", "100 ohm differential"],
-        ["Inductors", "11.3 nH, Q = 10"],
-    ]) + "\n")
-    add("The figures below are simulated at these corners. VREF is moved by its tolerance towards the side "
-        "that hurts each corner.\n")
-    add(table(["Corner", "Transistors", "Resistors and capacitors", "VDD (V)", "Temperature (C)", "VREF (V)"],
-              [[corner["name"], corner["process"], corner.get("res", "typical"), f"{corner['vdd']:g}",
-                f"{corner['temp']:g}", f"{corner['params']['vref']:g}"] for corner in corners]) + "\n")
-
-    add("## Electrical characteristics\n")
-    verdicts = [f"SIGNOFF {run.verdict} for {run.label}"
-                for run in [bit, core] + [block for _, _, block, _ in drawn.values()]]
-    add(f"The Run column names the configuration whose last `signoff run` gave each figure. The runs ended "
-        f"{listed(verdicts)}. "
-        f"In the {bit.label} run every transistor figure was simulated {netlist_text(bit)}. Least and greatest are taken over every corner, setting and "
-        f"sample of the row, with the place of each in parentheses, and typical is the {TYPICAL} corner. "
-        "Phase differences are taken modulo 360 and give their lowest and highest value over 0.5 to 4 GHz, "
-        "so each corner contributes two values.\n")
-    add(figure_table(main) + "\n")
-    add(f"The mismatch row holds the range over its {spec_row(bit.config, 'phase_difference_mismatch')['samples']} "
-        f"samples at {TYPICAL}. Input P1dB is a stretch goal, which is reported but gates nothing.\n")
-
-    add("### Switch core alone\n")
-    add(f"The {core.label} run judges the drawn core by itself (DRC, LVS and extraction) and simulates it "
-        "extracted with its four inductors and ideal gate drive.\n")
-    add(figure_table(alone) + "\n")
-    for title, description, run, figures in drawn.values():
-        add(f"### {title}\n")
-        add(f"The {run.label} run {description}\n")
-        add(figure_table(figures) + "\n")
-
-    add("### Model of the lattice\n")
-    add("bit180model is a lumped model of the lattice, which is fitted at each corner to block simulations of "
-        "the extracted core with its inductors. The agreement rows compare it with the whole bit at the same "
-        "corner, in AC and in the ripple transient. The rejection is the AC transfer of the whole bit from VDD "
-        "to an on-gate, which the model takes from the transistors as its input. The model's spurs are its own "
-        "figures, which it computes from that transfer at 20 MHz and at every point from 10 kHz to 300 MHz.\n")
-    add(figure_table(model) + "\n")
-
-    add("## Main curves\n")
-    add(f"![S-parameters of both states over the corners](sparam.png)\n")
-    add(f"The magnitudes of S21, S11 and S22 of both states and the phase difference at the four corners come "
-        f"from the sparam runs of the {bit.label} run on the {core_source}.\n")
-    add("![Phase difference of the mismatch samples](phase_mismatch.png)\n")
-    add(f"The phase difference of each mismatch sample at {TYPICAL} is drawn against frequency, from the same "
-        "run.\n")
-    add("![Spur against ripple frequency](records/spur_vs_ripple.png)\n")
-    add("The spur against ripple frequency is the model's, with the transistor spur at 20 MHz marked. "
-        "It is described under Records.\n")
-    add("![Regulator start-up](startup.png)\n")
-    add(f"VREG after a 1 us ramp of VDD at the four corners comes from the startup runs of the {bit.label} "
-        "run.\n")
-    add("![Layout of the switch core](lattice_core.png)\n")
-    add("The drawn switch core is one arm placed four times, as drawn, mirrored and turned, so that the RF "
-        "wiring of the four arms is equal.\n")
-
-    add("## Records\n")
-    add("The records are made outside CI by `make records`, and each is a CSV with its plot in doc/records.\n")
-    add(f"Spur against ripple frequency (records/spur_vs_ripple.csv and .png). "
-        f"{spur_text(records['spur_vs_ripple'], ripple)}\n")
-    add("Population (records/population.csv and .png), 10,000 model samples at "
-        f"{TYPICAL} with every arm element drawn on its own. The spread of each element is fitted so that the "
-        "model's spread of the phase difference and the imbalance at each frequency matches that of the 30 "
-        f"transistor mismatch samples of the core, and each inductor has a 1 % (one sigma) tolerance. "
-        f"{population_text(records['population'])}\n")
-    add("Loss and match against inductor Q (records/loss_vs_q.csv and .png), from the model at each corner. "
-        f"{q_limit_text(records['loss_vs_q'], spec_row(bit.config, 'insertion_loss'), spec_row(bit.config, 'return_loss'))}\n")
-    add("Input P1dB over the corners (records/p1db.csv and .png), from the p1db bench on the extracted core. "
-        f"{p1db_text(records['p1db'], spec_row(bit.config, 'input_p1db'))}\n")
-
-    add("## Using bit180\n")
-    add(f"Figures in this section come from the {bit.label} run in the tables above, unless a record is "
-        "named.\n")
-    add("### Inductors\n")
-    add("You place the four inductors outside the switch core, 11.3 nH each with a Q of 10. The figures "
-        "above include 30 fF of lead capacitance at each end of every inductor. A lower Q adds the inductor's "
-        f"series resistance to the selected path of the arms. {q_cost_text(records['loss_vs_q'], NOMINAL_Q)} "
-        "The Records section gives the loss and match from Q = 6 to 15 at every corner.\n")
-    add("### RF ports\n")
-    add("The RF ports are 100 ohm differential. A single-ended system needs a balun on each side, off chip or "
-        "on your side of the ports, and the figures above assume ideal baluns (50 ohm a leg). Any imbalance "
-        "of your baluns adds to the amplitude and phase error of the bit.\n")
-    add("### STATE\n")
-    settle_figure = by_name[settle["name"]]
-    add(f"The phase is within 2 degrees of its final value at most {settle_figure.worst} after an edge of "
-        f"STATE ({settle_figure.worst_place}), with STATE driven through 2 kohm with 100 ps edges as in the "
-        "testbenches. STATE must swing from VSS to VDD. The first NOR gate of the driver runs from VREG, which "
-        "sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not "
-        "pulled fully low and the driver draws current from VREG.\n")
-    droop_figure = by_name[droop["name"]]
-    add(f"The bit is specified at up to {rate / 1e6:g} MHz of STATE updates, one update to each edge. At that "
-        f"rate the gate that an edge turns on is at most {droop_figure.worst} below its target of 7/6 of VREF "
-        f"50 ns after the edge ({droop_figure.worst_place}), over the ten edges of the toggle bench. Each edge "
-        "draws its charge from VREG, and faster updates load the regulator more. The supply rejection below holds "
-        f"up to {updates_text(row_loads(rejection)[-1] / EDGE_CHARGE_C)} updates a second.\n")
-    add("### Enable\n")
-    add(enable_text(by_name, bit.config))
-    add("### Supply and reference\n")
-    ripple_figure, startup_figure = by_name[ripple["name"]], by_name[startup["name"]]
-    large = spec_row(bit.config, "supply_rejection_large")
-    add(f"VDD is the shared digital supply. {rejection_text(bit, rejection)} "
-        f"{large_ripple_text(bit, large, rejection)}\n")
-    add(f"With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz "
-        f"carrier is at most {ripple_figure.worst} ({ripple_figure.worst_place}). "
-        f"{ripple_guidance(records['spur_vs_ripple'], ripple)} "
-        f"The supply current is {by_name[current['name']].typical} "
-        f"{current.get('unit', '')} at {TYPICAL}. VREF is a high-impedance reference of {vref:g} V within "
-        f"{vref_percent:g} %. Noise on VREF appears on VREG, multiplied by 7/6 within the regulator's loop "
-        "bandwidth, and moves the switch gates as supply ripple would. After VDD ramps, VREG is within 2 % of "
-        f"its target at most {startup_figure.worst} later ({startup_figure.worst_place}), and the bit holds its "
-        "figures only after that.\n")
-    add("### S-parameter files\n")
-    add("`make touchstone` runs the sparam bench at the four corners and writes "
-        "build/touchstone/bit180_CORNER_stateK.s2p, where K is 0 for the reference state and 1 for the "
-        "inverted state. The files hold differential two-ports with a 100 ohm reference (port 1 RFIN_P and "
-        "RFIN_N, port 2 RFOUT_P and RFOUT_N) on the extracted core, for your array simulations. They are "
-        "never committed, so make them in your own checkout.\n")
-
+    text = template.render(values)
+    check_pictures(text, doc)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(text))
+    out.write_text(text)
     print(f"datasheet: wrote {shown(out)}")
 
 
@@ -986,13 +1163,16 @@ def main(argv=None):
     parser.add_argument("--root", type=Path, default=ROOT, help="project root with signoff/ and circuits/")
     parser.add_argument("--runs", type=Path, default=None, help="signoff's output folder (ROOT/build/signoff)")
     parser.add_argument("--records", type=Path, default=None, help="records folder (ROOT/doc/records)")
+    parser.add_argument("--doc", type=Path, default=None, help="folder of the pictures (ROOT/doc)")
+    parser.add_argument("--template", type=Path, default=TEMPLATE, help="the datasheet's text with placeholders")
     parser.add_argument("--out", type=Path, default=None, help="datasheet to write (ROOT/doc/datasheet.md)")
     args = parser.parse_args(argv)
     runs = args.runs or args.root / "build" / "signoff"
-    records = args.records or args.root / "doc" / "records"
-    out = args.out or args.root / "doc" / "datasheet.md"
+    doc = args.doc or args.root / "doc"
+    records = args.records or doc / "records"
+    out = args.out or doc / "datasheet.md"
     try:
-        write(args.root, runs, records, out)
+        write(args.root, runs, records, doc, args.template, out)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
