@@ -536,7 +536,8 @@ def schematic_range(record, corners, row):
     if not values:
         return "-"
     if row.get("samples"):
-        chosen = [value for value in values if value.sample is not None and value.sample <= int(row["samples"])]
+        chosen = [value for value in values if value.corner == TYPICAL and value.sample is not None
+                  and value.sample <= int(row["samples"])]
     else:
         wanted = row.get("corners") or corners
         chosen = [value for value in values if value.sample is None and value.corner in wanted]

@@ -1,7 +1,10 @@
 """Datasheet generator: figures, sources and missing inputs."""
 
+import calendar
 import importlib.util
+import json
 import math
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -69,9 +72,9 @@ def records(folder):
     return folder / "doc" / "records"
 
 
-def generate(folder, out, capsys):
+def generate(folder, out, capsys, *options):
     code = datasheet.main(["--root", str(folder), "--runs", str(folder / "runs"), "--doc", str(folder / "doc"),
-                           "--out", str(out)])
+                           "--out", str(out), *options])
     captured = capsys.readouterr()
     print(captured.out, end="")
     if code:
@@ -79,8 +82,8 @@ def generate(folder, out, capsys):
     return code, captured.err
 
 
-def replace_value(folder, row, where, value):
-    values = folder / "runs" / "bit180" / "spec" / "values.csv"
+def replace_value(folder, row, where, value, values=None):
+    values = values or folder / "runs" / "bit180" / "spec" / "values.csv"
     lines = values.read_text().splitlines()
     prefix = f"{row},{where},"
     found = [index for index, line in enumerate(lines) if line.startswith(prefix)]
@@ -494,3 +497,423 @@ def test_verdicts_and_header_name_every_run(tmp_path, capsys):
                     "signoff/gate_driver.toml": "SIGNOFF OPEN"}
     assert ("from the last `signoff run` of signoff/bit180.toml, signoff/lattice_core.toml and "
             "signoff/gate_driver.toml and from the records") in text
+
+
+# Template
+
+def template_copy(tmp_path, old, new):
+    text = datasheet.TEMPLATE.read_text()
+    assert text.count(old) == 1, f"no single '{old}' in the template"
+    path = tmp_path / "template.md"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("{{core_wiring}}", "561", "value core_wiring has no placeholder in the body"),
+    ("## Drawn blocks\n", "## Drawn blocks\n\n{{drawn_summary}}\n", "placeholder {{drawn_summary}} in the body has no value"),
+    ("on\n{{figure}} ({{value}} dB", "on\n{{figure}} ({{value}} dB, {{margin}}", "placeholder {{margin}} in fragment q_met_from"),
+    ("<!-- end regulator_drawn -->", "", "unmatched marker '<!-- fragment regulator_drawn -->'"),
+    ("{{regulator_drawn}}", "", "value regulator_drawn has no placeholder in the body"),
+])
+def test_template_and_values_must_match(tmp_path, capsys, old, new, message):
+    template = template_copy(tmp_path, old, new)
+    out = tmp_path / "datasheet.md"
+    code, error = generate(case_copy(tmp_path), out, capsys, "--template", str(template))
+    assert code == 1 and message in error
+    assert len(error.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+def test_template_paragraphs_are_joined(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    intro = paragraph(text, "bit180 is a wideband")
+    print(f"    {intro[:100]}")
+    assert "\n" not in intro and "It carries a 100 ohm differential signal" in intro
+    assert " VDD (shared digital)                      VREF\n" in text
+
+
+# Labels of the model rows
+
+def test_model_rows_are_labelled_by_what_they_measure(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    rows = table_rows(text, "Source")
+    agreement = rows["Extracted core's distance from 180 degrees of the phase difference at 2.4 GHz"]
+    rejection = rows["Transistors' rejection from VDD to the on-gates at 20 MHz (AC transfer of the whole bit)"]
+    print(f"    agreement {agreement['Source']}, rejection {rejection['Source']}")
+    assert agreement["Source"] == rejection["Source"] == "extracted core"
+    assert "Model against transistors, phase difference" not in rows and "Model's rejection" not in rows
+    model = paragraph(text, "bit180model is a lumped model")
+    assert "because the model gives exactly 180 degrees there by symmetry" in model
+    assert "given as the extracted core's distance from 180 degrees" in model
+    assert "The rejection is the transistors' AC transfer of the whole bit from VDD to the on-gates" in model
+
+
+# Commit and date of the runs
+
+def test_commit_and_tree_of_the_runs(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    commit = git(folder, "rev-parse", "HEAD")
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    intro = paragraph(out.read_text(), "The figures below come from these runs")
+    print(f"    {intro}")
+    assert f"read in the checkout at commit {commit} (clean tree)" in intro
+
+    # an uncommitted change is named
+    netlist = folder / "circuits" / "bit180.spice"
+    netlist.write_text(netlist.read_text() + "* edited\n")
+    assert generate(folder, out, capsys)[0] == 0
+    intro = paragraph(out.read_text(), "The figures below come from these runs")
+    print(f"    {intro}")
+    assert f"at commit {commit} (with uncommitted changes in 1 file)" in intro
+
+
+def test_runs_outside_a_checkout_fail(tmp_path, capsys, monkeypatch):
+    folder = tmp_path / "case"
+    shutil.copytree(CASE, folder)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and "git rev-parse HEAD failed, so the runs cannot be tied to a commit" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("bit_time, core_time", [((2026, 12, 22, 23, 59), (2026, 12, 23, 0, 1)),
+                                                 ((2026, 12, 23, 0, 1), (2026, 12, 22, 23, 59))])
+def test_run_dates_are_the_report_times(tmp_path, capsys, bit_time, core_time):
+    folder = case_copy(tmp_path)
+    for run, stamp in (("bit180", bit_time), ("lattice_core", core_time), ("gate_driver", (2027, 1, 2, 3, 4))):
+        seconds = calendar.timegm((*stamp, 30, 0, 0, 0))
+        os.utime(folder / "runs" / run / "report.json", (seconds, seconds))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    dates = {label: row["Date of the run"] for label, row in table_rows(out.read_text(), "Verdict").items()}
+    print(f"    {dates}")
+    assert dates == {"signoff/bit180.toml": "%04d-%02d-%02d %02d:%02d UTC" % bit_time,
+                     "signoff/lattice_core.toml": "%04d-%02d-%02d %02d:%02d UTC" % core_time,
+                     "signoff/gate_driver.toml": "2027-01-02 03:04 UTC"}
+    assert "modification time of its report.json" in paragraph(out.read_text(), "The figures below come from")
+
+
+@pytest.mark.parametrize("nominal, lowest", [(2.10, 2.90), (2.90, 2.10)])
+def test_inductor_paragraph_names_its_record(tmp_path, capsys, nominal, lowest):
+    folder = case_copy(tmp_path)
+    record = records(folder) / "loss_vs_q.csv"
+    text = record.read_text()
+    for old, new in (("tt,10,2.10,-12.9", f"tt,10,{nominal:.2f},-12.9"), ("tt,6,2.90,-11.0", f"tt,6,{lowest:.2f},-11.0")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    record.write_text(text)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    inductors = paragraph(out.read_text(), "You place the four inductors")
+    print(f"    Q = 10 {nominal} dB, Q = 6 {lowest} dB: {inductors}")
+    assert (f"In records/loss_vs_q.csv, at tt, the worse state's insertion loss is {nominal:.2f} dB with Q = 10 and "
+            f"{lowest:.2f} dB with Q = 6, and the worst match moves from -12.90 to -11.00 dB.") in inductors
+
+
+# Inductor matching
+
+@pytest.mark.parametrize("sigma, percent", [("0.01", "1"), ("0.02", "2")])
+def test_inductor_matching_is_the_population_tolerance(tmp_path, capsys, sigma, percent):
+    folder = case_copy(tmp_path)
+    record = records(folder) / "population.csv"
+    record.write_text(record.read_text().replace("inductance,relative_sigma,tolerance,0.01,",
+                                                 f"inductance,relative_sigma,tolerance,{sigma},"))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    text = out.read_text()
+    condition = table_rows(text)["Inductors"]["Range"]
+    print(f"    {condition}")
+    assert condition == f"11.3 nH, Q = 10, the four matched to {percent} % (one sigma), with equal leads"
+    assert "population record (records/population.csv)" in paragraph(text, "The inductor matching")
+    assert f"each inductor has a {percent} % (one sigma) tolerance" in paragraph(text, "Population (records/")
+
+
+def test_population_without_inductor_tolerance_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    drop_lines(records(folder) / "population.csv", "spread,inductance,")
+    code, error = generate(folder, tmp_path / "datasheet.md", capsys)
+    assert code == 1 and "population.csv: no row spread, inductance, relative_sigma, tolerance" in error
+
+
+# Modes
+
+def test_modes_table(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    rows = table_rows(out.read_text(), "RF path")
+    for mode, row in rows.items():
+        print(f"    {mode}: {row}")
+    assert [(row["EN"], row["STATE"], row["S1"], row["S2"], row["VREG"]) for row in rows.values()] == [
+        ("high", "low", "high", "low", "7/6 of VREF"), ("high", "high", "low", "high", "7/6 of VREF"),
+        ("low", "either", "low", "low", "0 V")]
+    assert rows["Reference"]["Figures"] == "supply current 15.37 uA at tt"
+    assert rows["Inverted"]["Figures"] == "-"
+    assert rows["Isolated and asleep"]["Figures"] == ("isolation at least 71.10 dB (ff_cold), supply current at "
+                                                      "most 0.0016 uA (ss_hot)")
+    assert rows["Isolated and asleep"]["Switches on"] == "none"
+
+
+def test_idle_deck_with_state_high_gives_the_inverted_mode_its_current(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    deck = folder / "runs" / "bit180" / "spec" / "idle" / "tt" / "run.sp"
+    deck.write_text(deck.read_text().replace("VSTATE state_src 0 dc 0", "VSTATE state_src 0 dc {vdd}"))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    text = out.read_text()
+    rows = table_rows(text, "RF path")
+    print(f"    reference {rows['Reference']['Figures']}, inverted {rows['Inverted']['Figures']}")
+    assert rows["Reference"]["Figures"] == "-"
+    assert rows["Inverted"]["Figures"] == "supply current 15.37 uA at tt"
+    assert "whose deck holds STATE high, so the reference mode has no supply figure" in paragraph(text, "The figures come")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("VEN en_src 0 dc {vdd}", "VEN en_src 0 dc 0", "EN is low"),
+    ("VSTATE state_src 0 dc 0", "VSTATE state_src 0 dc 0.9", "neither 0 nor {vdd}"),
+    ("VSTATE state_src 0 dc 0", "* no state source", "no source vstate"),
+    ("", None, "idle/tt/run.sp: not found"),
+])
+def test_idle_deck_that_places_no_mode_fails(tmp_path, capsys, old, new, message):
+    folder = case_copy(tmp_path)
+    deck = folder / "runs" / "bit180" / "spec" / "idle" / "tt" / "run.sp"
+    if new is None:
+        deck.unlink()
+    else:
+        deck.write_text(deck.read_text().replace(old, new))
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and message in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("first, second", [(72.5, 71.4), (71.4, 72.5)])
+def test_isolated_mode_quotes_the_least_isolation_and_greatest_sleep_current(tmp_path, capsys, first, second):
+    folder = case_copy(tmp_path)
+    replace_value(folder, "isolation", "tt", first)
+    replace_value(folder, "isolation", "ss_hot", second)
+    replace_value(folder, "isolation", "ff_cold", 75.0)
+    replace_value(folder, "sleep_current", "tt", first / 1e4)
+    replace_value(folder, "sleep_current", "ss_hot", second / 1e4)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    figures = table_rows(out.read_text(), "RF path")["Isolated and asleep"]["Figures"]
+    least, least_place = min((first, "tt"), (second, "ss_hot"))
+    greatest, greatest_place = max((first, "tt"), (second, "ss_hot"))
+    print(f"    tt {first}, ss_hot {second}: {figures}")
+    assert figures == (f"isolation at least {least:.2f} dB ({least_place}), supply current at most "
+                       f"{greatest / 1e4:.3g} uA ({greatest_place})")
+
+
+# Drawn blocks and curves
+
+def test_drawn_blocks_name_their_runs(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    rows = table_rows(text, "Wiring capacitance (fF)")
+    print(f"    {rows}")
+    assert rows == {
+        "lattice_core": {"Block": "lattice_core", "Run": "signoff/lattice_core.toml", "Area (um2)": "13,642",
+                         "Wiring capacitance (fF)": "561.12"},
+        "gate_driver": {"Block": "gate_driver", "Run": "signoff/gate_driver.toml", "Area (um2)": "77.65",
+                        "Wiring capacitance (fF)": "12.50"}}
+    assert "The signoff/lattice_core.toml run gives 13,642 um2 and 561.12 fF of wiring capacitance." in text
+    assert "The signoff/gate_driver.toml run gives 77.65 um2 and 12.50 fF of wiring capacitance." in text
+    assert "![Layout of the gate driver](gate_driver.png)" in text
+    assert "regulator.png" not in text
+
+
+@pytest.mark.parametrize("run", ["lattice_core", "gate_driver"])
+def test_missing_wiring_figure_fails(tmp_path, capsys, run):
+    folder = case_copy(tmp_path)
+    report = folder / "runs" / run / "report.json"
+    data = json.loads(report.read_text())
+    del data["figures"][f"{run}.wiring_fF"]
+    report.write_text(json.dumps(data))
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and f"report.json: no figure {run}.wiring_fF" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("picture", ["sparam", "phase_mismatch", "startup", "rejection", "isolation", "wake",
+                                     "lattice_core", "gate_driver"])
+def test_missing_picture_fails(tmp_path, capsys, picture):
+    folder = case_copy(tmp_path)
+    (folder / "doc" / f"{picture}.png").unlink()
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and f"doc/{picture}.png: picture not found" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("picture, start", [("rejection", "The rejection from VDD to the gate of an on switch"),
+                                            ("isolation", "S21 and S12 with EN low"),
+                                            ("wake", "VREG and the gate of an on switch after EN rises")])
+def test_new_curves_name_their_run(tmp_path, capsys, picture, start):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    sentence = paragraph(text, start)
+    print(f"    {sentence}")
+    assert f"]({picture}.png)\n\n{start}" in text
+    assert f"the {picture} runs of the signoff/bit180.toml run on the extracted core" in sentence
+
+
+# Schematic column
+
+def schematic_record(folder):
+    return records(folder) / "schematic.csv"
+
+
+@pytest.mark.parametrize("tt, ss_hot", [(2.0, 2.9), (2.9, 2.0)])
+def test_schematic_column_runs_from_least_to_greatest(tmp_path, capsys, tt, ss_hot):
+    folder = case_copy(tmp_path)
+    record = schematic_record(folder)
+    replace_value(folder, "insertion_loss", "tt", tt, record)
+    replace_value(folder, "insertion_loss", "ss_hot", ss_hot, record)
+    replace_value(folder, "insertion_loss", "ff_cold", 2.5, record)
+
+    # ss_cold is no corner of the case, so its value stays out
+    replace_value(folder, "insertion_loss", "ss_cold", 9.0, record)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    cell = table_rows(out.read_text(), "Schematic")["Insertion loss, worse state"]["Schematic"]
+    print(f"    tt {tt}, ss_hot {ss_hot}: {cell}")
+    assert cell == "2.00 to 2.90"
+
+
+def test_schematic_column_takes_the_rows_own_corners_settings_and_samples(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    rows = table_rows(out.read_text(), "Schematic")
+    cells = {parameter: row["Schematic"] for parameter, row in rows.items()}
+    print(f"    {cells}")
+    assert cells["Supply current at typical"] == "18.95"
+    assert cells["Regulator error at ff and 85 C, both supply ends"] == "0.123 to 0.379"
+    assert cells["Phase difference over mismatch"] == "180.00 to 180.01"
+    assert cells["Least isolation with EN low over mismatch"] == "83.91 to 93.02"
+    assert "least to the greatest value of each row in records/schematic.csv" in paragraph(
+        out.read_text(), "The Schematic column")
+
+
+def test_row_absent_from_the_schematic_record_shows_a_dash(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    drop_lines(schematic_record(folder), "toggle_droop,")
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    printed = capsys.readouterr().out
+    cell = table_rows(out.read_text(), "Schematic")["On-gate droop after a STATE edge"]["Schematic"]
+    print(f"    droop: {cell}")
+    assert cell == "-"
+    assert "holds no value of toggle_droop, shown as a dash" in printed
+    assert "A dash marks a row that the record does not hold." in paragraph(out.read_text(), "The Schematic column")
+
+
+@pytest.mark.parametrize("prefix, message", [
+    ("insertion_loss,ss_hot", "row insertion_loss has no value at ss_hot"),
+    ("phase_difference_mismatch,tt sample 3,", "row phase_difference_mismatch has no value for 1 of its 3 samples"),
+    ("supply_rejection,ff_cold iload=5e-06", "row supply_rejection has no value at ff_cold with iload 5 uA"),
+    ("#", "no comment line names the run that made the record"),
+])
+def test_incomplete_schematic_record_fails(tmp_path, capsys, prefix, message):
+    folder = case_copy(tmp_path)
+    drop_lines(schematic_record(folder), prefix)
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and "schematic.csv" in error and message in error
+    assert not out.exists()
+
+
+def test_schematic_value_that_is_not_a_number_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    replace_value(folder, "insertion_loss", "tt", "nan", schematic_record(folder))
+    code, error = generate(folder, tmp_path / "datasheet.md", capsys)
+    assert code == 1 and "row insertion_loss at tt has value 'nan', not a number" in error
+
+
+# Silicon estimate
+
+def silicon_rows(folder, changes):
+    record = records(folder) / "silicon.csv"
+    text = record.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, f"no single {old} in the silicon case"
+        text = text.replace(old, new)
+    record.write_text(text)
+
+
+@pytest.mark.parametrize("tt, ss_hot", [(2.6, 2.8), (2.8, 2.6)])
+def test_silicon_table_quotes_the_worst_of_each_column(tmp_path, capsys, tt, ss_hot):
+    folder = case_copy(tmp_path)
+    silicon_rows(folder, [("insertion_loss,tt,,2.10,2.05,", f"insertion_loss,tt,,{tt},{ss_hot},"),
+                          ("insertion_loss,ss_hot,,2.75,2.70,", f"insertion_loss,ss_hot,,{ss_hot},{tt},")])
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    row = table_rows(out.read_text(), "Silicon estimate, worst")["Insertion loss, worse state"]
+    magic = max((tt, "tt"), (ss_hot, "ss_hot"))
+    silicon = max((ss_hot, "tt"), (tt, "ss_hot"))
+    print(f"    {row}")
+    assert row["Magic's extraction, worst"] == f"{magic[0]:.2f} ({magic[1]})"
+    assert row["Silicon estimate, worst"] == f"{silicon[0]:.2f} ({silicon[1]})"
+    assert "records/silicon.csv" in paragraph(out.read_text(), "Magic extracts the metal 4 over metal 3")
+
+
+@pytest.mark.parametrize("tt, ss_hot, worst", [(178.5, 181.0, "178.50 (tt)"), (179.0, 181.5, "181.50 (ss_hot)")])
+def test_silicon_worst_of_a_range_is_nearest_its_limit(tmp_path, capsys, tt, ss_hot, worst):
+    folder = case_copy(tmp_path)
+    silicon_rows(folder, [("phase_difference,tt,,179.71,179.80,", f"phase_difference,tt,,{tt},180.0,"),
+                          ("phase_difference,ss_hot,,180.60,180.40,", f"phase_difference,ss_hot,,{ss_hot},180.0,")])
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    row = table_rows(out.read_text(), "Silicon estimate, worst")["Phase difference between states"]
+    print(f"    tt {tt}, ss_hot {ss_hot}: {row}")
+    assert row["Magic's extraction, worst"] == worst
+
+
+def test_silicon_setting_joins_the_place(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    row = table_rows(out.read_text(), "Silicon estimate, worst")["S11 and S22, both states"]
+    print(f"    {row}")
+    assert row["Magic's extraction, worst"] == "-12.03 (ss_hot, state 1)"
+    assert row["Silicon estimate, worst"] == "-12.30 (ss_hot, state 1)"
+
+
+@pytest.mark.parametrize("row, expected", [
+    ({"name": "floor", "min": 40}, [("a", 41.0), ("b", 40.5)]),
+    ({"name": "ceiling", "max": 3}, [("a", 2.5), ("b", 2.7)]),
+    ({"name": "range", "min": 176, "max": 184}, [("a", 177.0), ("b", 183.5)]),
+])
+def test_worst_item_in_both_orders(row, expected):
+    for items in (expected, expected[::-1]):
+        worst = datasheet.worst_item(row, items, lambda item: item[1])
+        print(f"    {row['name']}: {items} -> {worst}")
+        assert worst == ("b", expected[1][1])
+
+
+def test_worst_item_of_a_row_without_limit_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no limit"):
+        datasheet.worst_item({"name": "free"}, [("a", 1.0)], lambda item: item[1])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("insertion_loss,tt,,2.10,2.05,dB", "insertion_loss,tt,,2.10,2.05,dBm", "row insertion_loss is in dB, dBm"),
+    ("return_loss,tt,state 0,-12.90,-13.10,dB", "match_loss,tt,state 0,-12.90,-13.10,dB",
+     "row match_loss is in no configuration"),
+    ("insertion_loss,tt,,2.10,2.05,dB", "insertion_loss,tt,,2.10,,dB", "silicon '' is not a number"),
+])
+def test_garbled_silicon_record_fails(tmp_path, capsys, old, new, message):
+    folder = case_copy(tmp_path)
+    silicon_rows(folder, [(old, new)])
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and "silicon.csv" in error and message in error
+    assert not out.exists()
