@@ -310,6 +310,8 @@ def read_run(root, runs, name):
     try:
         data = json.loads(report.read_text())
         verdict = data["verdict"]
+        if "spec" not in data["checks"]:
+            raise DatasheetError(f"{shown(report)}: the SIGNOFF {verdict} run left out the spec check, {hint}")
         figures = data["figures"]
         statuses = {item["name"]: item["status"] for item in data["checks"]["spec"]["items"]}
 
