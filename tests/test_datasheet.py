@@ -50,6 +50,9 @@ EXPECTED = {
     "Edge to a switch gate within 10 % of its final level": ("6.45 (tt)", "6.45 to 9.93", "11.22 (ss_hot)",
                                                              "extracted layout"),
     "Area of the drawn gate driver": ("77.65", "77.65", "77.65", "layout"),
+    "Loop phase margin of the regulator alone": ("64.46 (tt, iload 0 uA)", "64.46 to 88.08",
+                                                 "89.21 (ss_hot, iload 50 uA)", "extracted layout"),
+    "Area of the drawn regulator": ("38,862", "38,862", "38,862", "layout"),
 }
 
 
@@ -146,7 +149,8 @@ def test_rows_hold_least_typical_greatest_and_source(tmp_path, capsys):
         print(f"    {parameter}: {cells['Least']} / {cells['Typical (tt)']} / {cells['Greatest']}, {cells['Source']}")
         assert (cells["Least"], cells["Typical (tt)"], cells["Greatest"], cells["Source"]) == (
             least, typical, greatest, source)
-        assert cells["Run"] in ("signoff/bit180.toml", "signoff/lattice_core.toml", "signoff/gate_driver.toml")
+        assert cells["Run"] in ("signoff/bit180.toml", "signoff/lattice_core.toml", "signoff/gate_driver.toml",
+                                "signoff/regulator.toml")
 
 
 def test_schematic_label_of_values_is_not_copied(tmp_path, capsys):
@@ -397,7 +401,7 @@ def test_missing_corner_fails(tmp_path, capsys):
     assert code == 1 and "insertion_loss" in error and "ss_hot" in error
 
 
-@pytest.mark.parametrize("run", ["bit180", "lattice_core", "gate_driver"])
+@pytest.mark.parametrize("run", ["bit180", "lattice_core", "gate_driver", "regulator"])
 def test_missing_report_fails(tmp_path, capsys, run):
     folder = case_copy(tmp_path)
     (folder / "runs" / run / "report.json").unlink()
@@ -452,15 +456,19 @@ def test_enable_quotes_each_worst_figure(tmp_path, capsys):
     assert "with at most 4.02 mV (ff_cold) of overshoot" in enable
 
 
-def test_drawn_block_without_configuration_is_left_out(tmp_path, capsys):
+@pytest.mark.parametrize("cell, title, other", [("gate_driver", "Gate driver", "Regulator"),
+                                                 ("regulator", "Regulator", "Gate driver")])
+def test_drawn_block_without_configuration_is_left_out(tmp_path, capsys, cell, title, other):
     folder = case_copy(tmp_path)
-    (folder / "signoff" / "gate_driver.toml").unlink()
+    (folder / "signoff" / f"{cell}.toml").unlink()
     out = tmp_path / "datasheet.md"
     assert generate(folder, out, capsys)[0] == 0
     text = out.read_text()
-    print("    gate driver section present:", "### Gate driver alone" in text)
-    assert "### Gate driver alone" not in text
-    assert "### Switch core alone" in text
+    print(f"    {title} sections present: {f'### {title} alone' in text}, {f'### {title}' + chr(10) in text}")
+    assert f"### {title} alone" not in text and f"### {title}\n" not in text and f"]({cell}.png)" not in text
+    assert f"### {other} alone" in text and f"### {other}\n" in text
+    assert "### Switch core alone" in text and "### Switch core\n" in text
+    assert cell not in table_rows(text, "Wiring capacitance (fF)")
 
 
 @pytest.mark.parametrize("extracted, expected", [
@@ -494,9 +502,23 @@ def test_verdicts_and_header_name_every_run(tmp_path, capsys):
     text = " ".join(out.read_text().split())
     print(f"    verdicts: {runs}")
     assert runs == {"signoff/bit180.toml": "SIGNOFF PASS", "signoff/lattice_core.toml": "SIGNOFF PASS",
-                    "signoff/gate_driver.toml": "SIGNOFF OPEN"}
-    assert ("from the last `signoff run` of signoff/bit180.toml, signoff/lattice_core.toml and "
-            "signoff/gate_driver.toml and from the records") in text
+                    "signoff/gate_driver.toml": "SIGNOFF OPEN", "signoff/regulator.toml": "SIGNOFF PASS"}
+    assert ("from the last `signoff run` of signoff/bit180.toml, signoff/lattice_core.toml, "
+            "signoff/gate_driver.toml and signoff/regulator.toml and from the records") in text
+
+
+def test_run_without_its_spec_check_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    report = folder / "runs" / "regulator" / "report.json"
+    data = json.loads(report.read_text())
+    data["verdict"] = "PARTIAL"
+    del data["checks"]["spec"]
+    report.write_text(json.dumps(data))
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and "the SIGNOFF PARTIAL run left out the spec check" in error
+    assert "signoff run signoff/regulator.toml" in error
+    assert not out.exists()
 
 
 # Template
@@ -587,7 +609,8 @@ def test_runs_outside_a_checkout_fail(tmp_path, capsys, monkeypatch):
                                                  ((2026, 12, 23, 0, 1), (2026, 12, 22, 23, 59))])
 def test_run_dates_are_the_report_times(tmp_path, capsys, bit_time, core_time):
     folder = case_copy(tmp_path)
-    for run, stamp in (("bit180", bit_time), ("lattice_core", core_time), ("gate_driver", (2027, 1, 2, 3, 4))):
+    for run, stamp in (("bit180", bit_time), ("lattice_core", core_time), ("gate_driver", (2027, 1, 2, 3, 4)),
+                       ("regulator", (2027, 1, 2, 3, 5))):
         seconds = calendar.timegm((*stamp, 30, 0, 0, 0))
         os.utime(folder / "runs" / run / "report.json", (seconds, seconds))
     out = tmp_path / "datasheet.md"
@@ -596,7 +619,8 @@ def test_run_dates_are_the_report_times(tmp_path, capsys, bit_time, core_time):
     print(f"    {dates}")
     assert dates == {"signoff/bit180.toml": "%04d-%02d-%02d %02d:%02d UTC" % bit_time,
                      "signoff/lattice_core.toml": "%04d-%02d-%02d %02d:%02d UTC" % core_time,
-                     "signoff/gate_driver.toml": "2027-01-02 03:04 UTC"}
+                     "signoff/gate_driver.toml": "2027-01-02 03:04 UTC",
+                     "signoff/regulator.toml": "2027-01-02 03:05 UTC"}
     assert "modification time of its report.json" in paragraph(out.read_text(), "The figures below come from")
 
 
@@ -723,14 +747,17 @@ def test_drawn_blocks_name_their_runs(tmp_path, capsys):
         "lattice_core": {"Block": "lattice_core", "Run": "signoff/lattice_core.toml", "Area (um2)": "13,642",
                          "Wiring capacitance (fF)": "561.12"},
         "gate_driver": {"Block": "gate_driver", "Run": "signoff/gate_driver.toml", "Area (um2)": "77.65",
-                        "Wiring capacitance (fF)": "12.50"}}
+                        "Wiring capacitance (fF)": "12.50"},
+        "regulator": {"Block": "regulator", "Run": "signoff/regulator.toml", "Area (um2)": "38,862",
+                      "Wiring capacitance (fF)": "2,510"}}
     assert "The signoff/lattice_core.toml run gives 13,642 um2 and 561.12 fF of wiring capacitance." in text
     assert "The signoff/gate_driver.toml run gives 77.65 um2 and 12.50 fF of wiring capacitance." in text
+    assert "The signoff/regulator.toml run gives 38,862 um2 and 2,510 fF of wiring capacitance." in text
     assert "![Layout of the gate driver](gate_driver.png)" in text
-    assert "regulator.png" not in text
+    assert "![Layout of the regulator](regulator.png)" in text
 
 
-@pytest.mark.parametrize("run", ["lattice_core", "gate_driver"])
+@pytest.mark.parametrize("run", ["lattice_core", "gate_driver", "regulator"])
 def test_missing_wiring_figure_fails(tmp_path, capsys, run):
     folder = case_copy(tmp_path)
     report = folder / "runs" / run / "report.json"
@@ -744,7 +771,7 @@ def test_missing_wiring_figure_fails(tmp_path, capsys, run):
 
 
 @pytest.mark.parametrize("picture", ["sparam", "phase_mismatch", "startup", "rejection", "isolation", "wake",
-                                     "lattice_core", "gate_driver"])
+                                     "lattice_core", "gate_driver", "regulator"])
 def test_missing_picture_fails(tmp_path, capsys, picture):
     folder = case_copy(tmp_path)
     (folder / "doc" / f"{picture}.png").unlink()

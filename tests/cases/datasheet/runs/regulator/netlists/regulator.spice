@@ -1,0 +1,1 @@
+* regulator, extracted by Magic
