@@ -52,6 +52,9 @@ MODEL_SOURCES = {
     "rejection_db": "{core}",
 }
 
+# bit180meas reports an isolation above this floor at the floor
+ISOLATION_FLOOR_DB = 240.0
+
 # The rejection row's loads on VREG stand for the drivers' average current,
 # at this charge for each edge of STATE (benches/rejection.sp).
 EDGE_CHARGE_C = 0.6e-12
@@ -532,11 +535,11 @@ def summarize(run, row, every):
     )
 
 
-def schematic_range(record, corners, row):
-    """Least to greatest of the schematic record over the row's own corners, settings and samples."""
+def schematic_values(record, corners, row):
+    """The schematic record's values over the row's own corners, settings and samples, none if it lacks the row."""
     values = record.values.get(row["name"])
     if not values:
-        return "-"
+        return []
     if row.get("samples"):
         chosen = [value for value in values if value.corner == TYPICAL and value.sample is not None
                   and value.sample <= int(row["samples"])]
@@ -547,9 +550,15 @@ def schematic_range(record, corners, row):
     chosen = [value for value in chosen
               if all(any(setting_matches(value, key, item) for item in items) for key, items in settings.items())]
     expected_values(record.path, corners, row, chosen)
-    least = min(value.value for value in chosen)
-    greatest = max(value.value for value in chosen)
-    return number(least) if number(least) == number(greatest) else f"{number(least)} to {number(greatest)}"
+    return chosen
+
+
+def range_text(values):
+    if not values:
+        return "-"
+    least = number(min(value.value for value in values))
+    greatest = number(max(value.value for value in values))
+    return least if least == greatest else f"{least} to {greatest}"
 
 
 def netlist_text(run):
@@ -1041,8 +1050,12 @@ def write(root, runs, records_folder, doc, template_path, out):
     main_rows = [row for row in bit.config["spec"] if row not in model_rows]
     every = bit.corners
     main = [summarize(bit, row, every) for row in main_rows]
+    floored = []
     for figure, row in zip(main, main_rows):
-        figure.schematic = schematic_range(schematic, every, row)
+        chosen = schematic_values(schematic, every, row)
+        figure.schematic = range_text(chosen)
+        if row["figure"].startswith("isolation.") and any(value.value >= ISOLATION_FLOOR_DB for value in chosen):
+            floored.append(figure.about)
     absent = [row["name"] for row in main_rows if row["name"] not in schematic.values]
     if absent:
         print(f"datasheet: {shown(schematic.path)} holds no value of {', '.join(absent)}, shown as a dash")
@@ -1101,6 +1114,8 @@ def write(root, runs, records_folder, doc, template_path, out):
         "main_table": figure_table(main, schematic=True),
         "mismatch_samples": str(spec_row(bit.config, "phase_difference_mismatch")["samples"]),
         "schematic_header": schematic.header,
+        "schematic_floor": template.fragment("schematic_floor", [
+            {"floor": f"{ISOLATION_FLOOR_DB:g}", "rows": listed(floored)}] if floored else []),
         "core_table": figure_table(alone),
         "silicon_header": silicon.header,
         "silicon_table": silicon_table(silicon, [bit.config, core.config]),

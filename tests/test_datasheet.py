@@ -944,3 +944,17 @@ def test_garbled_silicon_record_fails(tmp_path, capsys, old, new, message):
     code, error = generate(folder, out, capsys)
     assert code == 1 and "silicon.csv" in error and message in error
     assert not out.exists()
+
+
+@pytest.mark.parametrize("value, floored", [("240.0", True), ("120.0", False)])
+def test_schematic_isolation_at_the_floor_is_named(tmp_path, capsys, value, floored):
+    folder = case_copy(tmp_path)
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        replace_value(folder, "isolation", corner, value, schematic_record(folder))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    text = " ".join(out.read_text().split())
+    sentence = ("The isolation measurement stops at a floor of 240 dB, which the exact bridge of the schematic "
+                "reaches in these rows: Least isolation with EN low.")
+    print(f"    schematic isolation {value} dB, floor sentence: {sentence in text}")
+    assert (sentence in text) == floored

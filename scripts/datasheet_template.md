@@ -115,8 +115,13 @@ which is reported but gates nothing.
 
 The Schematic column gives the least to the greatest value of each row in records/schematic.csv, taken over the same
 corners, settings and samples as the extracted figures. The record holds a schematic run of every bench at the four
-corners, and its header reads: {{schematic_header}} A dash marks a row that the record does not hold. The isolation
-measurement stops at a floor of 240 dB, which the exact bridge of the schematic reaches.
+corners, and its header reads: {{schematic_header}} A dash marks a row that the record does not hold.
+{{schematic_floor}}
+
+<!-- fragment schematic_floor -->
+The isolation measurement stops at a floor of {{floor}} dB, which the exact bridge of the schematic reaches in these
+rows: {{rows}}.
+<!-- end schematic_floor -->
 
 ### Switch core alone
 
