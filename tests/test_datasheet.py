@@ -1,8 +1,12 @@
 """Datasheet generator: figures, sources and missing inputs."""
 
+import calendar
 import importlib.util
+import json
 import math
+import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -35,28 +39,45 @@ EXPECTED = {
     "Least rejection from VDD to an on-gate": ("31.20 (ss_hot, iload 5 uA)", "40.75 to 40.77",
                                                "45.41 (ff_cold, iload 0 uA)", "extracted core"),
     "On-gate droop after a STATE edge": ("1.03 (ss_hot)", "1.12", "1.21 (ff_cold)", "extracted core"),
-    "Model against transistors, phase difference": ("0.05 (ff_cold)", "0.12", "0.31 (ss_hot)",
-                                                    "model against extracted core"),
+    "Extracted core's distance from 180 degrees of the phase difference at 2.4 GHz": (
+        "0.05 (ff_cold)", "0.12", "0.31 (ss_hot)", "extracted core"),
     "Model's spur": ("-88.00 (ff_cold)", "-86.50", "-85.20 (ss_hot)", "model"),
-    "Model's rejection": ("37.20 (ss_hot)", "40.10", "41.30 (ff_cold)", "extracted core"),
+    "Transistors' rejection from VDD to the on-gates at 20 MHz (AC transfer of the whole bit)": (
+        "37.20 (ss_hot)", "40.10", "41.30 (ff_cold)", "extracted core"),
     "Model's worst spur": ("-97.06 (ff_cold)", "-89.25", "-88.24 (ss_hot)", "model"),
     "Phase difference of the core alone": ("179.71 (tt)", "179.71 to 180.01", "180.02 (ss_hot)", "extracted core"),
     "Area of the drawn switch core": ("13,642", "13,642", "13,642", "layout"),
     "Edge to a switch gate within 10 % of its final level": ("6.45 (tt)", "6.45 to 9.93", "11.22 (ss_hot)",
                                                              "extracted layout"),
     "Area of the drawn gate driver": ("77.65", "77.65", "77.65", "layout"),
+    "Loop phase margin of the regulator alone": ("64.46 (tt, iload 0 uA)", "64.46 to 88.08",
+                                                 "89.21 (ss_hot, iload 50 uA)", "extracted layout"),
+    "Area of the drawn regulator": ("38,862", "38,862", "38,862", "layout"),
 }
 
 
+def git(folder, *args):
+    return subprocess.run(["git", "-C", str(folder), "-c", "user.name=tests", "-c", "user.email=tests@localhost",
+                           *args], capture_output=True, text=True, check=True).stdout.strip()
+
+
 def case_copy(tmp_path):
+    """The case in a git checkout of its own, committed, so that the runs belong to one commit."""
     folder = tmp_path / "case"
     shutil.copytree(CASE, folder)
+    git(folder, "init", "--quiet")
+    git(folder, "add", "--all")
+    git(folder, "commit", "--quiet", "--message", "Datasheet test case")
     return folder
 
 
-def generate(folder, out, capsys):
-    code = datasheet.main(["--root", str(folder), "--runs", str(folder / "runs"),
-                           "--records", str(folder / "records"), "--out", str(out)])
+def records(folder):
+    return folder / "doc" / "records"
+
+
+def generate(folder, out, capsys, *options):
+    code = datasheet.main(["--root", str(folder), "--runs", str(folder / "runs"), "--doc", str(folder / "doc"),
+                           "--out", str(out), *options])
     captured = capsys.readouterr()
     print(captured.out, end="")
     if code:
@@ -64,8 +85,8 @@ def generate(folder, out, capsys):
     return code, captured.err
 
 
-def replace_value(folder, row, where, value):
-    values = folder / "runs" / "bit180" / "spec" / "values.csv"
+def replace_value(folder, row, where, value, values=None):
+    values = values or folder / "runs" / "bit180" / "spec" / "values.csv"
     lines = values.read_text().splitlines()
     prefix = f"{row},{where},"
     found = [index for index, line in enumerate(lines) if line.startswith(prefix)]
@@ -88,43 +109,63 @@ def paragraph(text, start):
     return found[0]
 
 
-def table_rows(text):
-    rows = {}
+def tables(text):
+    """Every table, each a list of dicts from its header to the cells of a row."""
+    found, header = [], None
     for line in text.splitlines():
-        if line.startswith("| ") and not line.startswith("| Parameter"):
-            cells = [cell.strip() for cell in line.strip("|").split("|")]
-            rows[cells[0]] = cells
+        if not line.startswith("|"):
+            header = None
+            continue
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if header is None:
+            header = cells
+            found.append([])
+        elif not line.startswith("|---"):
+            found[-1].append(dict(zip(header, cells)))
+    return found
+
+
+def table_rows(text, column=None):
+    """Rows by their first cell, from the first table that holds each, or only from tables with this column."""
+    rows = {}
+    for rows_of_table in tables(text):
+        for row in rows_of_table:
+            if column is None or column in row:
+                rows.setdefault(next(iter(row.values())), row)
     return rows
 
 
 def test_rows_hold_least_typical_greatest_and_source(tmp_path, capsys):
     out = tmp_path / "datasheet.md"
-    code, _ = generate(CASE, out, capsys)
+    code, _ = generate(case_copy(tmp_path), out, capsys)
     assert code == 0
     text = out.read_text()
     assert "generated by `make datasheet`" in text.splitlines()[2]
+    assert "scripts/datasheet_template.md" in text.splitlines()[2]
     rows = table_rows(text)
     for parameter, (least, typical, greatest, source) in EXPECTED.items():
         assert parameter in rows, f"no row for {parameter}"
         cells = rows[parameter]
-        print(f"    {parameter}: {cells[2]} / {cells[3]} / {cells[4]}, {cells[7]}")
-        assert (cells[2], cells[3], cells[4], cells[7]) == (least, typical, greatest, source)
-        assert cells[8] in ("signoff/bit180.toml", "signoff/lattice_core.toml", "signoff/gate_driver.toml")
+        print(f"    {parameter}: {cells['Least']} / {cells['Typical (tt)']} / {cells['Greatest']}, {cells['Source']}")
+        assert (cells["Least"], cells["Typical (tt)"], cells["Greatest"], cells["Source"]) == (
+            least, typical, greatest, source)
+        assert cells["Run"] in ("signoff/bit180.toml", "signoff/lattice_core.toml", "signoff/gate_driver.toml",
+                                "signoff/regulator.toml")
 
 
 def test_schematic_label_of_values_is_not_copied(tmp_path, capsys):
     out = tmp_path / "datasheet.md"
-    assert generate(CASE, out, capsys)[0] == 0
-    sources = {cells[7] for cells in table_rows(out.read_text()).values() if len(cells) == 10}
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    sources = {cells["Source"] for cells in table_rows(out.read_text()).values() if "Source" in cells}
     print(f"    sources: {sorted(sources)}")
     assert "schematic" not in sources
 
 
 def test_operating_text_of_state_and_supply(tmp_path, capsys):
     out = tmp_path / "datasheet.md"
-    assert generate(CASE, out, capsys)[0] == 0
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
     text = out.read_text()
-    rate = table_rows(text)["STATE update rate"][1]
+    rate = table_rows(text)["STATE update rate"]["Range"]
     state = paragraph(text, "The bit is specified at up to")
     supply = paragraph(text, "VDD is the shared digital supply.")
     ripple = paragraph(text, "With 100 mVpp of ripple at 20 MHz")
@@ -174,7 +215,7 @@ def test_greatest_droop(tmp_path, capsys, first, second):
 @pytest.mark.parametrize("first, second", [(-70.5, -64.2), (-64.2, -70.5)])
 def test_highest_spur_of_the_record(tmp_path, capsys, first, second):
     folder = case_copy(tmp_path)
-    record = folder / "records" / "spur_vs_ripple.csv"
+    record = records(folder) / "spur_vs_ripple.csv"
     text = record.read_text().replace("tt,300,model,-80.2", f"tt,300,model,{first}")
     record.write_text(text.replace("ss_hot,1,model,-94.0", f"ss_hot,1,model,{second}"))
     out = tmp_path / "datasheet.md"
@@ -191,7 +232,7 @@ def spur_case(tmp_path, tt_300, ss_hot_10k, tt_transistors, ss_hot_transistors):
 
     The 10 kHz row follows tt's rows, so the record's model rows are not in frequency order."""
     folder = case_copy(tmp_path)
-    record = folder / "records" / "spur_vs_ripple.csv"
+    record = records(folder) / "spur_vs_ripple.csv"
     text = record.read_text()
     for old, new in (("tt,300,model,-80.2,", f"tt,300,model,{tt_300},"),
                      ("ss_hot,1,model,-94.0,", f"ss_hot,0.01,model,{ss_hot_10k},met,\nss_hot,1,model,-94.0,"),
@@ -249,7 +290,7 @@ def test_spurs_over_the_limit_name_their_band_and_the_highest(tmp_path, capsys, 
 
 def test_rejection_is_stated_as_small_signal(tmp_path, capsys):
     out = tmp_path / "datasheet.md"
-    assert generate(CASE, out, capsys)[0] == 0
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
     supply = paragraph(out.read_text(), "VDD is the shared digital supply.")
     print(f"    supply: {supply}")
     assert "from the AC transfer of the whole bit" in supply
@@ -290,7 +331,7 @@ def test_large_ripple_quotes_its_least_value(tmp_path, capsys, low_corner, low_r
 
 def test_spur_over_the_limit_gives_the_ripple_to_keep_under(tmp_path, capsys):
     folder = case_copy(tmp_path)
-    record = folder / "records" / "spur_vs_ripple.csv"
+    record = records(folder) / "spur_vs_ripple.csv"
     text = record.read_text().replace("ss_hot,1,model,-94.0", "ss_hot,1,model,-50.0")
     record.write_text(text.replace("tt,20,model,-86.5", "tt,20,model,-52.0"))
     out = tmp_path / "datasheet.md"
@@ -360,7 +401,7 @@ def test_missing_corner_fails(tmp_path, capsys):
     assert code == 1 and "insertion_loss" in error and "ss_hot" in error
 
 
-@pytest.mark.parametrize("run", ["bit180", "lattice_core", "gate_driver"])
+@pytest.mark.parametrize("run", ["bit180", "lattice_core", "gate_driver", "regulator"])
 def test_missing_report_fails(tmp_path, capsys, run):
     folder = case_copy(tmp_path)
     (folder / "runs" / run / "report.json").unlink()
@@ -370,10 +411,10 @@ def test_missing_report_fails(tmp_path, capsys, run):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("record", datasheet.RECORDS)
+@pytest.mark.parametrize("record", datasheet.RECORDS + datasheet.TABLE_RECORDS)
 def test_missing_record_fails(tmp_path, capsys, record):
     folder = case_copy(tmp_path)
-    (folder / "records" / f"{record}.csv").unlink()
+    (records(folder) / f"{record}.csv").unlink()
     out = tmp_path / "datasheet.md"
     code, error = generate(folder, out, capsys)
     assert code == 1 and f"{record}.csv" in error
@@ -384,7 +425,7 @@ def test_missing_record_fails(tmp_path, capsys, record):
                                         ("tt,300,model,-80.2", "inf")])
 def test_record_value_that_is_not_finite_fails(tmp_path, capsys, row, value):
     folder = case_copy(tmp_path)
-    record = folder / "records" / "spur_vs_ripple.csv"
+    record = records(folder) / "spur_vs_ripple.csv"
     changed = row.rsplit(",", 1)[0] + f",{value}"
     assert record.read_text().count(row + ",") == 1
     record.write_text(record.read_text().replace(row + ",", changed + ","))
@@ -396,7 +437,7 @@ def test_record_value_that_is_not_finite_fails(tmp_path, capsys, row, value):
 
 def test_failed_record_row_fails(tmp_path, capsys):
     folder = case_copy(tmp_path)
-    record = folder / "records" / "p1db.csv"
+    record = records(folder) / "p1db.csv"
     record.write_text(record.read_text().replace("ss_hot,ss,1.62,85,12.46,met", "ss_hot,ss,1.62,85,,failed"))
     code, error = generate(folder, tmp_path / "datasheet.md", capsys)
     assert code == 1 and "ss_hot" in error
@@ -404,7 +445,7 @@ def test_failed_record_row_fails(tmp_path, capsys):
 
 def test_enable_quotes_each_worst_figure(tmp_path, capsys):
     out = tmp_path / "datasheet.md"
-    assert generate(CASE, out, capsys)[0] == 0
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
     enable = paragraph(out.read_text(), "While EN is low")
     print(f"    enable: {enable}")
     assert "the isolation from 0.5 to 4 GHz in both directions is at least 71.10 dB (ff_cold)" in enable
@@ -415,15 +456,19 @@ def test_enable_quotes_each_worst_figure(tmp_path, capsys):
     assert "with at most 4.02 mV (ff_cold) of overshoot" in enable
 
 
-def test_drawn_block_without_configuration_is_left_out(tmp_path, capsys):
+@pytest.mark.parametrize("cell, title, other", [("gate_driver", "Gate driver", "Regulator"),
+                                                 ("regulator", "Regulator", "Gate driver")])
+def test_drawn_block_without_configuration_is_left_out(tmp_path, capsys, cell, title, other):
     folder = case_copy(tmp_path)
-    (folder / "signoff" / "gate_driver.toml").unlink()
+    (folder / "signoff" / f"{cell}.toml").unlink()
     out = tmp_path / "datasheet.md"
     assert generate(folder, out, capsys)[0] == 0
     text = out.read_text()
-    print("    gate driver section present:", "### Gate driver alone" in text)
-    assert "### Gate driver alone" not in text
-    assert "### Switch core alone" in text
+    print(f"    {title} sections present: {f'### {title} alone' in text}, {f'### {title}' + chr(10) in text}")
+    assert f"### {title} alone" not in text and f"### {title}\n" not in text and f"]({cell}.png)" not in text
+    assert f"### {other} alone" in text and f"### {other}\n" in text
+    assert "### Switch core alone" in text and "### Switch core\n" in text
+    assert cell not in table_rows(text, "Wiring capacitance (fF)")
 
 
 @pytest.mark.parametrize("extracted, expected", [
@@ -453,9 +498,463 @@ def test_verdicts_and_header_name_every_run(tmp_path, capsys):
     report.write_text(report.read_text().replace('"verdict": "PASS"', '"verdict": "OPEN"'))
     out = tmp_path / "datasheet.md"
     assert generate(folder, out, capsys)[0] == 0
+    runs = {label: row["Verdict"] for label, row in table_rows(out.read_text(), "Verdict").items()}
     text = " ".join(out.read_text().split())
-    print("    checking the verdicts of bit180, lattice_core and gate_driver")
-    assert ("The runs ended SIGNOFF PASS for signoff/bit180.toml, SIGNOFF PASS for signoff/lattice_core.toml and "
-            "SIGNOFF OPEN for signoff/gate_driver.toml.") in text
-    assert ("from the last `signoff run` of signoff/bit180.toml, signoff/lattice_core.toml and "
-            "signoff/gate_driver.toml and from the records") in text
+    print(f"    verdicts: {runs}")
+    assert runs == {"signoff/bit180.toml": "SIGNOFF PASS", "signoff/lattice_core.toml": "SIGNOFF PASS",
+                    "signoff/gate_driver.toml": "SIGNOFF OPEN", "signoff/regulator.toml": "SIGNOFF PASS"}
+    assert ("from the last `signoff run` of signoff/bit180.toml, signoff/lattice_core.toml, "
+            "signoff/gate_driver.toml and signoff/regulator.toml and from the records") in text
+
+
+def test_run_without_its_spec_check_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    report = folder / "runs" / "regulator" / "report.json"
+    data = json.loads(report.read_text())
+    data["verdict"] = "PARTIAL"
+    del data["checks"]["spec"]
+    report.write_text(json.dumps(data))
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and "the SIGNOFF PARTIAL run left out the spec check" in error
+    assert "signoff run signoff/regulator.toml" in error
+    assert not out.exists()
+
+
+# Template
+
+def template_copy(tmp_path, old, new):
+    text = datasheet.TEMPLATE.read_text()
+    assert text.count(old) == 1, f"no single '{old}' in the template"
+    path = tmp_path / "template.md"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("{{core_wiring}}", "561", "value core_wiring has no placeholder in the body"),
+    ("## Drawn blocks\n", "## Drawn blocks\n\n{{drawn_summary}}\n", "placeholder {{drawn_summary}} in the body has no value"),
+    ("on\n{{figure}} ({{value}} dB", "on\n{{figure}} ({{value}} dB, {{margin}}", "placeholder {{margin}} in fragment q_met_from"),
+    ("<!-- end regulator_drawn -->", "", "unmatched marker '<!-- fragment regulator_drawn -->'"),
+    ("{{regulator_drawn}}", "", "value regulator_drawn has no placeholder in the body"),
+])
+def test_template_and_values_must_match(tmp_path, capsys, old, new, message):
+    template = template_copy(tmp_path, old, new)
+    out = tmp_path / "datasheet.md"
+    code, error = generate(case_copy(tmp_path), out, capsys, "--template", str(template))
+    assert code == 1 and message in error
+    assert len(error.strip().splitlines()) == 1
+    assert not out.exists()
+
+
+def test_template_paragraphs_are_joined(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    intro = paragraph(text, "bit180 is a wideband")
+    print(f"    {intro[:100]}")
+    assert "\n" not in intro and "It carries a 100 ohm differential signal" in intro
+    assert " VDD (shared digital)                      VREF\n" in text
+
+
+# Labels of the model rows
+
+def test_model_rows_are_labelled_by_what_they_measure(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    rows = table_rows(text, "Source")
+    agreement = rows["Extracted core's distance from 180 degrees of the phase difference at 2.4 GHz"]
+    rejection = rows["Transistors' rejection from VDD to the on-gates at 20 MHz (AC transfer of the whole bit)"]
+    print(f"    agreement {agreement['Source']}, rejection {rejection['Source']}")
+    assert agreement["Source"] == rejection["Source"] == "extracted core"
+    assert "Model against transistors, phase difference" not in rows and "Model's rejection" not in rows
+    model = paragraph(text, "bit180model is a lumped model")
+    assert "because the model gives exactly 180 degrees there by symmetry" in model
+    assert "given as the extracted core's distance from 180 degrees" in model
+    assert "The rejection is the transistors' AC transfer of the whole bit from VDD to the on-gates" in model
+
+
+# Commit and date of the runs
+
+def test_commit_and_tree_of_the_runs(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    commit = git(folder, "rev-parse", "HEAD")
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    intro = paragraph(out.read_text(), "The figures below come from these runs")
+    print(f"    {intro}")
+    assert f"read in the checkout at commit {commit} (clean tree)" in intro
+
+    # an uncommitted change is named
+    netlist = folder / "circuits" / "bit180.spice"
+    netlist.write_text(netlist.read_text() + "* edited\n")
+    assert generate(folder, out, capsys)[0] == 0
+    intro = paragraph(out.read_text(), "The figures below come from these runs")
+    print(f"    {intro}")
+    assert f"at commit {commit} (with uncommitted changes in 1 file)" in intro
+
+
+def test_runs_outside_a_checkout_fail(tmp_path, capsys, monkeypatch):
+    folder = tmp_path / "case"
+    shutil.copytree(CASE, folder)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and "git rev-parse HEAD failed, so the runs cannot be tied to a commit" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("bit_time, core_time", [((2026, 12, 22, 23, 59), (2026, 12, 23, 0, 1)),
+                                                 ((2026, 12, 23, 0, 1), (2026, 12, 22, 23, 59))])
+def test_run_dates_are_the_report_times(tmp_path, capsys, bit_time, core_time):
+    folder = case_copy(tmp_path)
+    for run, stamp in (("bit180", bit_time), ("lattice_core", core_time), ("gate_driver", (2027, 1, 2, 3, 4)),
+                       ("regulator", (2027, 1, 2, 3, 5))):
+        seconds = calendar.timegm((*stamp, 30, 0, 0, 0))
+        os.utime(folder / "runs" / run / "report.json", (seconds, seconds))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    dates = {label: row["Date of the run"] for label, row in table_rows(out.read_text(), "Verdict").items()}
+    print(f"    {dates}")
+    assert dates == {"signoff/bit180.toml": "%04d-%02d-%02d %02d:%02d UTC" % bit_time,
+                     "signoff/lattice_core.toml": "%04d-%02d-%02d %02d:%02d UTC" % core_time,
+                     "signoff/gate_driver.toml": "2027-01-02 03:04 UTC",
+                     "signoff/regulator.toml": "2027-01-02 03:05 UTC"}
+    assert "modification time of its report.json" in paragraph(out.read_text(), "The figures below come from")
+
+
+@pytest.mark.parametrize("nominal, lowest", [(2.10, 2.90), (2.90, 2.10)])
+def test_inductor_paragraph_names_its_record(tmp_path, capsys, nominal, lowest):
+    folder = case_copy(tmp_path)
+    record = records(folder) / "loss_vs_q.csv"
+    text = record.read_text()
+    for old, new in (("tt,10,2.10,-12.9", f"tt,10,{nominal:.2f},-12.9"), ("tt,6,2.90,-11.0", f"tt,6,{lowest:.2f},-11.0")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    record.write_text(text)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    inductors = paragraph(out.read_text(), "You place the four inductors")
+    print(f"    Q = 10 {nominal} dB, Q = 6 {lowest} dB: {inductors}")
+    assert (f"In records/loss_vs_q.csv, at tt, the worse state's insertion loss is {nominal:.2f} dB with Q = 10 and "
+            f"{lowest:.2f} dB with Q = 6, and the worst match moves from -12.90 to -11.00 dB.") in inductors
+
+
+# Inductor matching
+
+@pytest.mark.parametrize("sigma, percent", [("0.01", "1"), ("0.02", "2")])
+def test_inductor_matching_is_the_population_tolerance(tmp_path, capsys, sigma, percent):
+    folder = case_copy(tmp_path)
+    record = records(folder) / "population.csv"
+    record.write_text(record.read_text().replace("inductance,relative_sigma,tolerance,0.01,",
+                                                 f"inductance,relative_sigma,tolerance,{sigma},"))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    text = out.read_text()
+    condition = table_rows(text)["Inductors"]["Range"]
+    print(f"    {condition}")
+    assert condition == f"11.3 nH, Q = 10, the four matched to {percent} % (one sigma), with equal leads"
+    assert "population record (records/population.csv)" in paragraph(text, "The inductor matching")
+    assert f"each inductor has a {percent} % (one sigma) tolerance" in paragraph(text, "Population (records/")
+
+
+def test_population_without_inductor_tolerance_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    drop_lines(records(folder) / "population.csv", "spread,inductance,")
+    code, error = generate(folder, tmp_path / "datasheet.md", capsys)
+    assert code == 1 and "population.csv: no row spread, inductance, relative_sigma, tolerance" in error
+
+
+# Modes
+
+def test_modes_table(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    rows = table_rows(out.read_text(), "RF path")
+    for mode, row in rows.items():
+        print(f"    {mode}: {row}")
+    assert [(row["EN"], row["STATE"], row["S1"], row["S2"], row["VREG"]) for row in rows.values()] == [
+        ("high", "low", "high", "low", "7/6 of VREF"), ("high", "high", "low", "high", "7/6 of VREF"),
+        ("low", "either", "low", "low", "0 V")]
+    assert rows["Reference"]["Figures"] == "supply current 15.37 uA at tt"
+    assert rows["Inverted"]["Figures"] == "-"
+    assert rows["Isolated and asleep"]["Figures"] == ("isolation at least 71.10 dB (ff_cold), supply current at "
+                                                      "most 0.0016 uA (ss_hot)")
+    assert rows["Isolated and asleep"]["Switches on"] == "none"
+
+
+def test_idle_deck_with_state_high_gives_the_inverted_mode_its_current(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    deck = folder / "runs" / "bit180" / "spec" / "idle" / "tt" / "run.sp"
+    deck.write_text(deck.read_text().replace("VSTATE state_src 0 dc 0", "VSTATE state_src 0 dc {vdd}"))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    text = out.read_text()
+    rows = table_rows(text, "RF path")
+    print(f"    reference {rows['Reference']['Figures']}, inverted {rows['Inverted']['Figures']}")
+    assert rows["Reference"]["Figures"] == "-"
+    assert rows["Inverted"]["Figures"] == "supply current 15.37 uA at tt"
+    assert "whose deck holds STATE high, so the reference mode has no supply figure" in paragraph(text, "The figures come")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("VEN en_src 0 dc {vdd}", "VEN en_src 0 dc 0", "EN is low"),
+    ("VSTATE state_src 0 dc 0", "VSTATE state_src 0 dc 0.9", "neither 0 nor {vdd}"),
+    ("VSTATE state_src 0 dc 0", "* no state source", "no source vstate"),
+    ("", None, "idle/tt/run.sp: not found"),
+])
+def test_idle_deck_that_places_no_mode_fails(tmp_path, capsys, old, new, message):
+    folder = case_copy(tmp_path)
+    deck = folder / "runs" / "bit180" / "spec" / "idle" / "tt" / "run.sp"
+    if new is None:
+        deck.unlink()
+    else:
+        deck.write_text(deck.read_text().replace(old, new))
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and message in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("first, second", [(72.5, 71.4), (71.4, 72.5)])
+def test_isolated_mode_quotes_the_least_isolation_and_greatest_sleep_current(tmp_path, capsys, first, second):
+    folder = case_copy(tmp_path)
+    replace_value(folder, "isolation", "tt", first)
+    replace_value(folder, "isolation", "ss_hot", second)
+    replace_value(folder, "isolation", "ff_cold", 75.0)
+    replace_value(folder, "sleep_current", "tt", first / 1e4)
+    replace_value(folder, "sleep_current", "ss_hot", second / 1e4)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    figures = table_rows(out.read_text(), "RF path")["Isolated and asleep"]["Figures"]
+    least, least_place = min((first, "tt"), (second, "ss_hot"))
+    greatest, greatest_place = max((first, "tt"), (second, "ss_hot"))
+    print(f"    tt {first}, ss_hot {second}: {figures}")
+    assert figures == (f"isolation at least {least:.2f} dB ({least_place}), supply current at most "
+                       f"{greatest / 1e4:.3g} uA ({greatest_place})")
+
+
+# Drawn blocks and curves
+
+def test_drawn_blocks_name_their_runs(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    rows = table_rows(text, "Wiring capacitance (fF)")
+    print(f"    {rows}")
+    assert rows == {
+        "lattice_core": {"Block": "lattice_core", "Run": "signoff/lattice_core.toml", "Area (um2)": "13,642",
+                         "Wiring capacitance (fF)": "561.12"},
+        "gate_driver": {"Block": "gate_driver", "Run": "signoff/gate_driver.toml", "Area (um2)": "77.65",
+                        "Wiring capacitance (fF)": "12.50"},
+        "regulator": {"Block": "regulator", "Run": "signoff/regulator.toml", "Area (um2)": "38,862",
+                      "Wiring capacitance (fF)": "2,510"}}
+    assert "The signoff/lattice_core.toml run gives 13,642 um2 and 561.12 fF of wiring capacitance." in text
+    assert "The signoff/gate_driver.toml run gives 77.65 um2 and 12.50 fF of wiring capacitance." in text
+    assert "The signoff/regulator.toml run gives 38,862 um2 and 2,510 fF of wiring capacitance." in text
+    assert "![Layout of the gate driver](gate_driver.png)" in text
+    assert "![Layout of the regulator](regulator.png)" in text
+
+
+@pytest.mark.parametrize("run", ["lattice_core", "gate_driver", "regulator"])
+def test_missing_wiring_figure_fails(tmp_path, capsys, run):
+    folder = case_copy(tmp_path)
+    report = folder / "runs" / run / "report.json"
+    data = json.loads(report.read_text())
+    del data["figures"][f"{run}.wiring_fF"]
+    report.write_text(json.dumps(data))
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and f"report.json: no figure {run}.wiring_fF" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("picture", ["sparam", "phase_mismatch", "startup", "rejection", "isolation", "wake",
+                                     "lattice_core", "gate_driver", "regulator"])
+def test_missing_picture_fails(tmp_path, capsys, picture):
+    folder = case_copy(tmp_path)
+    (folder / "doc" / f"{picture}.png").unlink()
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and f"doc/{picture}.png: picture not found" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("picture, start", [("rejection", "The rejection from VDD to the gate of an on switch"),
+                                            ("isolation", "S21 and S12 with EN low"),
+                                            ("wake", "VREG and the gate of an on switch after EN rises")])
+def test_new_curves_name_their_run(tmp_path, capsys, picture, start):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    sentence = paragraph(text, start)
+    print(f"    {sentence}")
+    assert f"]({picture}.png)\n\n{start}" in text
+    assert f"the {picture} runs of the signoff/bit180.toml run on the extracted core" in sentence
+
+
+# Schematic column
+
+def schematic_record(folder):
+    return records(folder) / "schematic.csv"
+
+
+@pytest.mark.parametrize("tt, ss_hot", [(2.0, 2.9), (2.9, 2.0)])
+def test_schematic_column_runs_from_least_to_greatest(tmp_path, capsys, tt, ss_hot):
+    folder = case_copy(tmp_path)
+    record = schematic_record(folder)
+    replace_value(folder, "insertion_loss", "tt", tt, record)
+    replace_value(folder, "insertion_loss", "ss_hot", ss_hot, record)
+    replace_value(folder, "insertion_loss", "ff_cold", 2.5, record)
+
+    # ss_cold is no corner of the case, so its value stays out
+    replace_value(folder, "insertion_loss", "ss_cold", 9.0, record)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    cell = table_rows(out.read_text(), "Schematic")["Insertion loss, worse state"]["Schematic"]
+    print(f"    tt {tt}, ss_hot {ss_hot}: {cell}")
+    assert cell == "2.00 to 2.90"
+
+
+def test_schematic_column_takes_the_rows_own_corners_settings_and_samples(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    rows = table_rows(out.read_text(), "Schematic")
+    cells = {parameter: row["Schematic"] for parameter, row in rows.items()}
+    print(f"    {cells}")
+    assert cells["Supply current at typical"] == "18.95"
+    assert cells["Regulator error at ff and 85 C, both supply ends"] == "0.123 to 0.379"
+    assert cells["Phase difference over mismatch"] == "180.00 to 180.01"
+    assert cells["Least isolation with EN low over mismatch"] == "83.91 to 93.02"
+    assert "least to the greatest value of each row in records/schematic.csv" in paragraph(
+        out.read_text(), "The Schematic column")
+
+
+def test_row_absent_from_the_schematic_record_shows_a_dash(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    drop_lines(schematic_record(folder), "toggle_droop,")
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    printed = capsys.readouterr().out
+    cell = table_rows(out.read_text(), "Schematic")["On-gate droop after a STATE edge"]["Schematic"]
+    print(f"    droop: {cell}")
+    assert cell == "-"
+    assert "holds no value of toggle_droop, shown as a dash" in printed
+    assert "A dash marks a row that the record does not hold." in paragraph(out.read_text(), "The Schematic column")
+
+
+@pytest.mark.parametrize("prefix, message", [
+    ("insertion_loss,ss_hot", "row insertion_loss has no value at ss_hot"),
+    ("phase_difference_mismatch,tt sample 3,", "row phase_difference_mismatch has no value for 1 of its 3 samples"),
+    ("supply_rejection,ff_cold iload=5e-06", "row supply_rejection has no value at ff_cold with iload 5 uA"),
+    ("#", "no comment line names the run that made the record"),
+])
+def test_incomplete_schematic_record_fails(tmp_path, capsys, prefix, message):
+    folder = case_copy(tmp_path)
+    drop_lines(schematic_record(folder), prefix)
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and "schematic.csv" in error and message in error
+    assert not out.exists()
+
+
+def test_schematic_value_that_is_not_a_number_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    replace_value(folder, "insertion_loss", "tt", "nan", schematic_record(folder))
+    code, error = generate(folder, tmp_path / "datasheet.md", capsys)
+    assert code == 1 and "row insertion_loss at tt has value 'nan', not a number" in error
+
+
+# Silicon estimate
+
+def silicon_rows(folder, changes):
+    record = records(folder) / "silicon.csv"
+    text = record.read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, f"no single {old} in the silicon case"
+        text = text.replace(old, new)
+    record.write_text(text)
+
+
+@pytest.mark.parametrize("tt, ss_hot", [(2.6, 2.8), (2.8, 2.6)])
+def test_silicon_table_quotes_the_worst_of_each_column(tmp_path, capsys, tt, ss_hot):
+    folder = case_copy(tmp_path)
+    silicon_rows(folder, [("insertion_loss,tt,,2.10,2.05,", f"insertion_loss,tt,,{tt},{ss_hot},"),
+                          ("insertion_loss,ss_hot,,2.75,2.70,", f"insertion_loss,ss_hot,,{ss_hot},{tt},")])
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    row = table_rows(out.read_text(), "Silicon estimate, worst")["Insertion loss, worse state"]
+    magic = max((tt, "tt"), (ss_hot, "ss_hot"))
+    silicon = max((ss_hot, "tt"), (tt, "ss_hot"))
+    print(f"    {row}")
+    assert row["Magic's extraction, worst"] == f"{magic[0]:.2f} ({magic[1]})"
+    assert row["Silicon estimate, worst"] == f"{silicon[0]:.2f} ({silicon[1]})"
+    assert "records/silicon.csv" in paragraph(out.read_text(), "Magic extracts the metal 4 over metal 3")
+
+
+@pytest.mark.parametrize("tt, ss_hot, worst", [(178.5, 181.0, "178.50 (tt)"), (179.0, 181.5, "181.50 (ss_hot)")])
+def test_silicon_worst_of_a_range_is_nearest_its_limit(tmp_path, capsys, tt, ss_hot, worst):
+    folder = case_copy(tmp_path)
+    silicon_rows(folder, [("phase_difference,tt,,179.71,179.80,", f"phase_difference,tt,,{tt},180.0,"),
+                          ("phase_difference,ss_hot,,180.60,180.40,", f"phase_difference,ss_hot,,{ss_hot},180.0,")])
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    row = table_rows(out.read_text(), "Silicon estimate, worst")["Phase difference between states"]
+    print(f"    tt {tt}, ss_hot {ss_hot}: {row}")
+    assert row["Magic's extraction, worst"] == worst
+
+
+def test_silicon_setting_joins_the_place(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    row = table_rows(out.read_text(), "Silicon estimate, worst")["S11 and S22, both states"]
+    print(f"    {row}")
+    assert row["Magic's extraction, worst"] == "-12.03 (ss_hot, state 1)"
+    assert row["Silicon estimate, worst"] == "-12.30 (ss_hot, state 1)"
+
+
+@pytest.mark.parametrize("row, expected", [
+    ({"name": "floor", "min": 40}, [("a", 41.0), ("b", 40.5)]),
+    ({"name": "ceiling", "max": 3}, [("a", 2.5), ("b", 2.7)]),
+    ({"name": "range", "min": 176, "max": 184}, [("a", 177.0), ("b", 183.5)]),
+])
+def test_worst_item_in_both_orders(row, expected):
+    for items in (expected, expected[::-1]):
+        worst = datasheet.worst_item(row, items, lambda item: item[1])
+        print(f"    {row['name']}: {items} -> {worst}")
+        assert worst == ("b", expected[1][1])
+
+
+def test_worst_item_of_a_row_without_limit_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no limit"):
+        datasheet.worst_item({"name": "free"}, [("a", 1.0)], lambda item: item[1])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("insertion_loss,tt,,2.10,2.05,dB", "insertion_loss,tt,,2.10,2.05,dBm", "row insertion_loss is in dB, dBm"),
+    ("return_loss,tt,state 0,-12.90,-13.10,dB", "match_loss,tt,state 0,-12.90,-13.10,dB",
+     "row match_loss is in no configuration"),
+    ("insertion_loss,tt,,2.10,2.05,dB", "insertion_loss,tt,,2.10,,dB", "silicon '' is not a number"),
+])
+def test_garbled_silicon_record_fails(tmp_path, capsys, old, new, message):
+    folder = case_copy(tmp_path)
+    silicon_rows(folder, [(old, new)])
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    assert code == 1 and "silicon.csv" in error and message in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("value, floored", [("240.0", True), ("120.0", False)])
+def test_schematic_isolation_at_the_floor_is_named(tmp_path, capsys, value, floored):
+    folder = case_copy(tmp_path)
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        replace_value(folder, "isolation", corner, value, schematic_record(folder))
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    text = " ".join(out.read_text().split())
+    sentence = ("The isolation measurement stops at a floor of 240 dB, which the exact bridge of the schematic "
+                "reaches in these rows: Least isolation with EN low.")
+    print(f"    schematic isolation {value} dB, floor sentence: {sentence in text}")
+    assert (sentence in text) == floored
