@@ -757,6 +757,10 @@ def spur_values(record, limit):
     }
 
 
+# Margin kept under the spur limit by the allowed ripple
+RIPPLE_MARGIN_DB = 1.0
+
+
 def rounded_down(value, digits=2):
     """value cut to digits significant figures, so that a quoted ripple never lets the spur pass its limit."""
     scale = 10 ** (math.floor(math.log10(value)) - digits + 1)
@@ -767,19 +771,29 @@ def ripple_guidance(template, record, limit):
     """Where the model's spur for 100 mVpp passes the limit, and the ripple that keeps it under."""
     model = [row for row in record.rows if record.column(row, "source") == "model"]
     bound = float(limit["max"])
-    over = sorted(record.number(row, "ripple_mhz") for row in model if record.number(row, "spur_dbc") > bound)
     worst = max(model, key=lambda row: record.number(row, "spur_dbc"))
-    ripple = sorted(record.number(row, "ripple_mhz") for row in model)
+    ripple = sorted({record.number(row, "ripple_mhz") for row in model})
     values = {"frequency": frequency_text(record.number(worst, "ripple_mhz")),
               "spur": number(record.number(worst, "spur_dbc")), "corner": record.column(worst, "corner"),
               "limit": f"{bound:g}"}
+
+    # Find the samples where any corner is over the limit
+    over = sorted({record.number(row, "ripple_mhz") for row in model if record.number(row, "spur_dbc") > bound})
     if not over:
         return template.choose("ripple_within_limit", values | {
             "band_low": frequency_text(ripple[0]), "band_high": frequency_text(ripple[-1])}, "ripple_over_limit")
-    allowed = rounded_down(100 * 10 ** ((bound - record.number(worst, "spur_dbc")) / 20))
+
+    # Quote the band from the last passing sample on each side, or from the record's end
+    below = [mhz for mhz in ripple if mhz < over[0]]
+    above = [mhz for mhz in ripple if mhz > over[-1]]
+    band_low = frequency_text(below[-1]) if below else frequency_text(ripple[0])
+    band_high = frequency_text(above[0]) if above else frequency_text(ripple[-1])
+
+    # Keep about 1 dB of margin under the limit, then round down
+    allowed = rounded_down(100 * 10 ** ((bound - RIPPLE_MARGIN_DB - record.number(worst, "spur_dbc")) / 20))
     return template.choose("ripple_over_limit", values | {
-        "over_low": frequency_text(over[0]), "over_high": frequency_text(over[-1]), "allowed": f"{allowed:g}"},
-        "ripple_within_limit")
+        "over_low": band_low, "over_high": band_high, "allowed": f"{allowed:g}",
+        "margin": f"{RIPPLE_MARGIN_DB:g}"}, "ripple_within_limit")
 
 
 def population_value(record, section, name, statistic, source):

@@ -275,17 +275,19 @@ def test_spurs_over_the_limit_name_their_band_and_the_highest(tmp_path, capsys, 
     assert generate(folder, out, capsys)[0] == 0
     ripple = paragraph(out.read_text(), "With 100 mVpp of ripple at 20 MHz")
     highest, corner, frequency = max((tt_300, "tt", "300 MHz"), (ss_hot_10k, "ss_hot", "10 kHz"))
-    allowed = 100 * 10 ** ((-55 - highest) / 20)
+    allowed = 100 * 10 ** ((-56 - highest) / 20)
     print(f"    tt {tt_300} dBc at 300 MHz, ss_hot {ss_hot_10k} dBc at 10 kHz, ripple allowed {allowed:.2f} mVpp")
     print(f"    {ripple}")
     assert (f"The regulator rejects least near {frequency}, where the model's spur for 100 mVpp reaches "
-            f"{highest:.2f} dBc ({corner}). From 10 kHz to 300 MHz it is above the -55 dBc that the specification "
-            f"sets at 20 MHz, so keep supply ripple in that range below {int(allowed)} mVpp.") in ripple
+            f"{highest:.2f} dBc ({corner}). Between 10 kHz and 300 MHz, which are the nearest samples on either side "
+            "that meet the limit or the ends of the record, the spur can be above the -55 dBc that the specification "
+            f"sets at 20 MHz, so keep supply ripple in that range below {int(allowed)} mVpp, which leaves about 1 dB "
+            "of margin.") in ripple
 
-    # the quoted ripple keeps the spur within the limit
+    # the quoted ripple keeps the spur 1 dB within the limit
     quoted = float(ripple.split("below ")[-1].split(" mVpp")[0])
     print(f"    spur at {quoted:g} mVpp: {highest + 20 * math.log10(quoted / 100):.3f} dBc")
-    assert highest + 20 * math.log10(quoted / 100) <= -55
+    assert highest + 20 * math.log10(quoted / 100) <= -56
 
 
 def test_rejection_is_stated_as_small_signal(tmp_path, capsys):
@@ -339,8 +341,32 @@ def test_spur_over_the_limit_gives_the_ripple_to_keep_under(tmp_path, capsys):
     ripple = paragraph(out.read_text(), "With 100 mVpp of ripple at 20 MHz")
     print(f"    {ripple}")
     assert "The regulator rejects least near 1 MHz, where the model's spur for 100 mVpp reaches -50.00 dBc" in ripple
-    assert "From 1 MHz to 20 MHz it is above the -55 dBc" in ripple
-    assert "below 56 mVpp" in ripple
+    assert "Between 1 MHz and 300 MHz, which are the nearest samples" in ripple
+    assert "below 50 mVpp, which leaves about 1 dB of margin" in ripple
+
+
+@pytest.mark.parametrize("low_spur, high_spur", [(-50.0, -53.0), (-53.0, -50.0)])
+def test_ripple_band_runs_to_the_last_passing_samples(tmp_path, capsys, low_spur, high_spur):
+    folder = case_copy(tmp_path)
+    record = records(folder) / "spur_vs_ripple.csv"
+    text = record.read_text()
+
+    # pass at 10 kHz and 300 MHz, fail at 1 and 20 MHz
+    for old, new in (("ss_hot,1,model,-94.0,", f"ss_hot,0.01,model,-60.0,met,\nss_hot,1,model,{low_spur},"),
+                     ("tt,20,model,-86.5,", f"tt,20,model,{high_spur},")):
+        assert text.count(old) == 1, f"no single row {old} in the case"
+        text = text.replace(old, new)
+    record.write_text(text)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    ripple = paragraph(out.read_text(), "With 100 mVpp of ripple at 20 MHz")
+    highest, frequency = max((low_spur, "1 MHz"), (high_spur, "20 MHz"))
+    allowed = int(100 * 10 ** ((-56 - highest) / 20))
+    print(f"    1 MHz {low_spur} dBc, 20 MHz {high_spur} dBc, ripple allowed {allowed} mVpp")
+    print(f"    {ripple}")
+    assert f"rejects least near {frequency}, where the model's spur for 100 mVpp reaches {highest:.2f} dBc" in ripple
+    assert "Between 10 kHz and 300 MHz, which are the nearest samples on either side that meet the limit" in ripple
+    assert f"below {allowed} mVpp, which leaves about 1 dB of margin" in ripple
 
 
 @pytest.mark.parametrize("row", ["state_change", "supply_rejection", "toggle_droop", "spur_every_frequency"])

@@ -353,8 +353,9 @@ In records/spur_vs_ripple.csv, the model's spur for 100 mVpp is highest near {{f
 
 <!-- fragment ripple_over_limit -->
 The regulator rejects least near {{frequency}}, where the model's spur for 100 mVpp reaches {{spur}} dBc ({{corner}}).
-From {{over_low}} to {{over_high}} it is above the {{limit}} dBc that the specification sets at 20 MHz, so keep supply
-ripple in that range below {{allowed}} mVpp.
+Between {{over_low}} and {{over_high}}, which are the nearest samples on either side that meet the limit or the ends
+of the record, the spur can be above the {{limit}} dBc that the specification sets at 20 MHz, so keep supply ripple in
+that range below {{allowed}} mVpp, which leaves about {{margin}} dB of margin.
 <!-- end ripple_over_limit -->
 
 ### S-parameter files
