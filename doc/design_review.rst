@@ -10,8 +10,8 @@ The plan's steps past the specification (supply rejection at every frequency, th
 enable input, the drawn driver and regulator) were reviewed before that work and
 added E1 to E5. The regulator's new compensation, a route that the plan had not
 named, was reviewed by reading and by ngspice runs on the schematic at the corners
-and 48 crossings, which added D1 to D4. B9 comes from the review of the second
-landing. The landed compensation was reviewed again with the runs of a clean-clone
+and 48 crossings, which added D1 to D4. The built specification (drawn
+core, model and datasheet) was reviewed again, which added B1 to B10. The landed compensation was reviewed again with the runs of a clean-clone
 CI run and mutations of the new model, record and datasheet code, which added G1 to
 G4.
 
@@ -208,6 +208,54 @@ G4.
      - sparam at every corner, core at tt, copies of the tt decks with a small DC
        offset on a port, and sparam at tt over 30 mismatch samples, each named in
        Design failures.
+   * - B1
+     - The datasheet advised ripple below 37 mVpp between 44.7 and 501 kHz, but
+       37 mVpp gave -54.90 dBc at ss_hot, and the band was quoted from the innermost
+       failing samples. The README gave other figures.
+     - serious
+     - The allowed ripple keeps about 1 dB of margin and is rounded down, and the
+       band runs out to the nearest passing sample on each side (or the record's
+       end). The README quotes the datasheet's text. With the present regulator the
+       model's spur meets the limit at every ripple frequency, so both documents
+       say that instead.
+     - tests/test_datasheet.py, cases with spurs over the limit at both band ends
+       and inside the band, in both orders of the worst sample, which assert the
+       text and that the quoted ripple keeps the spur 1 dB inside the limit.
+   * - B2
+     - Record and datasheet code passed its tests with a factor of 2 or a sign
+       wrong, and no test called the model bench's compare().
+     - serious
+     - Known-answer tests of the spur record, compare() and the datasheet's
+       record-derived sentences.
+     - tests/test_records.py (record rows at 1 and 20 MHz against the spur of a
+       known transfer within 0.01 dB), tests/test_model.py (compare() on a
+       hand-built network) and tests/test_datasheet.py (unequal values in both
+       orders). Case G2 extends these.
+   * - B3
+     - The locked agreement row's model side is 180 degrees by symmetry, yet it
+       was labelled as model against extracted core, and the transistors' AC
+       transfer was called the model's rejection.
+     - minor
+     - The datasheet and the README label the agreement row as the extracted
+       core's distance from 180 degrees and the rejection row as the transistors'
+       transfer.
+     - tests/test_datasheet.py, test of the model rows' labels.
+   * - B4
+     - Datasheet figures traced only to a configuration, so none could be tied to
+       a run, and the inductor paragraph named no source.
+     - minor
+     - The datasheet gives the commit and date of the runs it was made from and
+       names the record behind every record-derived figure.
+     - tests/test_datasheet.py, tests of the commit and tree of the runs and of the
+       inductor paragraph's record.
+   * - B5
+     - The population's 100 % pass rests on a 1 % (one sigma) inductor tolerance
+       that the datasheet never asked of the user.
+     - minor
+     - The operating conditions and the population record's header ask for the
+       four inductors matched to 1 % (one sigma) with equal leads.
+     - tests/test_datasheet.py, which reads the tolerance from the population
+       record and fails without it.
    * - B9
      - The planted fault named divider_tap swaps the input pair's gates.
      - minor
