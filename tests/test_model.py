@@ -6,6 +6,7 @@ from dataclasses import replace
 
 import numpy as np
 import pytest
+import skrf
 
 from bit180model import bench, fit, lattice, spur
 from bit180model.errors import ModelError
@@ -391,7 +392,74 @@ def test_bench_prints_the_slope_and_worst_spur_of_known_blocks(tmp_path, monkeyp
     transistors = 20 * np.log10(np.radians(0.01) / 2)
     print(f"transistor spur {transistors:.4f} dBc for 0.01 degrees of phase modulation")
     assert figures["transistor_spur_dbc"] == pytest.approx(transistors, abs=0.01)
-    assert figures["spur_error_db"] == pytest.approx(abs(figures["spur_dbc"] - transistors), abs=0.01)
+    assert figures["spur_error_db"] == pytest.approx(abs(at_20mhz - transistors), abs=0.01)
+
+
+# model against transistors
+
+DIRECTIONS = {"S21": (1, 0), "S12": (0, 1)}
+CARRIER = int(np.argmin(np.abs(FREQUENCY - 2.4e9)))
+TOP = int(np.argmin(np.abs(FREQUENCY - 4e9)))
+
+
+def transistor_networks(model, phase_deg, loss_db):
+    """Both states of model with S21 and S12 turned and attenuated by known amounts.
+
+    phase_deg maps (state, direction) to the turn at 2.4 GHz, and loss_db maps
+    (spot, state, direction) to the extra loss at 2.4 GHz ("carrier") and 4 GHz
+    ("top"). Every other point is 30 degrees and 1 dB off, so that a figure
+    read at the wrong frequency shows.
+    """
+    networks = []
+    for state in (0, 1):
+        s = lattice.differential_s(model, FREQUENCY, state).copy()
+        for direction, (row, column) in DIRECTIONS.items():
+            turn = np.full(len(FREQUENCY), 30.0)
+            loss = np.full(len(FREQUENCY), 1.0)
+            turn[CARRIER] = phase_deg[state, direction]
+            loss[CARRIER] = loss_db["carrier", state, direction]
+            loss[TOP] = loss_db["top", state, direction]
+            s[:, row, column] *= 10 ** (-loss / 20) * np.exp(1j * np.radians(turn))
+        networks.append(skrf.Network(frequency=skrf.Frequency.from_f(FREQUENCY, unit="hz"), s=s, z0=100.0))
+    return networks
+
+
+def uniform_loss(value):
+    return {(spot, state, direction): value for spot in ("carrier", "top") for state in (0, 1)
+            for direction in DIRECTIONS}
+
+
+# S12 worst for the phase difference and S21 for the reference phase, then the other way round
+@pytest.mark.parametrize("phase_deg", [
+    {(0, "S21"): 0.30, (0, "S12"): -0.10, (1, "S21"): 0.80, (1, "S12"): 0.60},
+    {(0, "S21"): -0.10, (0, "S12"): 0.30, (1, "S21"): 0.60, (1, "S12"): 0.80},
+], ids=["s12_worst_difference", "s21_worst_difference"])
+def test_compare_gives_known_phase_errors(phase_deg):
+    transistors = transistor_networks(KNOWN, phase_deg, uniform_loss(0.02))
+    agreement, reference, loss = bench.compare(KNOWN, transistors)
+    print(f"agreement {agreement:.6f} deg (0.7 expected), reference {reference:.6f} deg (0.3 expected), "
+          f"loss {loss:.6f} dB (0.02 expected)")
+    assert agreement == pytest.approx(0.70, abs=1e-6)
+    assert reference == pytest.approx(0.30, abs=1e-6)
+    assert loss == pytest.approx(0.02, abs=1e-9)
+
+
+LOSS_KEYS = [(spot, state, direction) for spot in ("carrier", "top") for state in (0, 1) for direction in DIRECTIONS]
+
+
+# the worst loss error at each spot, state and direction in turn, more and less loss than the model
+@pytest.mark.parametrize("sign", [1, -1], ids=["more_loss", "less_loss"])
+@pytest.mark.parametrize("worst", LOSS_KEYS, ids=["-".join(map(str, key)) for key in LOSS_KEYS])
+def test_compare_gives_the_worst_loss_error(worst, sign):
+    others = iter([0.011, -0.013, 0.017, -0.019, 0.023, -0.029, 0.031])
+    loss_db = {key: sign * 0.047 if key == worst else next(others) for key in LOSS_KEYS}
+    phase_deg = {(state, direction): 0.0 for state in (0, 1) for direction in DIRECTIONS}
+    agreement, reference, loss = bench.compare(KNOWN, transistor_networks(KNOWN, phase_deg, loss_db))
+    print(f"worst {sign * 0.047:+.3f} dB at {worst}: loss error {loss:.6f} dB, agreement {agreement:.2e} deg, "
+          f"reference {reference:.2e} deg")
+    assert loss == pytest.approx(0.047, abs=1e-9)
+    assert agreement == pytest.approx(0.0, abs=1e-9)
+    assert reference == pytest.approx(0.0, abs=1e-9)
 
 
 # bad inputs
