@@ -5,8 +5,13 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/bit180.toml
-BENCHES := sparam loopgain startup idle switching function ripple toggle rejection gate_ripple p1db model
+BENCHES := sparam loopgain startup idle switching function ripple toggle rejection gate_ripple p1db model \
+    isolation disable sleep wake
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Cores that signoff sim may use, every core when empty
+JOBS ?=
+SIM_JOBS := $(if $(JOBS),-j $(JOBS))
 
 # klayout.db comes with the EDA Python, not with the venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -43,14 +48,16 @@ layout-plot: layout
 
 # Typical corner, every bench in one run, then its results table
 typical: setup layout
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out build/signoff/typical
+	@echo "typical: signoff sim of $(CONFIG) at tt without mismatch samples, benches $(BENCHES)"
+	@echo "typical: about 3 minutes with JOBS=3 on an 8-core machine, most of it the p1db sweep"
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 $(SIM_JOBS) --out build/signoff/typical
 	@echo "== results at tt"
 	@cat build/signoff/typical/spec/table.md
 
 # One bench at one corner: make sim-sparam CORNER=ss_hot
 CORNER ?= tt
 $(addprefix sim-,$(BENCHES)): sim-%: setup
-	signoff sim $(CONFIG) $* --corner $(CORNER)
+	signoff sim $(CONFIG) $* --corner $(CORNER) $(SIM_JOBS)
 
 # Tests: measurement package, inductor model, then sign-off of every configuration
 test: pytest signoff
@@ -87,6 +94,12 @@ touchstone: setup layout
 # Input P1dB at the locked corners, written to doc/records/p1db.csv and .png
 record-p1db: setup layout
 	$(VENV)/bin/python scripts/record_p1db.py
+
+# Every bench but the model at the four corners on the schematics, written to
+# doc/records/schematic.csv
+.PHONY: record-schematic
+record-schematic: setup
+	$(VENV)/bin/python scripts/record_schematic.py
 
 # Model records outside CI, written to doc/records
 RECORDS := build/records

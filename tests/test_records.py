@@ -2,6 +2,7 @@
 
 import csv
 import json
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -15,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import record_population  # noqa: E402
 import record_q  # noqa: E402
+import record_schematic  # noqa: E402
 import record_spur  # noqa: E402
 import records  # noqa: E402
 
@@ -311,3 +313,97 @@ def test_committed_record_says_generated(name, target):
     header, rows = read_csv(ROOT / "doc" / "records" / name)
     check_generated(header, target)
     assert rows
+
+
+# Schematic record
+
+SCHEMATIC_CASES = ROOT / "tests" / "cases" / "schematic_record"
+
+
+def schematic_main(tmp_path, monkeypatch, case=None, status=0):
+    """Run record_schematic.main with signoff replaced by a copy of a values.csv case."""
+    runs = tmp_path / "runs"
+    record = tmp_path / "schematic.csv"
+
+    def fake_simulate():
+        if case is not None:
+            (runs / "spec").mkdir(parents=True)
+            (runs / "spec" / "values.csv").write_text(case.read_text())
+        return status
+
+    monkeypatch.setattr(record_schematic, "RUNS", runs)
+    monkeypatch.setattr(record_schematic, "RECORD", record)
+    monkeypatch.setattr(record_schematic, "simulate", fake_simulate)
+    monkeypatch.setattr(record_schematic, "commit_text", lambda: "0123456789abcdef0123456789abcdef01234567")
+    return record_schematic.main(), record
+
+
+def test_schematic_record_holds_the_rows_of_the_run(tmp_path, monkeypatch):
+    case = SCHEMATIC_CASES / "values.csv"
+    code, record = schematic_main(tmp_path, monkeypatch, case)
+    lines = record.read_text().splitlines()
+    comments = [line for line in lines if line.startswith("#")]
+    print("\n".join(comments))
+    assert code == 0
+    assert lines[:len(comments)] == comments
+    assert lines[len(comments):] == case.read_text().splitlines()
+    assert "`make record-schematic` (scripts/record_schematic.py)" in comments[0]
+    command = comments[1].removeprefix("# Command: ").split()
+    assert command[:3] == ["signoff", "sim", "signoff/bit180.toml"]
+    assert command[3:18] == ["sparam", "isolation", "ripple", "switching", "function", "disable", "idle", "sleep",
+                             "loopgain", "startup", "wake", "toggle", "rejection", "gate_ripple", "p1db"]
+    assert command[18:22] == ["--schematic", "--corner", "tt,ss_cold,ss_hot,ff_cold", "-j"]
+    assert command[22] == "3"
+    assert comments[2] == "# Commit: 0123456789abcdef0123456789abcdef01234567"
+    assert re.fullmatch(r"# Date: \d{4}-\d\d-\d\d \d\d:\d\d UTC", comments[3])
+
+
+def test_schematic_record_of_a_failed_run_is_not_written(tmp_path, monkeypatch, capsys):
+    code, record = schematic_main(tmp_path, monkeypatch, SCHEMATIC_CASES / "values.csv", status=1)
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert not record.exists()
+    assert "signoff sim exited with 1" in error
+
+
+def test_schematic_record_without_a_bench_fails(tmp_path, monkeypatch, capsys):
+    code, record = schematic_main(tmp_path, monkeypatch, SCHEMATIC_CASES / "missing_bench.csv")
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert not record.exists()
+    assert "no row of bench sleep" in error
+
+
+def test_schematic_record_keeps_the_old_record_on_failure(tmp_path, monkeypatch):
+    old = "# an older record\nrow,where,value,unit,netlist\n"
+    (tmp_path / "schematic.csv").write_text(old)
+    code, record = schematic_main(tmp_path, monkeypatch, SCHEMATIC_CASES / "not_finite.csv")
+    assert code == 1
+    assert record.read_text() == old
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf", "", "n/a"])
+def test_schematic_record_with_a_value_that_is_not_finite_fails(tmp_path, value):
+    good = (SCHEMATIC_CASES / "values.csv").read_text()
+    case = tmp_path / "values.csv"
+    case.write_text(good.replace("toggle_droop,ff_cold,0.9296,", f"toggle_droop,ff_cold,{value},"))
+    with pytest.raises(record_schematic.RecordError) as error:
+        record_schematic.read_values(case, record_schematic.BENCHES, record_schematic.row_benches())
+    print(error.value)
+    assert ":15: row toggle_droop at ff_cold" in str(error.value)
+
+
+def test_schematic_record_of_the_committed_nan_case_fails():
+    with pytest.raises(record_schematic.RecordError, match="not a finite number"):
+        record_schematic.read_values(SCHEMATIC_CASES / "not_finite.csv", record_schematic.BENCHES,
+                                     record_schematic.row_benches())
+
+
+def test_schematic_record_of_an_extracted_row_fails(tmp_path):
+    good = (SCHEMATIC_CASES / "values.csv").read_text()
+    case = tmp_path / "values.csv"
+    case.write_text(good.replace("wake_time,ss_hot,6.2003,us,schematic", "wake_time,ss_hot,6.2003,us,configured"))
+    with pytest.raises(record_schematic.RecordError, match="configured netlist"):
+        record_schematic.read_values(case, record_schematic.BENCHES, record_schematic.row_benches())
