@@ -65,11 +65,6 @@ def limit(rows, name, side):
     return float(rows[name][side])
 
 
-def folder_value(value):
-    """A sweep value as signoff writes it in a run folder's name."""
-    return str(value)
-
-
 # Runs
 
 def run_folder(bench, where):
@@ -251,7 +246,7 @@ def plot_rejection(rows, blocks):
     for corner in CORNERS:
         color = None
         for style, load in zip(styles, loads):
-            folder = run_folder("rejection", f"{corner}_iload_{folder_value(load)}")
+            folder = run_folder("rejection", f"{corner}_iload_{load}")
             tables = [read_wrdata(folder / name, "frequency", phasors=("h",)) for name in rejection.STATE_FILES]
             if not sparams.same_sweep(tables[0]["frequency"], tables[1]["frequency"]):
                 raise MeasurementError(f"{shown(folder)}: the two states have different frequencies")
