@@ -23,8 +23,8 @@ LOG = ROOT / "build" / "records" / "schematic.log"
 RECORD = ROOT / "doc" / "records" / "schematic.csv"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
-# Estimate, from a run on an 8-core machine
-MINUTES = "8 minutes"
+# Measured at three jobs on an 8-core machine shared with other runs
+MINUTES = "5 minutes"
 
 
 class RecordError(Exception):
@@ -40,9 +40,9 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def command(runs=RUNS):
+def command():
     return ["signoff", "sim", CONFIG, *BENCHES, "--schematic", "--corner", ",".join(CORNERS),
-            "-j", str(JOBS), "--out", os.path.relpath(runs, ROOT)]
+            "-j", str(JOBS), "--out", os.path.relpath(RUNS, ROOT)]
 
 
 # Configuration
@@ -61,25 +61,25 @@ def row_benches(config=ROOT / CONFIG):
 
 # Run
 
-def simulate(runs=RUNS, log=LOG):
+def simulate():
     """Run the schematic benches at the four corners and return signoff's exit status."""
-    shutil.rmtree(runs, ignore_errors=True)
-    runs.parent.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(RUNS, ignore_errors=True)
+    RUNS.parent.mkdir(parents=True, exist_ok=True)
 
     # Put this interpreter first, so the post scripts find numpy and scikit-rf
     environment = dict(os.environ)
     environment["PATH"] = f"{Path(sys.executable).parent}{os.pathsep}{environment['PATH']}"
 
-    arguments = command(runs)
+    arguments = command()
     progress(f"starting {' '.join(arguments)}")
     progress(f"{len(BENCHES)} benches at {len(CORNERS)} corners with mismatch samples, "
-             f"{JOBS} at a time, about {MINUTES}; signoff's output goes to {shown(log)}")
+             f"{JOBS} at a time, about {MINUTES}; signoff's output goes to {shown(LOG)}")
     try:
         process = subprocess.Popen(arguments, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise RecordError("signoff is not on PATH") from None
-    with log.open("w") as stream:
+    with LOG.open("w") as stream:
         for line in process.stdout:
             stream.write(line)
             print(f"  {line}", end="", flush=True)
