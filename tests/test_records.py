@@ -343,7 +343,7 @@ def schematic_main(tmp_path, monkeypatch, case=None, status=0, newline="\n"):
 def test_schematic_record_holds_the_rows_of_the_run(tmp_path, monkeypatch, newline):
     case = SCHEMATIC_CASES / "values.csv"
     code, record = schematic_main(tmp_path, monkeypatch, case, newline=newline)
-    assert "\r" not in record.read_text(newline="")
+    assert b"\r" not in record.read_bytes()
     lines = record.read_text().splitlines()
     comments = [line for line in lines if line.startswith("#")]
     print("\n".join(comments))
