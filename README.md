@@ -44,10 +44,9 @@ gates at least 33 dB down at the four corners in AC, and 100 mVpp of it at least
 Every row of the specification is judged by `signoff run signoff/bit180.toml` with the
 switch core, the gate driver and the regulator extracted from their layouts
 (capacitance only), and the wiring estimates between the blocks. The extracted columns below come from that run, made by `.ci/run`
-in a clean clone. The schematic column comes from `signoff sim signoff/bit180.toml
-sparam isolation ripple switching function disable idle sleep loopgain startup wake
-toggle rejection gate_ripple p1db --schematic --corner tt,ss_cold,ss_hot,ff_cold`,
-where the core is its schematic without wiring estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+in a clean clone. The schematic column comes from doc/records/schematic.csv, which `make
+record-schematic` writes from one `signoff sim --schematic` run of every bench but the
+model at the four corners, where every block is its schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C) and ff_cold (1.98 V, -40 C), with vref moved by 2.5 % towards the side that
 hurts.
 
@@ -125,10 +124,24 @@ netlist.
 
 ![S-parameters over the corners](doc/sparam.png)
 
+![Rejection from VDD to an on-gate over the corners](doc/rejection.png)
+
+![Isolation with EN low over the corners](doc/isolation.png)
+
 ![Regulator start-up over the corners](doc/startup.png)
 
-The plots are made by `doc/plots.py` from the last `signoff run` of
-signoff/bit180.toml, with the extracted core.
+![Wake after EN rises over the corners](doc/wake.png)
+
+The plots are made by `doc/plots.py` from the sparam, rejection, isolation, startup and
+wake benches of the last `signoff run signoff/bit180.toml`, with every block
+extracted. The rejection is the transistors' AC transfer from VDD to the gate of an
+on switch inside the core, the worse state at each frequency, with no load and with
+5 uA on VREG.
+
+![Spur against ripple frequency](doc/records/spur_vs_ripple.png)
+
+The spur against ripple frequency is the model's (`make record-spur`), with the
+transistors' spur at 20 MHz marked, and it is described under Records.
 
 Each block's shortest bench was also run at the crossings that the specification's
 ranges allow (slow and cold, fast and hot at low supply, and slow or fast transistors
@@ -150,6 +163,16 @@ and low passives at 85 C, and a least rejection of 24.8 dB with 5 uA of load at 
 | VREF | input | 1.2 V reference, high impedance (gate of the OTA) |
 | VDD | supply | shared digital supply, 1.62 to 1.98 V |
 | VSS | ground | substrate and RF ground |
+
+EN and STATE set one of three modes. S1 drives the inductor switches of the series
+arms and the capacitor switches of the cross arms, and S2 the other four. A driver
+output that is high sits at VREG.
+
+| Mode | EN | STATE | S1 | S2 | Switches on | VREG | RF path |
+|---|---|---|---|---|---|---|---|
+| Reference | 1 | 0 | VREG | 0 | series arms' L switches, cross arms' C switches | 7/6 of VREF | reference state |
+| Inverted | 1 | 1 | 0 | VREG | series arms' C switches, cross arms' L switches | 7/6 of VREF | S21 inverted |
+| Isolated and asleep | 0 | either | 0 | 0 | none | 0 V | isolated, both ports reflect |
 
 ## Design
 
@@ -419,7 +442,9 @@ limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNO
 OPEN means that everything that failed is on the pending list.
 
 Run every bench at the typical corner in one `signoff sim` and print its results
-table (about three minutes, most of it the p1db sweep and the model bench):
+table. The target first prints the benches it starts and how long they take, about
+3 minutes with `JOBS=3` on an 8-core machine, most of it the p1db sweep (`make
+typical JOBS=3` took 2 min 48 s here with the environment and layout built):
 
 ```
 make typical
