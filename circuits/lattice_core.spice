@@ -25,6 +25,12 @@
 * constant near 2.5 ns.
 .param lrg=31.3 lrb=79.8
 
+* port bias, in every arm
+* Each arm biases the RFIN port and the RFOUT port that it touches through two
+* lrb units in series (150 kohm), so every port still sees 75 kohm through its
+* two arms. Two units rather than one long resistor fit the arm's edge and put
+* only one unit's end capacitance on the port.
+
 * arm 1, series RFIN_P to RFOUT_P
 XML1 RFIN_P GL1 IND1 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
 XMC1 RFIN_P GC1 B1 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
@@ -32,6 +38,10 @@ XC1 B1 RFOUT_P sky130_fd_pr__cap_mim_m3_1 w={wmim} l={lmim}
 XRGL1 GL1 S1 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRGC1 GC1 S2 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRB1 B1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBI1A RFIN_P BI1 VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBI1B BI1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBO1A RFOUT_P BO1 VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBO1B BO1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
 
 * arm 2, series RFIN_N to RFOUT_N
 XML2 RFIN_N GL2 IND2 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
@@ -40,6 +50,10 @@ XC2 B2 RFOUT_N sky130_fd_pr__cap_mim_m3_1 w={wmim} l={lmim}
 XRGL2 GL2 S1 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRGC2 GC2 S2 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRB2 B2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBI2A RFIN_N BI2 VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBI2B BI2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBO2A RFOUT_N BO2 VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBO2B BO2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
 
 * arm 3, cross RFIN_P to RFOUT_N
 XML3 RFIN_P GL3 IND3 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
@@ -48,6 +62,10 @@ XC3 B3 RFOUT_N sky130_fd_pr__cap_mim_m3_1 w={wmim} l={lmim}
 XRGL3 GL3 S2 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRGC3 GC3 S1 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRB3 B3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBI3A RFIN_P BI3 VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBI3B BI3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBO3A RFOUT_N BO3 VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBO3B BO3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
 
 * arm 4, cross RFIN_N to RFOUT_P
 XML4 RFIN_N GL4 IND4 VSS sky130_fd_pr__nfet_01v8 w={wsw} l={lsw} nf={nfsw} ad={adsw} as={assw} pd={pdsw} ps={pssw}
@@ -56,11 +74,9 @@ XC4 B4 RFOUT_P sky130_fd_pr__cap_mim_m3_1 w={wmim} l={lmim}
 XRGL4 GL4 S2 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRGC4 GC4 S1 VSS sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRB4 B4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
-
-* port bias
-XRBIP RFIN_P VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
-XRBIN RFIN_N VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
-XRBOP RFOUT_P VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
-XRBON RFOUT_N VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBI4A RFIN_N BI4 VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBI4B BI4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBO4A RFOUT_P BO4 VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
+XRBO4B BO4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l={lrb}
 
 .ends lattice_core

@@ -26,15 +26,21 @@ STACK = (NFSW + 1) * STRIP + NFSW * LSW
 # the off M_C then shunts the inductor path.
 COLLECTORS = [round(FINGER * (2 * line + 1) / 12 / GRID) * GRID for line in range(6)]
 
-# Band along the outer edge, from the tap ring inwards
+# Band along the outer edge, from the tap ring inwards. Every arm takes its
+# M_L control from the outer track and its M_C control from the inner one, and
+# the tracks change places at each corner, so that the outer track is S1 along
+# the series arms and S2 along the cross arms.
 TAP_Y = 0.3
-S1_Y = 1.2
-S2_Y = 2.1
+OUTER_Y = 1.2
+INNER_Y = 2.1
 TRACK = 0.5
-ROW_RB = 3.4
-ROW_PORT = 5.55
-ROW_RGC = 7.7
-ROW_RGL = 9.85
+ROW_IN_VSS = 3.4
+ROW_IN = 4.4
+ROW_RB = 5.4
+ROW_OUT_VSS = 6.4
+ROW_OUT = 7.4
+ROW_RGC = 8.4
+ROW_RGL = 9.4
 BAND = 11.0
 
 # Frame of arm 1, along the bottom edge from RFIN_P to RFOUT_P
@@ -48,18 +54,23 @@ PAD_LOW = (X_DIFF - 0.28, Y_LOW - 0.7)
 PAD_HIGH = (X_DIFF - 0.85, Y_LOW - 1.4)
 RG_LOW = X_DIFF - 0.4
 RG_HIGH = X_DIFF - 1.1
-RB_B = X_DIFF - 3.6
 TAP_X = X_DIFF - 5.3
+TAP_RIGHT = X_DIFF + FINGER + 0.6
 Y_MIM = BAND + 1.2
 X_MIM = Y_MIM + LMIM + 1.6
+
+# Bias resistors: B on the left of the switch tap, the RFIN pair under the
+# drain bus, the RFOUT pair further left so that their ends clear the others
+RB_B = TAP_X - 2.7
+RB_IN = DRAIN_BUS[0] - 1.0
+RB_OUT = 13.0
 
 # Node B meets the top plate just inside its inset edge
 B_REACH = X_MIM + TOP_INSET + 0.8
 SIDE = X_MIM + Y_MIM + WMIM + LMIM + 3.8
 
-# Port bias resistors of RFIN_P and RFOUT_P, the latter in the frame of arm 4
-RB_IN = DRAIN_BUS[0] - 0.05
-RB_OUT = 3.0
+# Corner of the control tracks, where they cross on met3
+CORNER = INNER_Y + TRACK + 0.8
 
 
 class CoreDrawing(Drawing):
@@ -90,6 +101,14 @@ class CoreDrawing(Drawing):
         self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
+    def bar(self, x, low, high):
+        # Join the heads of two neighbouring resistor rows
+        self.box("met1", x + 0.03, low + 0.05, x + 2.13, high + 0.30)
+
+    def drop(self, x, y, ring=TAP_Y):
+        # Take a resistor end down to a ring on met1
+        self.box("met1", x - 0.15, ring + 0.05, x + 0.15, y + 0.3)
+
 
 def draw_arm(layout, name, mim_width, mim_length):
     cell = layout.create_cell(name)
@@ -112,9 +131,6 @@ def draw_arm(layout, name, mim_width, mim_length):
     arm.stack(DRAIN_BUS[0], Y_DRAIN - 0.8, DRAIN_BUS[1], Y_DRAIN + 0.8, "met1", "met5")
     arm.box("met5", DRAIN_BUS[0], Y_DRAIN - 0.8, DRAIN_BUS[1], DRAIN_BUS[1])
 
-    # Drop the port bias tap, in every arm so that the RFIN corner stays symmetric
-    arm.box("met1", DRAIN_BUS[0], ROW_PORT + 0.05, DRAIN_BUS[0] + 0.3, Y_DRAIN)
-
     # Run the M_L sources out to the edge as the IND pin
     arm.box("met1", first, Y_LOW - 0.6, last, Y_LOW - 0.15)
     arm.stack(IND_EXIT[0], Y_LOW - 0.6, IND_EXIT[1], Y_LOW - 0.15, "met1", "met4")
@@ -126,9 +142,11 @@ def draw_arm(layout, name, mim_width, mim_length):
     arm.stack(last - 0.8, top_bar, last, top_bar + 0.6, "met1", "met4")
     arm.box("met4", last - 0.8, top_bar, B_REACH, top_bar + 0.6)
 
-    # Tie the switch bodies to the tap ring
+    # Tap the switch bodies on both sides and tie both taps to the ring
     arm.tap(TAP_X, Y_LOW, TAP_X + 0.5, Y_HIGH + 3.0)
-    arm.box("met1", TAP_X + 0.1, TAP_Y, TAP_X + 0.4, Y_LOW + 0.5)
+    arm.tap(TAP_RIGHT, Y_LOW, TAP_RIGHT + 0.5, Y_HIGH + STACK)
+    for x in (TAP_X, TAP_RIGHT):
+        arm.box("met1", x + 0.1, TAP_Y, x + 0.4, Y_LOW + 0.5)
 
     # Draw the MIM and take its bottom plate to the RFOUT corner square on the anti-diagonal
     arm.mim(X_MIM, Y_MIM, mim_width, mim_length)
@@ -144,9 +162,14 @@ def draw_arm(layout, name, mim_width, mim_length):
     arm.box("li", PAD_LOW[0] - 0.085, ROW_RGL, PAD_LOW[0] + 0.085, PAD_LOW[1])
     arm.box("li", PAD_HIGH[0] - 0.085, ROW_RGC, PAD_HIGH[0] + 0.085, PAD_HIGH[1])
 
-    # Bring the control ends down to the rings
-    arm.box("met1", end_low - 0.45, S2_Y + TRACK + 0.3, end_low - 0.15, ROW_RGL + 0.3)
-    arm.box("met1", end_high - 1.7, S2_Y + TRACK + 0.3, end_high - 1.4, ROW_RGC + 0.3)
+    # Carry M_C's rpm out to M_L's end. The rows are 1 um apart, and a shorter
+    # middle row leaves an rpm notch narrower than the rpm spacing.
+    arm.box("rpm", RG_HIGH, ROW_RGC - 0.46, end_low + 0.2, ROW_RGC + 0.81)
+
+    # Bring the control ends down to M_L's outer track and M_C's inner track
+    for x, row, ring in ((end_low - 0.3, ROW_RGL, OUTER_Y), (end_high - 1.55, ROW_RGC, INNER_Y)):
+        arm.drop(x, row, ring)
+        arm.via1(x, ring + TRACK / 2)
 
     # Bias node B from the top plate
     rb_end = arm.resistor(RB_B, ROW_RB, LRB)
@@ -155,46 +178,56 @@ def draw_arm(layout, name, mim_width, mim_length):
     arm.box("met2", RB_B + 0.15, ROW_RB + 1.1, B_REACH, ROW_RB + 1.7)
     arm.stack(B_REACH - 0.8, ROW_RB + 1.1, B_REACH, ROW_RB + 1.7, "met2", "met4")
     arm.box("met4", B_REACH - 0.8, ROW_RB + 1.1, B_REACH, Y_MIM + TOP_INSET + 0.8)
-    arm.box("met1", rb_end - 0.45, TAP_Y, rb_end - 0.15, ROW_RB + 0.3)
-    return cell
+    arm.drop(rb_end - 0.3, ROW_RB)
 
+    # Bias RFIN from the drain bus through two units, joined at the far end
+    in_end = arm.resistor(RB_IN, ROW_IN_VSS, LRB)
+    arm.resistor(RB_IN, ROW_IN, LRB)
+    arm.bar(in_end - 2.16, ROW_IN_VSS, ROW_IN)
+    arm.box("met1", DRAIN_BUS[0], ROW_IN + 0.05, DRAIN_BUS[0] + 0.3, Y_DRAIN)
+    arm.drop(RB_IN + 1.8, ROW_IN_VSS)
 
-def draw_bias(layout, name):
-    # Drawn for arms 1 and 4, and turned by 180 degrees for arms 2 and 3
-    cell = layout.create_cell(name)
-    series = Drawing(layout, cell)
-    cross = Drawing(layout, cell, db.DTrans(db.DTrans.R180, db.DVector(SIDE, SIDE)) * db.DTrans(db.DTrans.M45))
-    end_low = RG_LOW + resistor_span(LRG)
-    end_high = RG_HIGH + resistor_span(LRG)
-
-    # Tie M_L to S1 in series arms and to S2 in cross arms, M_C the other way
-    for arm, ring_low, ring_high in ((series, S1_Y, S2_Y), (cross, S2_Y, S1_Y)):
-        for x, ring in ((end_low - 0.3, ring_low), (end_high - 1.55, ring_high)):
-            arm.box("met1", x - 0.15, ring + 0.05, x + 0.15, S2_Y + TRACK + 0.4)
-            arm.via1(x, ring + TRACK / 2)
-
-    # Bias RFIN_P from the tap of arm 1
-    rb_end = series.resistor(RB_IN, ROW_PORT, LRB)
-    series.box("met1", rb_end - 0.45, TAP_Y, rb_end - 0.15, ROW_PORT + 0.3)
-
-    # Bias RFOUT_P from the bottom plate of arm 4
-    rb_end = cross.resistor(RB_OUT, ROW_PORT, LRB)
+    # Bias RFOUT from the bottom plate through two units, joined at the near end
+    out_end = arm.resistor(RB_OUT, ROW_OUT_VSS, LRB)
+    arm.resistor(RB_OUT, ROW_OUT, LRB)
+    arm.bar(RB_OUT, ROW_OUT_VSS, ROW_OUT)
+    arm.drop(out_end - 0.3, ROW_OUT_VSS)
     plate = X_MIM + WMIM + 0.2
-    cross.box("met3", plate - 1.0, Y_MIM - 1.4, plate, Y_MIM)
-    cross.stack(plate - 1.0, Y_MIM - 1.4, plate, Y_MIM - 0.6, "met3", "met4")
-    cross.box("met4", plate - 1.0, ROW_PORT + 1.4, plate - 0.4, Y_MIM - 0.6)
-    cross.box("met4", plate - 1.0, ROW_PORT + 1.4, rb_end - 0.15, ROW_PORT + 1.9)
-    cross.box("met4", rb_end - 0.75, ROW_PORT + 0.05, rb_end - 0.15, ROW_PORT + 1.9)
-    cross.stack(rb_end - 0.75, ROW_PORT + 0.05, rb_end - 0.15, ROW_PORT + 0.65, "met1", "met4")
-    cross.box("met1", RB_OUT + 0.45, TAP_Y, RB_OUT + 0.75, ROW_PORT + 0.3)
+    arm.box("met3", plate - 1.0, Y_MIM - 1.4, plate, Y_MIM)
+    arm.stack(plate - 1.0, Y_MIM - 1.4, plate, Y_MIM - 0.6, "met3", "met4")
+    arm.box("met4", plate - 1.0, ROW_OUT + 1.1, plate - 0.4, Y_MIM - 0.6)
+    arm.box("met4", plate - 1.0, ROW_OUT + 1.1, out_end - 0.15, ROW_OUT + 1.6)
+    arm.box("met4", out_end - 0.75, ROW_OUT + 0.05, out_end - 0.15, ROW_OUT + 1.6)
+    arm.stack(out_end - 0.75, ROW_OUT + 0.05, out_end - 0.15, ROW_OUT + 0.65, "met1", "met4")
     return cell
+
+
+def draw_corner(drawing, bridged):
+    # Swap the tracks at the RFIN_P corner, one of them over the other on met3
+    turn = INNER_Y + TRACK
+    resume = CORNER - TRACK
+
+    # Outer track of the bottom edge, up the left edge inside
+    drawing.box("met2", INNER_Y, OUTER_Y, CORNER, OUTER_Y + TRACK)
+    # Inner track of the bottom edge, up the left edge outside
+    drawing.box("met2", OUTER_Y, INNER_Y, OUTER_Y + TRACK, CORNER)
+
+    if bridged == "outer":
+        drawing.stack(INNER_Y, OUTER_Y, INNER_Y + TRACK, OUTER_Y + TRACK, "met2", "met3")
+        drawing.stack(INNER_Y, resume, INNER_Y + TRACK, CORNER, "met2", "met3")
+        drawing.box("met3", INNER_Y, OUTER_Y, INNER_Y + TRACK, CORNER)
+        drawing.box("met2", OUTER_Y, INNER_Y, CORNER, turn)
+    else:
+        drawing.box("met2", INNER_Y, OUTER_Y, INNER_Y + TRACK, CORNER)
+        drawing.stack(OUTER_Y, INNER_Y, OUTER_Y + TRACK, turn, "met2", "met3")
+        drawing.stack(resume, INNER_Y, CORNER, turn, "met2", "met3")
+        drawing.box("met3", OUTER_Y, INNER_Y, CORNER, turn)
 
 
 def draw_core(layout):
     top = layout.create_cell("lattice_core")
     core = Drawing(layout, top)
     arm = draw_arm(layout, "lattice_arm", WMIM, LMIM)
-    bias = draw_bias(layout, "lattice_bias")
 
     # Mirror arm 1 about the RFIN diagonal for arm 3, turn both for arms 2 and 4
     diagonal = db.DTrans(db.DTrans.M45)
@@ -202,19 +235,28 @@ def draw_core(layout):
     arms = [db.DTrans(), turn, diagonal, turn * diagonal]
     for trans in arms:
         top.insert(db.DCellInstArray(arm.cell_index(), trans))
-    for trans in (db.DTrans(), turn):
-        top.insert(db.DCellInstArray(bias.cell_index(), trans))
 
-    # Draw the tap ring and the control rings, sides between top and bottom so that cuts never overlap
-    for offset, layer in ((TAP_Y, "tap"), (S1_Y, "met2"), (S2_Y, "met2")):
-        inner = SIDE - offset
-        for x0, y0, x1, y1 in ((offset, offset, inner, offset + TRACK), (offset, inner - TRACK, inner, inner),
-                               (offset, offset + TRACK, offset + TRACK, inner - TRACK),
-                               (inner - TRACK, offset + TRACK, inner, inner - TRACK)):
-            if layer == "tap":
-                core.tap(x0, y0, x1, y1)
-            else:
-                core.box(layer, x0, y0, x1, y1)
+    # Draw the tap ring, sides between top and bottom so that cuts never overlap
+    inner = SIDE - TAP_Y
+    core.tap(TAP_Y, TAP_Y, inner, TAP_Y + TRACK)
+    core.tap(TAP_Y, inner - TRACK, inner, inner)
+    core.tap(TAP_Y, TAP_Y + TRACK, TAP_Y + TRACK, inner - TRACK)
+    core.tap(inner - TRACK, TAP_Y + TRACK, inner, inner - TRACK)
+
+    # Run both control tracks along every edge between the corners
+    for offset in (OUTER_Y, INNER_Y):
+        far = SIDE - offset - TRACK
+        for x0, y0, x1, y1 in ((CORNER, offset, SIDE - CORNER, offset + TRACK),
+                               (CORNER, far, SIDE - CORNER, far + TRACK),
+                               (offset, CORNER, offset + TRACK, SIDE - CORNER),
+                               (far, CORNER, far + TRACK, SIDE - CORNER)):
+            core.box("met2", x0, y0, x1, y1)
+
+    # Swap the tracks at every corner, bridging S2 at the RFIN corners and S1 at
+    # the RFOUT corners, so that both lines carry two bridges
+    mirror = db.DTrans(db.DTrans.M90, db.DVector(SIDE, 0))
+    for trans, bridged in ((db.DTrans(), "inner"), (turn, "inner"), (mirror, "outer"), (turn * mirror, "outer")):
+        draw_corner(Drawing(layout, top, trans), bridged)
 
     # Label the ports
     corner_in = (DRAIN_BUS[0] + DRAIN_BUS[1]) / 2
@@ -225,8 +267,8 @@ def draw_core(layout):
         port.pin("met5pin", "RFOUT_" + name, corner_out[0], corner_out[1], 1.6)
     for number, trans in enumerate(arms, 1):
         Drawing(layout, top, trans).pin("met4pin", "IND%d" % number, (IND_EXIT[0] + IND_EXIT[1]) / 2, 0.5, 0.8)
-    core.pin("met2pin", "S1", SIDE / 2, S1_Y + TRACK / 2, 0.5)
-    core.pin("met2pin", "S2", SIDE / 2, S2_Y + TRACK / 2, 0.5)
+    core.pin("met2pin", "S1", SIDE / 2, OUTER_Y + TRACK / 2, 0.5)
+    core.pin("met2pin", "S2", SIDE / 2, INNER_Y + TRACK / 2, 0.5)
     core.pin("met1pin", "VSS", SIDE / 2, TAP_Y + TRACK / 2, 0.5)
     return top
 
