@@ -52,10 +52,12 @@ CORNER ?= tt
 $(addprefix sim-,$(BENCHES)): sim-%: setup
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-# Tests: measurement package, inductor model, then sign-off of every configuration
+# Tests: measurement package, inductor model, extracted core, then sign-off of every configuration
 test: pytest signoff
 
-pytest: setup
+# The arm capacitance test reads the core's extraction
+pytest: setup layout
+	signoff extract signoff/lattice_core.toml lattice_core
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: setup layout
