@@ -90,6 +90,11 @@ touchstone: setup layout
 record-p1db: setup layout
 	$(VENV)/bin/python scripts/record_p1db.py
 
+# Silicon estimate without Magic's MIM overlaps, written to doc/records/silicon.csv and .png
+.PHONY: record-silicon
+record-silicon: setup layout
+	$(VENV)/bin/python scripts/record_silicon.py
+
 # Model records outside CI, written to doc/records
 RECORDS := build/records
 RECORD_INPUTS := $(CONFIG) $(LAYOUTS:%=build/gds/%.gds) \
