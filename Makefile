@@ -59,10 +59,12 @@ CORNER ?= tt
 $(addprefix sim-,$(BENCHES)): sim-%: setup
 	signoff sim $(CONFIG) $* --corner $(CORNER) $(SIM_JOBS)
 
-# Tests: measurement package, inductor model, then sign-off of every configuration
+# Tests: measurement package, inductor model, extracted core, then sign-off of every configuration
 test: pytest signoff
 
-pytest: setup
+# The arm capacitance test reads the core's extraction
+pytest: setup layout
+	signoff extract signoff/lattice_core.toml lattice_core
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: setup layout
@@ -100,6 +102,11 @@ record-p1db: setup layout
 .PHONY: record-schematic
 record-schematic: setup
 	$(VENV)/bin/python scripts/record_schematic.py
+
+# Silicon estimate without Magic's MIM overlaps, written to doc/records/silicon.csv and .png
+.PHONY: record-silicon
+record-silicon: setup layout
+	$(VENV)/bin/python scripts/record_silicon.py
 
 # Model records outside CI, written to doc/records
 RECORDS := build/records
