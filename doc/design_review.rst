@@ -256,11 +256,46 @@ G4.
        four inductors matched to 1 % (one sigma) with equal leads.
      - tests/test_datasheet.py, which reads the tolerance from the population
        record and fails without it.
+   * - B6
+     - Magic extracts metal 4 over metal 3 inside each MIM's capm area (59 fF on
+       the core's MIM), which capm screens in silicon, so every extracted figure
+       carries about 3.5 % more C per arm than silicon.
+     - minor
+     - Sign-off keeps Magic's netlist. The silicon estimate runs the sparam,
+       loopgain, rejection and startup decks at the four corners with the overlaps
+       of the core's four MIMs and the regulator's 48 units removed, beside the same
+       decks on Magic's netlist.
+     - doc/records/silicon.csv (`make record-silicon`, tests/test_silicon.py), quoted
+       in the README's section on the core's layout and in the datasheet.
+   * - B7
+     - The port bias resistors sat in a half cell that lay in the bands of arms 1
+       and 2 (RFIN) and 3 and 4 (RFOUT), so series and cross arms differed.
+     - minor
+     - Each arm carries the bias of its two ports, and the control tracks change
+       places at each corner, so every arm has the same surrounding (Design
+       failures, section "Arms unequal after the port bias moved into the arm
+       cell").
+     - tests/test_arm_capacitance.py on the extraction that `make pytest` writes,
+       largest difference 0.55 %, with hand-written cases of arms 2 % apart in
+       both directions.
+   * - B8
+     - The README said that the RF ports are connected from above, though metal 5
+       is the top metal, and called the MIM overlap most of the wiring capacitance.
+     - minor
+     - The README says that the ports are labelled on metal 5, the top metal, and
+       that the overlaps are 41 % of the core's wiring capacitance.
+     - None, a correction of the text.
    * - B9
      - The planted fault named divider_tap swaps the input pair's gates.
      - minor
      - It is renamed input_pair_swap.
      - signoff/bit180.toml, fault input_pair_swap.
+   * - B10
+     - Each switch had one 0.5 um substrate tap on one side, 4.8 um from its
+       diffusion.
+     - minor
+     - Each switch has a second tap on its other side, 0.6 um from the diffusion.
+     - DRC and LVS of `signoff run signoff/lattice_core.toml`.
    * - E1
      - supply_rejection could not pass by the plan's routes. More capacitance from the
        pass gate to VDD gave 0.85, 0.78 and 2.19 dB near 200 kHz for 15, 60 and

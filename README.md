@@ -178,7 +178,7 @@ output that is high sits at VREG.
 
 | Block | File | Contents |
 |---|---|---|
-| lattice_core | circuits/lattice_core.spice, drawn by layout/lattice_core.py | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors and 75 kohm channel bias resistors |
+| lattice_core | circuits/lattice_core.spice, drawn by layout/lattice_core.py | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors, a 75 kohm channel bias resistor and two 150 kohm port bias paths |
 | inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.25 to 8 GHz (tests/test_inductor.py), a causal R-L network |
 | gate_driver | circuits/gate_driver.spice, drawn by layout/gate_driver.py | two NOR gates on VREG (S1 = NOR(STATE, ENB), S2 = NOR(S1, ENB)) and the EN inverter on VDD that makes ENB |
 | regulator | circuits/regulator.spice, drawn by layout/regulator.py | 5T OTA with an 8 uA tail and a cascoded input pair, two 1.3 uA keep-alive sources into the mirror, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), 48 MIM units of 1.2 pF (34.8 pF of output capacitor, 12 pF of compensation from VREG into the cascode source and 10.8 pF from the pass gate to VDD), and six sleep switches |
@@ -234,31 +234,49 @@ The switch core is drawn by layout/lattice_core.py, a klayout.db script that pla
 rectangles on the kit's layers. `make layout` writes build/gds/lattice_core.gds. One
 arm is drawn once and placed four times: as drawn, mirrored about the RFIN_P to
 RFIN_N diagonal, and both of these turned by 180 degrees. Magic extracts no
-inductance, so this is what keeps the RF wiring of the four arms equal. The port
-bias resistors sit in a half cell that is placed twice by the 180-degree turn, so the
-whole core is symmetric under the turn.
+inductance, so this is what keeps the RF wiring of the four arms equal. Each arm
+carries the bias of the two ports it touches, two 150 kohm paths of two 79.8 um units
+each, so each port sees 75 kohm through its two arms and all four arms are one cell
+with one surrounding. Each switch has a substrate tap on both sides.
 
 RFIN_P and RFIN_N lie at opposite corners and RFOUT_P and RFOUT_N at the other two,
 so no RF wire crosses inside the core. The RF ports are labelled on metal 5, the top
-metal, at these corners, and you connect to them on metal 5. Each IND pin leaves the core's edge on
-metal 4 at the same place in its arm's frame, and the inductor from it must return
-to the RFOUT port that the arm serves (IND1 and IND4 to RFOUT_P, IND2 and IND3 to
-RFOUT_N). S1 and S2 run as two metal 2 rings inside a p-tap ring on VSS, and every
-IND pin crosses the same rings. The switch drains and sources are collected by metal
-1 lines across the fingers, because metal laid along every finger added 12.3 fF from
+metal, at these corners, and you connect to them on metal 5. Each IND pin leaves the
+core's edge on metal 4 at the same place in its arm's frame, and the inductor from it
+must return to the RFOUT port that the arm serves (IND1 and IND4 to RFOUT_P, IND2 and
+IND3 to RFOUT_N). S1 and S2 run as two metal 2 tracks inside a p-tap ring on VSS.
+Every arm's L switch takes the outer track and its C switch the inner one, so the
+tracks change places at each corner over a metal 3 bridge (S2 at the RFIN corners,
+S1 at the RFOUT corners). The switch drains and sources are collected by metal 1
+lines across the fingers, because metal laid along every finger added 12.3 fF from
 drain to source and cost 0.56 dB of match at ss_hot (extracted core, in the core
 bench run named in doc/failures.md).
 
-| Net | Extracted capacitance to VSS |
-|---|---|
-| RFIN_P, RFIN_N | 7.0 fF |
-| RFOUT_P, RFOUT_N | 35.3 fF, of which about 31 fF are the two MIM bottom plates |
-| IND1 to IND4 | 1.9 fF |
-| MIM top plate node of each arm | 7.1 fF |
+The extraction that `signoff extract signoff/lattice_core.toml` writes gives these
+capacitances, equal in every arm. tests/test_arm_capacitance.py compares every net of
+the series arms with the same net of the cross arms and fails above 1 %. The largest
+difference is 0.55 % (gate of the L switch to VSS, 1.545 against 1.554 fF).
 
-Magic also extracts the metal 4 over metal 3 overlap of each MIM (59 fF) beside the
+| Net | Extracted capacitance |
+|---|---|
+| RFIN_P, RFIN_N | 8.1 fF to VSS, 7.8 fF to each of its arms' MIM top plates |
+| RFOUT_P, RFOUT_N | 39.2 fF to VSS, of which about 31 fF are the two MIM bottom plates |
+| S1, S2 | 34.5 fF each to VSS, 34.3 fF between them |
+| IND1 to IND4 | 2.0 fF to VSS |
+| MIM top plate node of each arm | 7.6 fF to VSS |
+
+Magic also extracts the metal 4 over metal 3 overlap of each MIM (59.2 fF) beside the
 cap_mim_m3_1 device, which adds about 3.5 % to each arm's capacitance. The four of
-them make up 236 fF, 42 % of the 561 fF of extracted wiring capacitance.
+them make up 237 fF, 41 % of the 583 fF of extracted wiring capacitance. In silicon
+the MIM's capm screens that overlap, so sign-off keeps Magic's netlist and
+doc/records/silicon.csv (`make record-silicon`) gives the silicon estimate beside it.
+That record runs the sparam, loopgain, rejection and startup decks at the four
+corners on the extracted blocks, once as Magic extracts them and once with the
+overlaps of the core's four MIMs and the regulator's 48 units removed. Without them
+the loss is 0.035 to 0.049 dB lower, the match 0.12 to 0.26 dB worse (-11.78 dB at
+ss_hot against -11.90 dB), and the start-up 0.11 to 0.20 us shorter. The phase
+difference stays within 0.0002 degrees of 180, and the phase margin and rejection
+move by less than 0.15 degree and 0.15 dB.
 
 ## Layout of the gate driver
 

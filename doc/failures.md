@@ -326,3 +326,34 @@ three 8/4 um fingers instead of four. The same runs on the drawn regulator give 
 fall at that crossing and at most 0.6 mV at every locked corner, and the start-up at
 ss_hot takes 7.6 us instead of 7.4 us. 1.5 uA also removed the fall on the schematic
 but slowed the start-up more.
+
+## Arms unequal after the port bias moved into the arm cell
+
+With the port bias resistors in the arm cell, the first extraction still showed the
+series and cross arms unequal in tests/test_arm_capacitance.py: node B to its
+control line differed by 97 % and S1 against S2 to VSS by 32 %. The control lines ran
+as two concentric rings, so a series arm's L switch reached the outer ring and a
+cross arm's the inner one. Every arm's L switch now takes the outer track and its C
+switch the inner one, and the tracks change places at each corner over a metal 3
+bridge. The largest difference between the arms is then 0.55 %.
+
+## Resistor implant notch in the arm cell
+
+The first drawing with the port bias rows 1 um apart failed the kit's KLayout rule
+rpm.2 (0.84 um spacing) once in each arm, at (65.6, 8.6) in arm 1. The gate resistor
+row of the C switch ends 0.7 um before the L switch's row above it, while the RFOUT
+bias row below runs on, so the merged resistor implant left a 0.73 um notch past the
+middle row's end. The C switch's implant now runs out to the end of the L switch's
+row, and DRC passes in both decks.
+
+## Match after the port bias moved into the arm cell
+
+Putting the port bias in every arm doubles the resistor ends on each port and adds a
+short metal 4 run from each MIM bottom plate to its bias pair. RFOUT to VSS rose from
+35.3 to 39.2 fF extracted, and the worst match moved from -12.07 to -11.90 dB at
+ss_hot (`signoff sim signoff/bit180.toml sparam --corner ss_hot`, extracted core),
+1.9 dB inside its limit. Each 150 kohm path is two 79.8 um units in series, so the
+port carries one unit's end capacitance (about 5.8 fF in the kit's model) instead of
+the 11 fF that one long resistor would put there. The same change took the isolation
+at tt from 73.6 to 110.0 dB and its least value over 30 mismatch samples from 69.4 to
+74.8 dB (isolation bench).
