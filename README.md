@@ -424,11 +424,12 @@ taken from it.
 
 ## Records
 
-Records that need more runs than CI can afford are taken from the model and kept in
-doc/records/, each a CSV and a small PNG that name the command that made them.
-`make records` makes them all again. Each figure below comes from the model that the
-target's own runs fit at each corner, except the transistor spur at 20 MHz and the
-P1dB, which come from the transistors with the extracted core in the same runs.
+Records that need more runs than CI can afford are kept in doc/records/, each a CSV
+(with a small PNG for most) that names the command that made it. `make records` makes
+the model records and the P1dB again. Each figure of the model records comes from
+the model that the target's own runs fit at each corner, except the transistor spur
+at 20 MHz, which comes from the transistors with the extracted core in the same runs.
+The P1dB, the schematic record and the silicon estimate come from the transistors.
 
 | Record | Target | Main result |
 |---|---|---|
@@ -436,6 +437,8 @@ P1dB, which come from the transistors with the extracted core in the same runs.
 | Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.59 to 181.18 deg and imbalance at most 0.071 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
 | Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 2.99 dB of loss and -12.6 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.7 dB at ss_hot). |
 | Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.45 dBm (ss_hot) to 14.01 dBm (ss_cold) |
+| Every bench but the model on the schematics at every corner | record-schematic | the Schematic column of the Results table and of the datasheet |
+| Silicon estimate, the MIM overlaps that Magic adds removed | record-silicon | see Layout of the core |
 
 The population draws every arm element on its own. Each element's spread is fitted so
 that the model's standard deviation of the phase difference and of the imbalance at
@@ -484,11 +487,13 @@ signoff needs Magic, Netgen and KLayout for DRC, LVS and extraction.
 layout picture. `make crossings` runs each block's shortest bench at the corner
 crossings and writes doc/crossings.md (about two minutes, outside CI).
 
-Three more targets run outside CI:
+More targets run outside CI:
 
 | Target | Writes | Time |
 |---|---|---|
 | `make records` | the long records in doc/records/, each a CSV and a PNG (see Records) | about 8 minutes |
+| `make record-schematic` | doc/records/schematic.csv, every bench but the model on the schematics at the four corners | about 5 minutes (three runs at a time) |
+| `make record-silicon` | doc/records/silicon.csv and .png, the silicon estimate | under a minute |
 | `make touchstone` | build/touchstone/bit180_CORNER_stateK.s2p, the differential two-port of each state at each corner, 100 ohm, for your array simulations | seconds |
 | `make datasheet` | doc/datasheet.md from the last `make test` and the records | seconds |
 
