@@ -244,7 +244,9 @@ VREG and the gate of an on switch after EN rises come from the wake runs of the 
 
 ## Records
 
-The records are made outside CI by `make records`, and each is a CSV with its plot in doc/records.
+The records are made outside CI and kept in doc/records. `make records` makes the four below, each a CSV with its
+plot, and `make record-schematic` and `make record-silicon` make the schematic record and the silicon estimate
+named above.
 
 Spur against ripple frequency (records/spur_vs_ripple.csv and .png). The model's spur at a 2.4 GHz carrier, for 100
 mVpp of ripple from {{spur_band_low}} to {{spur_band_high}}, is at most {{spur_model_highest}} dBc
