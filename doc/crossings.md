@@ -40,60 +40,60 @@ of the run (iload for loopgain), and is empty where the bench has none.
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.7815 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.0396 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.0396 | no row | none |  | not judged |
+| switching | settle_ns |  | 7.7932 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.0591 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.0591 | no row | none |  | not judged |
 | startup | settle_us |  | 7.4009 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 0.7697 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | overshoot_mv |  | 0.7695 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
 | wake | settle_us |  | 6.583 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 0.7697 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | overshoot_mv |  | 0.7695 | at most 100 mV | wake_overshoot | extracted | met |
 | wake | fall_mv |  | 0.4056 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00059063 | no row | none |  | not judged |
-| sleep | supply_ua |  | 3.157e-05 | at most 1 uA | sleep_current | extracted | met |
-| sleep | supply_avg |  | -3.157e-11 | no row | none |  | not judged |
+| wake | x_min_mv |  | -0.00059069 | no row | none |  | not judged |
+| sleep | supply_ua |  | 3.1569e-05 | at most 1 uA | sleep_current | extracted | met |
+| sleep | supply_avg |  | -3.1569e-11 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 3.8823e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0038823 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 67.689 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 67.69 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | phase_margin_deg | iload=5e-05 | 88.942 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.038957 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.19608 | at most 1 % | regulator_error | extracted | met |
 | rejection | rejection_min_db | iload=0 | 44.099 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 33.076 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 33.077 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 362.62 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.039 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 647.1 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0148 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 2.1088 | at most 3.5 dB | insertion_loss | extracted | met |
-| sparam | imbalance_db |  | 0.0007 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -12.836 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -142.6 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6703 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.7782 | no row | none |  | not judged |
-| isolation | isolation_db |  | 73.775 | at least 40 dB | isolation | extracted | met |
-| isolation | isolation_ghz |  | 3.85 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 2.1118 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -12.64 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -142.82 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.6737 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.7967 | no row | none |  | not judged |
+| isolation | isolation_db |  | 110.74 | at least 40 dB | isolation | extracted | met |
+| isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_high_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 4.6265 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.2386 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.2386 | no row | none |  | not judged |
+| switching | settle_ns |  | 4.6113 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.2618 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.2618 | no row | none |  | not judged |
 | startup | settle_us |  | 4.3749 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 2.341 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | overshoot_mv |  | 2.3405 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
 | wake | settle_us |  | 3.6018 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 2.344 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | overshoot_mv |  | 2.3434 | at most 100 mV | wake_overshoot | extracted | met |
 | wake | fall_mv |  | 0.4004 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00061998 | no row | none |  | not judged |
+| wake | x_min_mv |  | -0.00062 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.075105 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -7.5105e-08 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.0075631 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 7.5631 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 67.928 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 67.93 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | phase_margin_deg | iload=5e-05 | 87.494 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.12315 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.38772 | at most 1 % | regulator_error | extracted | met |
@@ -104,36 +104,36 @@ of the run (iload for loopgain), and is empty where the bench has none.
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0204 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 2.2225 | at most 3.5 dB | insertion_loss | extracted | met |
-| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -12.969 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.41 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.966 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.0011 | no row | none |  | not judged |
-| isolation | isolation_db |  | 73.311 | at least 40 dB | isolation | extracted | met |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 2.2254 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0.0001 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -12.806 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -137.62 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.9704 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.0175 | no row | none |  | not judged |
+| isolation | isolation_db |  | 109.32 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_low_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.0685 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.2139 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.2139 | no row | none |  | not judged |
+| switching | settle_ns |  | 5.0984 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.2374 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.2374 | no row | none |  | not judged |
 | startup | settle_us |  | 4.5448 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 2.8793 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | overshoot_mv |  | 2.8787 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
 | wake | settle_us |  | 3.7454 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 2.8872 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | overshoot_mv |  | 2.8865 | at most 100 mV | wake_overshoot | extracted | met |
 | wake | fall_mv |  | 0.406 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00063256 | no row | none |  | not judged |
+| wake | x_min_mv |  | -0.00063258 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.075105 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -7.5105e-08 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.0075631 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 7.5631 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 66.726 | at least 45 deg | regulator_phase_margin | extracted | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.428 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 66.728 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.429 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.14709 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.37386 | at most 1 % | regulator_error | extracted | met |
 | rejection | rejection_min_db | iload=0 | 43.513 | at least 20 dB | supply_rejection | extracted | met |
@@ -143,131 +143,131 @@ of the run (iload for loopgain), and is empty where the bench has none.
 | rejection | rejection_min_khz | iload=5e-06 | 815.79 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0103 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 2.3339 | at most 3.5 dB | insertion_loss | extracted | met |
-| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -12.898 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.38 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.0662 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.088 | no row | none |  | not judged |
-| isolation | isolation_db |  | 73.311 | at least 40 dB | isolation | extracted | met |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 2.3368 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0.0001 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -12.738 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -137.59 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 2.0706 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.1044 | no row | none |  | not judged |
+| isolation | isolation_db |  | 109.32 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ss_cold_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.1313 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.2276 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.2276 | no row | none |  | not judged |
+| switching | settle_ns |  | 7.1319 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.2503 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.2503 | no row | none |  | not judged |
 | startup | settle_us |  | 5.2549 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 0.622 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | overshoot_mv |  | 0.6219 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
 | wake | settle_us |  | 4.4202 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 0.622 | at most 100 mV | wake_overshoot | extracted | met |
-| wake | fall_mv |  | 0.5107 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00074313 | no row | none |  | not judged |
+| wake | overshoot_mv |  | 0.6219 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.5106 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00074298 | no row | none |  | not judged |
 | sleep | supply_ua |  | 3.1569e-05 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -3.1569e-11 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 2.9085e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0029085 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 70.099 | at least 45 deg | regulator_phase_margin | extracted | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.069 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 70.1 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.07 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.040418 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.19102 | at most 1 % | regulator_error | extracted | met |
 | rejection | rejection_min_db | iload=0 | 42.234 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 33.146 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 33.147 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 576.32 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.0404 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 915.98 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0075 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 1.8402 | at most 3.5 dB | insertion_loss | extracted | met |
-| sparam | imbalance_db |  | 0.0008 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -11.787 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -138.83 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6129 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.8402 | no row | none |  | not judged |
-| isolation | isolation_db |  | 73.834 | at least 40 dB | isolation | extracted | met |
-| isolation | isolation_ghz |  | 3.85 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 1.8603 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -11.633 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -139.04 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.6183 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.8603 | no row | none |  | not judged |
+| isolation | isolation_db |  | 110.64 | at least 40 dB | isolation | extracted | met |
+| isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ss_hot_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 6.5885 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.2524 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.2524 | no row | none |  | not judged |
+| switching | settle_ns |  | 6.6499 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.276 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.276 | no row | none |  | not judged |
 | startup | settle_us |  | 6.011 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 1.1154 | at most 100 mV | startup_overshoot | extracted | met |
+| startup | overshoot_mv |  | 1.1153 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
 | wake | settle_us |  | 5.1977 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 1.1154 | at most 100 mV | wake_overshoot | extracted | met |
-| wake | fall_mv |  | 0.4507 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00067211 | no row | none |  | not judged |
+| wake | overshoot_mv |  | 1.1153 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.4508 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00067238 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.001625 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -1.625e-09 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.00015243 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.15243 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 71.002 | at least 45 deg | regulator_phase_margin | extracted | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.871 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 71.003 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.872 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.077771 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.31436 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 50.006 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 50.005 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_db | iload=5e-06 | 38.412 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 647.1 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.0778 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 726.57 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0124 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 2.4246 | at most 3.5 dB | insertion_loss | extracted | met |
-| sparam | imbalance_db |  | 0.0009 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -11.216 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -139.19 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.1431 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.3599 | no row | none |  | not judged |
-| isolation | isolation_db |  | 74.058 | at least 40 dB | isolation | extracted | met |
-| isolation | isolation_ghz |  | 3.75 | no row | none |  | not judged |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 2.4276 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -11.08 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -139.41 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 2.1482 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.3806 | no row | none |  | not judged |
+| isolation | isolation_db |  | 110.01 | at least 40 dB | isolation | extracted | met |
+| isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_cold_high_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.6207 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.0172 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.0172 | no row | none |  | not judged |
-| startup | settle_us |  | 5.1442 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 4.0151 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 5.6325 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.0362 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.0362 | no row | none |  | not judged |
+| startup | settle_us |  | 5.1441 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 4.0144 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
 | wake | settle_us |  | 4.3532 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 4.0156 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | overshoot_mv |  | 4.0149 | at most 100 mV | wake_overshoot | extracted | met |
 | wake | fall_mv |  | 0.4812 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00073671 | no row | none |  | not judged |
+| wake | x_min_mv |  | -0.00073674 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.00015706 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -1.5706e-10 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 5.7918e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0057918 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 59.035 | at least 45 deg | regulator_phase_margin | extracted | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.494 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 59.037 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.495 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.07281 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.14615 | at most 1 % | regulator_error | extracted | met |
 | rejection | rejection_min_db | iload=0 | 45.324 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 43.713 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 43.712 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 256.17 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.0728 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0194 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | phase_diff_deg |  | 180.02 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 1.798 | at most 3.5 dB | insertion_loss | extracted | met |
-| sparam | imbalance_db |  | 0.0005 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -13.046 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -141.01 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.4105 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.3791 | no row | none |  | not judged |
-| isolation | isolation_db |  | 73.05 | at least 40 dB | isolation | extracted | met |
+| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
+| sparam | insertion_loss_db |  | 1.8008 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -13.042 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -141.22 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.4133 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.3934 | no row | none |  | not judged |
+| isolation | isolation_db |  | 110.05 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ## Summary
