@@ -298,7 +298,9 @@ def write_doc(runs, corners):
 
     text += ["", "## Summary", ""]
     if netlists:
-        text.append("signoff reported these netlists: " + ". ".join(netlists) + ".")
+        text.append("signoff closed the runs with these lines on their netlists: "
+                    + ". ".join(f'"{netlist}"' for netlist in netlists) + ". The Netlist column gives the "
+                    "blocks that ran extracted, read from each run folder's netlists where signoff names none.")
     else:
         text.append("signoff reported no netlist for any run.")
     text.append("")

@@ -148,7 +148,7 @@ ranges allow (slow and cold, fast and hot at low supply, and slow or fast transi
 against the opposite passives), with every block extracted, by `make crossings`. Every
 figure met its row, and doc/crossings.md lists them all. The crossing of ff, 85 C,
 1.62 V and vref 1.23 V once showed a start-up stall, which the keep-alive current now
-prevents (doc/failures.md). The thinnest margins there are a match of -11.2 dB with slow transistors
+prevents (doc/failures.md). The thinnest margins there are a match of -11.1 dB with slow transistors
 and low passives at 85 C, and a least rejection of 24.8 dB with 5 uA of load at ff,
 85 C, 1.62 V and vref 1.23 V.
 
@@ -433,10 +433,10 @@ The P1dB, the schematic record and the silicon estimate come from the transistor
 
 | Record | Target | Main result |
 |---|---|---|
-| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -105.6 to -110.1 dBc at 20 MHz, within 0.7 dB of the transistors' ripple transient at each corner. The spur is highest between 180 and 400 kHz, at -87.2 dBc (ss_hot) to -95.6 dBc (ff_cold). |
-| Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.59 to 181.18 deg and imbalance at most 0.071 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
-| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 2.99 dB of loss and -12.6 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.7 dB at ss_hot). |
-| Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.45 dBm (ss_hot) to 14.01 dBm (ss_cold) |
+| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -105.6 to -110.1 dBc at 20 MHz, within 0.8 dB of the transistors' ripple transient at each corner. The spur is highest between 180 and 400 kHz, at -87.2 dBc (ss_hot) to -95.6 dBc (ff_cold). |
+| Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.59 to 181.19 deg and imbalance at most 0.071 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
+| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 3.00 dB of loss and -12.4 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.5 dB at ss_hot). |
+| Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.45 dBm (ss_hot) to 14.00 dBm (ss_cold) |
 | Every bench but the model on the schematics at every corner | record-schematic | the Schematic column of the Results table and of the datasheet |
 | Silicon estimate, the MIM overlaps that Magic adds removed | record-silicon | see Layout of the core |
 

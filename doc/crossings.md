@@ -272,6 +272,6 @@ of the run (iload for loopgain), and is empty where the bench has none.
 
 ## Summary
 
-signoff reported these netlists: Configured netlists.
+signoff closed the runs with these lines on their netlists: "Configured netlists". The Netlist column gives the blocks that ran extracted, read from each run folder's netlists where signoff names none.
 
 Every run printed its figures, and every figure that a row judges meets its limit.
