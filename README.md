@@ -57,17 +57,17 @@ records.
 
 | Figure | Bench | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|---|---|
-| Phase difference, 0.5 to 4 GHz | sparam | 180.00 deg (every corner) | 180.00 to 180.02 deg | 180.02 deg (ss_hot) | 176 to 184 deg |
-| Phase difference, 30 mismatch samples | sparam | 179.98 to 180.21 deg | 179.99 to 180.17 deg | | 176 to 184 deg |
+| Phase difference, 0.5 to 4 GHz | sparam | 180.00 deg (every corner) | 180.00 to 180.0002 deg | 180.0002 deg (tt, ss_hot) | 176 to 184 deg |
+| Phase difference, 30 mismatch samples | sparam | 179.99 to 180.22 deg | 179.86 to 180.01 deg | | 176 to 184 deg |
 | Insertion loss, worse state | sparam | 2.69 dB (ss_hot) | 2.11 dB | 2.75 dB (ss_hot) | at most 3.5 dB |
-| Amplitude imbalance | sparam | 0.000 dB | 0.001 dB | 0.001 dB (ss_hot) | at most 0.5 dB |
-| S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -13.0 dB | -12.1 dB (ss_hot) | at most -10 dB |
-| Spur, 100 mVpp at 20 MHz on VDD | ripple | -106.1 dBc (ss_hot) | -107.4 dBc | -104.9 dBc (ss_hot) | at most -55 dBc |
+| Amplitude imbalance | sparam | 0.000 dB | 0.000 dB | 0.000 dB (every corner) | at most 0.5 dB |
+| S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -12.8 dB | -11.9 dB (ss_hot) | at most -10 dB |
+| Spur, 100 mVpp at 20 MHz on VDD | ripple | -106.1 dBc (ss_hot) | -107.5 dBc | -104.9 dBc (ss_hot) | at most -55 dBc |
 | State change to within 2 degrees | switching | 5.3 ns (ss_cold) | 6.1 ns | 7.8 ns (ss_cold) | at most 50 ns |
-| Carrier flip in transient | function | 180.01 deg (ss_hot) | 180.00 to 180.01 deg | 179.99 to 180.01 deg (ff_cold, ss_hot) | 176 to 184 deg |
-| Carrier after EN falls, against the carrier before | function | -81.7 dB (ss_hot) | -76.4 dB | -74.7 dB (ss_cold) | at most -40 dB |
-| Isolation with EN low, 0.5 to 4 GHz | isolation | below the -240 dB floor (the bridge is exact) | 73.6 dB | 73.1 dB (ff_cold) | at least 40 dB |
-| Isolation with EN low, 30 mismatch samples | isolation | 75.7 dB | 69.4 dB | | at least 40 dB |
+| Carrier flip in transient | function | 180.01 deg (ss_hot) | 180.00 to 180.01 deg | 180.00 to 180.02 deg (ff_cold, ss_hot) | 176 to 184 deg |
+| Carrier after EN falls, against the carrier before | function | -81.7 dB (ss_hot) | -88.2 dB | -81.3 dB (ss_hot) | at most -40 dB |
+| Isolation with EN low, 0.5 to 4 GHz | isolation | below the -240 dB floor (the bridge is exact) | 110.0 dB | 110.0 dB (ff_cold) | at least 40 dB |
+| Isolation with EN low, 30 mismatch samples | isolation | 76.0 dB | 74.8 dB | | at least 40 dB |
 | EN falling to the carrier 20 dB down, from STATE high | disable | 3.4 ns (ss_hot) | 3.3 ns | 3.8 ns (ss_hot) | at most 50 ns |
 | Supply current | idle | 18.9 uA (tt) | 18.8 uA | | at most 120 uA |
 | Supply current with EN low, VREF present | sleep | 0.002 uA (ss_hot) | 0.0006 uA | 0.002 uA (ss_hot) | at most 1 uA |
@@ -82,14 +82,14 @@ records.
 | Wake fall below its running peak before the 2 % band | wake | 0.6 mV (ff_cold) | 0.5 mV | 0.6 mV (ff_cold) | at most 10 mV |
 | Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 33.3 dB (ss_cold, 5 uA) | 39.9 / 39.6 dB | 33.1 dB (ss_cold, 5 uA) | at least 20 dB |
 | Rejection of 100 mVpp at 200 kHz, 647 kHz and 20 MHz in transient, 5 uA load | gate_ripple | 31.9 dB (ss_cold, 647 kHz) | 40.9 dB (647 kHz) | 31.8 dB (ss_cold, 647 kHz) | at least 20 dB |
-| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.93 % (ff_cold) | 1.11 % | 1.19 % (ff_cold) | at most 2 % |
+| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.93 % (ff_cold) | 1.13 % | 1.22 % (ff_cold) | at most 2 % |
 | Input P1dB (stretch) | p1db | 13.5 dBm (tt) | 13.2 dBm | | at least 6 dBm |
-| Extracted core's phase difference from 180 degrees at 2.4 GHz | model | | 0.009 deg | 0.009 deg (ss_hot) | at most 1 deg |
-| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.031 deg | 0.031 deg (tt) | at most 1 deg |
-| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.029 dB | 0.035 dB (ss_hot) | at most 0.2 dB |
-| Model against transistors, 20 MHz spur | model | | 0.07 dB | 0.70 dB (ss_hot) | at most 3 dB |
-| Model's spur, 100 mVpp at 20 MHz | model | | -107.4 dBc | -105.6 dBc (ss_hot) | at most -55 dBc |
-| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -88.2 dBc | -87.2 dBc (ss_hot, 178 kHz) | at most -55 dBc |
+| Extracted core's phase difference from 180 degrees at 2.4 GHz | model | | 0.000 deg | 0.000 deg (every corner) | at most 1 deg |
+| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.029 deg | 0.029 deg (tt) | at most 1 deg |
+| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.032 dB | 0.038 dB (ss_hot) | at most 0.2 dB |
+| Model against transistors, 20 MHz spur | model | | 0.28 dB | 0.73 dB (ss_hot) | at most 3 dB |
+| Model's spur, 100 mVpp at 20 MHz | model | | -107.7 dBc | -105.6 dBc (ss_hot) | at most -55 dBc |
+| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -88.5 dBc | -87.2 dBc (ss_hot, 178 kHz) | at most -55 dBc |
 | Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 59.1 dB | 58.5 dB (ff_cold) | at least 20 dB |
 
 The model rows come from the model bench of the same run and compare bit180model
@@ -342,7 +342,7 @@ down from the array on met3.
 
 `signoff run signoff/regulator.toml --only drawn` gives zero DRC errors in the kit's
 KLayout deck and in Magic's full rules, matches the schematic in LVS and passes the
-LEF check. Magic extracts 2.51 pF of wiring capacitance, most of it the metal 4 over
+LEF check. Magic extracts 2.50 pF of wiring capacitance, most of it the metal 4 over
 metal 3 inside each MIM that it adds beside the device, as in the core.
 
 | Net | Extracted capacitance |
@@ -409,14 +409,14 @@ adds beside each MIM.
 
 | Element | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ron (ohm) | 14.27 | 12.78 | 19.01 | 9.86 |
-| dRon/dVg (ohm/V) | -15.2 | -13.9 | -22.2 | -10.3 |
-| Coff (fF) | 13.4 | 12.8 | 13.8 | 13.4 |
-| C_MIM (pF) | 1.758 | 1.966 | 1.965 | 1.562 |
-| C_a, C_b (fF) | 44.2, 59.4 | 47.9, 63.8 | 48.8, 63.8 | 38.4, 56.2 |
-| C_p_in, C_p_out (fF) | 176.6, 24.8 | 191.4, 25.2 | 203.8, 26.4 | 149.2, 21.6 |
-| VREG (V) | 1.4015 | 1.4357 | 1.3664 | 1.4363 |
-| Worst error of a fitted S entry | 0.0050 | 0.0033 | 0.0070 | 0.0036 |
+| Ron (ohm) | 14.28 | 12.79 | 19.03 | 9.88 |
+| dRon/dVg (ohm/V) | -14.6 | -13.9 | -20.1 | -10.3 |
+| Coff (fF) | 13.5 | 12.8 | 13.8 | 13.4 |
+| C_MIM (pF) | 1.759 | 1.967 | 1.965 | 1.562 |
+| C_a, C_b (fF) | 43.4, 59.8 | 48.1, 64.2 | 48.9, 64.2 | 38.6, 56.7 |
+| C_p_in, C_p_out (fF) | 182.0, 29.8 | 194.3, 30.8 | 206.8, 32.0 | 151.7, 26.7 |
+| VREG (V) | 1.4012 | 1.4356 | 1.3661 | 1.4361 |
+| Worst error of a fitted S entry | 0.0040 | 0.0037 | 0.0073 | 0.0041 |
 
 The model stays close to the transistors on every figure that symmetry does not fix
 (see the results table), so the records that need more runs than CI can afford are
@@ -471,15 +471,20 @@ typical JOBS=3` took 2 min 48 s here with the environment and layout built):
 make typical
 ```
 
-Run the tests (the measurement package, the model and the records with pytest, then
-`signoff run` on every configuration in signoff/):
+Run the tests (the measurement package, the model, the records, the datasheet and the
+core's arm capacitances with pytest, then `signoff run` on every configuration in
+signoff/):
 
 ```
 make test
 ```
 
+CI runs `.ci/run`, which installs what it needs, draws the blocks and calls `make
+test`. On a clean clone with an empty HOME it took 7 min 32 s on this 8-core machine,
+in the run whose figures the Results table gives.
+
 Each command sets up its own Python environment in build/venv from
-requirements.txt, and `make test` draws the core first. The layout script runs under
+requirements.txt, and `make test` draws the blocks first. The layout script runs under
 the EDA Python that carries klayout.db (`$PYTHON_EXE`, or /opt/eda/bin/python3), and
 signoff needs Magic, Netgen and KLayout for DRC, LVS and extraction.
 `make sim-BENCH CORNER=ss_hot` runs one bench at one corner while you design, and
