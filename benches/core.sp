@@ -14,8 +14,11 @@ RS1 s1_src s1 1k
 RS2 s2_src s2 1k
 
 * port 1 balun, 50 ohm a leg
-V1P src1_p 0 dc 0 ac 0.5 0
-V1N src1_n 0 dc 0 ac 0.5 180
+* The 1 pV of DC gives every switch a definite drain-source voltage in both
+* states. At exactly 0 V BSIM4 takes a special case, and residues of the
+* operating point then make the two states differ (a simulation artefact).
+V1P src1_p 0 dc 1p ac 0.5 0
+V1N src1_n 0 dc 1p ac 0.5 180
 R1P src1_p in_p 50
 R1N src1_n in_n 50
 

@@ -19,7 +19,7 @@ REN en_src en 2k
 XDUT state en enb s1 s2 vreg vdd 0 gate_driver
 
 * next stage, four switch gates behind 30 kohm on each line
-* Each is a 70 um nfet_01v8 of 14 fingers with its channel at 0 V, as in the core.
+* Each is a 91 um nfet_01v8 of 14 fingers with its channel at 0 V, as in the core.
 XRL1 gl1 s1 0 sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRL2 gl2 s1 0 sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRL3 gl3 s1 0 sky130_fd_pr__res_high_po w=0.35 l={lrg}
@@ -28,14 +28,14 @@ XRC1 gc1 s2 0 sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRC2 gc2 s2 0 sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRC3 gc3 s2 0 sky130_fd_pr__res_high_po w=0.35 l={lrg}
 XRC4 gc4 s2 0 sky130_fd_pr__res_high_po w=0.35 l={lrg}
-XML1 0 gl1 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-XML2 0 gl2 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-XML3 0 gl3 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-XML4 0 gl4 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-XMC1 0 gc1 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-XMC2 0 gc2 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-XMC3 0 gc3 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-XMC4 0 gc4 0 0 sky130_fd_pr__nfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+XML1 0 gl1 0 0 sky130_fd_pr__nfet_01v8 w=91 l=0.15 nf=14 ad=13.195 as=15.08 pd=95.06 ps=108.64
+XML2 0 gl2 0 0 sky130_fd_pr__nfet_01v8 w=91 l=0.15 nf=14 ad=13.195 as=15.08 pd=95.06 ps=108.64
+XML3 0 gl3 0 0 sky130_fd_pr__nfet_01v8 w=91 l=0.15 nf=14 ad=13.195 as=15.08 pd=95.06 ps=108.64
+XML4 0 gl4 0 0 sky130_fd_pr__nfet_01v8 w=91 l=0.15 nf=14 ad=13.195 as=15.08 pd=95.06 ps=108.64
+XMC1 0 gc1 0 0 sky130_fd_pr__nfet_01v8 w=91 l=0.15 nf=14 ad=13.195 as=15.08 pd=95.06 ps=108.64
+XMC2 0 gc2 0 0 sky130_fd_pr__nfet_01v8 w=91 l=0.15 nf=14 ad=13.195 as=15.08 pd=95.06 ps=108.64
+XMC3 0 gc3 0 0 sky130_fd_pr__nfet_01v8 w=91 l=0.15 nf=14 ad=13.195 as=15.08 pd=95.06 ps=108.64
+XMC4 0 gc4 0 0 sky130_fd_pr__nfet_01v8 w=91 l=0.15 nf=14 ad=13.195 as=15.08 pd=95.06 ps=108.64
 
 * wiring, driver to core, as in the top level
 CWS1 s1 0 20f

@@ -64,8 +64,8 @@ def build_parser():
 
     disabling = benches.add_parser("disable", parents=[common], help="carrier cut after the enable falls")
     disabling.add_argument("--carrier", type=positive, default=CARRIER_HZ, help="carrier in Hz (default 2.4e9)")
-    disabling.add_argument("--drop-db", type=positive, default=20.0,
-                           help="fall of the carrier that counts as cut, in dB (default 20)")
+    disabling.add_argument("--drop-db", type=positive, default=30.0,
+                           help="fall of the carrier that counts as cut, in dB (default 30)")
 
     start = benches.add_parser("startup", parents=[common], help="regulator start-up time and overshoot")
     start.add_argument("--ratio", type=ratio, default=7 / 6, help="target over final vref (default 7/6)")

@@ -9,7 +9,7 @@ from .errors import ModelError
 
 Z0_DIFFERENTIAL_OHM = 100.0
 Z0_PORT_OHM = 50.0
-INDUCTANCE_H = 11.3e-9
+INDUCTANCE_H = 5.1e-9
 LEAD_F = 30e-15
 INDUCTOR_Q = 10.0
 

@@ -2,7 +2,7 @@
 
 * The inductors sit outside the drawn core, so every R and L below is a model
 * element, not a kit device.
-.subckt inductor_q10 A B l=11.3n
+.subckt inductor_q10 A B l=5.1n
 
 * series inductance and resistance
 L0 A N1 {0.8044*l}

@@ -2,27 +2,29 @@
 
 .subckt lattice_core RFIN_P RFIN_N RFOUT_P RFOUT_N IND1 IND2 IND3 IND4 S1 S2 VSS
 
-* switches, 14 fingers of 5 um
-* 70 um holds the loss at ss_hot to 2.7 dB, and the off capacitance and junctions
-* it brings still leave S11 and S22 near -13.4 dB. nfsw must stay even: the
-* nfsw/2 inner strips are drains on the RFIN side and the nfsw/2+1 strips with both
-* outer ends are sources on the arm side.
-.param wsw=70 nfsw=14 lsw=0.15
+* switches, 14 fingers of 6.5 um
+* 91 um holds the loss at ss_hot near 2.0 dB. A wider switch lowers the loss but
+* its off capacitance and junctions pull the L arm towards resonance and cost
+* match, and a narrower one the reverse. nfsw must stay even: the nfsw/2 inner
+* strips are drains on the RFIN side and the nfsw/2+1 strips with both outer
+* ends are sources on the arm side.
+.param wsw=91 nfsw=14 lsw=0.15
 .param wfinger={wsw/nfsw}
 .param adsw={nfsw/2*wfinger*0.29} pdsw={nfsw/2*2*(wfinger+0.29)}
 .param assw={(nfsw/2+1)*wfinger*0.29} pssw={(nfsw/2+1)*2*(wfinger+0.29)}
 
-* MIM, 29 x 29 um (1.70 pF at tt)
-* The ideal lattice needs 1.13 pF with 11.3 nH. The off switch across each arm,
-* the junctions and wiring at node (a) and at the ports, and the 30 fF inductor
-* leads of the top level lift the L arm's reactance towards its self-resonance
-* above the band, which raises the image impedance at 3 to 4 GHz. A larger C brings
-* it back down. Sweeps at ss_hot (loss) and ff_cold (match) put the balance here.
-.param wmim=29 lmim=29
+* MIM, 14.88 x 17 um (0.52 pF at tt), with 5.1 nH outside the core
+* sqrt(L/C) stays near 100 ohm, but the arms cross over near 3 GHz rather than
+* the textbook 1.4 GHz. With 11.3 nH and 1.70 pF the off switch, the junctions and
+* the wiring pulled the L arm's self-resonance down towards 4 GHz, which cost
+* match at the top of the band. The smaller L and C move that resonance up and
+* away. Sweeps of L, C and wsw on the extracted core at the four corners put the
+* balance here.
+.param wmim=14.88 lmim=17
 
 * gate resistors 30 kohm, channel bias resistors 75 kohm, at 325 ohm/sq
 * 30 kohm keeps each gate floating at RF down to 0.5 GHz, with a gate time
-* constant near 2.5 ns.
+* constant near 3 ns.
 .param lrg=31.3 lrb=79.8
 
 * port bias, in every arm

@@ -7,11 +7,11 @@ import klayout.db as db
 from drawing import GRID, TOP_INSET, Drawing, resistor_span
 
 # Sizes, as in circuits/lattice_core.spice
-WSW = 70.0
+WSW = 91.0
 NFSW = 14
 LSW = 0.15
-WMIM = 29.0
-LMIM = 29.0
+WMIM = 14.88
+LMIM = 17.0
 LRG = 31.3
 LRB = 79.8
 
@@ -56,8 +56,16 @@ RG_LOW = X_DIFF - 0.4
 RG_HIGH = X_DIFF - 1.1
 TAP_X = X_DIFF - 5.3
 TAP_RIGHT = X_DIFF + FINGER + 0.6
-Y_MIM = BAND + 1.2
-X_MIM = Y_MIM + LMIM + 1.6
+
+# Room for the MIM in each arm, with the MIM in its corner nearest RFOUT. The
+# bias resistors along the edges set the core's side, not the MIM. LMIM must stay
+# at 17 um or more, so that the M_C line meets the top plate at least 1 um above
+# its lower edge (met4.5a).
+MIM_ROOM = 29.0
+Y_ROOM = BAND + 1.2
+X_ROOM = Y_ROOM + MIM_ROOM + 1.6
+X_MIM = X_ROOM + MIM_ROOM - WMIM
+Y_MIM = Y_ROOM + MIM_ROOM - LMIM
 
 # Bias resistors: B on the left of the switch tap, the RFIN pair under the
 # drain bus, the RFOUT pair further left so that their ends clear the others
@@ -67,7 +75,7 @@ RB_OUT = 13.0
 
 # Node B meets the top plate just inside its inset edge
 B_REACH = X_MIM + TOP_INSET + 0.8
-SIDE = X_MIM + Y_MIM + WMIM + LMIM + 3.8
+SIDE = X_ROOM + Y_ROOM + 2 * MIM_ROOM + 3.8
 
 # Corner of the control tracks, where they cross on met3
 CORNER = INNER_Y + TRACK + 0.8
@@ -192,7 +200,7 @@ def draw_arm(layout, name, mim_width, mim_length):
     arm.resistor(RB_OUT, ROW_OUT, LRB)
     arm.bar(RB_OUT, ROW_OUT_VSS, ROW_OUT)
     arm.drop(out_end - 0.3, ROW_OUT_VSS)
-    plate = X_MIM + WMIM + 0.2
+    plate = X_MIM + mim_width + 0.2
     arm.box("met3", plate - 1.0, Y_MIM - 1.4, plate, Y_MIM)
     arm.stack(plate - 1.0, Y_MIM - 1.4, plate, Y_MIM - 0.6, "met3", "met4")
     arm.box("met4", plate - 1.0, ROW_OUT + 1.1, plate - 0.4, Y_MIM - 0.6)

@@ -344,7 +344,7 @@ def removal_text(removed, per_area):
         "Removed: the metal 4 over metal 3 capacitance that Magic extracts across each MIM's capm area, "
         "beside the cap_mim_m3_1 device, which capm screens in silicon.",
         f"Overlap: {per_area * 1e18:.2f} aF per um2 of capm, each MIM's capm area (w x l of its device) "
-        "times the value per area that Magic gives the core's 29 x 29 um MIMs, where each overlap is a "
+        "times the value per area that Magic gives the core's MIMs, where each overlap is a "
         "capacitor of its own. Magic's own metal 4 over metal 3 area capacitance (84.03 aF/um2) is not "
         "used, because the top plate covers the capm area less its 2 um inset and adds its edge fringe. "
         "Where Magic lumps the overlaps with other coupling between the same nets, only the computed "

@@ -680,7 +680,7 @@ def test_inductor_matching_is_the_population_tolerance(tmp_path, capsys, sigma, 
     text = out.read_text()
     condition = table_rows(text)["Inductors"]["Range"]
     print(f"    {condition}")
-    assert condition == f"11.3 nH, Q = 10, the four matched to {percent} % (one sigma), with equal leads"
+    assert condition == f"5.1 nH, Q = 10, the four matched to {percent} % (one sigma), with equal leads"
     assert "population record (records/population.csv)" in paragraph(text, "The inductor matching")
     assert f"each inductor has a {percent} % (one sigma) tolerance" in paragraph(text, "Population (records/")
 

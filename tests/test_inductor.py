@@ -10,7 +10,7 @@ import pytest
 from bit180model.lattice import inductor_impedance
 
 MODEL = pathlib.Path(__file__).resolve().parents[1] / "circuits" / "inductor_q10.spice"
-L_NOMINAL = 11.3e-9
+L_NOMINAL = 5.1e-9
 REPORT_FREQUENCIES = (0.5e9, 1.4e9, 2.4e9, 4e9)
 
 DECK = """inductor_q10 alone

@@ -75,8 +75,8 @@ def test_mismatched_arm_moves_the_phase_difference():
 def test_inductance_falls_across_the_band():
     inductance = lattice.inductor_impedance(np.array([0.5e9, 4e9])).imag / (2 * np.pi * np.array([0.5e9, 4e9]))
     print(f"L = {inductance[0] * 1e9:.2f} nH at 0.5 GHz, {inductance[1] * 1e9:.2f} nH at 4 GHz")
-    assert inductance[0] == pytest.approx(12.04e-9, rel=2e-3)
-    assert inductance[1] == pytest.approx(10.56e-9, rel=2e-3)
+    assert inductance[0] == pytest.approx(5.434e-9, rel=2e-3)
+    assert inductance[1] == pytest.approx(4.766e-9, rel=2e-3)
 
 
 def test_inductor_q_scales_its_resistance():

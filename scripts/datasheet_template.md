@@ -32,7 +32,7 @@ by contrast, holds 180 degrees only near its centre frequency.
  | 4 MIM capacitors, gate and bias resistors      |
  +---+-----------+-----------+--------------------+
      |           |           |
-  RFIN_P/N   RFOUT_P/N   IND1 to IND4 --- four 11.3 nH inductors to RFOUT_P/N
+  RFIN_P/N   RFOUT_P/N   IND1 to IND4 --- four 5.1 nH inductors to RFOUT_P/N
 ```
 
 The regulator makes VREG from the shared digital supply, so that ripple from nearby logic reaches the switch gates,
@@ -88,7 +88,7 @@ arms moves the phase difference.
 | STATE and EN | CMOS levels of VDD (low at VSS, high at VDD) |
 | STATE update rate | up to {{update_rate}} MHz, one update to each edge |
 | RF source and load | 100 ohm differential |
-| Inductors | 11.3 nH, Q = 10, the four matched to {{inductor_tolerance}} % (one sigma), with equal leads |
+| Inductors | 5.1 nH, Q = 10, the four matched to {{inductor_tolerance}} % (one sigma), with equal leads |
 
 The inductor matching is the tolerance behind the population record (records/population.csv), in which every sample
 meets the phase difference and imbalance limits. Wider matching spreads the phase difference further. The figures
@@ -288,7 +288,7 @@ Figures in this section come from the {{bit_label}} run in the tables above, unl
 
 ### Inductors
 
-You place the four inductors outside the switch core, 11.3 nH each with a Q of 10. The figures above include 30 fF of
+You place the four inductors outside the switch core, 5.1 nH each with a Q of 10. The figures above include 30 fF of
 lead capacitance at each end of every inductor. A lower Q adds the inductor's series resistance to the selected path
 of the arms. In records/loss_vs_q.csv, at {{typical}}, the worse state's insertion loss is {{q_nominal_loss}} dB with
 Q = {{q_nominal}} and {{q_lowest_loss}} dB with Q = {{q_lowest}}, and the worst match moves from {{q_nominal_match}} to
