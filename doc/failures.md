@@ -357,3 +357,31 @@ port carries one unit's end capacitance (about 5.8 fF in the kit's model) instea
 the 11 fF that one long resistor would put there. The same change took the isolation
 at tt from 73.6 to 110.0 dB and its least value over 30 mismatch samples from 69.4 to
 74.8 dB (isolation bench).
+
+## Core broken by a smaller MIM
+
+The first re-centred core (5.1 nH, 15.9 x 15.9 um MIM, 98 um switches) gave 120 to
+136 dB of insertion loss at every corner (`signoff sim signoff/bit180.toml sparam`,
+extracted core) and failed LVS: each port lacked a bias resistor end, and RFOUT
+carried switch drains. The arm's frame and the core's side were computed from the MIM
+size, so a smaller MIM moved the RFOUT corner inwards while the 79.8 um bias
+resistors along the edges kept their places, and the two overlapped. The arm now
+keeps a 29 um room for the MIM whatever its size, and the MIM sits in the corner of
+that room nearest RFOUT, so the core's side stays 116.8 um, set by the resistors.
+
+## Top plate met at its edge
+
+With the MIM in the corner of its room, a 15.9 um square MIM put its top plate's
+lower edge 0.05 um below the metal 4 line from the C switch's sources, and Magic's
+rule met4.5a (spacing near large metal 4) failed eight times. The MIM is now 14.88 x
+17 um, so the line meets the top plate more than 1 um above its lower edge, and
+layout/lattice_core.py says that LMIM must stay at 17 um or more.
+
+## Loss and match moved by the zero drain-source voltage
+
+The 1 pV of DC that now sits on the sparam and core decks' port 1 sources (see the
+section on the phase difference at zero drain-source voltage) moves magnitudes too.
+On the re-centred extracted core at ss_hot, `signoff sim signoff/bit180.toml sparam
+--corner ss_hot --samples 0` gave 2.014 dB of loss and -14.71 dB of match without it
+and 2.046 dB and -14.59 dB with it. Every figure of the re-centred core is now taken
+with the offset, and the sweeps that chose its sizes were repeated with it.
