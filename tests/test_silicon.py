@@ -1,6 +1,9 @@
 # Silicon estimate: overlap removal and record writer
 
 import csv
+import os
+import re
+from pathlib import Path
 
 import pytest
 
@@ -8,7 +11,7 @@ import record_silicon as silicon
 from record_silicon import Failure
 
 CASES = silicon.ROOT / "tests" / "cases" / "silicon"
-PER_AREA = 7e-17
+FRINGE = 50e-18
 
 
 def netlist():
@@ -22,24 +25,81 @@ def capacitors_of(text, cell):
     return {tuple(sorted(pair)): value for pair, value in totals.items()}
 
 
-# Overlap per capm area
+# Constants against their sources
 
-def test_overlap_per_area_from_the_core():
-    per_area = silicon.overlap_per_area(netlist())
-    print(f"    overlap per um2: {per_area * 1e18:.3f} aF")
-    assert per_area == pytest.approx(PER_AREA)
+def test_inset_matches_the_layout():
+    print("check: TOP_INSET matches layout/drawing.py")
+    text = (silicon.ROOT / "layout" / "drawing.py").read_text()
+    match = re.search(r"^TOP_INSET\s*=\s*([\d.]+)\s*$", text, re.MULTILINE)
+    assert match, "no TOP_INSET in layout/drawing.py"
+    assert silicon.TOP_INSET == float(match.group(1))
+
+
+def test_area_capacitance_matches_the_magic_tech_file():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.tech"
+    print(f"check: AREA_CAP matches metal 4 over metal 3 in {path}")
+    assert path.is_file(), f"no Magic tech file at {path}"
+    match = re.search(r"^\s*defaultoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+([\d.]+)\s*$",
+                      path.read_text(), re.MULTILINE)
+    assert match, "no metal 4 over metal 3 defaultoverlap line"
+    assert silicon.AREA_CAP == pytest.approx(float(match.group(1)) * 1e-18, rel=1e-9)
+
+
+# Overlap of one MIM
+
+@pytest.mark.parametrize("width, length, expected", [
+    (20, 20, 24.71168e-15),
+    (10, 10, 4.22508e-15),
+    (14, 8, 4.7612e-15),
+    (8, 14, 4.7612e-15),
+])
+def test_overlap_of_one_mim(width, length, expected):
+    print(f"check: a {width} x {length} um MIM at 50 aF/um overlaps by {expected * 1e15:.5f} fF")
+    assert silicon.overlap(width, length, FRINGE) == pytest.approx(expected, rel=1e-9)
+
+
+def test_mim_without_room_for_its_top_plate_is_refused():
+    print("check: a MIM no wider than twice the inset is refused")
+    text = netlist().replace("l=10 w=10", "l=10 w=4")
+    with pytest.raises(Failure, match="no top plate"):
+        silicon.remove_overlaps(text, FRINGE)
+
+
+# Fringe from the core
+
+def test_fringe_from_the_core():
+    print("check: the core's 10 x 12 and 14 x 8 um MIMs give back their 50 aF/um fringe")
+    fringe = silicon.fringe_per_length(netlist())
+    print(f"    fringe: {fringe * 1e18:.4f} aF/um")
+    assert fringe == pytest.approx(FRINGE, rel=1e-6)
 
 
 def test_core_mims_that_disagree_are_refused():
-    text = netlist().replace("C1 b2 RFOUT_N 7e-15", "C1 b2 RFOUT_N 7.2e-15")
+    print("check: core MIMs whose fringes differ by 2.8 % are refused")
+    text = netlist().replace("C1 b2 RFOUT_N 4.7612e-15", "C1 b2 RFOUT_N 4.8e-15")
     with pytest.raises(Failure, match="differ"):
-        silicon.overlap_per_area(text)
+        silicon.fringe_per_length(text)
+
+
+def test_core_mims_below_their_area_capacitance_are_refused():
+    print("check: core MIMs with less than their top plate's area capacitance are refused")
+    text = netlist().replace("5.43344e-15", "3e-15").replace("4.7612e-15", "2.5e-15")
+    with pytest.raises(Failure, match="no larger"):
+        silicon.fringe_per_length(text)
+
+
+def test_core_mims_sharing_plates_are_refused():
+    print("check: core MIMs on the same plate nets are refused")
+    text = netlist().replace("X2 b2 RFOUT_N", "X2 b1 RFOUT_P")
+    with pytest.raises(Failure, match="plate nets of their own"):
+        silicon.fringe_per_length(text)
 
 
 # Removal
 
 def test_core_overlaps_go_whole_and_regulator_overlaps_are_subtracted():
-    text, _ = silicon.remove_overlaps(netlist(), PER_AREA)
+    print("check: the core's overlaps are removed whole and the regulator keeps its other coupling")
+    text, _ = silicon.remove_overlaps(netlist(), FRINGE)
     core = capacitors_of(text, "lattice_core")
     regulator = capacitors_of(text, "regulator")
     print(f"    core after: {core}")
@@ -50,40 +110,59 @@ def test_core_overlaps_go_whole_and_regulator_overlaps_are_subtracted():
     assert capacitors_of(text, "gate_driver") == {("S1", "VSS"): pytest.approx(1e-15)}
 
 
-def test_removed_amounts():
-    _, removed = silicon.remove_overlaps(netlist(), PER_AREA)
+def test_regulator_mims_of_two_sizes_get_their_own_overlap():
+    print("check: 20 x 20 and 10 x 10 um MIMs each lose their own overlap, from the fringe fitted on the core")
+    fringe = silicon.fringe_per_length(netlist())
+    _, removed = silicon.remove_overlaps(netlist(), fringe)
     table = {(cell, tuple(pair)): (magic, taken, left) for cell, pair, magic, taken, left in removed}
     for key, value in table.items():
-        print(f"    {key}: " + ", ".join(f"{number * 1e15:.2f} fF" for number in value))
+        print(f"    {key}: " + ", ".join(f"{number * 1e15:.5f} fF" for number in value))
     assert table == {
-        ("lattice_core", ("RFOUT_P", "b1")): pytest.approx((7e-15, 7e-15, 0.0)),
-        ("lattice_core", ("RFOUT_N", "b2")): pytest.approx((7e-15, 7e-15, 0.0)),
-        ("regulator", ("VREG", "VSS")): pytest.approx((18e-15, 14e-15, 4e-15)),
-        ("regulator", ("VREG", "x")): pytest.approx((8e-15, 7e-15, 1e-15)),
+        ("lattice_core", ("RFOUT_P", "b1")): pytest.approx((5.43344e-15, 5.43344e-15, 0.0)),
+        ("lattice_core", ("RFOUT_N", "b2")): pytest.approx((4.7612e-15, 4.7612e-15, 0.0)),
+        ("regulator", ("VREG", "VSS")): pytest.approx((53.42336e-15, 49.42336e-15, 4e-15), rel=1e-5),
+        ("regulator", ("VREG", "x")): pytest.approx((5.22508e-15, 4.22508e-15, 1e-15), rel=1e-5),
     }
 
 
 def test_capacitor_smaller_than_its_overlap_is_refused():
-    text = netlist().replace("C2 VREG x 8e-15", "C2 VREG x 6e-15")
+    print("check: a capacitor below its MIM's overlap is refused")
+    text = netlist().replace("C2 VREG x 5.22508e-15", "C2 VREG x 4e-15")
     with pytest.raises(Failure, match="less than its overlap"):
-        silicon.remove_overlaps(text, PER_AREA)
+        silicon.remove_overlaps(text, FRINGE)
 
 
 def test_mim_without_capacitor_is_refused():
-    text = netlist().replace("C2 VREG x 8e-15\n", "")
+    print("check: a MIM without a capacitor between its plates is refused")
+    text = netlist().replace("C2 VREG x 5.22508e-15\n", "")
     with pytest.raises(Failure, match="no capacitor between VREG and x"):
-        silicon.remove_overlaps(text, PER_AREA)
+        silicon.remove_overlaps(text, FRINGE)
 
 
 def test_unreadable_capacitor_is_refused():
+    print("check: a capacitor line with a fifth word is refused")
     text = netlist().replace("C3 VDD VSS 2e-15", "C3 VDD VSS 2e-15 m=2")
     with pytest.raises(Failure, match="cannot read capacitor"):
-        silicon.remove_overlaps(text, PER_AREA)
+        silicon.remove_overlaps(text, FRINGE)
+
+
+def test_header_states_the_model_and_the_fringe():
+    print("check: the record's Overlap sentence names the inset, the area capacitance and the fitted fringe")
+    _, removed = silicon.remove_overlaps(netlist(), FRINGE)
+    text = silicon.removal_text(removed, FRINGE)
+    overlap = next(line for line in text if line.startswith("Overlap:"))
+    print(f"    {overlap}")
+    assert "2 um inset" in overlap
+    assert "84.03 aF/um2" in overlap
+    assert "50.00 aF per um of top plate perimeter" in overlap
+    assert "per um2 of capm" not in overlap
+    assert any(line.startswith("From: lattice_core: 10.2 fF, 2 capacitors removed whole") for line in text)
 
 
 # Decks
 
 def test_deck_takes_signoff_header_and_cells():
+    print("check: the loopgain deck includes signoff's header and cells instead of its own")
     deck = silicon.compose("loopgain", {"iload": 5e-5}, "/runs/header.spice", "/runs/cells.spice")
     lines = deck.splitlines()
     assert lines[1:3] == [".include /runs/header.spice", ".include /runs/cells.spice"]
@@ -93,6 +172,7 @@ def test_deck_takes_signoff_header_and_cells():
 
 
 def test_deck_without_the_parameter_is_refused():
+    print("check: a setting that the deck has no .param for is refused")
     with pytest.raises(Failure, match="no .param iload"):
         silicon.compose("sparam", {"iload": 0}, "header.spice", "cells.spice")
 
@@ -117,6 +197,7 @@ def results(margin=64.4):
 
 
 def test_record_lines_and_files(tmp_path):
+    print("check: record lines per corner and setting, written to silicon.csv and silicon.png")
     lines = silicon.record_lines(results(), ROWS)
     assert len(lines) == 4 * len(silicon.CORNERS)
     first = lines[0]
@@ -138,6 +219,7 @@ def test_record_lines_and_files(tmp_path):
 
 
 def test_missing_figure_writes_nothing(tmp_path):
+    print("check: a missing figure or an empty record writes nothing")
     broken = results()
     del broken["ss_hot"]["figures"]["silicon"]["loopgain iload=5e-05"]
     with pytest.raises(Failure, match="regulator_phase_margin at ss_hot"):
@@ -148,5 +230,6 @@ def test_missing_figure_writes_nothing(tmp_path):
 
 
 def test_figure_that_is_not_finite_is_refused():
+    print("check: a figure that is not finite is refused")
     with pytest.raises(Failure, match="not finite"):
         silicon.record_lines(results(margin=float("nan")), ROWS)
