@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import compression, demodulation, gateripple, loopgain, rejection, sparams, spectrum, startup, toggle
+from . import compression, demodulation, gateripple, loopgain, rejection, sparams, spectrum, startup, stress, toggle
 from .errors import MeasurementError
 
 CARRIER_HZ = 2.4e9
@@ -82,6 +82,11 @@ def build_parser():
     p1db = benches.add_parser("p1db", parents=[common], help="input 1 dB compression point")
     p1db.add_argument("--window", type=positive, default=10e-9, help="DFT window in s (default 10e-9)")
     p1db.add_argument("--carrier", type=positive, default=CARRIER_HZ, help="carrier in Hz (default 2.4e9)")
+
+    stressing = benches.add_parser("stress", parents=[common],
+                                   help="switch junction and terminal stress against input power")
+    stressing.add_argument("--window", type=positive, default=5e-9, help="measured window in s (default 5e-9)")
+    stressing.add_argument("--carrier", type=positive, default=CARRIER_HZ, help="carrier in Hz (default 2.4e9)")
     return parser
 
 
@@ -112,6 +117,8 @@ def measure(args, folder):
         return toggle.measure(folder, args.ratio, args.delay)
     if args.bench == "p1db":
         return compression.measure(folder, args.carrier, args.window)
+    if args.bench == "stress":
+        return stress.measure(folder, args.carrier, args.window)
     raise MeasurementError(f"unknown bench {args.bench}")
 
 

@@ -10,21 +10,21 @@ from .wrdata import read_wrdata
 
 PORT_OHM = 100.0
 POINTS_PER_PERIOD = 64
-LEVEL_FILE = re.compile(r"p1db_(\d+)\.txt")
 
 
-def level_files(folder):
-    """The p1db_NN.txt files in order, which must run from 00 without a gap."""
+def level_files(folder, prefix="p1db"):
+    """The PREFIX_NN.txt files in order, which must run from 00 without a gap."""
+    pattern = re.compile(rf"{prefix}_(\d+)\.txt")
     numbered = {}
-    for path in folder.glob("p1db_*.txt"):
-        match = LEVEL_FILE.fullmatch(path.name)
+    for path in folder.glob(f"{prefix}_*.txt"):
+        match = pattern.fullmatch(path.name)
         if match:
             numbered[int(match.group(1))] = path
     if len(numbered) < 2:
-        raise MeasurementError(f"{folder}: {len(numbered)} p1db_NN.txt file(s), at least 2 are needed")
+        raise MeasurementError(f"{folder}: {len(numbered)} {prefix}_NN.txt file(s), at least 2 are needed")
     missing = sorted(set(range(max(numbered) + 1)) - set(numbered))
     if missing:
-        raise MeasurementError(f"{folder}: p1db level file {missing[0]:02d} is missing")
+        raise MeasurementError(f"{folder}: {prefix} level file {missing[0]:02d} is missing")
     return [numbered[index] for index in sorted(numbered)]
 
 

@@ -275,6 +275,52 @@ def disable_case(folder, tau=2e-9, edge=20e-9, stop=100e-9, ven=None):
                  {"vout": carrier(time, np.full_like(time, 30.0)) * envelope, "ven": ven})
 
 
+# switch terminals under a large input
+
+STRESS_NETS = ["rfin_p", "rfin_n"] + [f"{kind}{arm}" for kind in ("ind", "b", "gl", "gc") for arm in range(1, 5)]
+
+
+def source_amplitude(dbm):
+    """Open-circuit differential amplitude of the bench source for an available power in dBm."""
+    return np.sqrt(8 * Z0_OHM * 1e-3 * 10 ** (dbm / 10))
+
+
+def junction_net(dbm, dc=0.0):
+    """(dc, gain) of a net whose forward bias reaches 0.4 V at dbm."""
+    return dc, -(0.4 + dc) / source_amplitude(dbm)
+
+
+def gate_net(dbm, dc=1.4):
+    """(dc, gain) of a gate that reaches 1.98 V against the body at dbm.
+
+    The gate swings in phase with the nets of junction_net, as an on-gate follows
+    its channel, so that it stays closer to them than to the body.
+    """
+    return dc, -(1.98 - dc) / source_amplitude(dbm)
+
+
+def stress_case(folder, network=None, levels_dbm=np.arange(-2.0, 13.0), periods=24, early_v=0.0):
+    """Switch terminals that follow the source in phase, each as dc + gain * vsrc.
+
+    network maps a net to (dc, gain), and the nets it leaves out stay at 0 V. The
+    default has 0.4 V of forward bias on ind4 at 5.3 dBm and 1.98 V from gl2 to the
+    body at 9.6 dBm, which every other pair of terminals stays below. early_v is
+    added to every net over the first 40 % of each record, before the window.
+    """
+    if network is None:
+        network = {"ind4": junction_net(5.3, dc=0.1), "gl2": gate_net(9.6)}
+    unknown = set(network) - set(STRESS_NETS)
+    assert not unknown, f"no such net {unknown}"
+    time = np.arange(periods * 100 + 1) / (100 * CARRIER_HZ)
+    for index, level in enumerate(levels_dbm):
+        vsrc = source_amplitude(level) * np.cos(2 * np.pi * CARRIER_HZ * time)
+        columns = {"vsrc": vsrc}
+        for net in STRESS_NETS:
+            dc, gain = network.get(net, (0.0, 0.0))
+            columns[net] = dc + gain * vsrc + np.where(time < 0.4 * time[-1], early_v, 0.0)
+        write_wrdata(folder / f"stress_{index:02d}.txt", "time", time, columns)
+
+
 CASES = {
     "sparam": sparam_case,
     "ripple": ripple_case,
@@ -287,6 +333,7 @@ CASES = {
     "isolation": isolation_case,
     "wake": wake_case,
     "disable": disable_case,
+    "stress": stress_case,
 }
 
 

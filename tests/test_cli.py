@@ -23,6 +23,7 @@ FIRST_FILE = {
     "isolation": "isolation_s1_p2.txt",
     "wake": "wake.txt",
     "disable": "disable.txt",
+    "stress": "stress_00.txt",
 }
 
 FIGURES = {
@@ -37,6 +38,8 @@ FIGURES = {
     "isolation": {"isolation_db", "isolation_ghz"},
     "wake": {"settle_us", "overshoot_mv", "fall_mv"},
     "disable": {"disable_ns"},
+    "stress": {"power_handling_dbm", "junction_limit_dbm", "terminal_limit_dbm", "forward_bias_v_at_6dbm",
+               "terminal_v_at_6dbm", "drain_source_v_at_6dbm"},
 }
 
 
