@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bit180.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.md"
-BENCHES = ["switching", "toggle", "startup", "wake", "sleep", "loopgain", "rejection", "sparam", "isolation"]
+BENCHES = ["switching", "toggle", "startup", "wake", "sleep", "loopgain", "rejection", "stress", "sparam", "isolation"]
 PARALLEL = 2
 
 # The first crossing is the locked ss_cold corner, run under its own name.
@@ -245,8 +245,8 @@ def write_doc(runs, corners):
         "The locked corners pair slow transistors with high passives and fast transistors with low",
         "passives, each at one temperature and supply. The crossings below are the other combinations",
         "that the specification's ranges allow. Each block's shortest benches (loopgain, startup,",
-        "wake, sleep and rejection for the regulator, switching and toggle for the drivers, sparam and",
-        "isolation for the core) run once at each crossing",
+        "wake, sleep and rejection for the regulator, switching and toggle for the drivers, sparam,",
+        "isolation and stress for the core) run once at each crossing",
         "through `signoff sim` with `--samples 0`, so no mismatch is drawn. The slow and cold crossing",
         "is the locked ss_cold corner, kept here so that the set is complete. vref is moved 2.5 % to",
         "the side that hurts, as at the locked corners. At fast and hot with low supply that side is",
