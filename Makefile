@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/bit180.toml
 BENCHES := sparam loopgain startup idle switching function ripple toggle rejection gate_ripple p1db model \
-    isolation disable sleep wake
+    isolation disable sleep wake stress
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Cores that signoff sim may use, every core when empty
