@@ -1144,6 +1144,7 @@ def write(root, runs, records_folder, doc, template_path, out):
         "isolation_mismatch_worst": worst("isolation_mismatch"),
         "sleep_worst": worst("sleep_current"),
         "disable_worst": worst("disable_time"),
+        "power_handling_worst": worst("power_handling"),
         "wake_worst": worst("wake_time"),
         "wake_overshoot_worst": worst("wake_overshoot"),
         "ripple_worst": by_name[ripple["name"]].worst,

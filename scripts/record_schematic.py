@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bit180.toml"
 BENCHES = ["sparam", "isolation", "ripple", "switching", "function", "disable", "idle", "sleep", "loopgain",
-           "startup", "wake", "toggle", "rejection", "gate_ripple", "p1db"]
+           "startup", "wake", "toggle", "rejection", "gate_ripple", "p1db", "stress"]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 JOBS = 3
 RUNS = ROOT / "build" / "records" / "schematic"

@@ -477,9 +477,23 @@ def test_enable_quotes_each_worst_figure(tmp_path, capsys):
     assert "the isolation from 0.5 to 4 GHz in both directions is at least 71.10 dB (ff_cold)" in enable
     assert "at least 64.45 dB (sample 2) over mismatch" in enable
     assert "the bit draws at most 0.0016 uA (ss_hot) with VREF present" in enable
-    assert "the carrier is 20 dB down at most 3.75 ns (ss_hot) later" in enable
+    assert "the carrier is 30 dB down at most 3.75 ns (ss_hot) later" in enable
     assert "VREG is within 2 % of its target at most 6.09 us (ss_hot) later" in enable
     assert "with at most 4.02 mV (ff_cold) of overshoot" in enable
+
+
+@pytest.mark.parametrize("tt, ff_cold, expected", [("5.29", "4.96", "4.96 dBm (ff_cold)"),
+                                                   ("4.80", "5.10", "4.80 dBm (tt)")])
+def test_input_power_quotes_the_least_power_handling(tmp_path, capsys, tt, ff_cold, expected):
+    folder = case_copy(tmp_path)
+    replace_value(folder, "power_handling", "tt", tt)
+    replace_value(folder, "power_handling", "ff_cold", ff_cold)
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    power = paragraph(out.read_text(), "Up to ")
+    print(f"    input power: {power}")
+    assert f"Up to {expected} of available input power at 2.4 GHz" in power
+    assert "The input P1dB of 12.46 to 13.22 dBm (records/p1db.csv)" in power
 
 
 @pytest.mark.parametrize("cell, title, other", [("gate_driver", "Gate driver", "Regulator"),

@@ -73,8 +73,15 @@ max = 1
 unit = "uA"
 
 [[spec]]
+name = "power_handling"
+about = "Largest available input power with the switch junctions and terminals within their limits"
+figure = "stress.power_handling_dbm"
+min = 4
+unit = "dBm"
+
+[[spec]]
 name = "disable_time"
-about = "EN falling edge to the carrier 20 dB down"
+about = "EN falling edge to the carrier 30 dB down"
 figure = "disable.disable_ns"
 max = 50
 unit = "ns"

@@ -300,6 +300,17 @@ The RF ports are 100 ohm differential. A single-ended system needs a balun on ea
 the ports, and the figures above assume ideal baluns (50 ohm a leg). Any imbalance of your baluns adds to the
 amplitude and phase error of the bit.
 
+### Input power
+
+Up to {{power_handling_worst}} of available input power at 2.4 GHz, no drain or source junction of a switch is
+forward-biased by more than 0.4 V against its body, and no two terminals of a switch are more than 1.98 V apart. This
+is the bit's power handling, the least over the corners of the stress bench, and you must keep the input below it.
+The switches' bodies sit on VSS and their channels at 0 V DC, so their drains and sources follow the RF swing below
+ground, and the sources of the off inductor switches swing furthest. Above the power handling their junctions
+conduct into the substrate on every negative peak, and that current flows in the substrate beside your logic. The
+input P1dB of {{p1db_least}} to {{p1db_greatest}} dBm (records/p1db.csv) lies several dB higher, where this conduction
+clips the swing, so the P1dB is no operating level.
+
 ### STATE
 
 The phase is within 2 degrees of its final value at most {{settle_worst}} after an edge of STATE
@@ -318,7 +329,7 @@ While EN is low, every switch of the lattice is off and the bridge of off switch
 0.5 to 4 GHz in both directions is at least {{isolation_worst}}, and at least {{isolation_mismatch_worst}} over
 mismatch. It rests on the arms being alike, so your four inductors and their leads must match for it as they do for
 the phase difference. Both RF ports reflect almost fully in this mode. The regulator sleeps, and the bit draws at most
-{{sleep_worst}} with VREF present. After EN falls, the carrier is 20 dB down at most {{disable_worst}} later, and
+{{sleep_worst}} with VREF present. After EN falls, the carrier is 30 dB down at most {{disable_worst}} later, and
 after EN rises, VREG is within 2 % of its target at most {{wake_worst}} later, with at most {{wake_overshoot_worst}}
 of overshoot. The bit holds its figures only after the wake.
 
