@@ -353,10 +353,10 @@ def test_schematic_record_holds_the_rows_of_the_run(tmp_path, monkeypatch, newli
     assert "`make record-schematic` (scripts/record_schematic.py)" in comments[0]
     command = comments[1].removeprefix("# Command: ").split()
     assert command[:3] == ["signoff", "sim", "signoff/bit180.toml"]
-    assert command[3:18] == ["sparam", "isolation", "ripple", "switching", "function", "disable", "idle", "sleep",
-                             "loopgain", "startup", "wake", "toggle", "rejection", "gate_ripple", "p1db"]
-    assert command[18:22] == ["--schematic", "--corner", "tt,ss_cold,ss_hot,ff_cold", "-j"]
-    assert command[22] == "3"
+    assert command[3:19] == ["sparam", "isolation", "ripple", "switching", "function", "disable", "idle", "sleep",
+                             "loopgain", "startup", "wake", "toggle", "rejection", "gate_ripple", "p1db", "stress"]
+    assert command[19:23] == ["--schematic", "--corner", "tt,ss_cold,ss_hot,ff_cold", "-j"]
+    assert command[23] == "3"
     assert comments[2] == "# Commit: 0123456789abcdef0123456789abcdef01234567"
     assert re.fullmatch(r"# Date: \d{4}-\d\d-\d\d \d\d:\d\d UTC", comments[3])
 
