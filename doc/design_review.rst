@@ -13,7 +13,9 @@ named, was reviewed by reading and by ngspice runs on the schematic at the corne
 and 48 crossings, which added D1 to D4. The built specification (drawn
 core, model and datasheet) was reviewed again, which added B1 to B10. The landed compensation was reviewed again with the runs of a clean-clone
 CI run and mutations of the new model, record and datasheet code, which added G1 to
-G4.
+G4. The plan for the RF margins and the power handling, and for drawing bit180 as one
+macro, was reviewed by reading, with small numpy models and one Magic extraction of
+two switches in one deep n-well, which added H1 to H5.
 
 .. list-table::
    :header-rows: 1
@@ -421,3 +423,55 @@ G4.
        at the end of the slew").
      - Row startup_monotonic, at most 10 mV of fall before the 2 % band, at every
        corner.
+   * - H1
+     - A target of no junction forward-biased by more than 0.4 V at 10 dBm cannot be
+       met. With a grounded body the junction sees the port's own swing (0.68 V at
+       10 dBm), and with a floating body it sees the body's level plus half the off
+       switch's drain-source swing (0.615 V).
+     - serious
+     - Power handling becomes a figure: the largest available input power at which no
+       switch junction is forward-biased by more than 0.4 V and no two terminals of a
+       switch are more than 1.98 V apart. The stress bench finds it at every corner,
+       and the datasheet states it beside the P1dB.
+     - Row power_handling, at least 4 dBm at every corner (stress bench), and the
+       stress bench in the crossings at both temperature ends.
+   * - H2
+     - A P1dB goal of 15 dBm puts the off switch's drain-source swing near 2 V and its
+       floating gate about 1 V above the lower terminal, so the off switch conducts on
+       every peak. A P1dB could be quoted where the stress limit already fails.
+     - serious
+     - No P1dB goal. The P1dB stays the specification's stretch row, and the datasheet
+       says that the junctions conduct into the substrate between the power handling
+       and the P1dB.
+     - The datasheet's Input power section and its test, the p1db record.
+   * - H3
+     - A floating body in one deep n-well changes neither loss nor match, because a
+       body shared by the switches is a virtual ground for the differential signal.
+       A well for each switch gains only 0.3 to 0.5 dB of match, and the planned
+       goals (2.2 dB with -14 dB) lay beyond the front of the as-built lattice.
+     - serious
+     - No floating body. The lattice's crossover moved from 1.13 GHz to near 3 GHz
+       (5.1 nH, a 14.88 x 17 um MIM and 91 um switches, sqrt(L/C) still near 100 ohm),
+       which moves the L arm's resonance with the off capacitance up and away from the
+       band and shrinks the MIM bottom plates on RFOUT.
+     - Goals of at most 2.2 dB of loss and at most -14 dB of match at every corner on
+       the extracted core (sparam bench).
+   * - H4
+     - A deep n-well on VREG is pulled below ground in sleep by the switches'
+       parasitic npn with a carrier present, and on VDD it carries part of the supply
+       ripple onto every body, which the model does not see. Magic extracts the well
+       junctions as linear capacitors, so no simulation would show either.
+     - minor
+     - No deep n-well in this design. Any later floating-body step puts the well on
+       VDD, adds the kit's well diodes and npn at bench level with the drawn areas,
+       and gives the model a transfer from VDD to the body.
+     - None in this design, which has no deep n-well.
+   * - H5
+     - With the macro as the only listed cell of bit180, the model bench, whose cell
+       list names the three blocks, is refused, and the loop-gain bench, which
+       instantiates the blocks itself, would run its row on schematics.
+     - serious
+     - bit180 lists the macro beside the three blocks, each with its layout, so that
+       the benches of the whole bit run on the macro's extraction and the loop-gain
+       and model benches on the blocks'.
+     - Open until the macro is drawn.
