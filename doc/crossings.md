@@ -6,8 +6,8 @@ file, and run the target again after `make setup` to renew it.
 The locked corners pair slow transistors with high passives and fast transistors with low
 passives, each at one temperature and supply. The crossings below are the other combinations
 that the specification's ranges allow. Each block's shortest benches (loopgain, startup,
-wake, sleep and rejection for the regulator, switching and toggle for the drivers, sparam and
-isolation for the core) run once at each crossing
+wake, sleep and rejection for the regulator, switching and toggle for the drivers, sparam,
+isolation and stress for the core) run once at each crossing
 through `signoff sim` with `--samples 0`, so no mismatch is drawn. The slow and cold crossing
 is the locked ss_cold corner, kept here so that the set is complete. vref is moved 2.5 % to
 the side that hurts, as at the locked corners. At fast and hot with low supply that side is
@@ -40,234 +40,266 @@ of the run (iload for loopgain), and is empty where the bench has none.
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.7932 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.0591 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.0591 | no row | none |  | not judged |
-| startup | settle_us |  | 7.4009 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 0.7695 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 8.3722 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.3427 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.3427 | no row | none |  | not judged |
+| startup | settle_us |  | 7.4019 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 0.7763 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 6.583 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 0.7695 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | settle_us |  | 6.584 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 0.7763 | at most 100 mV | wake_overshoot | extracted | met |
 | wake | fall_mv |  | 0.4056 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00059069 | no row | none |  | not judged |
-| sleep | supply_ua |  | 3.1569e-05 | at most 1 uA | sleep_current | extracted | met |
-| sleep | supply_avg |  | -3.1569e-11 | no row | none |  | not judged |
+| wake | x_min_mv |  | -0.0005908 | no row | none |  | not judged |
+| sleep | supply_ua |  | 3.157e-05 | at most 1 uA | sleep_current | extracted | met |
+| sleep | supply_avg |  | -3.157e-11 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 3.8823e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0038823 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 67.69 | at least 45 deg | regulator_phase_margin | extracted | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.942 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 67.641 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.932 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.038957 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.19608 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 44.099 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 33.077 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 44.111 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 33.094 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 362.62 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.039 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 647.1 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0148 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.289 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.289 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 10.035 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4342 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.7774 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6076 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 2.1118 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 1.6006 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -12.64 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -142.82 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6737 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.7967 | no row | none |  | not judged |
-| isolation | isolation_db |  | 110.74 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -15.035 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -93.784 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.5572 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.6006 | no row | none |  | not judged |
+| isolation | isolation_db |  | 111.77 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_high_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 4.6113 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.2618 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.2618 | no row | none |  | not judged |
-| startup | settle_us |  | 4.3749 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 2.3405 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 5.0461 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.5577 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.5577 | no row | none |  | not judged |
+| startup | settle_us |  | 4.3738 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 2.3579 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 3.6018 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 2.3434 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | settle_us |  | 3.6006 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 2.3609 | at most 100 mV | wake_overshoot | extracted | met |
 | wake | fall_mv |  | 0.4004 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00062 | no row | none |  | not judged |
+| wake | x_min_mv |  | -0.00062002 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.075105 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -7.5105e-08 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.0075631 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 7.5631 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 67.93 | at least 45 deg | regulator_phase_margin | extracted | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.494 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 67.871 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.482 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.12315 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.38772 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 32.633 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 24.76 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 32.636 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 24.767 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 287.63 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.1251 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0204 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.142 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.142 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 9.2046 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.44 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.8115 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6595 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 2.2254 | at most 3.5 dB | insertion_loss | extracted | met |
-| sparam | imbalance_db |  | 0.0001 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -12.806 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.62 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.9704 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.0175 | no row | none |  | not judged |
-| isolation | isolation_db |  | 109.32 | at least 40 dB | isolation | extracted | met |
+| sparam | insertion_loss_db |  | 1.7241 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
+| sparam | match_db |  | -14.755 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -86.441 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.5875 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.7241 | no row | none |  | not judged |
+| isolation | isolation_db |  | 110.37 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_low_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.0984 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.2374 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.2374 | no row | none |  | not judged |
-| startup | settle_us |  | 4.5448 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 2.8787 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 5.4818 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.5328 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.5328 | no row | none |  | not judged |
+| startup | settle_us |  | 4.5442 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 2.8999 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 3.7454 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 2.8865 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | settle_us |  | 3.7449 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 2.9081 | at most 100 mV | wake_overshoot | extracted | met |
 | wake | fall_mv |  | 0.406 | at most 10 mV | wake_monotonic | extracted | met |
 | wake | x_min_mv |  | -0.00063258 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.075105 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -7.5105e-08 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.0075631 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 7.5631 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 66.728 | at least 45 deg | regulator_phase_margin | extracted | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.429 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 66.667 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.412 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.14709 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.37386 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 43.513 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 40.145 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 43.508 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 40.175 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 203.2 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.1491 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 815.79 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0103 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.1331 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.1331 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 10.26 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4405 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.7408 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6582 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 2.3368 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 1.7826 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0.0001 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -12.738 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -137.59 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.0706 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.1044 | no row | none |  | not judged |
-| isolation | isolation_db |  | 109.32 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -14.772 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -86.478 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.6507 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.7826 | no row | none |  | not judged |
+| isolation | isolation_db |  | 110.37 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ss_cold_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.1319 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.2503 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.2503 | no row | none |  | not judged |
-| startup | settle_us |  | 5.2549 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 0.6219 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 8.3794 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.5349 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.5349 | no row | none |  | not judged |
+| startup | settle_us |  | 5.2564 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 0.6253 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 4.4202 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 0.6219 | at most 100 mV | wake_overshoot | extracted | met |
-| wake | fall_mv |  | 0.5106 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00074298 | no row | none |  | not judged |
+| wake | settle_us |  | 4.4217 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 0.6253 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.5108 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00074293 | no row | none |  | not judged |
 | sleep | supply_ua |  | 3.1569e-05 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -3.1569e-11 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 2.9085e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0029085 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 70.1 | at least 45 deg | regulator_phase_margin | extracted | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.07 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 70.043 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.055 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.040418 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.19102 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 42.234 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 33.147 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 42.25 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 33.168 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 576.32 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.0404 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 915.98 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0075 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.148 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.148 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 9.1046 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4418 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.8159 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6712 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 1.8603 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 1.6474 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -11.633 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -139.04 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6183 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.8603 | no row | none |  | not judged |
-| isolation | isolation_db |  | 110.64 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -13.279 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -88.097 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.4409 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.6474 | no row | none |  | not judged |
+| isolation | isolation_db |  | 111.6 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ss_hot_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 6.6499 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.276 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.276 | no row | none |  | not judged |
-| startup | settle_us |  | 6.011 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 1.1153 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 7.2259 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.5685 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.5685 | no row | none |  | not judged |
+| startup | settle_us |  | 6.0103 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 1.1194 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 5.1977 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 1.1153 | at most 100 mV | wake_overshoot | extracted | met |
-| wake | fall_mv |  | 0.4508 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00067238 | no row | none |  | not judged |
+| wake | settle_us |  | 5.197 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 1.1194 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.4507 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00067192 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.001625 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -1.625e-09 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.00015243 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.15243 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 71.003 | at least 45 deg | regulator_phase_margin | extracted | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 88.872 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 70.947 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 88.858 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.077771 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.31436 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 50.005 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 38.412 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 50.033 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 38.435 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 647.1 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.0778 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 726.57 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0124 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.1941 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.1941 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 10.22 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4368 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.7432 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6545 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 2.4276 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 2.0679 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -11.08 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -139.41 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 2.1482 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.3806 | no row | none |  | not judged |
-| isolation | isolation_db |  | 110.01 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -13.003 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -88.834 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.877 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.0679 | no row | none |  | not judged |
+| isolation | isolation_db |  | 111.07 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_cold_high_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.6325 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.0362 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.0362 | no row | none |  | not judged |
-| startup | settle_us |  | 5.1441 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 4.0144 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 6.0389 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.3109 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.3109 | no row | none |  | not judged |
+| startup | settle_us |  | 5.1449 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 4.0441 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 4.3532 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 4.0149 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | settle_us |  | 4.3539 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 4.0448 | at most 100 mV | wake_overshoot | extracted | met |
 | wake | fall_mv |  | 0.4812 | at most 10 mV | wake_monotonic | extracted | met |
 | wake | x_min_mv |  | -0.00073674 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.00015706 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -1.5706e-10 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 5.7918e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0057918 | no row | none |  | not judged |
-| loopgain | phase_margin_deg | iload=0 | 59.037 | at least 45 deg | regulator_phase_margin | extracted | met |
-| loopgain | phase_margin_deg | iload=5e-05 | 87.495 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=0 | 58.982 | at least 45 deg | regulator_phase_margin | extracted | met |
+| loopgain | phase_margin_deg | iload=5e-05 | 87.476 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.07281 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.14615 | at most 1 % | regulator_error | extracted | met |
 | rejection | rejection_min_db | iload=0 | 45.324 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 43.712 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 43.718 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 256.17 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.0728 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0194 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.0778 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.0778 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 10.075 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4459 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.7754 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6178 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 1.8008 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 1.2213 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -13.042 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -141.22 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.4133 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.3934 | no row | none |  | not judged |
-| isolation | isolation_db |  | 110.05 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -15.889 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -91.657 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.1989 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.2213 | no row | none |  | not judged |
+| isolation | isolation_db |  | 110.91 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ## Summary
