@@ -25,7 +25,7 @@ ROUTN out_n 0 50
 
 XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
-* drivers' average current at fast state updates, 0.6 pC an edge
+* drivers' average current at fast state updates, 0.86 pC an edge
 ILOAD xdut.vreg 0 dc {iload}
 
 .save v(vref) v(xdut.xcore.gl1) v(xdut.xcore.gc1)

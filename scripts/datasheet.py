@@ -56,8 +56,9 @@ MODEL_SOURCES = {
 ISOLATION_FLOOR_DB = 240.0
 
 # The rejection row's loads on VREG stand for the drivers' average current,
-# at this charge for each edge of STATE (benches/rejection.sp).
-EDGE_CHARGE_C = 0.6e-12
+# at this charge for each edge of STATE (benches/rejection.sp), the largest over
+# the corners with the blocks extracted (ff_cold).
+EDGE_CHARGE_C = 0.86e-12
 
 SOURCE_LINE = r"^\s*{name}\s+\S+\s+\S+\s+(?:dc\s+)?(\S+)"
 STATE_PULSE = re.compile(r"^\s*vstate\s.*\bpulse\s*\(([^)]*)\)", re.IGNORECASE | re.MULTILINE)
@@ -649,7 +650,9 @@ def load_text(load):
 
 
 def updates_text(rate):
-    return f"{rate / 1e6:.0f} million" if rate >= 1e6 else f"{rate:,.0f}"
+    if rate >= 10e6:
+        return f"{rate / 1e6:.0f} million"
+    return f"{rate / 1e6:.1f} million" if rate >= 1e6 else f"{rate:,.0f}"
 
 
 def frequency_text(mhz):

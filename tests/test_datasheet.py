@@ -176,10 +176,10 @@ def test_operating_text_of_state_and_supply(tmp_path, capsys):
     assert rate == "up to 1 MHz, one update to each edge"
     assert "up to 1 MHz of STATE updates" in state
     assert "at most 1.21 % below its target of 7/6 of VREF 50 ns after the edge (ff_cold)" in state
-    assert "holds up to 8 million updates a second" in state
+    assert "holds up to 5.8 million updates a second" in state
     assert "at least 40.77 dB (tt) with no load on VREG and 31.20 dB (ss_hot) with 5 uA drawn from VREG" in supply
     assert "on the extracted core" in supply
-    assert "5 uA on average at 8 million state updates a second" in supply
+    assert "5 uA on average at 5.8 million state updates a second" in supply
     assert ("the model's spur for 100 mVpp is highest near 300 MHz, at -78.90 dBc (ss_hot), and stays below "
             "the -55 dBc that the specification sets at 20 MHz at every ripple frequency from 1 MHz to 300 MHz"
             ) in ripple
@@ -998,3 +998,9 @@ def test_schematic_isolation_at_the_floor_is_named(tmp_path, capsys, value, floo
                 "reaches in these rows: Least isolation with EN low.")
     print(f"    schematic isolation {value} dB, floor sentence: {sentence in text}")
     assert (sentence in text) == floored
+
+
+@pytest.mark.parametrize("rate, text", [(5.81e6, "5.8 million"), (12.4e6, "12 million"), (5e5, "500,000")])
+def test_update_rate_text(rate, text):
+    print(f"check: {rate:g} updates a second read as {text}")
+    assert datasheet.updates_text(rate) == text

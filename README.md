@@ -18,7 +18,7 @@ regulator to sleep. The OTA's input pair is cascoded, and the compensation capac
 cascode's source rather than the pass gate, so the pass gate follows VDD where the
 loop runs out of gain. Supply ripple from 10 kHz to 300 MHz reaches the switch
 gates at least 33 dB down at the four corners in AC, and 100 mVpp of it at least
-31 dB down, with up to 8 million state updates a second.
+31 dB down, with up to 5.8 million state updates a second.
 
 ```
  VDD 1.62-1.98 V (shared digital)      VREF 1.2 V (bench reference)
@@ -36,7 +36,7 @@ gates at least 33 dB down at the four corners in AC, and 100 mVpp of it at least
  | 4 cap_mim_m3_1, res_high_po gate and channel |
  | bias resistors                               |
  +--+---------+---------+---------+-------------+
-    RFIN_P/N  RFOUT_P/N  IND1..4 --- 4 lumped inductors, 11.3 nH, Q = 10
+    RFIN_P/N  RFOUT_P/N  IND1..4 --- 4 lumped inductors, 5.1 nH, Q = 10
 ```
 
 ## Results
@@ -57,55 +57,56 @@ records.
 
 | Figure | Bench | Schematic, worst corner | Extracted, tt | Extracted, worst corner | Limit |
 |---|---|---|---|---|---|
-| Phase difference, 0.5 to 4 GHz | sparam | 180.00 deg (every corner) | 180.00 to 180.0002 deg | 180.0002 deg (tt, ss_hot) | 176 to 184 deg |
-| Phase difference, 30 mismatch samples | sparam | 179.99 to 180.22 deg | 179.86 to 180.01 deg | | 176 to 184 deg |
-| Insertion loss, worse state | sparam | 2.69 dB (ss_hot) | 2.11 dB | 2.75 dB (ss_hot) | at most 3.5 dB |
+| Phase difference, 0.5 to 4 GHz | sparam | 180.00 deg (every corner) | 180.00 deg | 180.00 deg (every corner) | 176 to 184 deg |
+| Phase difference, 30 mismatch samples | sparam | 179.99 to 180.01 deg | 179.99 to 180.01 deg | | 176 to 184 deg |
+| Insertion loss, worse state | sparam | 2.10 dB (ss_hot) | 1.67 dB | 2.05 dB (ss_hot) | at most 3.5 dB |
 | Amplitude imbalance | sparam | 0.000 dB | 0.000 dB | 0.000 dB (every corner) | at most 0.5 dB |
-| S11 and S22, both states | sparam | -13.7 dB (ss_cold) | -12.8 dB | -11.9 dB (ss_hot) | at most -10 dB |
-| Spur, 100 mVpp at 20 MHz on VDD | ripple | -106.1 dBc (ss_hot) | -107.5 dBc | -104.9 dBc (ss_hot) | at most -55 dBc |
-| State change to within 2 degrees | switching | 5.3 ns (ss_cold) | 6.1 ns | 7.8 ns (ss_cold) | at most 50 ns |
-| Carrier flip in transient | function | 180.01 deg (ss_hot) | 180.00 to 180.01 deg | 180.00 to 180.02 deg (ff_cold, ss_hot) | 176 to 184 deg |
-| Carrier after EN falls, against the carrier before | function | -81.7 dB (ss_hot) | -88.2 dB | -81.3 dB (ss_hot) | at most -40 dB |
-| Isolation with EN low, 0.5 to 4 GHz | isolation | below the -240 dB floor (the bridge is exact) | 110.0 dB | 110.0 dB (ff_cold) | at least 40 dB |
-| Isolation with EN low, 30 mismatch samples | isolation | 76.0 dB | 74.8 dB | | at least 40 dB |
-| EN falling to the carrier 20 dB down, from STATE high | disable | 3.4 ns (ss_hot) | 3.3 ns | 3.8 ns (ss_hot) | at most 50 ns |
+| S11 and S22, both states | sparam | -15.0 dB (ss_hot) | -15.3 dB | -14.6 dB (ss_hot) | at most -10 dB |
+| Spur, 100 mVpp at 20 MHz on VDD | ripple | -109.4 dBc (ss_hot) | -111.3 dBc | -108.1 dBc (ss_hot) | at most -55 dBc |
+| State change to within 2 degrees | switching | 6.1 ns (ss_cold) | 6.5 ns | 8.4 ns (ss_cold) | at most 50 ns |
+| Carrier flip in transient | function | 179.98 deg (ss_hot) | 179.98 to 179.99 deg | 179.97 deg (ss_hot) | 176 to 184 deg |
+| Carrier after EN falls, against the carrier before | function | -76.7 dB (ss_hot) | -95.8 dB | -78.4 dB (ss_hot) | at most -40 dB |
+| Power handling at 2.4 GHz | stress | 5.03 dBm (ff_cold) | 5.29 dBm | 4.96 dBm (ff_cold) | at least 4 dBm |
+| Isolation with EN low, 0.5 to 4 GHz | isolation | below the -240 dB floor (the bridge is exact) | 111.1 dB | 110.7 dB (ff_cold) | at least 40 dB |
+| Isolation with EN low, 30 mismatch samples | isolation | 74.8 dB | 86.9 dB | | at least 40 dB |
+| EN falling to the carrier 30 dB down, from STATE high | disable | 4.8 ns (ss_hot) | 4.5 ns | 5.3 ns (ss_hot) | at most 50 ns |
 | Supply current | idle | 18.9 uA (tt) | 18.8 uA | | at most 120 uA |
 | Supply current with EN low, VREF present | sleep | 0.002 uA (ss_hot) | 0.0006 uA | 0.002 uA (ss_hot) | at most 1 uA |
-| Regulator phase margin, 0 / 50 uA load | loopgain | 61.7 deg (ff_cold, 0 uA) | 64.4 / 88.1 deg | 61.6 deg (ff_cold, 0 uA) | at least 45 deg |
+| Regulator phase margin, 0 / 50 uA load | loopgain | 61.6 deg (ff_cold, 0 uA) | 64.4 / 88.1 deg | 61.6 deg (ff_cold, 0 uA) | at least 45 deg |
 | Regulator output error, 0 / 50 uA load | loopgain | 0.28 % (ss_hot, 50 uA) | 0.09 / 0.22 % | 0.31 % (ss_hot, 50 uA) | at most 1 % |
 | Regulator output error at ff and 85 C, 1.62 and 1.98 V | loopgain | 0.38 % (1.62 V, vref 1.23 V, 50 uA) | | 0.39 % (1.62 V, vref 1.23 V, 50 uA) | at most 1 % |
 | Start-up time to within 2 % | startup | 7.00 us (ss_hot) | 5.33 us | 7.64 us (ss_hot) | at most 10 us |
-| Start-up overshoot | startup | 3.6 mV (ff_cold) | 2.7 mV | 3.5 mV (ff_cold) | at most 100 mV |
+| Start-up overshoot | startup | 3.6 mV (ff_cold) | 2.7 mV | 3.6 mV (ff_cold) | at most 100 mV |
 | Start-up fall below its running peak before the 2 % band | startup | 0 mV | 0 mV | 0 mV | at most 10 mV |
 | Wake time to within 2 % after EN rises | wake | 6.20 us (ss_hot) | 4.53 us | 6.84 us (ss_hot) | at most 10 us |
-| Wake overshoot | wake | 3.6 mV (ff_cold) | 2.7 mV | 3.5 mV (ff_cold) | at most 100 mV |
+| Wake overshoot | wake | 3.6 mV (ff_cold) | 2.7 mV | 3.6 mV (ff_cold) | at most 100 mV |
 | Wake fall below its running peak before the 2 % band | wake | 0.6 mV (ff_cold) | 0.5 mV | 0.6 mV (ff_cold) | at most 10 mV |
 | Rejection from VDD to an on-gate, 10 kHz to 300 MHz, 0 / 5 uA load | rejection | 33.3 dB (ss_cold, 5 uA) | 39.9 / 39.6 dB | 33.1 dB (ss_cold, 5 uA) | at least 20 dB |
 | Rejection of 100 mVpp at 200 kHz, 647 kHz and 20 MHz in transient, 5 uA load | gate_ripple | 31.9 dB (ss_cold, 647 kHz) | 40.9 dB (647 kHz) | 31.8 dB (ss_cold, 647 kHz) | at least 20 dB |
-| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 0.93 % (ff_cold) | 1.13 % | 1.22 % (ff_cold) | at most 2 % |
-| Input P1dB (stretch) | p1db | 13.5 dBm (tt) | 13.2 dBm | | at least 6 dBm |
+| On-gate droop 50 ns after a STATE edge, 1 MHz updates | toggle | 1.21 % (ff_cold) | 1.41 % | 1.49 % (ff_cold) | at most 2 % |
+| Input P1dB (stretch) | p1db | 12.64 dBm (ff_cold) | 13.11 dBm | | at least 6 dBm |
 | Extracted core's phase difference from 180 degrees at 2.4 GHz | model | | 0.000 deg | 0.000 deg (every corner) | at most 1 deg |
-| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.029 deg | 0.029 deg (tt) | at most 1 deg |
-| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.032 dB | 0.038 dB (ss_hot) | at most 0.2 dB |
-| Model against transistors, 20 MHz spur | model | | 0.28 dB | 0.73 dB (ss_hot) | at most 3 dB |
-| Model's spur, 100 mVpp at 20 MHz | model | | -107.7 dBc | -105.6 dBc (ss_hot) | at most -55 dBc |
-| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -88.5 dBc | -87.2 dBc (ss_hot, 178 kHz) | at most -55 dBc |
-| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 59.1 dB | 58.5 dB (ff_cold) | at least 20 dB |
+| Model against transistors, reference S21 phase at 2.4 GHz | model | | 0.006 deg | 0.013 deg (ff_cold) | at most 1 deg |
+| Model against transistors, loss at 2.4 and 4 GHz | model | | 0.016 dB | 0.020 dB (ff_cold) | at most 0.2 dB |
+| Model against transistors, 20 MHz spur | model | | 0.38 dB | 0.38 dB (tt) | at most 3 dB |
+| Model's spur, 100 mVpp at 20 MHz | model | | -110.9 dBc | -108.0 dBc (ss_hot) | at most -55 dBc |
+| Model's worst spur, 100 mVpp from 10 kHz to 300 MHz | model | | -91.0 dBc | -88.8 dBc (ss_hot, 178 kHz) | at most -55 dBc |
+| Transistors' rejection from VDD to the on-gates at 20 MHz | model | | 59.8 dB | 59.0 dB (ff_cold) | at least 20 dB |
 
 The model rows come from the model bench of the same run and compare bit180model
 with the whole bit on the extracted core. Earlier runs showed up to 0.7 degrees of
 phase difference and 0.11 dB of imbalance at ss_hot from the switches' zero
-drain-source voltage, a simulation artefact that 1 pV of DC on a port removes
-(doc/failures.md). It depends on residues of the operating point, and this run does
-not show it.
+drain-source voltage, a simulation artefact that depends on residues of the operating
+point (doc/failures.md). The sparam and core decks now put 1 pV of DC on both port 1
+sources, which gives every switch a definite drain-source voltage in both states.
 
 The regulator rows, the output error at ff and 85 C, the start-up fall, the enable's
 rows (isolation, the carrier after EN falls, disable, sleep current and wake), both
-rejection rows, the droop and every model row but the phase difference are project
-rows. The output error at ff and 85 C is a crossing of the specification's ranges. It
+rejection rows, the droop, the power handling and every model row but the phase
+difference are project rows. The output error at ff and 85 C is a crossing of the specification's ranges. It
 is held on the ff_cold corner with the temperature and supply moved, at both supply
 ends and with both vref tolerances. The AC rejection is held with no load on VREG and
-with 5 uA, the drivers' average current at 8 million state updates a second. The
+with 5 uA, the drivers' average current at 5.8 million state updates a second. The
 transient rejection puts 100 mVpp on VDD near the loop's crossover and at 20 MHz,
 because the troughs of a large ripple at the low supply nearly take the pass device
 out of saturation, and it is 1.3 dB below the AC figure at ss_cold. The droop toggles
@@ -118,9 +119,49 @@ netlist.
 
 | Figure of the drawn core | Value | Limit |
 |---|---|---|
-| Phase difference of the core alone, 0.5 to 4 GHz | 179.71 to 180.02 deg (worst at tt) | 176 to 184 deg |
+| Phase difference of the core alone, 0.5 to 4 GHz | 180.00 deg (tt, ss_hot, ff_cold) | 176 to 184 deg |
 | Area | 13,642 um2 (116.8 x 116.8 um) | |
-| Extracted wiring capacitance, all nets | 561 fF | |
+| Extracted wiring capacitance, all nets | 394 fF | |
+
+### RF margins
+
+A shifter of five or six bits cascades this bit, so its designer needs each bit's
+loss and match well inside the specification's limits. Two goals of the
+configuration (`[[goal]]` in signoff/bit180.toml) hold the worst insertion loss to at
+most 2.2 dB and the worst S11 and S22 to at most -14 dB over the four corners on the
+extracted core. The run above gives 2.05 dB and -14.59 dB, both at ss_hot. At the
+crossings outside the locked corners, slow transistors with low passives give the
+worst match, -13.00 dB at 85 C and -13.28 dB at -40 C (doc/crossings.md), inside the
+specification's -10 dB but outside the goal, which binds the locked corners only.
+
+### Power handling
+
+The switches' bodies sit on VSS and their channels at 0 V DC, so their drains and
+sources follow the RF swing below ground. The stress bench drives the bit in the
+reference state at 2.4 GHz from 0 to 12 dBm of available power in 1 dB steps, and
+finds the largest power at which no drain or source junction of the eight switches is
+forward-biased by more than 0.4 V against its body and no two terminals of a switch
+are more than 1.98 V apart. The inverted state is the same four arms with their roles
+exchanged, so it stresses the other switches in the same way. The project row
+power_handling holds the figure to at least 4 dBm at every corner.
+
+| Corner | Power handling | Junction limit reached | Terminal limit reached | Forward bias at 6 dBm | Off switch drain-source at 6 dBm |
+|---|---|---|---|---|---|
+| tt | 5.29 dBm | 5.29 dBm | 10.15 dBm | 0.435 V | 0.632 V |
+| ss_cold | 5.29 dBm | 5.29 dBm | 10.03 dBm | 0.434 V | 0.608 V |
+| ss_hot | 5.67 dBm | 5.67 dBm | 11.13 dBm | 0.415 V | 0.592 V |
+| ff_cold | 4.96 dBm | 4.96 dBm | 9.15 dBm | 0.453 V | 0.682 V |
+
+The figures come from the stress bench of the run above (extracted blocks). The
+forward bias binds at every corner, at the sources of the off inductor switches of the
+cross arms (IND3 and IND4), which swing further below ground than the input port. The
+terminal limit is reached first between the gate of an on capacitor switch, which
+sits at VREG with the RF swing on top, and its body. Between the power handling and
+the input P1dB (12.74 to 14.39 dBm over the corners, doc/records/p1db.csv) the
+junctions conduct into the substrate on every negative peak, beside the logic that
+shares it, and that conduction is what compresses the gain at the P1dB. The P1dB is
+therefore no operating level, and the datasheet tells you to keep the input below the
+power handling.
 
 ![S-parameters over the corners](doc/sparam.png)
 
@@ -148,9 +189,10 @@ ranges allow (slow and cold, fast and hot at low supply, and slow or fast transi
 against the opposite passives), with every block extracted, by `make crossings`. Every
 figure met its row, and doc/crossings.md lists them all. The crossing of ff, 85 C,
 1.62 V and vref 1.23 V once showed a start-up stall, which the keep-alive current now
-prevents (doc/failures.md). The thinnest margins there are a match of -11.1 dB with slow transistors
+prevents (doc/failures.md). The thinnest margins there are a match of -13.0 dB with slow transistors
 and low passives at 85 C, and a least rejection of 24.8 dB with 5 uA of load at ff,
-85 C, 1.62 V and vref 1.23 V.
+85 C, 1.62 V and vref 1.23 V. The stress bench runs there too, at both temperature ends,
+and gives a power handling of 5.08 to 5.19 dBm.
 
 ## Ports
 
@@ -178,18 +220,25 @@ output that is high sits at VREG.
 
 | Block | File | Contents |
 |---|---|---|
-| lattice_core | circuits/lattice_core.spice, drawn by layout/lattice_core.py | 4 arms, each two 70 um switches (14 fingers of 5 um), a 1.70 pF MIM, 30 kohm gate resistors, a 75 kohm channel bias resistor and two 150 kohm port bias paths |
-| inductor_q10 | circuits/inductor_q10.spice | lumped 11.3 nH inductor, Q = 10 within 1 % from 0.25 to 8 GHz (tests/test_inductor.py), a causal R-L network |
+| lattice_core | circuits/lattice_core.spice, drawn by layout/lattice_core.py | 4 arms, each two 91 um switches (14 fingers of 6.5 um), a 14.88 x 17 um MIM (0.52 pF at tt), 30 kohm gate resistors, a 75 kohm channel bias resistor and two 150 kohm port bias paths |
+| inductor_q10 | circuits/inductor_q10.spice | lumped 5.1 nH inductor, Q = 10 within 1 % from 0.25 to 8 GHz (tests/test_inductor.py), a causal R-L network |
 | gate_driver | circuits/gate_driver.spice, drawn by layout/gate_driver.py | two NOR gates on VREG (S1 = NOR(STATE, ENB), S2 = NOR(S1, ENB)) and the EN inverter on VDD that makes ENB |
 | regulator | circuits/regulator.spice, drawn by layout/regulator.py | 5T OTA with an 8 uA tail and a cascoded input pair, two 1.3 uA keep-alive sources into the mirror, low-threshold PMOS pass device (60/1.5 um), 7-unit divider (VREG = 7/6 of VREF), 48 MIM units of 1.2 pF (34.8 pF of output capacitor, 12 pF of compensation from VREG into the cascode source and 10.8 pF from the pass gate to VDD), and six sleep switches |
 | bit180 | circuits/bit180.spice | top level with the four inductors and the inductor-lead and wiring estimates between the blocks |
 
-The MIM capacitor is larger than the 1.13 pF that an ideal lattice with 11.3 nH
-needs, because the off switches, the junctions and the wiring lift the L arm's
-reactance near the top of the band. The inductor leads lie outside the core, so their
-estimates (30 fF at each end of every inductor) stay in the top level when the core
-is drawn. They cost about 1 dB of match at ss_hot (schematic, in the run named in the
-design review, case S1).
+Each arm's inductor and MIM keep sqrt(L/C) near 100 ohm, so the ports stay at 100 ohm,
+but their reactances cross near 3 GHz rather than at the 1.4 GHz of the textbook
+lattice. The off switch across each arm, the junctions and the wiring load the
+selected element and pull the L arm towards its self-resonance. With 11.3 nH and a
+1.70 pF MIM (crossover 1.13 GHz) that resonance lay near 5.5 GHz, and the worst match
+was -11.9 dB at ss_hot on the extracted core, 1.9 dB inside its limit. 5.1 nH and
+0.52 pF move the resonance up and away from the band, and the smaller MIM puts less
+bottom-plate capacitance on RFOUT. Sweeps of the inductance, the MIM and the switch
+width on the extracted core at the four corners put the balance at 91 um. A wider
+switch lowers the loss but costs match, and 91 um leaves both margins of the RF goals
+(2.05 dB of loss and -14.59 dB of match at worst, both at ss_hot). The inductor leads
+lie outside the core, so their estimates (30 fF at each end of every inductor) stay in
+the top level when the core is drawn.
 
 The mirror load and the pass device of the regulator are pfet_01v8_lvt, because
 pfet_01v8 needs more than 1.2 V of gate drive for a few microamperes at ss_cold. The
@@ -200,9 +249,11 @@ low-threshold cascodes with their gates on VREF, and the 12 pF compensation
 capacitor feeds the source of the output-side cascode, a node that VREF holds. The
 pass gate then sees only the mirror, the cascode and the 10.8 pF to VDD, and follows
 the supply. The 10.8 pF also keeps VREG from following the supply ramp past its
-target. The 34.8 pF output capacitor carries the 0.6 pC that each STATE edge draws.
+target. The 34.8 pF output capacitor carries the 0.83 to 0.87 pC that each STATE edge draws
+(a scratch copy of the top level with a 0 V source in the drivers' VREG lead, `signoff
+sim` with the blocks extracted at tt, ss_cold and ff_cold, not kept).
 The rejection from VDD to the gate of an on switch is 39.9 to 44.1 dB at its least
-from 10 kHz to 300 MHz with no load, near 180 to 410 kHz, and 58.5 to 59.8 dB at
+from 10 kHz to 300 MHz with no load, near 180 to 410 kHz, and 59.0 to 60.5 dB at
 20 MHz (rejection and model benches of `signoff run signoff/bit180.toml`, extracted
 core).
 
@@ -237,7 +288,12 @@ RFIN_N diagonal, and both of these turned by 180 degrees. Magic extracts no
 inductance, so this is what keeps the RF wiring of the four arms equal. Each arm
 carries the bias of the two ports it touches, two 150 kohm paths of two 79.8 um units
 each, so each port sees 75 kohm through its two arms and all four arms are one cell
-with one surrounding. Each switch has a substrate tap on both sides.
+with one surrounding. Each switch has a substrate tap on both sides. The resistors run
+along the core's edges and set its side of 116.8 um. Each arm keeps a 29 um square of
+room for its MIM, and the 14.88 x 17 um MIM sits in the corner of that room nearest
+RFOUT, so the RFOUT corners stay on the core's anti-diagonal. The MIM must stay at
+least 17 um long, so that the metal 4 line from the C switch meets its top plate more
+than 1 um from the plate's edge (Magic's rule met4.5a).
 
 RFIN_P and RFIN_N lie at opposite corners and RFOUT_P and RFOUT_N at the other two,
 so no RF wire crosses inside the core. The RF ports are labelled on metal 5, the top
@@ -255,28 +311,33 @@ bench run named in doc/failures.md).
 The extraction that `signoff extract signoff/lattice_core.toml` writes gives these
 capacitances, equal in every arm. tests/test_arm_capacitance.py compares every net of
 the series arms with the same net of the cross arms and fails above 1 %. The largest
-difference is 0.55 % (gate of the L switch to VSS, 1.545 against 1.554 fF).
+difference is 0.55 % (gate of the L switch to VSS, 1.550 against 1.558 fF).
 
 | Net | Extracted capacitance |
 |---|---|
-| RFIN_P, RFIN_N | 8.1 fF to VSS, 7.8 fF to each of its arms' MIM top plates |
-| RFOUT_P, RFOUT_N | 39.2 fF to VSS, of which about 31 fF are the two MIM bottom plates |
-| S1, S2 | 34.5 fF each to VSS, 34.3 fF between them |
-| IND1 to IND4 | 2.0 fF to VSS |
-| MIM top plate node of each arm | 7.6 fF to VSS |
+| RFIN_P, RFIN_N | 8.0 fF to VSS, 9.0 fF to each of its arms' MIM top plates, 8.8 fF to each of its arms' IND pins |
+| RFOUT_P, RFOUT_N | 22.1 fF to VSS, most of it the two MIM bottom plates |
+| S1, S2 | 34.1 fF each to VSS, 34.3 fF between them |
+| IND1 to IND4 | 2.1 fF to VSS |
+| MIM top plate node of each arm | 9.2 fF to VSS |
 
-Magic also extracts the metal 4 over metal 3 overlap of each MIM (59.2 fF) beside the
-cap_mim_m3_1 device, which adds about 3.5 % to each arm's capacitance. The four of
-them make up 237 fF, 41 % of the 583 fF of extracted wiring capacitance. In silicon
-the MIM's capm screens that overlap, so sign-off keeps Magic's netlist and
-doc/records/silicon.csv (`make record-silicon`) gives the silicon estimate beside it.
-That record runs the sparam, loopgain, rejection and startup decks at the four
-corners on the extracted blocks, once as Magic extracts them and once with the
-overlaps of the core's four MIMs and the regulator's 48 units removed. Without them
-the loss is 0.035 to 0.049 dB lower, the match 0.12 to 0.26 dB worse (-11.78 dB at
-ss_hot against -11.90 dB), and the start-up 0.11 to 0.20 us shorter. The phase
-difference stays within 0.0002 degrees of 180, and the phase margin and rejection
-move by less than 0.15 degree and 0.15 dB.
+The capacitance from RFIN to the top plate node and to the IND pin sits across the
+switches, beside their own off capacitance, and comes from the drain and source
+strips and collectors of the 91 um switches. Magic also extracts the metal 4 over
+metal 3 overlap of each MIM (15.5 fF) beside the cap_mim_m3_1 device, which adds about
+3 % to each arm's capacitance. The four of them make up 62 fF of the 394 fF of
+extracted wiring capacitance. In silicon the MIM's capm screens that overlap, so
+sign-off keeps Magic's netlist and doc/records/silicon.csv (`make record-silicon`)
+gives the silicon estimate beside it. That record runs the sparam, loopgain, rejection
+and startup decks at the four corners on the extracted blocks, once as Magic extracts
+them and once with the overlaps of the core's four MIMs and the regulator's 48 units
+removed. Each overlap is estimated from its MIM's top plate, its area times Magic's
+metal 4 over metal 3 area capacitance plus a fringe per um of its edge that is fitted
+on the core's MIMs. Without the overlaps the loss moves by -0.0004 to +0.010 dB, the
+match by -0.25 to +0.39 dB (-14.52 dB at ff_cold is then the worst, against -14.59 dB
+at ss_hot), and the start-up is 0.11 to 0.20 us shorter. The phase difference stays
+at 180.00 degrees, and the phase margin and rejection move by less than 0.1 degree and
+0.13 dB.
 
 ## Layout of the gate driver
 
@@ -404,19 +465,24 @@ runs through signoff's own header and cells:
 It then simulates the whole bit in AC at 2.4 and 4 GHz in both states and in the
 ripple transient of the reference state, and prints how far the model is from those
 runs. The fitted elements below come from the model bench of `signoff run
-signoff/bit180.toml` at the four corners. C_MIM includes the 59 fF of metal 4 over metal 3 that Magic
-adds beside each MIM.
+signoff/bit180.toml` at the four corners. C_MIM includes the 15.5 fF of metal 4 over
+metal 3 that Magic adds beside each MIM.
 
 | Element | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ron (ohm) | 14.28 | 12.79 | 19.03 | 9.88 |
-| dRon/dVg (ohm/V) | -14.6 | -13.9 | -20.1 | -10.3 |
-| Coff (fF) | 13.5 | 12.8 | 13.8 | 13.4 |
-| C_MIM (pF) | 1.759 | 1.967 | 1.965 | 1.562 |
-| C_a, C_b (fF) | 43.4, 59.8 | 48.1, 64.2 | 48.9, 64.2 | 38.6, 56.7 |
-| C_p_in, C_p_out (fF) | 182.0, 29.8 | 194.3, 30.8 | 206.8, 32.0 | 151.7, 26.7 |
+| Ron (ohm) | 10.77 | 9.65 | 14.55 | 6.27 |
+| dRon/dVg (ohm/V) | -10.6 | -10.1 | -15.7 | -5.9 |
+| Coff (fF) | 16.2 | 15.5 | 16.1 | 16.8 |
+| C_MIM (pF) | 0.531 | 0.597 | 0.597 | 0.468 |
+| C_a, C_b (fF) | 59.9, 88.1 | 62.7, 89.9 | 66.7, 87.8 | 48.2, 88.4 |
+| C_p_in, C_p_out (fF) | 212.1, 0.0 | 238.3, 6.2 | 248.3, 10.0 | 176.4, 0.0 |
 | VREG (V) | 1.4012 | 1.4356 | 1.3661 | 1.4361 |
-| Worst error of a fitted S entry | 0.0040 | 0.0037 | 0.0073 | 0.0041 |
+| Worst error of a fitted S entry | 0.0039 | 0.0031 | 0.0048 | 0.0038 |
+
+C_p_out fits to its bound of zero at tt and ff_cold. The lead estimates at RFOUT
+(60 fF on each port) are fixed in the model, and the fit moves the port's remaining
+capacitance into C_b, which sits on the other plate of the same MIM. The fitted
+S-parameters stay within the errors above.
 
 The model stays close to the transistors on every figure that symmetry does not fix
 (see the results table), so the records that need more runs than CI can afford are
@@ -433,24 +499,25 @@ The P1dB, the schematic record and the silicon estimate come from the transistor
 
 | Record | Target | Main result |
 |---|---|---|
-| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -105.6 to -110.1 dBc at 20 MHz, within 0.8 dB of the transistors' ripple transient at each corner. The spur is highest between 180 and 400 kHz, at -87.2 dBc (ss_hot) to -95.6 dBc (ff_cold). |
-| Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.59 to 181.19 deg and imbalance at most 0.071 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
-| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the worst corner (ss_hot) has 3.00 dB of loss and -12.4 dB of match. A higher Q sharpens the L arm's resonance, so the match is worst at Q = 15 (-11.5 dB at ss_hot). |
-| Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.45 dBm (ss_hot) to 14.00 dBm (ss_cold) |
+| Spur against ripple frequency, 10 kHz to 300 MHz, at every corner | record-spur | -108.0 to -115.6 dBc at 20 MHz, within 0.4 dB of the transistors' ripple transient at each corner. The spur is highest between 178 and 398 kHz, at -88.8 dBc (ss_hot) to -100.5 dBc (ff_cold). |
+| Mismatch population, 10,000 model samples at tt | record-population | Phase difference 178.34 to 181.39 deg and imbalance at most 0.032 dB, so every sample meets both limits. The spread is mostly the 1 % inductor tolerance. |
+| Loss and match against inductor Q, 6 to 15, at every corner | record-q | Both rows hold over the whole range. At Q = 6 the loss is 2.41 dB at ss_hot and the match -13.86 dB at ff_cold, the worst of the record. With the L arm's resonance now far above the band, a lower Q costs match as well as loss, and Q = 15 gives 1.84 dB and -15.00 dB at worst. |
+| Input P1dB at every corner (transistors, extracted core) | record-p1db | 12.74 dBm (ff_cold) to 14.39 dBm (ss_cold) |
 | Every bench but the model on the schematics at every corner | record-schematic | the Schematic column of the Results table and of the datasheet |
 | Silicon estimate, the MIM overlaps that Magic adds removed | record-silicon | see Layout of the core |
 
 The population draws every arm element on its own. Each element's spread is fitted so
 that the model's standard deviation of the phase difference and of the imbalance at
 each frequency best matches that of the 30 transistor mismatch samples of the core.
-The fitted model gives 0.007 to 0.103 degrees from 0.5 to 4 GHz against the samples'
-0.006 to 0.130 degrees (the record's check section). A per-arm fit of each sample was
+The fitted model gives 0.0027 to 0.0222 degrees from 0.5 to 4 GHz against the
+samples' 0.0027 to 0.0244 degrees (the record's check section), and the fit puts the
+whole spread of the arms into C_a (0.41 %) and C_b (2.5 %). A per-arm fit of each sample was
 tried first, but its residual is as large as the mismatch itself, so it gave less than
 half of the samples' spread.
 
 The spur against ripple frequency shows where the regulator rejects least. Near the
-loop's crossover, 180 to 400 kHz, the spur for 100 mVpp peaks at -87.2 dBc (ss_hot),
-32 dB inside the -55 dBc that the specification sets at 20 MHz. Below the crossover
+loop's crossover, 178 to 398 kHz, the spur for 100 mVpp peaks at -88.8 dBc (ss_hot),
+34 dB inside the -55 dBc that the specification sets at 20 MHz. Below the crossover
 the loop corrects the ripple, and above it the output capacitor filters it while the
 pass gate follows VDD.
 
@@ -465,7 +532,7 @@ OPEN means that everything that failed is on the pending list.
 Run every bench at the typical corner in one `signoff sim` and print its results
 table. The target first prints the benches it starts and how long they take, about
 3 minutes with `JOBS=3` on an 8-core machine, most of it the p1db sweep (`make
-typical JOBS=3` took 2 min 48 s here with the environment and layout built):
+typical JOBS=3` took 3 min 17 s here with the environment and layout built):
 
 ```
 make typical
@@ -480,8 +547,8 @@ make test
 ```
 
 CI runs `.ci/run`, which installs what it needs, draws the blocks and calls `make
-test`. On a clean clone with an empty HOME it took 7 min 32 s on this 8-core machine,
-in the run whose figures the Results table gives.
+test`. On a clean clone with an empty HOME it took 6 min 18 s on this 8-core machine,
+in the run whose figures the Results table gives (commit f78d764).
 
 Each command sets up its own Python environment in build/venv from
 requirements.txt, and `make test` draws the blocks first. The layout script runs under
@@ -490,14 +557,14 @@ signoff needs Magic, Netgen and KLayout for DRC, LVS and extraction.
 `make sim-BENCH CORNER=ss_hot` runs one bench at one corner while you design, and
 `make plots` redraws the plots after `make test`. `make layout-plot` redraws the
 layout picture. `make crossings` runs each block's shortest bench at the corner
-crossings and writes doc/crossings.md (about two minutes, outside CI).
+crossings and writes doc/crossings.md (about seven minutes, outside CI).
 
 More targets run outside CI:
 
 | Target | Writes | Time |
 |---|---|---|
-| `make records` | the long records in doc/records/, each a CSV and a PNG (see Records) | about 8 minutes |
-| `make record-schematic` | doc/records/schematic.csv, every bench but the model on the schematics at the four corners | about 5 minutes (three runs at a time) |
+| `make records` | the long records in doc/records/, each a CSV and a PNG (see Records) | about 7 minutes |
+| `make record-schematic` | doc/records/schematic.csv, every bench but the model on the schematics at the four corners | about 3.5 minutes (three runs at a time) |
 | `make record-silicon` | doc/records/silicon.csv and .png, the silicon estimate | under a minute |
 | `make touchstone` | build/touchstone/bit180_CORNER_stateK.s2p, the differential two-port of each state at each corner, 100 ohm, for your array simulations | seconds |
 | `make datasheet` | doc/datasheet.md from the last `make test` and the records | seconds |
@@ -520,8 +587,8 @@ comparison behind that choice is in doc/ripple_bench.md.
 
 signoff/pending lists every row that is not met and every part of the specification
 that is not built yet, and `make test` prints it at the end. Every row of every
-configuration is met, every block is drawn with its own configuration, and the list
-holds no row.
+configuration is met, and so are the two RF goals of signoff/bit180.toml. Every block
+is drawn with its own configuration, and the list holds no row.
 
 Five planted faults are built, each a patch in tests/cases/faults/ that signoff
 applies to a copy of the project:
@@ -532,7 +599,7 @@ applies to a copy of the project:
 | The regulator's compensation capacitor on the pass gate instead of the cascode source | cc_on_gate.patch | supply_rejection in signoff/bit180.toml |
 | The regulator's output capacitor with its bottom plates on VDD | cout_plate.patch | model_rejection in signoff/bit180.toml |
 | The gate driver's S2 a plain inverter of S1, left off the enable | s2_off_enable.patch | disable_time in signoff/bit180.toml |
-| One arm's MIM drawn 2 um short | mim_short.patch | LVS in signoff/lattice_core.toml |
+| One arm's MIM drawn 2 um narrow | mim_short.patch | LVS in signoff/lattice_core.toml |
 
 The three regulator faults change the schematic and layout/regulator.py alike, so
 that the patched layout still matches its schematic in LVS, and the faults check runs
@@ -540,10 +607,9 @@ that the patched layout still matches its schematic in LVS, and the faults check
 signoff/bit180.toml`, with the extracted regulator, the swapped pair leaves VREG off
 its target for the whole 20 us start-up run at every corner, and the capacitor on the
 pass gate takes the least rejection to -0.3 to -1.1 dB. The output capacitor on VDD
-takes the transistors' rejection from VDD to the on-gates at 20 MHz from 59.1 dB (tt)
-down to 1.2 to 1.7 dB at every corner, the spur at 20 MHz up to -47.5 to -52.8 dBc in
-the model and -47.2 to -52.9 dBc in the transistors, and the model's worst spur from
-10 kHz to 300 MHz up to -45.7 dBc (ss_hot).
+takes the transistors' rejection from VDD to the on-gates at 20 MHz from 59.8 dB (tt)
+down to 1.8 to 2.5 dB at every corner. The narrow MIM is 13 % small, against the 1 %
+that LVS allows.
 
 S2 left off the enable keeps the inverted state after EN falls from STATE high, so
 the carrier is still on at the end of the disable run, 80 ns after the edge, at every
