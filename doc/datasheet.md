@@ -24,7 +24,7 @@ Each arm of the lattice holds an inductor path and a MIM capacitor path, each be
  | 4 MIM capacitors, gate and bias resistors      |
  +---+-----------+-----------+--------------------+
      |           |           |
-  RFIN_P/N   RFOUT_P/N   IND1 to IND4 --- four 11.3 nH inductors to RFOUT_P/N
+  RFIN_P/N   RFOUT_P/N   IND1 to IND4 --- four 5.1 nH inductors to RFOUT_P/N
 ```
 
 The regulator makes VREG from the shared digital supply, so that ripple from nearby logic reaches the switch gates, and through them the carrier, only after the regulator's rejection. While EN is high, the two NOR gates of the gate driver set S1 and S2 in opposite senses from STATE. While EN is low, ENB, which an inverter on VDD makes from EN, holds both low, so every switch is off, and the regulator sleeps with VREG at 0 V.
@@ -37,7 +37,7 @@ EN and STATE set one of three modes. S1 drives the inductor switches of the seri
 |---|---|---|---|---|---|---|---|---|
 | Reference | high | low | high | low | series arms' inductor switches, cross arms' capacitor switches | 7/6 of VREF | passes in the reference state | supply current 18.81 uA at tt |
 | Inverted | high | high | low | high | series arms' capacitor switches, cross arms' inductor switches | 7/6 of VREF | passes, inverted by 180 degrees | - |
-| Isolated and asleep | low | either | low | low | none | 0 V | isolated, both ports reflect almost fully | isolation at least 109.95 dB (ff_cold), supply current at most 0.00162 uA (ss_hot) |
+| Isolated and asleep | low | either | low | low | none | 0 V | isolated, both ports reflect almost fully | isolation at least 110.73 dB (ff_cold), supply current at most 0.00162 uA (ss_hot) |
 
 The figures come from the signoff/bit180.toml run on the extracted core. The supply current is the idle bench's at tt, whose deck holds STATE low, so the inverted mode has no supply figure of its own. The isolated mode gives the least isolation from the isolation bench and the greatest supply current with EN low from the sleep bench, each over every corner.
 
@@ -71,7 +71,7 @@ The inductor pins leave the core's edge on metal 4 at the same place in each arm
 | STATE and EN | CMOS levels of VDD (low at VSS, high at VDD) |
 | STATE update rate | up to 1 MHz, one update to each edge |
 | RF source and load | 100 ohm differential |
-| Inductors | 11.3 nH, Q = 10, the four matched to 1 % (one sigma), with equal leads |
+| Inductors | 5.1 nH, Q = 10, the four matched to 1 % (one sigma), with equal leads |
 
 The inductor matching is the tolerance behind the population record (records/population.csv), in which every sample meets the phase difference and imbalance limits. Wider matching spreads the phase difference further. The figures below are simulated at these corners. VREF is moved by its tolerance towards the side that hurts each corner.
 
@@ -84,51 +84,52 @@ The inductor matching is the tolerance behind the population record (records/pop
 
 ## Electrical characteristics
 
-The figures below come from these runs, which were read in the checkout at commit 50ab1ea2d097ad3c0ead76e44c3772952a1439bb (clean tree). The date of each run is the modification time of its report.json, because signoff writes no date into it.
+The figures below come from these runs, which were read in the checkout at commit 6fecc9995e8a30286129317d102c157acd1bca4e (clean tree). The date of each run is the modification time of its report.json, because signoff writes no date into it.
 
 | Configuration | Verdict | Date of the run |
 |---|---|---|
-| signoff/bit180.toml | SIGNOFF PASS | 2026-12-23 09:39 UTC |
-| signoff/lattice_core.toml | SIGNOFF PASS | 2026-12-23 09:39 UTC |
-| signoff/gate_driver.toml | SIGNOFF PASS | 2026-12-23 09:39 UTC |
-| signoff/regulator.toml | SIGNOFF PASS | 2026-12-23 09:40 UTC |
+| signoff/bit180.toml | SIGNOFF PASS | 2026-12-23 14:24 UTC |
+| signoff/lattice_core.toml | SIGNOFF PASS | 2026-12-23 14:24 UTC |
+| signoff/gate_driver.toml | SIGNOFF PASS | 2026-12-23 14:24 UTC |
+| signoff/regulator.toml | SIGNOFF PASS | 2026-12-23 14:24 UTC |
 
 The Run column names the configuration whose last `signoff run` gave each figure. In the signoff/bit180.toml run every transistor figure was simulated on the switch core, the gate drivers and the regulator extracted from their layouts (capacitance only), which the Source column calls extracted core. Least and greatest are taken over every corner, setting and sample of the row, with the place of each in parentheses, and typical is the tt corner. Phase differences are taken modulo 360 and give their lowest and highest value over 0.5 to 4 GHz, so each corner contributes two values.
 
 | Parameter | Conditions | Least | Typical (tt) | Greatest | Schematic | Limit | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Phase difference between states, 0.5 to 4 GHz | every corner | 180.00 (tt) | 180.00 to 180.00 | 180.00 (tt) | 180.00 | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
-| Phase difference between states over mismatch, 0.5 to 4 GHz | 30 mismatch samples at tt | 179.86 (sample 21) | 179.86 to 180.01 | 180.01 (sample 14) | 179.99 to 180.22 | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
-| Insertion loss, worse state, 0.5 to 4 GHz | every corner | 1.54 (ff_cold) | 2.11 | 2.75 (ss_hot) | 1.54 to 2.69 | at most 3.5 | dB | extracted core | signoff/bit180.toml | met |
+| Phase difference between states, 0.5 to 4 GHz | every corner | 180.00 (tt) | 180.00 | 180.00 (tt) | 180.00 | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
+| Phase difference between states over mismatch, 0.5 to 4 GHz | 30 mismatch samples at tt | 179.99 (sample 22) | 179.99 to 180.01 | 180.01 (sample 11) | 179.99 to 180.01 | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
+| Insertion loss, worse state, 0.5 to 4 GHz | every corner | 1.27 (ff_cold) | 1.67 | 2.05 (ss_hot) | 1.28 to 2.10 | at most 3.5 | dB | extracted core | signoff/bit180.toml | met |
 | Amplitude imbalance between states, 0.5 to 4 GHz | every corner | 0.00 (tt) | 0.00 | 0.00 (tt) | 0.00 | at most 0.5 | dB | extracted core | signoff/bit180.toml | met |
-| S11 and S22, both states, 0.5 to 4 GHz | every corner | -13.48 (ff_cold) | -12.77 | -11.90 (ss_hot) | -16.18 to -13.73 | at most -10 | dB | extracted core | signoff/bit180.toml | met |
-| Spur at a 2.4 GHz carrier with 100 mVpp at 20 MHz on VDD | every corner | -109.84 (ff_cold) | -107.48 to -107.45 | -104.87 (ss_hot) | -111.53 to -106.09 | at most -55 | dBc | extracted core | signoff/bit180.toml | met |
-| Control edge to phase within 2 degrees of final | every corner | 4.63 (ff_cold) | 6.10 | 7.79 (ss_cold) | 3.47 to 5.34 | at most 50 | ns | extracted core | signoff/bit180.toml | met |
+| S11 and S22, both states, 0.5 to 4 GHz | every corner | -15.29 (tt) | -15.29 | -14.59 (ss_hot) | -15.71 to -15.03 | at most -10 | dB | extracted core | signoff/bit180.toml | met |
+| Spur at a 2.4 GHz carrier with 100 mVpp at 20 MHz on VDD | every corner | -115.89 (ff_cold) | -111.32 to -111.29 | -108.14 (ss_hot) | -118.15 to -109.42 | at most -55 | dBc | extracted core | signoff/bit180.toml | met |
+| Control edge to phase within 2 degrees of final | every corner | 5.73 (ff_cold) | 6.55 | 8.37 (ss_cold) | 4.26 to 6.14 | at most 50 | ns | extracted core | signoff/bit180.toml | met |
 | Supply current at typical | tt only | 18.81 (tt) | 18.81 | 18.81 (tt) | 18.95 | at most 120 | uA | extracted core | signoff/bit180.toml | met |
-| Input 1 dB compression point at typical (transistors) | tt only | 13.21 (tt) | 13.21 | 13.21 (tt) | 13.54 | at least 6 (stretch) | dBm | extracted core | signoff/bit180.toml | met |
-| Whole circuit in transient: carrier phase flip between states, typical corner | tt only | 180.00 (tt) | 180.00 to 180.01 | 180.01 (tt) | 180.00 to 180.01 | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
-| Whole circuit in transient: carrier phase flip between states | every corner | 180.00 (ff_cold) | 180.00 to 180.01 | 180.02 (ss_hot) | 180.00 to 180.01 | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
-| Regulator loop phase margin, idle and under the drivers' switching load | every corner, iload 0 and 50 uA | 61.64 (ff_cold, iload 0 uA) | 64.42 to 88.07 | 89.21 (ss_hot, iload 50 uA) | 61.67 to 89.11 | at least 45 | deg | extracted core | signoff/bit180.toml | met |
+| Input 1 dB compression point at typical (transistors) | tt only | 13.11 (tt) | 13.11 | 13.11 (tt) | 13.15 | at least 6 (stretch) | dBm | extracted core | signoff/bit180.toml | met |
+| Whole circuit in transient: carrier phase flip between states, typical corner | tt only | 179.98 (tt) | 179.98 to 179.99 | 179.99 (tt) | 179.99 | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
+| Whole circuit in transient: carrier phase flip between states | every corner | 179.97 (ss_hot) | 179.98 to 179.99 | 179.99 (ff_cold) | 179.98 to 179.99 | 176 to 184 | deg | extracted core | signoff/bit180.toml | met |
+| Regulator loop phase margin, idle and under the drivers' switching load | every corner, iload 0 and 50 uA | 61.57 (ff_cold, iload 0 uA) | 64.36 to 88.05 | 89.20 (ss_hot, iload 50 uA) | 61.60 to 89.10 | at least 45 | deg | extracted core | signoff/bit180.toml | met |
 | Supply ramp start to regulator output within 2 % of its target for good | every corner | 3.73 (ff_cold) | 5.33 | 7.64 (ss_hot) | 3.60 to 7.00 | at most 10 | us | extracted core | signoff/bit180.toml | met |
-| Highest regulator output above its target during start-up | every corner | 0.769 (ss_cold) | 2.70 | 3.53 (ff_cold) | 0.909 to 3.56 | at most 100 | mV | extracted core | signoff/bit180.toml | met |
+| Highest regulator output above its target during start-up | every corner | 0.776 (ss_cold) | 2.73 | 3.56 (ff_cold) | 0.918 to 3.60 | at most 100 | mV | extracted core | signoff/bit180.toml | met |
 | Regulator output from its target (divider ratio times vref) at the loop-gain operating point | every corner, iload 0 and 50 uA | 0.039 (ss_cold, iload 0 uA) | 0.0878 to 0.216 | 0.313 (ss_hot, iload 50 uA) | 0.0401 to 0.285 | at most 1 | % | extracted core | signoff/bit180.toml | met |
 | Regulator output from its target at ff and 85 C, both supply ends and both vref tolerances | ff_cold only, temp 85 C, vdd 1.62 and 1.98 V, vref 1.17 and 1.23 V, iload 0 and 50 uA | 0.123 (ff_cold, iload 0 uA, vdd 1.62 V, vref 1.23 V) | not run at tt | 0.388 (ff_cold, iload 50 uA, vdd 1.62 V, vref 1.23 V) | 0.123 to 0.379 | at most 1 | % | extracted core | signoff/bit180.toml | met |
 | Largest fall of the regulator output below its running peak before it first comes within 2 % of its target | every corner | 0.00 (tt) | 0.00 | 0.00 (tt) | 0.00 | at most 10 | mV | extracted core | signoff/bit180.toml | met |
-| Least rejection from VDD to the gate of an on switch inside the core, 10 kHz to 300 MHz, both states | every corner, iload 0 and 5 uA | 33.08 (ss_cold, iload 5 uA) | 39.59 to 39.92 | 44.10 (ss_cold, iload 0 uA) | 33.31 to 44.22 | at least 20 | dB | extracted core | signoff/bit180.toml | met |
-| Rejection of 100 mVpp of supply ripple at an on-gate inside the core, transient, 5 uA on VREG | every corner, fripple 200 and 647 and 20000 kHz, iload 5 uA | 31.76 (ss_cold, fripple 647 kHz) | 40.87 to 59.11 | 59.21 (ss_hot, fripple 20000 kHz) | 31.93 to 60.90 | at least 20 | dB | extracted core | signoff/bit180.toml | met |
-| Lowest on-gate voltage 50 ns after a STATE edge below 7/6 vref, ten edges at 1 MHz | every corner | 1.05 (ss_hot) | 1.13 | 1.22 (ff_cold) | 0.793 to 0.93 | at most 2 | % | extracted core | signoff/bit180.toml | met |
-| Least isolation with EN low, 0.5 to 4 GHz, both directions and both STATE levels | every corner | 109.95 (ff_cold) | 110.04 | 110.74 (ss_cold) | 240.00 | at least 40 | dB | extracted core | signoff/bit180.toml | met |
-| Least isolation with EN low over mismatch, 0.5 to 4 GHz | 30 mismatch samples at tt | 74.81 (sample 3) | 74.81 to 101.96 | 101.96 (sample 30) | 76.02 to 107.92 | at least 40 | dB | extracted core | signoff/bit180.toml | met |
-| Whole circuit in transient: carrier after EN falls against the carrier before it | every corner | -109.02 (ss_cold) | -88.19 | -81.33 (ss_hot) | -103.08 to -81.69 | at most -40 | dB | extracted core | signoff/bit180.toml | met |
+| Least rejection from VDD to the gate of an on switch inside the core, 10 kHz to 300 MHz, both states | every corner, iload 0 and 5 uA | 33.09 (ss_cold, iload 5 uA) | 39.60 to 39.92 | 44.11 (ss_cold, iload 0 uA) | 33.33 to 44.23 | at least 20 | dB | extracted core | signoff/bit180.toml | met |
+| Rejection of 100 mVpp of supply ripple at an on-gate inside the core, transient, 5 uA on VREG | every corner, fripple 200 and 647 and 20000 kHz, iload 5 uA | 31.78 (ss_cold, fripple 647 kHz) | 40.89 to 59.80 | 60.00 (ss_hot, fripple 20000 kHz) | 31.94 to 61.56 | at least 20 | dB | extracted core | signoff/bit180.toml | met |
+| Lowest on-gate voltage 50 ns after a STATE edge below 7/6 vref, ten edges at 1 MHz | every corner | 1.34 (ss_hot) | 1.41 | 1.49 (ff_cold) | 1.06 to 1.21 | at most 2 | % | extracted core | signoff/bit180.toml | met |
+| Largest available input power at 2.4 GHz with every switch junction within 0.4 V of forward bias and every switch's terminals within 1.98 V | every corner | 4.96 (ff_cold) | 5.29 | 5.67 (ss_hot) | 5.03 to 5.76 | at least 4 | dBm | extracted core | signoff/bit180.toml | met |
+| Least isolation with EN low, 0.5 to 4 GHz, both directions and both STATE levels | every corner | 110.73 (ff_cold) | 111.05 | 111.77 (ss_cold) | 240.00 | at least 40 | dB | extracted core | signoff/bit180.toml | met |
+| Least isolation with EN low over mismatch, 0.5 to 4 GHz | 30 mismatch samples at tt | 86.85 (sample 13) | 86.85 to 103.56 | 103.56 (sample 24) | 82.93 to 117.62 | at least 40 | dB | extracted core | signoff/bit180.toml | met |
+| Whole circuit in transient: carrier after EN falls against the carrier before it | every corner | -95.82 (tt) | -95.82 | -78.41 (ss_hot) | -103.39 to -76.70 | at most -40 | dB | extracted core | signoff/bit180.toml | met |
 | Supply current with EN low and VREF present | every corner | 3.16e-05 (ss_cold) | 0.000562 | 0.00162 (ss_hot) | 1.19e-05 to 0.00164 | at most 1 | uA | extracted core | signoff/bit180.toml | met |
-| EN falling edge to the carrier 20 dB below its level before the edge, from STATE high | every corner | 2.89 (ff_cold) | 3.31 | 3.83 (ss_hot) | 2.57 to 3.39 | at most 50 | ns | extracted core | signoff/bit180.toml | met |
+| EN falling edge to the carrier 30 dB below its level before the edge, from STATE high | every corner | 3.82 (ff_cold) | 4.54 | 5.29 (ss_hot) | 3.47 to 4.81 | at most 50 | ns | extracted core | signoff/bit180.toml | met |
 | EN rising edge to the regulator output within 2 % of its target for good | every corner | 2.92 (ff_cold) | 4.53 | 6.84 (ss_hot) | 2.78 to 6.20 | at most 10 | us | extracted core | signoff/bit180.toml | met |
-| Highest regulator output above its target after EN rises | every corner | 0.769 (ss_cold) | 2.70 | 3.53 (ff_cold) | 0.909 to 3.56 | at most 100 | mV | extracted core | signoff/bit180.toml | met |
+| Highest regulator output above its target after EN rises | every corner | 0.776 (ss_cold) | 2.73 | 3.56 (ff_cold) | 0.918 to 3.60 | at most 100 | mV | extracted core | signoff/bit180.toml | met |
 | Largest fall of the regulator output below its running peak after EN rises, before it first comes within 2 % of its target | every corner | 0.358 (ss_hot) | 0.469 | 0.606 (ff_cold) | 0.333 to 0.582 | at most 10 | mV | extracted core | signoff/bit180.toml | met |
 
 The mismatch row holds the range over its 30 samples at tt. Input P1dB is a stretch goal, which is reported but gates nothing.
 
-The Schematic column gives the least to the greatest value of each row in records/schematic.csv, taken over the same corners, settings and samples as the extracted figures. The record holds a schematic run of every bench at the four corners, and its header reads: Generated by `make record-schematic` (scripts/record_schematic.py), do not edit. Run the target again to renew it. Command: signoff sim signoff/bit180.toml sparam isolation ripple switching function disable idle sleep loopgain startup wake toggle rejection gate_ripple p1db --schematic --corner tt,ss_cold,ss_hot,ff_cold -j 3 --out build/records/schematic Commit: 301fc929e9f154d95a3918e7ec9a602b30da8b42 with uncommitted changes Date: 2026-12-23 09:24 UTC. A dash marks a row that the record does not hold. The isolation measurement stops at a floor of 240 dB, which the exact bridge of the schematic reaches in these rows: Least isolation with EN low, 0.5 to 4 GHz, both directions and both STATE levels.
+The Schematic column gives the least to the greatest value of each row in records/schematic.csv, taken over the same corners, settings and samples as the extracted figures. The record holds a schematic run of every bench at the four corners, and its header reads: Generated by `make record-schematic` (scripts/record_schematic.py), do not edit. Run the target again to renew it. Command: signoff sim signoff/bit180.toml sparam isolation ripple switching function disable idle sleep loopgain startup wake toggle rejection gate_ripple p1db stress --schematic --corner tt,ss_cold,ss_hot,ff_cold -j 3 --out build/records/schematic Commit: 61f93e802af81e99bd037140b812ce82b2d92243 Date: 2026-12-23 14:03 UTC. A dash marks a row that the record does not hold. The isolation measurement stops at a floor of 240 dB, which the exact bridge of the schematic reaches in these rows: Least isolation with EN low, 0.5 to 4 GHz, both directions and both STATE levels.
 
 ### Switch core alone
 
@@ -136,23 +137,23 @@ The signoff/lattice_core.toml run judges the drawn core by itself (DRC, LVS and 
 
 | Parameter | Conditions | Least | Typical (tt) | Greatest | Limit | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Phase difference between states of the core alone, 0.5 to 4 GHz | tt, ss_hot, ff_cold | 179.95 (ss_hot) | 180.00 to 180.00 | 180.06 (ss_hot) | 176 to 184 | deg | extracted core | signoff/lattice_core.toml | met |
+| Phase difference between states of the core alone, 0.5 to 4 GHz | tt, ss_hot, ff_cold | 180.00 (tt) | 180.00 | 180.00 (tt) | 176 to 184 | deg | extracted core | signoff/lattice_core.toml | met |
 | Area of the drawn switch core | drawn block | 13,642 | 13,642 | 13,642 | none | um2 | layout | signoff/lattice_core.toml | not judged |
 
-Magic extracts the metal 4 over metal 3 inside each MIM's capm area as a capacitor beside the MIM, which capm screens in silicon, so every extracted figure carries a little more capacitance in each arm than silicon would. The silicon estimate in records/silicon.csv gives each row on Magic's extraction and with that overlap removed, and its header reads: Generated by `make record-silicon` (scripts/record_silicon.py), do not edit. Run the target again to renew it. Removed: the metal 4 over metal 3 capacitance that Magic extracts across each MIM's capm area, beside the cap_mim_m3_1 device, which capm screens in silicon. Overlap: 70.41 aF per um2 of capm, each MIM's capm area (w x l of its device) times the value per area that Magic gives the core's 29 x 29 um MIMs, where each overlap is a capacitor of its own. Magic's own metal 4 over metal 3 area capacitance (84.03 aF/um2) is not used, because the top plate covers the capm area less its 2 um inset and adds its edge fringe. Where Magic lumps the overlaps with other coupling between the same nets, only the computed overlap is subtracted. From: lattice_core: 236.9 fF, 4 capacitors removed whole; regulator: 1995.7 fF, subtracted from VDD-ng (394.3 to 20.1 fF), VREG-VSS (1395.4 to 189.6 fF), VREG-x (431.4 to 15.6 fF). Extraction: Magic's extraction of build/gds/lattice_core.gds and build/gds/regulator.gds (capacitance only), as every row of signoff/bit180.toml simulates it, with the gate driver extracted too. Runs: signoff sim build/silicon/silicon.toml silicon at tt, ss_cold, ss_hot, ff_cold, each bench deck run through signoff's corner header, once on signoff's cells (magic) and once with the overlaps removed (silicon), and measured by bit180meas. The table gives the worst value of each row over the corners and settings, with its place.
+Magic extracts the metal 4 over metal 3 inside each MIM's capm area as a capacitor beside the MIM, which capm screens in silicon, so every extracted figure carries a little more capacitance in each arm than silicon would. The silicon estimate in records/silicon.csv gives each row on Magic's extraction and with that overlap removed, and its header reads: Generated by `make record-silicon` (scripts/record_silicon.py), do not edit. Run the target again to renew it. Removed: the metal 4 over metal 3 capacitance that Magic extracts across each MIM's capm area, beside the cap_mim_m3_1 device, which capm screens in silicon. Overlap: each MIM's top plate area, its capm area (w x l of its device) less a 2 um inset on every side, times Magic's metal 4 over metal 3 area capacitance (84.03 aF/um2), plus a fringe of 75.35 aF per um of top plate perimeter. The fringe is fitted on the core's MIMs, where each overlap is a capacitor of its own, and their fits agree within 1 %. Where Magic lumps the overlaps with other coupling between the same nets, only the computed overlap is subtracted. From: lattice_core: 61.9 fF, 4 capacitors removed whole; regulator: 1955.8 fF, subtracted from VDD-ng (394.3 to 27.6 fF), VREG-VSS (1395.4 to 213.7 fF), VREG-x (431.4 to 23.9 fF). Extraction: Magic's extraction of build/gds/lattice_core.gds and build/gds/regulator.gds (capacitance only), as every row of signoff/bit180.toml simulates it, with the gate driver extracted too. Runs: signoff sim build/silicon/silicon.toml silicon at tt, ss_cold, ss_hot, ff_cold, each bench deck run through signoff's corner header, once on signoff's cells (magic) and once with the overlaps removed (silicon), and measured by bit180meas. The table gives the worst value of each row over the corners and settings, with its place.
 
 | Parameter | Magic's extraction, worst | Silicon estimate, worst | Limit | Unit |
 |---|---|---|---|---|
-| Phase difference between states, 0.5 to 4 GHz | 180.00 (tt, highest) | 180.00 (tt, highest) | 176 to 184 | deg |
-| Insertion loss, worse state, 0.5 to 4 GHz | 2.75 (ss_hot) | 2.70 (ss_hot) | at most 3.5 | dB |
+| Phase difference between states, 0.5 to 4 GHz | 180.00 (tt, lowest) | 180.00 (tt, lowest) | 176 to 184 | deg |
+| Insertion loss, worse state, 0.5 to 4 GHz | 2.05 (ss_hot) | 2.05 (ss_hot) | at most 3.5 | dB |
 | Amplitude imbalance between states, 0.5 to 4 GHz | 0.00 (tt) | 0.00 (tt) | at most 0.5 | dB |
-| S11 and S22, both states, 0.5 to 4 GHz | -11.90 (ss_hot) | -11.78 (ss_hot) | at most -10 | dB |
-| Regulator loop phase margin, idle and under the drivers' switching load | 61.64 (ff_cold, iload=0) | 61.57 (ff_cold, iload=0) | at least 45 | deg |
+| S11 and S22, both states, 0.5 to 4 GHz | -14.59 (ss_hot) | -14.52 (ff_cold) | at most -10 | dB |
+| Regulator loop phase margin, idle and under the drivers' switching load | 61.57 (ff_cold, iload=0) | 61.50 (ff_cold, iload=0) | at least 45 | deg |
 | Supply ramp start to regulator output within 2 % of its target for good | 7.64 (ss_hot) | 7.44 (ss_hot) | at most 10 | us |
-| Highest regulator output above its target during start-up | 3.53 (ff_cold) | 3.55 (ff_cold) | at most 100 | mV |
+| Highest regulator output above its target during start-up | 3.56 (ff_cold) | 3.58 (ff_cold) | at most 100 | mV |
 | Regulator output from its target (divider ratio times vref) at the loop-gain operating point | 0.313 (ss_hot, iload=5e-05) | 0.313 (ss_hot, iload=5e-05) | at most 1 | % |
 | Largest fall of the regulator output below its running peak before it first comes within 2 % of its target | 0.00 (tt) | 0.00 (tt) | at most 10 | mV |
-| Least rejection from VDD to the gate of an on switch inside the core, 10 kHz to 300 MHz, both states | 33.08 (ss_cold, iload=5e-06) | 33.05 (ss_cold, iload=5e-06) | at least 20 | dB |
+| Least rejection from VDD to the gate of an on switch inside the core, 10 kHz to 300 MHz, both states | 33.09 (ss_cold, iload=5e-06) | 33.06 (ss_cold, iload=5e-06) | at least 20 | dB |
 
 ### Gate driver alone
 
@@ -160,7 +161,7 @@ The signoff/gate_driver.toml run judges the drawn gate driver by itself (DRC, LV
 
 | Parameter | Conditions | Least | Typical (tt) | Greatest | Limit | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| STATE or EN edge to a switch gate behind 30 kohm within 10 % of its final level, four gates on each line | every corner | 5.42 (ff_cold) | 6.45 to 9.93 | 11.42 (ss_cold) | at most 20 | ns | extracted layout | signoff/gate_driver.toml | met |
+| STATE or EN edge to a switch gate behind 30 kohm within 10 % of its final level, four gates on each line | every corner | 6.92 (ff_cold) | 8.19 to 12.74 | 14.61 (ss_cold) | at most 20 | ns | extracted layout | signoff/gate_driver.toml | met |
 | Area of the drawn gate driver | drawn block | 77.65 | 77.65 | 77.65 | none | um2 | layout | signoff/gate_driver.toml | not judged |
 
 ### Regulator alone
@@ -169,7 +170,7 @@ The signoff/regulator.toml run judges the drawn regulator by itself (DRC, LVS, e
 
 | Parameter | Conditions | Least | Typical (tt) | Greatest | Limit | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Loop phase margin of the regulator alone, idle and at the drivers' 50 uA average load | every corner, iload 0 and 50 uA | 61.69 (ff_cold, iload 0 uA) | 64.46 to 88.08 | 89.21 (ss_hot, iload 50 uA) | at least 45 | deg | extracted layout | signoff/regulator.toml | met |
+| Loop phase margin of the regulator alone, idle and at the drivers' 50 uA average load | every corner, iload 0 and 50 uA | 61.62 (ff_cold, iload 0 uA) | 64.41 to 88.06 | 89.20 (ss_hot, iload 50 uA) | at least 45 | deg | extracted layout | signoff/regulator.toml | met |
 | Area of the drawn regulator | drawn block | 38,862 | 38,862 | 38,862 | none | um2 | layout | signoff/regulator.toml | not judged |
 
 ### Model of the lattice
@@ -179,12 +180,12 @@ bit180model is a lumped model of the lattice, which is fitted at each corner to 
 | Parameter | Conditions | Least | Typical (tt) | Greatest | Limit | Unit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | Extracted core's distance from 180 degrees of the phase difference at 2.4 GHz | every corner | 0.00 (tt) | 0.00 | 0.00 (tt) | at most 1 | deg | extracted core | signoff/bit180.toml | met |
-| Model's worst spur at a 2.4 GHz carrier with 100 mVpp on VDD, 10 kHz to 300 MHz | every corner | -95.64 (ff_cold) | -88.50 | -87.21 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
-| Model against transistors: reference-state S21 phase at 2.4 GHz | every corner | 0.018 (ff_cold) | 0.0285 | 0.0285 (tt) | at most 1 | deg | model against extracted core | signoff/bit180.toml | met |
-| Model against transistors: insertion loss at 2.4 and 4 GHz, both states | every corner | 0.0203 (ss_cold) | 0.0324 | 0.0378 (ss_hot) | at most 0.2 | dB | model against extracted core | signoff/bit180.toml | met |
-| Model against transistors: spur with 100 mVpp at 20 MHz on VDD | every corner | 0.275 (tt) | 0.275 | 0.734 (ss_hot) | at most 3 | dB | model against extracted core | signoff/bit180.toml | met |
-| Model's spur with 100 mVpp at 20 MHz on VDD | every corner | -110.10 (ff_cold) | -107.73 | -105.60 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
-| Transistors' rejection from VDD to the on-gates at 20 MHz (AC transfer of the whole bit) | every corner | 58.47 (ff_cold) | 59.14 | 59.76 (ss_hot) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
+| Model's worst spur at a 2.4 GHz carrier with 100 mVpp on VDD, 10 kHz to 300 MHz | every corner | -100.53 (ff_cold) | -91.00 | -88.84 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
+| Model against transistors: reference-state S21 phase at 2.4 GHz | every corner | 0.0044 (ss_cold) | 0.0061 | 0.0126 (ff_cold) | at most 1 | deg | model against extracted core | signoff/bit180.toml | met |
+| Model against transistors: insertion loss at 2.4 and 4 GHz, both states | every corner | 0.0161 (tt) | 0.0161 | 0.0203 (ff_cold) | at most 0.2 | dB | model against extracted core | signoff/bit180.toml | met |
+| Model against transistors: spur with 100 mVpp at 20 MHz on VDD | every corner | 0.119 (ss_hot) | 0.377 | 0.377 (tt) | at most 3 | dB | model against extracted core | signoff/bit180.toml | met |
+| Model's spur with 100 mVpp at 20 MHz on VDD | every corner | -115.57 (ff_cold) | -110.91 | -108.02 (ss_hot) | at most -55 | dBc | model | signoff/bit180.toml | met |
+| Transistors' rejection from VDD to the on-gates at 20 MHz (AC transfer of the whole bit) | every corner | 59.04 (ff_cold) | 59.83 | 60.55 (ss_hot) | at least 20 | dB | extracted core | signoff/bit180.toml | met |
 
 ## Drawn blocks
 
@@ -192,7 +193,7 @@ Each drawn block is judged by its own configuration, and its area and its wiring
 
 | Block | Run | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
-| lattice_core | signoff/lattice_core.toml | 13,642 | 583.17 |
+| lattice_core | signoff/lattice_core.toml | 13,642 | 393.87 |
 | gate_driver | signoff/gate_driver.toml | 77.65 | 12.94 |
 | regulator | signoff/regulator.toml | 38,862 | 2,503 |
 
@@ -200,7 +201,7 @@ Each drawn block is judged by its own configuration, and its area and its wiring
 
 ![Layout of the switch core](lattice_core.png)
 
-The drawn switch core is one arm placed four times, as drawn, mirrored and turned, so that the RF wiring of the four arms is equal. The signoff/lattice_core.toml run gives 13,642 um2 and 583.17 fF of wiring capacitance.
+The drawn switch core is one arm placed four times, as drawn, mirrored and turned, so that the RF wiring of the four arms is equal. The signoff/lattice_core.toml run gives 13,642 um2 and 393.87 fF of wiring capacitance.
 
 ### Gate driver
 
@@ -248,13 +249,13 @@ VREG and the gate of an on switch after EN rises come from the wake runs of the 
 
 The records are made outside CI and kept in doc/records. `make records` makes the four below, each a CSV with its plot, and `make record-schematic` and `make record-silicon` make the schematic record and the silicon estimate named above.
 
-Spur against ripple frequency (records/spur_vs_ripple.csv and .png). The model's spur at a 2.4 GHz carrier, for 100 mVpp of ripple from 10 kHz to 300 MHz, is at most -87.21 dBc (ss_hot at 178 kHz), against a limit of at most -55 dBc. The transistors give -109.81 to -104.87 dBc at 20 MHz over the corners.
+Spur against ripple frequency (records/spur_vs_ripple.csv and .png). The model's spur at a 2.4 GHz carrier, for 100 mVpp of ripple from 10 kHz to 300 MHz, is at most -88.84 dBc (ss_hot at 178 kHz), against a limit of at most -55 dBc. The transistors give -115.85 to -108.14 dBc at 20 MHz over the corners.
 
-Population (records/population.csv and .png), 10,000 model samples at tt with every arm element drawn on its own. The spread of each element is fitted so that the model's spread of the phase difference and the imbalance at each frequency matches that of the 30 transistor mismatch samples of the core, and each inductor has a 1 % (one sigma) tolerance. The model's phase difference over the population runs from 178.59 to 181.19 degrees, with a sigma of 0.238 degrees, mostly from the 1 % inductor tolerance, and its imbalance is at most 0.0712 dB. The shares of samples are 100 % with a phase difference within 176 to 184 degrees and 100 % with an imbalance within 0.5 dB. The 30 transistor samples themselves give 179.78 to 180.40 degrees.
+Population (records/population.csv and .png), 10,000 model samples at tt with every arm element drawn on its own. The spread of each element is fitted so that the model's spread of the phase difference and the imbalance at each frequency matches that of the 30 transistor mismatch samples of the core, and each inductor has a 1 % (one sigma) tolerance. The model's phase difference over the population runs from 178.34 to 181.39 degrees, with a sigma of 0.249 degrees, mostly from the 1 % inductor tolerance, and its imbalance is at most 0.0318 dB. The shares of samples are 100 % with a phase difference within 176 to 184 degrees and 100 % with an imbalance within 0.5 dB. The 30 transistor samples themselves give 179.95 to 180.05 degrees.
 
-Loss and match against inductor Q (records/loss_vs_q.csv and .png), from the model at each corner. Every corner meets the loss and match limits over the whole record, from Q = 6 to 15, and the highest loss at Q = 6 is 3.00 dB (ss_hot).
+Loss and match against inductor Q (records/loss_vs_q.csv and .png), from the model at each corner. Every corner meets the loss and match limits over the whole record, from Q = 6 to 15, and the highest loss at Q = 6 is 2.41 dB (ss_hot).
 
-Input P1dB over the corners (records/p1db.csv and .png), from the p1db bench on the extracted core. The input P1dB at 2.4 GHz is 12.45 dBm (ss_hot) to 14.00 dBm (ss_cold) over the corners, which meets the stretch goal of at least 6 dBm.
+Input P1dB over the corners (records/p1db.csv and .png), from the p1db bench on the extracted core. The input P1dB at 2.4 GHz is 12.74 dBm (ff_cold) to 14.39 dBm (ss_cold) over the corners, which meets the stretch goal of at least 6 dBm.
 
 ## Using bit180
 
@@ -262,27 +263,31 @@ Figures in this section come from the signoff/bit180.toml run in the tables abov
 
 ### Inductors
 
-You place the four inductors outside the switch core, 11.3 nH each with a Q of 10. The figures above include 30 fF of lead capacitance at each end of every inductor. A lower Q adds the inductor's series resistance to the selected path of the arms. In records/loss_vs_q.csv, at tt, the worse state's insertion loss is 2.10 dB with Q = 10 and 2.37 dB with Q = 6, and the worst match moves from -12.73 to -13.11 dB. The Records section gives the loss and match from Q = 6 to 15 at every corner.
+You place the four inductors outside the switch core, 5.1 nH each with a Q of 10. The figures above include 30 fF of lead capacitance at each end of every inductor. A lower Q adds the inductor's series resistance to the selected path of the arms. In records/loss_vs_q.csv, at tt, the worse state's insertion loss is 1.64 dB with Q = 10 and 2.04 dB with Q = 6, and the worst match moves from -15.50 to -14.19 dB. The Records section gives the loss and match from Q = 6 to 15 at every corner.
 
 ### RF ports
 
 The RF ports are 100 ohm differential. A single-ended system needs a balun on each side, off chip or on your side of the ports, and the figures above assume ideal baluns (50 ohm a leg). Any imbalance of your baluns adds to the amplitude and phase error of the bit.
 
+### Input power
+
+Up to 4.96 dBm (ff_cold) of available input power at 2.4 GHz, no drain or source junction of a switch is forward-biased by more than 0.4 V against its body, and no two terminals of a switch are more than 1.98 V apart. This is the bit's power handling, the least over the corners of the stress bench, and you must keep the input below it. The switches' bodies sit on VSS and their channels at 0 V DC, so their drains and sources follow the RF swing below ground, and the sources of the off inductor switches swing furthest. Above the power handling their junctions conduct into the substrate on every negative peak, and that current flows in the substrate beside your logic. The input P1dB of 12.74 to 14.39 dBm (records/p1db.csv) lies several dB higher, where this conduction clips the swing, so the P1dB is no operating level.
+
 ### STATE
 
-The phase is within 2 degrees of its final value at most 7.79 ns after an edge of STATE (ss_cold), with STATE driven through 2 kohm with 100 ps edges as in the testbenches. STATE must swing from VSS to VDD. The first NOR gate of the driver runs from VREG, which sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not pulled fully low and the driver draws current from VREG.
+The phase is within 2 degrees of its final value at most 8.37 ns after an edge of STATE (ss_cold), with STATE driven through 2 kohm with 100 ps edges as in the testbenches. STATE must swing from VSS to VDD. The first NOR gate of the driver runs from VREG, which sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not pulled fully low and the driver draws current from VREG.
 
-The bit is specified at up to 1 MHz of STATE updates, one update to each edge. At that rate the gate that an edge turns on is at most 1.22 % below its target of 7/6 of VREF 50 ns after the edge (ff_cold), over the ten edges of the toggle bench. Each edge draws its charge from VREG, and faster updates load the regulator more. The supply rejection below holds up to 8 million updates a second.
+The bit is specified at up to 1 MHz of STATE updates, one update to each edge. At that rate the gate that an edge turns on is at most 1.49 % below its target of 7/6 of VREF 50 ns after the edge (ff_cold), over the ten edges of the toggle bench. Each edge draws its charge from VREG, and faster updates load the regulator more. The supply rejection below holds up to 5.8 million updates a second.
 
 ### Enable
 
-While EN is low, every switch of the lattice is off and the bridge of off switches is balanced, so the isolation from 0.5 to 4 GHz in both directions is at least 109.95 dB (ff_cold), and at least 74.81 dB (sample 3) over mismatch. It rests on the arms being alike, so your four inductors and their leads must match for it as they do for the phase difference. Both RF ports reflect almost fully in this mode. The regulator sleeps, and the bit draws at most 0.00162 uA (ss_hot) with VREF present. After EN falls, the carrier is 20 dB down at most 3.83 ns (ss_hot) later, and after EN rises, VREG is within 2 % of its target at most 6.84 us (ss_hot) later, with at most 3.53 mV (ff_cold) of overshoot. The bit holds its figures only after the wake.
+While EN is low, every switch of the lattice is off and the bridge of off switches is balanced, so the isolation from 0.5 to 4 GHz in both directions is at least 110.73 dB (ff_cold), and at least 86.85 dB (sample 13) over mismatch. It rests on the arms being alike, so your four inductors and their leads must match for it as they do for the phase difference. Both RF ports reflect almost fully in this mode. The regulator sleeps, and the bit draws at most 0.00162 uA (ss_hot) with VREF present. After EN falls, the carrier is 30 dB down at most 5.29 ns (ss_hot) later, and after EN rises, VREG is within 2 % of its target at most 6.84 us (ss_hot) later, with at most 3.56 mV (ff_cold) of overshoot. The bit holds its figures only after the wake.
 
 ### Supply and reference
 
-VDD is the shared digital supply. From 10 kHz to 300 MHz, the rejection from VDD to the gates of the on switches is at least 39.92 dB (tt) with no load on VREG and 33.08 dB (ss_cold) with 5 uA drawn from VREG, from the AC transfer of the whole bit in both states on the extracted core. The drivers draw 5 uA on average at 8 million state updates a second, and the rejection is specified only up to that load. These rejection figures are small-signal (AC). A transient run of the whole bit on the extracted core, with 100 mVpp of ripple at 200 kHz, 647 kHz and 20 MHz and 5 uA drawn from VREG, gives at least 31.76 dB (ss_cold, 647 kHz), 1.32 dB less than the least AC rejection at that corner and load (33.08 dB). The troughs of a large ripple at the low supply nearly take the pass device out of saturation, which is why the transient figure can be lower.
+VDD is the shared digital supply. From 10 kHz to 300 MHz, the rejection from VDD to the gates of the on switches is at least 39.92 dB (tt) with no load on VREG and 33.09 dB (ss_cold) with 5 uA drawn from VREG, from the AC transfer of the whole bit in both states on the extracted core. The drivers draw 5 uA on average at 5.8 million state updates a second, and the rejection is specified only up to that load. These rejection figures are small-signal (AC). A transient run of the whole bit on the extracted core, with 100 mVpp of ripple at 200 kHz, 647 kHz and 20 MHz and 5 uA drawn from VREG, gives at least 31.78 dB (ss_cold, 647 kHz), 1.32 dB less than the least AC rejection at that corner and load (33.09 dB). The troughs of a large ripple at the low supply nearly take the pass device out of saturation, which is why the transient figure can be lower.
 
-With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz carrier is at most -104.87 dBc (ss_hot). In records/spur_vs_ripple.csv, the model's spur for 100 mVpp is highest near 178 kHz, at -87.21 dBc (ss_hot), and stays below the -55 dBc that the specification sets at 20 MHz at every ripple frequency from 10 kHz to 300 MHz. The supply current is 18.81 uA at tt. VREF is a high-impedance reference of 1.2 V within 2.5 %. Noise on VREF appears on VREG, multiplied by 7/6 within the regulator's loop bandwidth, and moves the switch gates as supply ripple would. After VDD ramps, VREG is within 2 % of its target at most 7.64 us later (ss_hot), and the bit holds its figures only after that.
+With 100 mVpp of ripple at 20 MHz on VDD, the spur at a 2.4 GHz carrier is at most -108.14 dBc (ss_hot). In records/spur_vs_ripple.csv, the model's spur for 100 mVpp is highest near 178 kHz, at -88.84 dBc (ss_hot), and stays below the -55 dBc that the specification sets at 20 MHz at every ripple frequency from 10 kHz to 300 MHz. The supply current is 18.81 uA at tt. VREF is a high-impedance reference of 1.2 V within 2.5 %. Noise on VREF appears on VREG, multiplied by 7/6 within the regulator's loop bandwidth, and moves the switch gates as supply ripple would. After VDD ramps, VREG is within 2 % of its target at most 7.64 us later (ss_hot), and the bit holds its figures only after that.
 
 ### S-parameter files
 
