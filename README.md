@@ -44,7 +44,7 @@ gates at least 33 dB down at the four corners in AC, and 100 mVpp of it at least
 Every row of the specification is judged by `signoff run signoff/bit180.toml` with the
 switch core, the gate driver and the regulator extracted from their layouts
 (capacitance only), and the wiring estimates between the blocks. The extracted columns below come from that run, made by `.ci/run`
-in a clean clone. The schematic column comes from doc/records/schematic.csv, which `make
+in a clean clone at commit f78d764. The schematic column comes from doc/records/schematic.csv, which `make
 record-schematic` writes from one `signoff sim --schematic` run of every bench but the
 model at the four corners, where every block is its schematic. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
 85 C) and ff_cold (1.98 V, -40 C), with vref moved by 2.5 % towards the side that
@@ -444,7 +444,7 @@ like its equations. In each arm the switch that the state selects is a resistanc
 Ron and the other is a capacitance Coff. Node (a) carries C_a to ground and the
 inductor to RFOUT, and node (b) carries C_b to ground and the MIM to RFOUT. The
 inductor is the inductor_q10 ladder itself, evaluated at each frequency, so its
-inductance falls from 12.0 nH at 0.5 GHz to 10.6 nH at 4 GHz. The 30 fF lead
+inductance falls from 5.43 nH at 0.5 GHz to 4.77 nH at 4 GHz. The 30 fF lead
 estimates and the port shunts C_p_in and C_p_out are part of the network. The
 elements are stamped into a twelve-node admittance matrix (four ports, four (a) and
 four (b) nodes), the inner nodes are eliminated, and the differential S-parameters
@@ -479,9 +479,10 @@ metal 3 that Magic adds beside each MIM.
 | VREG (V) | 1.4012 | 1.4356 | 1.3661 | 1.4361 |
 | Worst error of a fitted S entry | 0.0039 | 0.0031 | 0.0048 | 0.0038 |
 
-C_p_out fits to its bound of zero at tt and ff_cold. The lead estimates at RFOUT
-(60 fF on each port) are fixed in the model, and the fit moves the port's remaining
-capacitance into C_b, which sits on the other plate of the same MIM. The fitted
+C_p_out fits to its bound of zero at tt and ff_cold. The model holds the estimated
+capacitance of the inductor ends at RFOUT (60 fF on each port) fixed, and the fit moves
+the port's remaining capacitance into C_b, which sits on the other plate of the same
+MIM. The fitted
 S-parameters stay within the errors above.
 
 The model stays close to the transistors on every figure that symmetry does not fix
@@ -589,6 +590,16 @@ signoff/pending lists every row that is not met and every part of the specificat
 that is not built yet, and `make test` prints it at the end. Every row of every
 configuration is met, and so are the two RF goals of signoff/bit180.toml. Every block
 is drawn with its own configuration, and the list holds no row.
+
+bit180 is not yet drawn as one macro. Every row of bit180 now runs on the three
+blocks' own extractions, with estimates of the wiring between them in
+circuits/bit180.spice. What remains is the macro's layout script with the wiring
+between the blocks, its schematic, LEF and Verilog views, its own configuration with
+the corners of its locked limits (signoff/bit180_macro.limits.toml, already copied),
+and bit180's benches and planted faults moved onto its extraction (design review,
+case H5). Note that the core brings one IND pin out on each of its four edges, so
+the floorplan must leave every inductor lead free and equal when the regulator is
+placed beside the core.
 
 Five planted faults are built, each a patch in tests/cases/faults/ that signoff
 applies to a copy of the project:

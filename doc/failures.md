@@ -385,3 +385,15 @@ On the re-centred extracted core at ss_hot, `signoff sim signoff/bit180.toml spa
 --corner ss_hot --samples 0` gave 2.014 dB of loss and -14.71 dB of match without it
 and 2.046 dB and -14.59 dB with it. Every figure of the re-centred core is now taken
 with the offset, and the sweeps that chose its sizes were repeated with it.
+
+## Drivers' charge per edge understated
+
+The rejection rows hold 5 uA on VREG as the drivers' average current, and the
+documents read it as 8 million state updates a second at 0.6 pC an edge, a figure from
+the plan's budget. A scratch copy of the top level with a 0 V source in the drivers'
+VREG lead (`signoff sim` of a one-off deck, not kept) gave 0.65 to 0.66 pC an edge on
+the schematics at tt and 0.83 to 0.87 pC with the blocks extracted at tt, ss_cold and
+ff_cold, with the 91 um switches of the re-centred core. The extracted S1 and S2 tracks
+and the wider gates account for the difference. The datasheet now counts 0.86 pC an
+edge, so 5 uA stands for about 5.8 million updates a second, still almost six times
+the 1 MHz rate that it states.
