@@ -30,12 +30,17 @@ setup: $(VENV)/.done
 
 # Drawn blocks, each with its GDS and, for those in LEF_BLOCKS, its LEF in build/lef
 LAYOUTS := lattice_core gate_driver regulator
-LEF_BLOCKS := gate_driver regulator
-layout: $(LAYOUTS:%=build/gds/%.gds)
+LEF_BLOCKS := gate_driver regulator bit180_macro
+layout: $(LAYOUTS:%=build/gds/%.gds) build/gds/bit180_macro.gds
 
 build/gds/%.gds: layout/%.py layout/drawing.py
 	@mkdir -p build/gds build/lef
 	$(KLAYOUT_PYTHON) layout/$*.py $@ $(if $(filter $*,$(LEF_BLOCKS)),build/lef/$*.lef)
+
+# The macro places the blocks' GDS, so it is drawn again whenever one of them is
+build/gds/bit180_macro.gds: layout/bit180_macro.py layout/drawing.py $(LAYOUTS:%=build/gds/%.gds) \
+    $(LAYOUTS:%=layout/%.py)
+	$(KLAYOUT_PYTHON) layout/bit180_macro.py $@ build/lef/bit180_macro.lef
 
 # LEF views of the drawn blocks, written beside their GDS
 .PHONY: lef
@@ -110,7 +115,7 @@ record-silicon: setup layout
 
 # Model records outside CI, written to doc/records
 RECORDS := build/records
-RECORD_INPUTS := $(CONFIG) $(LAYOUTS:%=build/gds/%.gds) \
+RECORD_INPUTS := $(CONFIG) $(LAYOUTS:%=build/gds/%.gds) build/gds/bit180_macro.gds \
     $(wildcard circuits/* bit180model/*.py bit180meas/*.py benches/model/* layout/*)
 
 .PHONY: records record-spur record-population record-q

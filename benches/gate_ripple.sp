@@ -28,9 +28,10 @@ ROUTN out_n 0 50
 XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
 * drivers' average current at fast state updates
-ILOAD xdut.vreg 0 dc {iload}
+VLOAD xdut.xmacro.vreg vload 0
+ILOAD vload 0 dc {iload}
 
-.save v(vdd) v(vref) v(xdut.xcore.gl1)
+.save v(vdd) v(vref) v(vload) v(xdut.xmacro.xcore_gl1)
 
 .control
 set num_threads=1
@@ -46,10 +47,16 @@ end
 let stop = settle + 4*period
 let step = period/400
 tran $&step $&stop 0 $&step
-linearize v(vdd) v(vref) v(xdut.xcore.gl1)
+* stop if the load hangs on a node of its own, as a misnamed net would leave it
+let loadlevel = mean(v(vload))
+if loadlevel < 0.5*mean(v(vref))
+  echo "error: the load's node is not VREG"
+  quit 1
+end
+linearize v(vdd) v(vref) v(xdut.xmacro.xcore_gl1)
 let vdd = v(vdd)
 let vref = v(vref)
-let gate = v(xdut.xcore.gl1)
+let gate = v(xdut.xmacro.xcore_gl1)
 wrdata gate_ripple.txt vdd vref gate
 .endc
 .end

@@ -26,9 +26,10 @@ ROUTN out_n 0 50
 XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
 * drivers' average current at fast state updates, 0.86 pC an edge
-ILOAD xdut.vreg 0 dc {iload}
+VLOAD xdut.xmacro.vreg vload 0
+ILOAD vload 0 dc {iload}
 
-.save v(vref) v(xdut.xcore.gl1) v(xdut.xcore.gc1)
+.save v(vref) v(vload) v(xdut.xmacro.xcore_gl1) v(xdut.xmacro.xcore_gc1)
 
 .control
 set num_threads=1
@@ -39,20 +40,28 @@ set wr_vecnames
 * The operating point shows that the loop regulates, since a latched regulator
 * rejects any ripple.
 op
-print v(xdut.xcore.gl1) > rejection_s0_dc.txt
+* stop if the load hangs on a node of its own, as a misnamed net would leave it
+let loadlevel = v(vload)
+if loadlevel < 0.5*v(vref)
+  echo "error: the load's node is not VREG"
+  quit 1
+end
+let gate = v(xdut.xmacro.xcore_gl1)
+print gate > rejection_s0_dc.txt
 print v(vref) >> rejection_s0_dc.txt
 ac dec 20 10e3 300e6
-let h = v(xdut.xcore.gl1)
+let h = v(xdut.xmacro.xcore_gl1)
 wrdata rejection_s0.txt h
 
 * inverted state on the same instance, S2 high and gc1 on
 alterparam state=1
 reset
 op
-print v(xdut.xcore.gc1) > rejection_s1_dc.txt
+let gate = v(xdut.xmacro.xcore_gc1)
+print gate > rejection_s1_dc.txt
 print v(vref) >> rejection_s1_dc.txt
 ac dec 20 10e3 300e6
-let h = v(xdut.xcore.gc1)
+let h = v(xdut.xmacro.xcore_gc1)
 wrdata rejection_s1.txt h
 .endc
 .end

@@ -23,7 +23,7 @@ ROUTN out_n 0 50
 
 XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
-.save i(vdd) v(xdut.vreg)
+.save i(vdd) v(xdut.xmacro.vreg)
 
 .control
 set num_threads=1
@@ -35,7 +35,7 @@ tran 10n 20u
 meas tran supply_avg avg i(vdd) from=15u to=20u
 let supply_ua = -1e6*supply_avg
 print supply_ua
-meas tran vreg_mv_avg avg v(xdut.vreg) from=15u to=20u
+meas tran vreg_mv_avg avg v(xdut.xmacro.vreg) from=15u to=20u
 let vreg_mv = 1e3*vreg_mv_avg
 print vreg_mv
 .endc

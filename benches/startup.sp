@@ -22,7 +22,7 @@ ROUTN out_n 0 50
 
 XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
-.save v(vdd) v(vref) v(xdut.vreg)
+.save v(vdd) v(vref) v(xdut.xmacro.vreg)
 
 .control
 set num_threads=1
@@ -33,7 +33,7 @@ set wr_vecnames
 tran 5n 20u 0 20n uic
 let vdd = v(vdd)
 let vref = v(vref)
-let vreg = v(xdut.vreg)
+let vreg = v(xdut.xmacro.vreg)
 wrdata startup.txt vdd vref vreg
 .endc
 .end

@@ -36,9 +36,9 @@ XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 * switch terminals
 * RFIN and IND are ports of the core, so they are probed one level up.
 .save v(src_p) v(src_n) v(in_p) v(in_n) v(xdut.ind1) v(xdut.ind2) v(xdut.ind3) v(xdut.ind4)
-.save v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4)
-.save v(xdut.xcore.gl1) v(xdut.xcore.gl2) v(xdut.xcore.gl3) v(xdut.xcore.gl4)
-.save v(xdut.xcore.gc1) v(xdut.xcore.gc2) v(xdut.xcore.gc3) v(xdut.xcore.gc4)
+.save v(xdut.xmacro.xcore_b1) v(xdut.xmacro.xcore_b2) v(xdut.xmacro.xcore_b3) v(xdut.xmacro.xcore_b4)
+.save v(xdut.xmacro.xcore_gl1) v(xdut.xmacro.xcore_gl2) v(xdut.xmacro.xcore_gl3) v(xdut.xmacro.xcore_gl4)
+.save v(xdut.xmacro.xcore_gc1) v(xdut.xmacro.xcore_gc2) v(xdut.xmacro.xcore_gc3) v(xdut.xmacro.xcore_gc4)
 
 .control
 set num_threads=1
@@ -65,18 +65,18 @@ foreach level 0 1 2 3 4 5 6 7 8 9 10 11 12
   let ind2 = v(xdut.ind2)
   let ind3 = v(xdut.ind3)
   let ind4 = v(xdut.ind4)
-  let b1 = v(xdut.xcore.b1)
-  let b2 = v(xdut.xcore.b2)
-  let b3 = v(xdut.xcore.b3)
-  let b4 = v(xdut.xcore.b4)
-  let gl1 = v(xdut.xcore.gl1)
-  let gl2 = v(xdut.xcore.gl2)
-  let gl3 = v(xdut.xcore.gl3)
-  let gl4 = v(xdut.xcore.gl4)
-  let gc1 = v(xdut.xcore.gc1)
-  let gc2 = v(xdut.xcore.gc2)
-  let gc3 = v(xdut.xcore.gc3)
-  let gc4 = v(xdut.xcore.gc4)
+  let b1 = v(xdut.xmacro.xcore_b1)
+  let b2 = v(xdut.xmacro.xcore_b2)
+  let b3 = v(xdut.xmacro.xcore_b3)
+  let b4 = v(xdut.xmacro.xcore_b4)
+  let gl1 = v(xdut.xmacro.xcore_gl1)
+  let gl2 = v(xdut.xmacro.xcore_gl2)
+  let gl3 = v(xdut.xmacro.xcore_gl3)
+  let gl4 = v(xdut.xmacro.xcore_gl4)
+  let gc1 = v(xdut.xmacro.xcore_gc1)
+  let gc2 = v(xdut.xmacro.xcore_gc2)
+  let gc3 = v(xdut.xmacro.xcore_gc3)
+  let gc4 = v(xdut.xmacro.xcore_gc4)
 
   if index < 10
     set name = stress_0{$&index}.txt

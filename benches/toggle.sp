@@ -23,7 +23,7 @@ ROUTN out_n 0 50
 
 XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
-.save v(state) v(vref) v(xdut.xcore.gl1) v(xdut.xcore.gc1)
+.save v(state) v(vref) v(xdut.xmacro.xcore_gl1) v(xdut.xmacro.xcore_gc1)
 
 .control
 set num_threads=1
@@ -34,8 +34,8 @@ set wr_vecnames
 tran 1n 12u
 let vstate = v(state)
 let vref = v(vref)
-let gl1 = v(xdut.xcore.gl1)
-let gc1 = v(xdut.xcore.gc1)
+let gl1 = v(xdut.xmacro.xcore_gl1)
+let gc1 = v(xdut.xmacro.xcore_gc1)
 wrdata toggle.txt vstate vref gl1 gc1
 .endc
 .end

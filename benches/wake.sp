@@ -22,7 +22,7 @@ ROUTN out_n 0 50
 
 XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
-.save v(en) v(vref) v(xdut.vreg) v(xdut.xreg.x) v(xdut.xcore.gl1)
+.save v(en) v(vref) v(xdut.xmacro.vreg) v(xdut.xmacro.xreg_x) v(xdut.xmacro.xcore_gl1)
 
 .control
 set num_threads=1
@@ -33,10 +33,10 @@ set wr_vecnames
 tran 5n 21u 0 20n
 let en = v(en)
 let vref = v(vref)
-let vreg = v(xdut.vreg)
+let vreg = v(xdut.xmacro.vreg)
 * gl1 is the on-gate of the reference state, for the plots
-let gate = v(xdut.xcore.gl1)
+let gate = v(xdut.xmacro.xcore_gl1)
 wrdata wake.txt en vref vreg gate
-meas tran x_min_mv min v(xdut.xreg.x)
+meas tran x_min_mv min v(xdut.xmacro.xreg_x)
 .endc
 .end

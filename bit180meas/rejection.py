@@ -10,7 +10,7 @@ from .wrdata import read_wrdata
 BAND_HZ = (10e3, 300e6)
 STATE_FILES = ("rejection_s0.txt", "rejection_s1.txt")
 DC_FILES = ("rejection_s0_dc.txt", "rejection_s1_dc.txt")
-PRINT_LINE = re.compile(r"^(?P<name>v\([\w.]+\))\s*=\s*(?P<value>\S+)\s*$", re.IGNORECASE)
+PRINT_LINE = re.compile(r"^(?P<name>v\([\w.]+\)|\w+)\s*=\s*(?P<value>\S+)\s*$", re.IGNORECASE)
 
 # Accept sweep ends that wrdata's rounding leaves a hair inside the band
 EDGE_TOLERANCE = 1e-6
@@ -88,7 +88,7 @@ def gate_error_pct(path, gate, ratio, tolerance_pct):
 def measure(folder, ratio, tolerance_pct):
     worst = None
     errors = [gate_error_pct(folder / name, gate, ratio, tolerance_pct)
-              for name, gate in zip(DC_FILES, ("v(xdut.xcore.gl1)", "v(xdut.xcore.gc1)"))]
+              for name, gate in zip(DC_FILES, ("gate", "gate"))]
     for name in STATE_FILES:
         path = folder / name
         table = read_wrdata(path, "frequency", phasors=("h",))

@@ -29,7 +29,7 @@ SPOT_HZ = (2.4e9, 4.0e9)
 GATE_STEP_V = 5e-3
 SPUR_WINDOW_S = 200e-9
 TOKEN = re.compile(r"@([A-Z_]+)@")
-VREG_LINE = re.compile(r"^v\(xdut\.vreg\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+VREG_LINE = re.compile(r"^v\(xdut\.xmacro\.vreg\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 PORT_COLUMNS = ("v(in_p)", "v(in_n)", "v(out_p)", "v(out_n)")
 
 
@@ -87,7 +87,7 @@ def read_vreg(folder):
             if not 0 < value < 2.5:
                 raise ModelError(f"{path}: VREG of {value} V is not plausible")
             return value
-    raise ModelError(f"{path}: no line 'v(xdut.vreg) = value'")
+    raise ModelError(f"{path}: no line 'v(xdut.xmacro.vreg) = value'")
 
 
 def read_transfer(path):

@@ -473,5 +473,12 @@ two switches in one deep n-well, which added H1 to H5.
      - serious
      - bit180 lists the macro beside the three blocks, each with its layout, so that
        the benches of the whole bit run on the macro's extraction and the loop-gain
-       and model benches on the blocks'.
-     - Open until the macro is drawn.
+       and model benches on the blocks'. The macro's GDS depends on the blocks' GDS
+       and scripts in the Makefile, so a planted fault in a block reaches the macro's
+       extraction, and the probes inside the macro take the flat names of that
+       extraction.
+     - Every row of signoff/bit180.toml, whose run folders show the macro's
+       extraction in the whole-bit benches and the blocks' in loopgain and the
+       model; the four faults of bit180, each caught through the macro's build at
+       every corner; a deck with a misnamed probe or load node stops (tried on the
+       toggle and gate_ripple decks).

@@ -325,7 +325,7 @@ def fake_simulate(centre):
     def simulate(name, folder, tokens):
         folder.mkdir(parents=True, exist_ok=True)
         if name == "supply.sp":
-            (folder / "vreg.txt").write_text(f"v(xdut.vreg) = {VREG_V:.6e}\n")
+            (folder / "vreg.txt").write_text(f"v(xdut.xmacro.vreg) = {VREG_V:.6e}\n")
 
             # Move the decade sweep 0.01 ppm off the spot frequencies, as a sweep by repeated steps would land
             sweep = SWEEP_HZ * (1 + 1e-8)
@@ -527,7 +527,7 @@ def test_block_file_missing_fails(tmp_path):
         bench.read_four_port(tmp_path, "s0")
 
 
-@pytest.mark.parametrize("text", ["", "v(xdut.vreg) = 1.4x\n", "v(xdut.vreg) = 9.0\n", "vreg = 1.4\n"])
+@pytest.mark.parametrize("text", ["", "v(xdut.xmacro.vreg) = 1.4x\n", "v(xdut.xmacro.vreg) = 9.0\n", "vreg = 1.4\n"])
 def test_garbled_vreg_fails(tmp_path, text):
     (tmp_path / "vreg.txt").write_text(text)
     with pytest.raises(ModelError):
@@ -535,7 +535,7 @@ def test_garbled_vreg_fails(tmp_path, text):
 
 
 def test_vreg_is_read(tmp_path):
-    (tmp_path / "vreg.txt").write_text("v(xdut.vreg) = 1.401234e+00\n")
+    (tmp_path / "vreg.txt").write_text("v(xdut.xmacro.vreg) = 1.401234e+00\n")
     assert bench.read_vreg(tmp_path) == pytest.approx(1.401234)
 
 

@@ -7,7 +7,7 @@ from conftest import write_wrdata
 
 STATE_FILES = ("rejection_s0.txt", "rejection_s1.txt")
 DC_FILES = ("rejection_s0_dc.txt", "rejection_s1_dc.txt")
-GATES = ("v(xdut.xcore.gl1)", "v(xdut.xcore.gc1)")
+GATES = ("gate", "gate")
 
 
 def log_sweep(start=10e3, stop=300e6):
@@ -220,8 +220,8 @@ def test_missing_operating_point_fails(tmp_path, run_bench, state):
     assert run_bench("rejection", tmp_path).code != 0
 
 
-@pytest.mark.parametrize("text", ["v(xdut.xcore.gl1) = 1.4x\nv(vref) = 1.2\n", "v(vref) = 1.2\n",
-                                  "v(xdut.xcore.gl1) = nan\nv(vref) = 1.2\n", "gl1 is 1.4 V\nv(vref) = 1.2\n"],
+@pytest.mark.parametrize("text", ["gate = 1.4x\nv(vref) = 1.2\n", "v(vref) = 1.2\n",
+                                  "gate = nan\nv(vref) = 1.2\n", "gl1 is 1.4 V\nv(vref) = 1.2\n"],
                          ids=["garbled_number", "no_gate_line", "not_finite", "unparsed_line"])
 def test_garbled_operating_point_fails(tmp_path, run_bench, text):
     print(f"check: an operating point file reading {text!r} is refused")

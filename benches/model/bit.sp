@@ -2,6 +2,8 @@ bit180 model comparison: whole bit at 2.4 and 4 GHz
 
 .include @HEADER@
 .include @NETLIST@
+* the macro joins the blocks' own extractions here, with no wiring between them
+.include @ROOT@/circuits/bit180_macro.spice
 .include @ROOT@/circuits/bit180.spice
 .include @ROOT@/circuits/inductor_q10.spice
 

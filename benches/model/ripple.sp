@@ -2,6 +2,8 @@ bit180 model comparison: supply ripple spur, reference state
 
 .include @HEADER@
 .include @NETLIST@
+* the macro joins the blocks' own extractions here, with no wiring between them
+.include @ROOT@/circuits/bit180_macro.spice
 .include @ROOT@/circuits/bit180.spice
 .include @ROOT@/circuits/inductor_q10.spice
 

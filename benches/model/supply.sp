@@ -2,6 +2,8 @@ bit180 model block: supply to on-gate transfer
 
 .include @HEADER@
 .include @NETLIST@
+* the macro joins the blocks' own extractions here, with no wiring between them
+.include @ROOT@/circuits/bit180_macro.spice
 .include @ROOT@/circuits/bit180.spice
 .include @ROOT@/circuits/inductor_q10.spice
 
@@ -24,7 +26,7 @@ ROUTN out_n 0 50
 
 XDUT in_p in_n out_p out_n state en vref vdd 0 bit180
 
-.save v(xdut.vreg) v(xdut.xcore.gl1)
+.save v(xdut.xmacro.vreg) v(xdut.xmacro.xcore.gl1)
 
 .control
 set num_threads=1
@@ -33,16 +35,16 @@ set wr_vecnames
 
 * operating point, VREG for the core's gate drive
 op
-print v(xdut.vreg) > vreg.txt
+print v(xdut.xmacro.vreg) > vreg.txt
 
 * transfer from VDD to the gate of an on switch of arm 1
 ac dec 20 10e3 1e9
-let h = v(xdut.xcore.gl1)
+let h = v(xdut.xmacro.xcore.gl1)
 wrdata supply_sweep.txt h
 
 * 10 to 300 MHz in 10 MHz steps, which holds the 20 MHz ripple exactly
 ac lin 30 10e6 300e6
-let h = v(xdut.xcore.gl1)
+let h = v(xdut.xmacro.xcore.gl1)
 wrdata supply_spot.txt h
 .endc
 .end

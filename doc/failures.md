@@ -397,3 +397,25 @@ ff_cold, with the 91 um switches of the re-centred core. The extracted S1 and S2
 and the wider gates account for the difference. The datasheet now counts 0.86 pC an
 edge, so 5 uA stands for about 5.8 million updates a second, still almost six times
 the 1 MHz rate that it states.
+
+## Divider tap joined to the reference in the macro
+
+The first macro script landed its metal 4 link from TAP to FB at fixed points in the
+regulator's frame. The faults check of `signoff run signoff/bit180.toml` then could not
+run the planted input_pair_swap at any corner: that patch moves FB to the other gate
+of the input pair, so the fixed point now sat on the VREF gate, the macro's
+extraction no longer matched its schematic (VREF carried the divider's resistor ends),
+its nets kept Magic's own names, and the startup deck stopped on its probe of VREG.
+layout/bit180_macro.py now reads where the regulator labels TAP, FB and EN and lands
+its vias there, so a redrawn regulator is met where its ports are. With the patch
+applied to a copy, the macro matches its schematic again.
+
+## Misnamed load node accepted silently
+
+ngspice makes a new node of any name that an element line gives. A scratch run of the
+gate_ripple deck at tt with the 5 uA load on a misnamed node inside the macro (`signoff
+sim signoff/bit180.toml gate_ripple --at fripple=20e6`, deck not kept) ran to the end
+and gave 59.56 dB, against 59.53 dB with the load in place, so the load had quietly
+gone. The rejection and gate_ripple decks now feed the load through a 0 V source from
+VREG to a node of their own and stop when that node is not at VREG, and a deck with the
+misnamed node now stops at its operating point.
