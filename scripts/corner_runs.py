@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bit180.toml"
 LIMITS = ROOT / "signoff" / "bit180.limits.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-CORE = "lattice_core"
+MACRO = "bit180_macro"
 
 FIGURE = re.compile(r"\w+=\S+")
 CLOSING = re.compile(r"Not a sign-off\. (?P<netlists>.*?); runs in ")
@@ -43,16 +43,17 @@ def describe(corner):
     return text
 
 
-def core_extracted(netlists, folder=None):
-    """Whether signoff's closing line, or the run folder's netlists where every block runs
-    as configured, report the switch core as extracted."""
+def macro_extracted(netlists, folder=None):
+    """Whether signoff's closing line, or the run folder's netlists where every cell runs
+    as configured, report the macro as extracted. The benches of the whole bit simulate
+    the macro's flat extraction, which holds the switch core, the drivers and the regulator."""
     if netlists.startswith("Extracted"):
         return True
     if netlists.startswith("Configured") and folder is not None:
-        path = Path(folder) / "netlists" / f"{CORE}.spice"
+        path = Path(folder) / "netlists" / f"{MACRO}.spice"
         return path.is_file() and "extracted" in path.read_text(errors="replace").split("\n", 1)[0]
     match = re.match(r"Schematic of (.*)", netlists)
-    return bool(match) and CORE not in [cell.strip() for cell in match.group(1).split(",")]
+    return bool(match) and MACRO not in [cell.strip() for cell in match.group(1).split(",")]
 
 
 def outcomes(bench, output, code, folder=None):
@@ -69,18 +70,18 @@ def outcomes(bench, output, code, folder=None):
         if closing:
             netlists = closing["netlists"]
 
-    # Fail every corner unless the run used the drawn core, because the outputs say so.
+    # Fail every corner unless the run used the drawn macro, because the outputs say so.
     if netlists is None:
-        core = f"signoff printed no closing line (exit {code})"
-    elif not core_extracted(netlists, folder):
-        core = f"the run did not use the extracted {CORE} ({netlists})"
+        drawn = f"signoff printed no closing line (exit {code})"
+    elif not macro_extracted(netlists, folder):
+        drawn = f"the run did not use the extracted {MACRO} ({netlists})"
     else:
-        core = None
+        drawn = None
     for corner in CORNERS:
         if corner not in failures:
             failures[corner] = f"signoff printed nothing for this corner (exit {code})"
-        elif failures[corner] is None and core:
-            failures[corner] = core
+        elif failures[corner] is None and drawn:
+            failures[corner] = drawn
     return failures
 
 

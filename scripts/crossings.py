@@ -110,28 +110,36 @@ def settings(where):
     return dict(token.split("=", 1) for token in where.split()[1:] if "=" in token)
 
 
-def extracted_in(folder, cell):
-    """Whether a run folder's netlists hold cell as extracted from its layout."""
-    path = Path(folder) / "netlists" / f"{cell}.spice"
-    return path.is_file() and "extracted" in path.read_text(errors="replace").split("\n", 1)[0]
+def run_cells(folder):
+    """The cells of a run folder's netlists, each with whether it is extracted from its layout.
+    signoff writes NAME.spice for an extracted cell and NAME.schematic.spice for a schematic."""
+    cells = {}
+    for path in sorted((Path(folder) / "netlists").glob("*.spice")):
+        name = path.name.removesuffix(".spice")
+        if name.endswith(".schematic"):
+            cells[name.removesuffix(".schematic")] = False
+        else:
+            cells.setdefault(name, "extracted" in path.read_text(errors="replace").split("\n", 1)[0])
+    return cells
 
 
 def netlist_text(summary, folder=None):
-    """Which blocks ran extracted, from signoff's closing line.
+    """Which cells ran extracted, from signoff's closing line.
 
-    values.csv marks a value "schematic" whenever any block of the run is a
+    values.csv marks a value "schematic" whenever any cell of the run is a
     schematic, so the split is taken from the closing line instead. Where every
-    block runs as configured, the closing line names none, and the run folder's
-    netlists tell which are extracted.
+    cell runs as configured, the closing line names none, and the run folder's
+    netlists tell which are extracted. A bench of the whole bit holds the macro
+    alone, and loopgain the three blocks.
     """
-    cells = ["lattice_core", "gate_driver", "regulator"]
+    cells = run_cells(folder) if folder is not None else {}
     match = re.match(r"Schematic of (.*)", summary)
     if match:
         schematic = [cell.strip() for cell in match.group(1).split(",")]
     elif summary.startswith("Extracted"):
-        schematic = []
-    elif summary.startswith("Configured") and folder is not None:
-        schematic = [cell for cell in cells if not extracted_in(folder, cell)]
+        return "extracted"
+    elif summary.startswith("Configured") and cells:
+        schematic = [cell for cell, extracted in cells.items() if not extracted]
     else:
         return "unknown"
     extracted = [cell for cell in cells if cell not in schematic]
@@ -252,6 +260,10 @@ def write_doc(runs, corners):
         "the side that hurts, as at the locked corners. At fast and hot with low supply that side is",
         "not clear, so both are run.",
         "",
+        "The benches of the whole bit simulate Magic's flat extraction of bit180_macro, which holds",
+        "the regulator, the gate driver and the switch core with the wiring between them. loopgain",
+        "instantiates the blocks itself and simulates their own extractions.",
+        "",
         "The regulator's output error is largest at fast and hot with low supply. The project row",
         "regulator_error_fast_hot holds it in every sign-off run, on the ff_cold corner with the",
         "temperature and supply moved.",
@@ -273,9 +285,10 @@ def write_doc(runs, corners):
         "",
         "Every figure that a bench printed is listed against the limit of its row, which is either",
         "the specification's or the project's own. A figure that no row judges is listed too. The",
-        "netlist column names the blocks that ran as their extracted layout, from signoff's closing",
-        "line for the run, and the other blocks ran as schematics. Setting is the bench parameter",
-        "of the run (iload for loopgain), and is empty where the bench has none.",
+        "netlist column names the cells that ran as their extracted layout, from signoff's closing",
+        "line for the run, and the other cells ran as schematics. \"extracted\" means that every cell",
+        "of the run did. Setting is the bench parameter of the run (iload for loopgain), and is empty",
+        "where the bench has none.",
     ]
     for crossing in CROSSINGS:
         text += [
@@ -300,7 +313,7 @@ def write_doc(runs, corners):
     if netlists:
         text.append("signoff closed the runs with these lines on their netlists: "
                     + ". ".join(f'"{netlist}"' for netlist in netlists) + ". The Netlist column gives the "
-                    "blocks that ran extracted, read from each run folder's netlists where signoff names none.")
+                    "cells that ran extracted, read from each run folder's netlists where signoff names none.")
     else:
         text.append("signoff reported no netlist for any run.")
     text.append("")

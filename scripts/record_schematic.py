@@ -4,6 +4,7 @@
 import csv
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -19,12 +20,19 @@ BENCHES = ["sparam", "isolation", "ripple", "switching", "function", "disable", 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 JOBS = 3
 RUNS = ROOT / "build" / "records" / "schematic"
+TREE = ROOT / "build" / "records" / "schematic_tree"
 LOG = ROOT / "build" / "records" / "schematic.log"
 RECORD = ROOT / "doc" / "records" / "schematic.csv"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # Measured at three jobs on an 8-core machine shared with other runs
 MINUTES = "5 minutes"
+
+# Decks that probe nets inside the core or the regulator
+PROBING = ["gate_ripple", "rejection", "stress", "toggle", "wake"]
+MACRO = "bit180_macro"
+TOP_LEFT_OUT = ["build", ".git"]
+CACHES = ["__pycache__", ".pytest_cache"]
 
 
 class RecordError(Exception):
@@ -40,9 +48,9 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def command():
+def command(out=None):
     return ["signoff", "sim", CONFIG, *BENCHES, "--schematic", "--corner", ",".join(CORNERS),
-            "-j", str(JOBS), "--out", os.path.relpath(RUNS, ROOT)]
+            "-j", str(JOBS), "--out", str(out or os.path.relpath(RUNS, ROOT))]
 
 
 # Configuration
@@ -59,23 +67,111 @@ def row_benches(config=ROOT / CONFIG):
     return benches
 
 
+def bench_decks(root=ROOT, config=CONFIG):
+    """The deck of every bench, from the configuration and the files it includes."""
+    data = tomllib.loads((Path(root) / config).read_text())
+    decks = {}
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        decks.update(bench_decks(root, include))
+    for bench in data.get("bench", []):
+        if "deck" in bench:
+            decks[bench["name"]] = bench["deck"]
+    return decks
+
+
+# Source tree with hierarchical probes
+
+def macro_instances(path):
+    """The instance names inside the macro's schematic, in lower case."""
+    names, inside = [], False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == MACRO
+        elif first == ".ends":
+            inside = False
+        elif inside and first.startswith("x"):
+            names.append(first)
+    if not names:
+        raise RecordError(f"{shown(path)}: no instance inside subcircuit {MACRO}")
+    return names
+
+
+def hierarchical(text, instances):
+    """A deck with the macro's flat net names (xdut.xmacro.xcore_gl1) written as the schematic's
+    (xdut.xmacro.xcore.gl1), and the number of names changed."""
+    flat = re.compile(rf"(?i)\b(xmacro\.)({'|'.join(map(re.escape, instances))})_(?=\w)")
+    return flat.subn(r"\1\2.", text)
+
+
+def flat_names(text):
+    """Names that still reach into a block of the macro in the flat form."""
+    return sorted(set(re.findall(r"(?i)\bxmacro\.x[a-z0-9]*_\w+", text)))
+
+
+def make_tree(tree=TREE, root=ROOT):
+    """A fresh copy of the sources in which the decks probe the macro's blocks hierarchically.
+
+    The decks name nets inside the core and the regulator as the macro's flat extraction
+    does, and those names do not exist when --schematic keeps the macro's hierarchy, so
+    ngspice would stop on them. The copy changes nothing else.
+    """
+    def left_out(folder, names):
+        top = Path(folder) == Path(root)
+        return [name for name in names if name in CACHES or top and name in TOP_LEFT_OUT]
+
+    if tree.exists():
+        shutil.rmtree(tree)
+    shutil.copytree(root, tree, symlinks=True, ignore=left_out)
+    instances = macro_instances(tree / "circuits" / f"{MACRO}.spice")
+
+    # Rewrite every deck of the record, and check each one
+    decks = bench_decks(tree)
+    missing = [bench for bench in BENCHES if bench not in decks]
+    if missing:
+        raise RecordError(f"{CONFIG} has no deck for bench {', '.join(missing)}")
+    changed = {}
+    for bench in BENCHES:
+        path = tree / decks[bench]
+        text, count = hierarchical(path.read_text(), instances)
+        left = flat_names(text)
+        if left:
+            raise RecordError(f"{decks[bench]}: flat names left after the rewrite: {', '.join(left)}")
+        if bench in PROBING and count == 0:
+            raise RecordError(f"{decks[bench]}: no flat name inside {MACRO} to rewrite, "
+                              "though the deck probes inside its blocks")
+        path.write_text(text)
+        changed[bench] = count
+    return changed
+
+
 # Run
 
 def simulate():
-    """Run the schematic benches at the four corners and return signoff's exit status."""
+    """Run the schematic benches at the four corners from the rewritten tree and return
+    signoff's exit status."""
     shutil.rmtree(RUNS, ignore_errors=True)
     RUNS.parent.mkdir(parents=True, exist_ok=True)
+
+    # Copy the sources with the decks' probes rewritten
+    changed = make_tree()
+    progress(f"copied the sources to {shown(TREE)}, probe names rewritten: "
+             + ", ".join(f"{bench} {count}" for bench, count in changed.items() if count))
 
     # Put this interpreter first, so the post scripts find numpy and scikit-rf
     environment = dict(os.environ)
     environment["PATH"] = f"{Path(sys.executable).parent}{os.pathsep}{environment['PATH']}"
 
-    arguments = command()
-    progress(f"starting {' '.join(arguments)}")
+    arguments = command(RUNS)
+    progress(f"starting {' '.join(arguments)} in {shown(TREE)}")
     progress(f"{len(BENCHES)} benches at {len(CORNERS)} corners with mismatch samples, "
              f"{JOBS} at a time, about {MINUTES}; signoff's output goes to {shown(LOG)}")
     try:
-        process = subprocess.Popen(arguments, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
+        process = subprocess.Popen(arguments, cwd=TREE, env=environment, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise RecordError("signoff is not on PATH") from None
@@ -131,6 +227,9 @@ def header(arguments, commit, date):
         f"Command: {' '.join(arguments)}",
         f"Commit: {commit}",
         f"Date: {date}",
+        f"Sources: a copy of the work tree in {shown(TREE)}, in which the decks' flat names for nets inside "
+        f"{MACRO} (xdut.xmacro.xcore_gl1) are written as the schematic's (xdut.xmacro.xcore.gl1), "
+        f"with the runs in {shown(RUNS)}.",
     ]
 
 

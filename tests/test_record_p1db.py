@@ -48,12 +48,12 @@ def test_outcomes_from_signoff_output():
     assert "printed nothing" in failures["ff_cold"]
 
 
-def test_schematic_core_fails_every_corner():
-    print("check: a run on the schematic core is not taken for the extracted one")
-    output = SIGNOFF_OUTPUT.replace("regulator, gate_driver", "lattice_core, regulator, gate_driver")
+def test_schematic_macro_fails_every_corner():
+    print("check: a run on the schematic macro is not taken for the extracted one")
+    output = SIGNOFF_OUTPUT.replace("regulator, gate_driver", "bit180_macro")
     failures = corner_runs.outcomes("p1db", output, 0)
     assert all(failures.values())
-    assert "did not use the extracted lattice_core" in failures["tt"]
+    assert "did not use the extracted bit180_macro" in failures["tt"]
 
 
 def test_record_of_every_corner(tmp_path, monkeypatch):
@@ -94,17 +94,31 @@ def test_failed_measurement_is_recorded(tmp_path, monkeypatch):
     assert rows["tt"]["status"] == rows["ss_hot"]["status"] == "met"
 
 
-@pytest.mark.parametrize("first_line, extracted", [("* lattice_core, extracted by Magic", True),
-                                                    ("* bit180 lattice switch core", False)])
+@pytest.mark.parametrize("first_line, extracted", [("* bit180_macro, extracted by Magic", True),
+                                                    ("* bit180 macro", False)])
 def test_configured_netlists_read_from_the_run(tmp_path, first_line, extracted):
-    print(f"check: 'Configured netlists' with a core netlist '{first_line}' counts as extracted: {extracted}")
+    print(f"check: 'Configured netlists' with a macro netlist '{first_line}' counts as extracted: {extracted}")
     output = SIGNOFF_OUTPUT.replace("Schematic of regulator, gate_driver", "Configured netlists")
     (tmp_path / "netlists").mkdir()
-    (tmp_path / "netlists" / "lattice_core.spice").write_text(first_line + "\n")
+    (tmp_path / "netlists" / "bit180_macro.spice").write_text(first_line + "\n")
     failures = corner_runs.outcomes("p1db", output, 1, tmp_path)
     assert (failures["tt"] is None) == extracted
     if not extracted:
-        assert "did not use the extracted lattice_core" in failures["tt"]
+        assert "did not use the extracted bit180_macro" in failures["tt"]
+
+
+@pytest.mark.parametrize("files", [{"lattice_core.spice": "* lattice_core, extracted by Magic"},
+                                   {"bit180_macro.schematic.spice": "* bit180 macro"}],
+                         ids=["blocks alone", "macro schematic"])
+def test_configured_netlists_without_the_extracted_macro_fail(tmp_path, files):
+    print(f"check: 'Configured netlists' whose run holds {', '.join(files)} and no extracted macro fails")
+    output = SIGNOFF_OUTPUT.replace("Schematic of regulator, gate_driver", "Configured netlists")
+    (tmp_path / "netlists").mkdir()
+    for name, first_line in files.items():
+        (tmp_path / "netlists" / name).write_text(first_line + "\n")
+    failures = corner_runs.outcomes("p1db", output, 0, tmp_path)
+    assert all(failures.values())
+    assert "did not use the extracted bit180_macro" in failures["tt"]
 
 
 def test_configured_netlists_without_a_folder_fail(tmp_path):

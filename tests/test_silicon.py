@@ -118,6 +118,10 @@ def test_regulator_mims_of_two_sizes_get_their_own_overlap():
     for key, value in table.items():
         print(f"    {key}: " + ", ".join(f"{number * 1e15:.5f} fF" for number in value))
     assert table == {
+        ("bit180_macro", ("RFOUT_P", "xcore_b1")): pytest.approx((5.43344e-15, 5.43344e-15, 0.0)),
+        ("bit180_macro", ("RFOUT_N", "xcore_b2")): pytest.approx((5.2612e-15, 4.7612e-15, 0.5e-15), rel=1e-5),
+        ("bit180_macro", ("VSS", "vreg")): pytest.approx((55.42336e-15, 49.42336e-15, 6e-15), rel=1e-5),
+        ("bit180_macro", ("vreg", "xreg_x")): pytest.approx((5.72508e-15, 4.22508e-15, 1.5e-15), rel=1e-5),
         ("lattice_core", ("RFOUT_P", "b1")): pytest.approx((5.43344e-15, 5.43344e-15, 0.0)),
         ("lattice_core", ("RFOUT_N", "b2")): pytest.approx((4.7612e-15, 4.7612e-15, 0.0)),
         ("regulator", ("VREG", "VSS")): pytest.approx((53.42336e-15, 49.42336e-15, 4e-15), rel=1e-5),
@@ -156,7 +160,58 @@ def test_header_states_the_model_and_the_fringe():
     assert "84.03 aF/um2" in overlap
     assert "50.00 aF per um of top plate perimeter" in overlap
     assert "per um2 of capm" not in overlap
-    assert any(line.startswith("From: lattice_core: 10.2 fF, 2 capacitors removed whole") for line in text)
+    source = next(line for line in text if line.startswith("From:"))
+    print(f"    {source}")
+    assert source.startswith("From: bit180_macro: 63.8 fF, 1 capacitors removed whole, subtracted from ")
+    assert "; lattice_core: 10.2 fF, 2 capacitors removed whole; regulator: " in source
+
+
+# Macro
+
+def test_macro_overlaps_leave_its_wiring():
+    print("check: the macro's flat netlist loses the overlaps of the core's and the regulator's MIMs, "
+          "and keeps the wiring beside them")
+    text, _ = silicon.remove_overlaps(netlist(), FRINGE)
+    macro = capacitors_of(text, "bit180_macro")
+    print(f"    macro after: {macro}")
+    assert macro == {("RFOUT_N", "xcore_b2"): pytest.approx(0.5e-15, rel=1e-5),
+                     ("VSS", "vreg"): pytest.approx(6e-15, rel=1e-5),
+                     ("vreg", "xreg_x"): pytest.approx(1.5e-15, rel=1e-5),
+                     ("VDD", "VSS"): pytest.approx(2e-15), ("VSS", "xdrv_s1"): pytest.approx(1e-15)}
+    assert capacitors_of(text, "lattice_core") == {("RFOUT_P", "VSS"): pytest.approx(30e-15)}
+
+
+def test_macro_holds_the_blocks_mims():
+    print("check: the macro's five MIMs are the core's two and the regulator's three, in either orientation")
+    assert silicon.check_macro(netlist()) == 5
+
+
+@pytest.mark.parametrize("old, new, found", [
+    ("X4 xreg_x vreg sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n", "",
+     "MIMs 1 of 8 x 14 um, 1 of 10 x 12 um, 2 of 20 x 20 um, but"),
+    ("X1 xcore_b2 RFOUT_N sky130_fd_pr__cap_mim_m3_1 l=8 w=14", "X1 xcore_b2 RFOUT_N sky130_fd_pr__cap_mim_m3_1 l=8 w=15",
+     "1 of 8 x 15 um"),
+    ("X3 vreg VSS sky130_fd_pr__cap_mim_m3_1 l=20 w=20\n",
+     "X3 vreg VSS sky130_fd_pr__cap_mim_m3_1 l=20 w=20\nX5 vreg VSS sky130_fd_pr__cap_mim_m3_1 l=20 w=20\n",
+     "3 of 20 x 20 um"),
+], ids=["one missing", "other size", "one more"])
+def test_macro_with_other_mims_is_refused(old, new, found):
+    print(f"check: a macro whose MIMs differ from its blocks' is refused ({found})")
+    assert netlist().count(old) == 1
+    with pytest.raises(Failure, match="bit180_macro holds MIMs") as error:
+        silicon.check_macro(netlist().replace(old, new))
+    print(f"    {error.value}")
+    assert found in str(error.value)
+
+
+def test_netlist_without_the_macro_is_refused():
+    print("check: signoff's cells without bit180_macro are refused")
+    text = netlist()
+    text = text[:text.index(".subckt bit180_macro")]
+    with pytest.raises(Failure, match="no subcircuit bit180_macro"):
+        silicon.check_macro(text)
+    with pytest.raises(Failure, match="no subcircuit bit180_macro"):
+        silicon.remove_overlaps(text, FRINGE)
 
 
 # Decks
@@ -169,6 +224,15 @@ def test_deck_takes_signoff_header_and_cells():
     assert ".param iload=5e-05" in lines
     assert not any("../circuits/regulator.spice" in line for line in lines)
     assert f".include {silicon.ROOT / 'circuits' / 'inductor_q10.spice'}" in lines
+
+
+def test_whole_bit_deck_takes_the_macro_from_signoff():
+    print("check: the sparam deck keeps the top level and takes the macro from signoff's cells")
+    deck = silicon.compose("sparam", {"state": 1}, "/runs/header.spice", "/runs/cells.spice")
+    lines = deck.splitlines()
+    assert f".include {silicon.ROOT / 'circuits' / 'bit180.spice'}" in lines
+    assert not any("bit180_macro.spice" in line or "lattice_core.spice" in line for line in lines)
+    assert "bit180_macro" in silicon.GENERATED_TOML and "regulator" in silicon.GENERATED_TOML
 
 
 def test_deck_without_the_parameter_is_refused():

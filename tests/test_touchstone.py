@@ -53,6 +53,7 @@ def test_files_read_back(tmp_path):
         assert f"state {state}" in text
         assert "Corner ss_hot: process ss, VDD 1.62 V, 85 C" in text
         assert "make touchstone" in text
+        assert "bit180_macro (switch core, gate drivers and regulator) as Magic's flat extraction" in text
 
 
 def test_missing_file_is_refused(tmp_path):
