@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Layout plots of the drawn blocks
+# Layout plots of the drawn core and of the macro
 
 import os
 import sys
@@ -8,7 +8,8 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ["lattice_core", "gate_driver", "regulator"]
+# The core alone, for its matching, and the macro that places it with the drivers and the regulator
+BLOCKS = ["lattice_core", "bit180_macro"]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PROPERTIES = PDK_ROOT / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
 PIXELS = 900
