@@ -243,7 +243,7 @@ def draw_controls(macro, ports):
     # Label the controls and supplies on the left edge
     for net in ("VREF", "EN", "VDD", "STATE"):
         macro.pin("met4pin", net, 0.3, TRACKS[net], TRACK)
-    macro.pin("met1pin", "VSS", 0.75, (VSS_RAIL[0] + VSS_RAIL[1]) / 2, 1.0)
+    macro.pin("met1pin", "VSS", 0.5, (VSS_RAIL[0] + VSS_RAIL[1]) / 2, 1.0)
 
 
 def draw_macro(layout):

@@ -19,6 +19,7 @@ TEMPLATE = ROOT / "scripts" / "datasheet_template.md"
 TYPICAL = "tt"
 BIT = "bit180"
 CORE = "lattice_core"
+MACRO = "bit180_macro"
 RECORDS = ("spur_vs_ripple", "population", "loss_vs_q", "p1db")
 TABLE_RECORDS = ("schematic", "silicon")
 NOMINAL_Q = 10.0
@@ -26,6 +27,7 @@ NOMINAL_Q = 10.0
 # Drawn blocks with a configuration of their own, beside the core
 DRAWN = ("gate_driver", "regulator")
 AREA_LABELS = {
+    MACRO: "Area of the drawn macro",
     CORE: "Area of the drawn switch core",
     "gate_driver": "Area of the drawn gate driver",
     "regulator": "Area of the drawn regulator",
@@ -33,24 +35,41 @@ AREA_LABELS = {
 BLOCK_NAMES = {CORE: "the switch core", "gate_driver": "the gate drivers", "regulator": "the regulator"}
 
 # The locked labels of these two rows read as model figures. The model gives
-# exactly 180 degrees at 2.4 GHz by symmetry, so the agreement row is the
-# extracted core's own distance from 180 degrees, and the rejection is the
-# transistors' transfer that the model takes as its input.
+# exactly 180 degrees at 2.4 GHz by symmetry, so the agreement row is the whole
+# bit's own distance from 180 degrees, and the rejection is the transistors'
+# transfer that the model takes as its input.
 ROW_LABELS = {
-    "model_agreement": "Extracted core's distance from 180 degrees of the phase difference at 2.4 GHz",
+    "model_agreement": "Whole bit's distance from 180 degrees of the phase difference at 2.4 GHz",
     "model_rejection": "Transistors' rejection from VDD to the on-gates at 20 MHz (AC transfer of the whole bit)",
 }
 
+# Benches that build their circuits from the blocks rather than from the macro,
+# so they simulate the blocks' own extractions without the wiring between them
+BLOCK_BENCHES = ("loopgain", "model")
+
 # Model bench figures by what they compare
 MODEL_SOURCES = {
-    "agreement_deg": "{core}",
-    "reference_phase_error_deg": "model against {core}",
-    "loss_error_db": "model against {core}",
-    "spur_error_db": "model against {core}",
+    "agreement_deg": "{blocks}",
+    "reference_phase_error_deg": "model against {blocks}",
+    "loss_error_db": "model against {blocks}",
+    "spur_error_db": "model against {blocks}",
     "spur_dbc": "model",
     "spur_worst_dbc": "model",
-    "rejection_db": "{core}",
+    "rejection_db": "{blocks}",
 }
+
+# Wiring estimates between the blocks in circuits/bit180.spice before the macro was drawn (fF)
+WIRING_ESTIMATES_FF = {"S1": 20.0, "S2": 20.0, "VREG": 10.0, "ENB": 10.0}
+
+# A pin rectangle counts as on an edge of the macro within this distance of it
+EDGE_REACH_UM = 0.001
+EDGES = ("bottom", "right", "top", "left")
+
+# Mirror images in the LEF agree to this, in um
+MIRROR_TOLERANCE_UM = 0.005
+
+# The RFOUT ports count as wired alike within this
+HALVES_ALIKE_F = 0.1e-15
 
 # bit180meas reports an isolation above this floor at the floor
 ISOLATION_FLOOR_DB = 240.0
@@ -72,6 +91,8 @@ SETTING_UNITS = {"iload": (1e6, "uA"), "temp": (1, "C"), "vdd": (1, "V"), "vref"
 PLACEHOLDER = re.compile(r"\{\{\s*([a-z][a-z0-9_]*)\s*\}\}")
 FRAGMENT = re.compile(r"<!-- fragment ([a-z][a-z0-9_]*) -->\n(.*?)\n<!-- end \1 -->\n?", re.DOTALL)
 PICTURE = re.compile(r"!\[[^\]]*\]\(([^)\s]+)\)")
+LEF_SHAPE = re.compile(r"\b(LAYER|RECT|POLYGON)\b([^;]*);")
+VERILOG_PORT = re.compile(r"\b(?:input|output|inout)\s+(?:wire\s+)?(\w+)")
 
 
 class DatasheetError(Exception):
@@ -213,6 +234,22 @@ def subcircuit_ports(path, name):
     return match.group(1).split()
 
 
+def subcircuit_instances(path, name):
+    """Instances of a subcircuit, each as its name, its nets and its cell."""
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)}: netlist not found")
+    match = re.search(rf"^\.subckt\s+{name}\s.*?$(.*?)^\.ends\b", path.read_text(),
+                      re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not match:
+        raise DatasheetError(f"{shown(path)}: no .subckt {name} with its .ends")
+    found = []
+    for line in match[1].splitlines():
+        tokens = [token for token in line.split() if "=" not in token]
+        if len(tokens) > 2 and tokens[0][0] in "xX":
+            found.append((tokens[0], tokens[1:-1], tokens[-1]))
+    return found
+
+
 # Sign-off runs
 
 @dataclass
@@ -256,13 +293,28 @@ class Run:
     def corners(self):
         return [corner["name"] for corner in self.config["corner"]]
 
-    def core_source(self):
-        """The switch core's netlist in this run, from the netlists that signoff wrote."""
-        if CORE in self.extracted:
-            return "extracted core"
-        if CORE in self.schematic:
+    @property
+    def netlists(self):
+        return self.values_path.parent.parent / "netlists"
+
+    def source(self, cell, extracted):
+        """What the Source column calls a cell's netlist in this run, from the netlists that signoff wrote."""
+        if cell in self.extracted:
+            return extracted
+        if cell in self.schematic:
             return "schematic"
-        raise DatasheetError(f"run {self.name}: no netlist of {CORE} in its netlists folder")
+        raise DatasheetError(f"run {self.name}: no netlist of {cell} in its netlists folder")
+
+    def core_source(self):
+        return self.source(CORE, "extracted core")
+
+    def macro_source(self):
+        return self.source(MACRO, "extracted macro")
+
+    def block_source(self):
+        """The blocks' own netlists, extracted when any of them is."""
+        sources = {self.source(cell, "extracted blocks") for cell in (CORE, *DRAWN)}
+        return "extracted blocks" if "extracted blocks" in sources else "schematic"
 
     def figure(self, key):
         if key not in self.figures:
@@ -476,13 +528,19 @@ def row_source(run, row):
         if run.name in run.extracted:
             return "extracted layout"
         raise DatasheetError(f"run {run.name}: its netlists folder holds no extracted {run.name}")
+    if run.name == CORE:
+        return run.core_source()
+    if run.name == MACRO:
+        return run.macro_source()
     bench, figure = row["figure"].split(".", 1)
-    core = run.core_source()
+    if bench not in BLOCK_BENCHES:
+        return run.macro_source()
+    blocks = run.block_source()
     if bench != "model":
-        return core
+        return blocks
     if figure not in MODEL_SOURCES:
         raise DatasheetError(f"row {row['name']}: no source is known for the model figure {figure}")
-    return MODEL_SOURCES[figure].format(core=core)
+    return MODEL_SOURCES[figure].format(blocks=blocks)
 
 
 def status_text(run, row):
@@ -563,17 +621,16 @@ def range_text(values):
 
 
 def netlist_text(run):
-    if run.core_source() == "schematic":
-        return "on the schematic of every block, which the Source column calls schematic"
-    order = list(BLOCK_NAMES)
-    extracted = [BLOCK_NAMES.get(cell, cell) for cell in sorted(run.extracted, key=lambda cell: (
-        order.index(cell) if cell in order else len(order), cell))]
-    schematic = [BLOCK_NAMES.get(cell, cell) for cell in sorted(run.schematic)]
-    layouts = "its layout" if len(extracted) == 1 else "their layouts"
-    text = f"on {listed(extracted)} extracted from {layouts} (capacitance only)"
-    if schematic:
-        text += f", with {listed(schematic)} as schematic transistors"
-    return text + ", which the Source column calls extracted core"
+    """Which netlists the whole bit's benches and the block benches simulated, as whole sentences."""
+    missing = [cell for cell in (MACRO, *BLOCK_NAMES) if cell not in run.extracted]
+    if missing:
+        raise DatasheetError(f"run {run.name}: its netlists folder holds no extraction of {listed(missing)}, so the "
+                             "netlists of its figures cannot be named")
+    blocks = listed(BLOCK_NAMES.values())
+    return (f"the benches of the whole bit simulate Magic's flat extraction of {MACRO} (capacitance only), which "
+            f"holds {blocks} with the wiring between them, and the Source column calls it extracted macro. The "
+            f"{listed(BLOCK_BENCHES)} benches build their circuits from the blocks and simulate {blocks} extracted "
+            "from their own layouts without the wiring of the macro, which the Source column calls extracted blocks.")
 
 
 def area_figure(run, cell):
@@ -1022,20 +1079,417 @@ def reference(corners):
     return nominal, spread / nominal * 100
 
 
+# LEF view of the macro
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    use: str
+    shapes: list
+
+    @property
+    def layers(self):
+        return sorted({layer for layer, _ in self.shapes})
+
+
+@dataclass
+class Lef:
+    path: Path
+    width: float
+    height: float
+    pins: dict
+    obstructions: list
+
+    def edge(self, box):
+        """The one edge of the macro that a rectangle lies on, or None."""
+        x0, y0, x1, y1 = box
+        distances = {"bottom": y0, "right": self.width - x1, "top": self.height - y1, "left": x0}
+        near = [edge for edge, distance in distances.items() if distance <= EDGE_REACH_UM]
+        return near[0] if len(near) == 1 else None
+
+    def edges(self, pin):
+        found = set()
+        for _, box in pin.shapes:
+            edge = self.edge(box)
+            if edge is None:
+                raise DatasheetError(f"{shown(self.path)}: pin {pin.name} has a rectangle at "
+                                     f"{' '.join(f'{value:g}' for value in box)}, which lies on no single edge of "
+                                     f"the {self.width:g} by {self.height:g} um macro")
+            found.add(edge)
+        return [edge for edge in EDGES if edge in found]
+
+    def mirrored(self, box):
+        """A rectangle under the anti-diagonal mirror of the square macro."""
+        x0, y0, x1, y1 = box
+        return (self.width - y1, self.width - x1, self.width - y0, self.width - x0)
+
+    def partner(self, pin):
+        """The pin that the anti-diagonal mirror maps a pin onto, or None."""
+        def same(first, second):
+            return first[0] == second[0] and all(abs(a - b) <= MIRROR_TOLERANCE_UM
+                                                 for a, b in zip(first[1], second[1]))
+
+        wanted = [(layer, self.mirrored(box)) for layer, box in pin.shapes]
+        for other in self.pins.values():
+            if len(other.shapes) == len(wanted) and all(any(same(shape, image) for shape in other.shapes)
+                                                        for image in wanted):
+                return other.name
+        return None
+
+    def reach(self, pin):
+        """How far the lead of a pin with one rectangle runs into the macro on the pin's layer, through
+        the obstructions that touch it, measured from the pin's edge."""
+        if len(pin.shapes) != 1:
+            raise DatasheetError(f"{shown(self.path)}: pin {pin.name} has {len(pin.shapes)} rectangles, not one")
+        layer, box = pin.shapes[0]
+        edge = self.edges(pin)[0]
+        lead, others = [box], [shape for shape_layer, shape in self.obstructions if shape_layer == layer]
+
+        # grow the lead by every shape that touches it
+        grown = True
+        while grown:
+            touching = [shape for shape in others if any(touches(shape, part) for part in lead)]
+            others = [shape for shape in others if shape not in touching]
+            lead += touching
+            grown = bool(touching)
+        return {"bottom": max(part[3] for part in lead), "left": max(part[2] for part in lead),
+                "top": self.height - min(part[1] for part in lead),
+                "right": self.width - min(part[0] for part in lead)}[edge]
+
+
+def touches(first, second):
+    return first[0] <= second[2] and second[0] <= first[2] and first[1] <= second[3] and second[1] <= first[3]
+
+
+def lef_shapes(path, text, where):
+    """Each RECT and POLYGON of a LEF section as its layer and bounding box."""
+    shapes, layer = [], None
+    for keyword, rest in LEF_SHAPE.findall(text):
+        tokens = rest.split()
+        if keyword == "LAYER":
+            layer = tokens[0] if tokens else None
+            continue
+        if tokens[:1] == ["MASK"]:
+            tokens = tokens[2:]
+        try:
+            values = [float(token) for token in tokens]
+        except ValueError:
+            raise DatasheetError(f"{shown(path)}: {where} has a {keyword} of '{rest.strip()}', not coordinates") \
+                from None
+        if layer is None or len(values) < 4 or len(values) % 2 or (keyword == "RECT" and len(values) != 4):
+            raise DatasheetError(f"{shown(path)}: {where} has a {keyword} of '{rest.strip()}' with no layer or "
+                                 "no whole rectangle")
+        xs, ys = values[0::2], values[1::2]
+        shapes.append((layer, (min(xs), min(ys), max(xs), max(ys))))
+    return shapes
+
+
+def read_lef(folder, name):
+    path = folder / f"{name}.lef"
+    print(f"datasheet: reading {shown(path)}")
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)}: LEF not found, run `make layout` first")
+    macro = re.search(rf"^\s*MACRO\s+{name}\s*$(.*?)^\s*END\s+{name}\s*$", path.read_text(),
+                      re.MULTILINE | re.DOTALL)
+    if not macro:
+        raise DatasheetError(f"{shown(path)}: no MACRO {name}")
+    body = macro[1]
+
+    # size, with the origin at the lower left corner
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.MULTILINE)
+    origin = re.search(r"^\s*ORIGIN\s+(\S+)\s+(\S+)\s*;", body, re.MULTILINE)
+    try:
+        width, height = float(size[1]), float(size[2])
+        shift = (float(origin[1]), float(origin[2])) if origin else (0.0, 0.0)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{shown(path)}: {name} has no numeric SIZE and ORIGIN") from None
+    if shift != (0.0, 0.0):
+        raise DatasheetError(f"{shown(path)}: the ORIGIN of {name} is {origin[1]} {origin[2]}, not 0 0, so its "
+                             "pins cannot be placed against its SIZE")
+
+    # pins in the LEF's order, and the obstructions
+    pins = {}
+    for match in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.MULTILINE | re.DOTALL):
+        direction = re.search(r"\bDIRECTION\s+(\w+)", match[2])
+        use = re.search(r"\bUSE\s+(\w+)", match[2])
+        shapes = lef_shapes(path, match[2], f"pin {match[1]}")
+        if not shapes:
+            raise DatasheetError(f"{shown(path)}: pin {match[1]} has no rectangle")
+        pins[match[1]] = Pin(match[1], direction[1] if direction else "-", use[1] if use else "-", shapes)
+    obstructions = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", body, re.MULTILINE | re.DOTALL)
+    lef = Lef(path, width, height, pins,
+              lef_shapes(path, obstructions[1], "OBS") if obstructions else [])
+    for pin in pins.values():
+        lef.edges(pin)
+    return lef
+
+
+def check_pins(lef, circuit):
+    """The LEF's pins against the ports of the macro's subcircuit."""
+    ports = subcircuit_ports(circuit, MACRO)
+    pins = {pin.upper() for pin in lef.pins}
+    missing = [port for port in ports if port.upper() not in pins]
+    if missing:
+        raise DatasheetError(f"{shown(lef.path)}: no pin {', '.join(missing)}, which {MACRO} has in {shown(circuit)}")
+    extra = [pin for pin in lef.pins if pin.upper() not in {port.upper() for port in ports}]
+    if extra:
+        raise DatasheetError(f"{shown(lef.path)}: pin {', '.join(extra)} is no port of {MACRO} in {shown(circuit)}")
+
+
+def check_verilog(path, lef):
+    """The Verilog view's ports against the LEF's order, with the supplies under USE_POWER_PINS."""
+    print(f"datasheet: reading {shown(path)}")
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)}: Verilog view not found")
+    module = re.search(rf"\bmodule\s+{MACRO}\s*\((.*?)\)\s*;", path.read_text(), re.DOTALL)
+    if not module:
+        raise DatasheetError(f"{shown(path)}: no module {MACRO}")
+    ports = VERILOG_PORT.findall(module[1])
+    if ports != list(lef.pins):
+        raise DatasheetError(f"{shown(path)}: the ports {', '.join(ports)} differ from the pins of "
+                             f"{shown(lef.path)} in their order ({', '.join(lef.pins)})")
+    power = re.search(r"`ifdef\s+USE_POWER_PINS\b(.*?)`endif", module[1], re.DOTALL)
+    supplies = [pin.name for pin in lef.pins.values() if pin.use in ("POWER", "GROUND")]
+    guarded = VERILOG_PORT.findall(power[1]) if power else []
+    if guarded != supplies:
+        raise DatasheetError(f"{shown(path)}: USE_POWER_PINS holds {', '.join(guarded) or 'no port'}, the LEF's "
+                             f"supplies are {', '.join(supplies) or 'none'}")
+    return supplies
+
+
+def pin_table(lef):
+    return table(["Pin", "Direction", "Use", "Layer", "Edge"],
+                 [[pin.name, pin.direction, pin.use, ", ".join(pin.layers), listed(lef.edges(pin))]
+                  for pin in lef.pins.values()])
+
+
+def edge_text(edges):
+    return f"{listed(edges)} edge" + ("s" if len(edges) > 1 else "")
+
+
+def layer_text(layers):
+    """LEF layers in words, metal 5 for met5."""
+    return listed(re.sub(r"^met(\d)$", r"metal \1", layer) for layer in sorted(layers))
+
+
+# Wiring of the macro
+
+def read_capacitors(path):
+    """Every capacitor of an extracted netlist as its two nets, in lower case, and its value in farads."""
+    print(f"datasheet: reading {shown(path)}")
+    if not path.is_file():
+        raise DatasheetError(f"{shown(path)}: netlist not found, run `signoff run signoff/{BIT}.toml` first")
+    capacitors = []
+    for index, line in enumerate(path.read_text().splitlines(), 1):
+        tokens = line.split()
+        if not tokens or tokens[0][0] not in "cC":
+            continue
+        try:
+            capacitors.append((tokens[1].lower(), tokens[2].lower(), spice_number(tokens[3])))
+        except (IndexError, ValueError):
+            raise DatasheetError(f"{shown(path)}: line {index} is no capacitor with a value ({line.strip()})") \
+                from None
+    if not capacitors:
+        raise DatasheetError(f"{shown(path)}: no capacitor, so it is no extraction with capacitance")
+    return capacitors
+
+
+def net_capacitance(capacitors, net):
+    """Capacitance on a net, every capacitor that touches it counted once."""
+
+    # A block's capacitor between two ports that the macro joins (TAP and FB) is shorted, so it is left out.
+    return sum(value for first, second, value in capacitors if net in (first, second) and first != second)
+
+
+@dataclass
+class Wiring:
+    net: str
+    flat: float
+    blocks: float
+
+    @property
+    def added(self):
+        return self.flat - self.blocks
+
+
+def macro_wiring(circuit, netlists):
+    """Capacitance on each net of the macro in its flat extraction and on the block ports that it joins."""
+    flat_path = netlists / f"{MACRO}.spice"
+    flat = read_capacitors(flat_path)
+    ports = subcircuit_ports(circuit, MACRO)
+
+    # the blocks' capacitors, their ports renamed to the macro's nets
+    joined, internal = [], []
+    for instance, nets, cell in subcircuit_instances(circuit, MACRO):
+        path = netlists / f"{cell}.spice"
+        cell_ports = subcircuit_ports(path, cell)
+        if len(cell_ports) != len(nets):
+            raise DatasheetError(f"{shown(circuit)}: {instance} joins {len(nets)} nets to the {len(cell_ports)} "
+                                 f"ports of {cell} in {shown(path)}")
+        renamed = {port.lower(): net.lower() for port, net in zip(cell_ports, nets)}
+        for first, second, value in read_capacitors(path):
+            joined.append((renamed.get(first, f"{instance}/{first}".lower()),
+                           renamed.get(second, f"{instance}/{second}".lower()), value))
+        for net in nets:
+            if net.upper() not in {name.upper() for name in ports + internal}:
+                internal.append(net)
+    if not joined:
+        raise DatasheetError(f"{shown(circuit)}: {MACRO} places no block")
+
+    # nets between the blocks first, then the ports
+    rows = []
+    for net in internal + ports:
+        total = net_capacitance(flat, net.lower())
+        if total == 0:
+            raise DatasheetError(f"{shown(flat_path)}: no capacitor on {net}, so the flat extraction names the net "
+                                 "otherwise")
+        rows.append(Wiring(net, total, net_capacitance(joined, net.lower())))
+    unknown = sorted(set(WIRING_ESTIMATES_FF) - {row.net.upper() for row in rows})
+    if unknown:
+        raise DatasheetError(f"the wiring estimates name {', '.join(unknown)}, which is no net of {MACRO}")
+    return rows
+
+
+def femtofarads(value, sign=False):
+    return f"{value * 1e15:{'+' if sign else ''},.2f}"
+
+
+def wiring_table(rows):
+    cells = []
+    for row in rows:
+        estimate = WIRING_ESTIMATES_FF.get(row.net.upper())
+        cells.append([row.net, femtofarads(row.flat), femtofarads(row.blocks), femtofarads(row.added, sign=True),
+                      "-" if estimate is None else f"{estimate:g}"])
+    return table(["Net", "Flat extraction of the macro (fF)", "Block ports joined into it (fF)",
+                  "Added by the macro (fF)", "Estimate before the macro (fF)"], cells)
+
+
+# Inductors at the macro's edge
+
+def inductors(root):
+    """Each inductor of the whole bit as its instance, its IND pin and the RFOUT port that it returns to."""
+    found = [(instance, nets[0], nets[1]) for instance, nets, cell in
+             subcircuit_instances(root / "circuits" / f"{BIT}.spice", BIT)
+             if cell.lower().startswith("inductor") and len(nets) == 2]
+    if not found:
+        raise DatasheetError(f"{shown(root / 'circuits' / f'{BIT}.spice')}: no inductor in {BIT}")
+    return found
+
+
+def spacing(lef, pin, other, edge):
+    """Distance along an edge between the centres of two pins' rectangles on it, or None."""
+    axis = 0 if edge in ("bottom", "top") else 1
+
+    def centres(item):
+        return [(box[axis] + box[axis + 2]) / 2 for _, box in item.shapes if lef.edge(box) == edge]
+
+    pairs = [abs(first - second) for first in centres(pin) for second in centres(other)]
+    return min(pairs) if pairs else None
+
+
+def inductor_values(template, root, lef, wiring, macro, rf_names):
+    """The inductors' pins and leads, the mirror that pairs them, and the macro run's phase difference."""
+    pins = {name.upper(): pin for name, pin in lef.pins.items()}
+    added = {row.net.upper(): row.added for row in wiring}
+
+    def pin(name):
+        if name.upper() not in pins:
+            raise DatasheetError(f"{shown(lef.path)}: no pin {name}")
+        return pins[name.upper()]
+
+    # one row for each inductor
+    connections = inductors(root)
+    rows, reach = [], {}
+    for instance, start, end in connections:
+        first, second = pin(start), pin(end)
+        edge = lef.edges(first)[0]
+        distance = spacing(lef, first, second, edge)
+        reach[first.name] = lef.reach(first)
+        rows.append([instance, first.name, edge, second.name, listed(lef.edges(second)),
+                     "-" if distance is None else f"{distance:.2f}", f"{reach[first.name]:.2f}"])
+    layers = layer_text({layer for name in reach for layer in pins[name.upper()].layers})
+
+    # pins that the anti-diagonal mirror exchanges or keeps
+    if abs(lef.width - lef.height) > MIRROR_TOLERANCE_UM:
+        raise DatasheetError(f"{shown(lef.path)}: the macro is {lef.width:g} by {lef.height:g} um, so it has no "
+                             "anti-diagonal mirror")
+    exchanged, kept = [], []
+    for item in sorted(map(pin, rf_names), key=lambda item: list(lef.pins).index(item.name)):
+        partner = lef.partner(item)
+        if partner is None:
+            raise DatasheetError(f"{shown(lef.path)}: pin {item.name} has no mirror image under the core's "
+                                 "anti-diagonal mirror, so the macro's symmetry cannot be stated")
+        if partner == item.name:
+            kept.append(item.name)
+        elif (partner, item.name) not in exchanged:
+            exchanged.append((item.name, partner))
+    pairs = [pair for pair in exchanged if pair[0] in reach and pair[1] in reach]
+    if not pairs:
+        raise DatasheetError(f"{shown(lef.path)}: the mirror pairs no two inductor pins")
+    moved = [f"{first} with {second}" for first, second in exchanged if (first, second) not in pairs]
+    others = [f"exchanges {listed(moved)}"] if moved else []
+    if kept:
+        others.append(f"maps {listed(kept)} each onto itself" if len(kept) > 1 else f"maps {kept[0]} onto itself")
+    if not others:
+        raise DatasheetError(f"{shown(lef.path)}: the mirror moves no RF pin but the inductor pins")
+
+    # leads of the mirror pairs of inductor pins
+    for first, second in pairs:
+        if abs(reach[first] - reach[second]) > MIRROR_TOLERANCE_UM:
+            raise DatasheetError(f"{shown(lef.path)}: the leads of {first} and {second} reach {reach[first]:g} and "
+                                 f"{reach[second]:g} um into the macro, although the mirror pairs them")
+    pairs.sort(key=lambda pair: reach[pair[0]])
+    if len(pairs) < 2 or reach[pairs[-1][0]] - reach[pairs[0][0]] < 1.0:
+        leads = template.choose("leads_equal", {"layer": layers}, "leads_unequal")
+    else:
+        short, long = pairs[0], pairs[-1]
+        leads = template.choose("leads_unequal", {
+            "layer": layers, "long": listed(long), "short": listed(short),
+            "difference": f"{reach[long[0]] - reach[short[0]]:.0f}",
+            "long_added": femtofarads(added[long[0].upper()]), "short_added": femtofarads(added[short[0].upper()])},
+            "leads_equal")
+
+    # the macro run's phase difference as the evidence
+    row = spec_row(macro.config, "macro_phase_difference")
+    outputs = sorted({pin(end).name for _, _, end in connections}, key=list(lef.pins).index)
+    return {
+        "inductor_table": table(["Inductor", "From", "Edge", "To", "Edges of the return pin",
+                                 "Spacing on the edge (um)", "Lead inside the macro (um)"], rows),
+        "inductor_leads": leads,
+        "output_wiring": listed(f"{femtofarads(added[name.upper()])} fF to {name}" for name in outputs),
+        "output_halves": "differ in wiring" if max(added[name.upper()] for name in outputs) - min(
+            added[name.upper()] for name in outputs) > HALVES_ALIKE_F else "are wired alike",
+        "inductor_pairs": listed(f"{first} matches {second}" for first, second in pairs),
+        "mirror_pins": " and ".join(others),
+        "macro_phase": range_text(macro.values[row["name"]]),
+        "macro_phase_corners": listed(row.get("corners") or macro.corners),
+    }
+
+
 # Document
 
 def check_ports(root, template):
-    """The ports table of the template against the netlists of the bit and of its core."""
+    """The ports table of the template against the netlists of the bit and of its macro, and the names of
+    its RF and inductor ports."""
     ports = subcircuit_ports(root / "circuits" / f"{BIT}.spice", BIT)
-    core_ports = subcircuit_ports(root / "circuits" / f"{CORE}.spice", CORE)
+    macro_ports = subcircuit_ports(root / "circuits" / f"{MACRO}.spice", MACRO)
     rows = template.table_column("## Ports")
     written = [row[0] for row in rows if row[1] != "inductor"]
     if sorted(ports) != sorted(written):
         raise DatasheetError(f"the ports of {BIT} ({', '.join(ports)}) differ from the ports table "
                              f"({', '.join(written)})")
-    missing = [row[0] for row in rows if row[1] == "inductor" and row[0] not in core_ports]
+    missing = [row[0] for row in rows if row[1] == "inductor" and row[0] not in macro_ports]
     if missing:
-        raise DatasheetError(f"{CORE} has no pin {', '.join(missing)}")
+        raise DatasheetError(f"{MACRO} has no pin {', '.join(missing)}")
+
+    # each inductor pin sends its inductor where the whole bit's netlist does
+    described = {row[0]: row[2] for row in rows}
+    for instance, start, end in inductors(root):
+        if f"to {end}." not in described.get(start, ""):
+            raise DatasheetError(f"{shown(template.path)}: the ports table does not connect the inductor of "
+                                 f"{start} to {end}, as {instance} of circuits/{BIT}.spice does")
+    return [row[0] for row in rows if row[1] in ("RF", "inductor")]
 
 
 def check_pictures(text, doc):
@@ -1048,12 +1502,13 @@ def check_pictures(text, doc):
                                  "`make layout-plot`) first")
 
 
-def write(root, runs, records_folder, doc, template_path, out):
+def write(root, runs, records_folder, doc, lef_folder, template_path, out):
     template = Template(template_path)
-    check_ports(root, template)
+    rf_names = check_ports(root, template)
 
     # runs and records
     bit = read_run(root, runs, BIT)
+    macro = read_run(root, runs, MACRO)
     core = read_run(root, runs, CORE)
     blocks = {cell: read_run(root, runs, cell) for cell in DRAWN if (root / "signoff" / f"{cell}.toml").is_file()}
     commit, tree = checkout(runs)
@@ -1061,8 +1516,20 @@ def write(root, runs, records_folder, doc, template_path, out):
     schematic = read_schematic(records_folder)
     silicon = read_record(records_folder, "silicon", picture=False)
 
+    # views of the macro and the capacitance of its wiring
+    circuit = root / "circuits" / f"{MACRO}.spice"
+    lef = read_lef(lef_folder, MACRO)
+    check_pins(lef, circuit)
+    supplies = check_verilog(root / "verilog" / f"{MACRO}.v", lef)
+    drawn_area = macro.figure(f"{MACRO}.area_um2")
+    if abs(lef.width * lef.height - drawn_area) > 1.0:
+        raise DatasheetError(f"{shown(lef.path)}: its SIZE gives {lef.width * lef.height:g} um2 and the "
+                             f"{macro.label} run {drawn_area:g} um2, so one of them is stale")
+    nets = macro_wiring(circuit, bit.netlists)
+
     # figures of every row
-    print(f"datasheet: {len(bit.config['spec'])} rows of {bit.label}, {len(core.config['spec'])} of {core.label}")
+    print(f"datasheet: {len(bit.config['spec'])} rows of {bit.label}, {len(macro.config['spec'])} of {macro.label}, "
+          f"{len(core.config['spec'])} of {core.label}")
     model_rows = [row for row in bit.config["spec"] if row["figure"].startswith("model.")]
     main_rows = [row for row in bit.config["spec"] if row not in model_rows]
     every = bit.corners
@@ -1078,6 +1545,7 @@ def write(root, runs, records_folder, doc, template_path, out):
         print(f"datasheet: {shown(schematic.path)} holds no value of {', '.join(absent)}, shown as a dash")
     model = [summarize(bit, row, every) for row in model_rows]
     alone = [summarize(core, row, every) for row in core.config["spec"]] + [area_figure(core, CORE)]
+    macro_alone = [summarize(macro, row, every) for row in macro.config["spec"]] + [area_figure(macro, MACRO)]
     by_name = {figure.name: figure for figure in main + model}
 
     def worst(name):
@@ -1100,11 +1568,15 @@ def write(root, runs, records_folder, doc, template_path, out):
     running = f"supply current {current.typical} {current.unit} at {TYPICAL}"
     modes = {"low": ("reference", "inverted"), "high": ("inverted", "reference")}[idle_state]
 
+    controls = {edge for pin in lef.pins.values() if pin.name not in rf_names for edge in lef.edges(pin)}
     values = {
-        "run_labels": listed([bit.label, core.label] + [block.label for block in blocks.values()]),
+        "run_labels": listed([bit.label, macro.label, core.label] + [block.label for block in blocks.values()]),
         "bit_label": bit.label,
+        "macro_label": macro.label,
         "core_label": core.label,
-        "core_source": bit.core_source(),
+        "macro_source": bit.macro_source(),
+        "rf_layers": layer_text({layer for name in rf_names for layer in lef.pins[name].layers}),
+        "control_edges": edge_text([edge for edge in EDGES if edge in controls]),
         "typical": TYPICAL,
         "commit": commit,
         "tree_state": tree,
@@ -1127,16 +1599,25 @@ def write(root, runs, records_folder, doc, template_path, out):
               f"{corner['temp']:g}", f"{corner['params']['vref']:g}"] for corner in corners]),
         "runs_table": table(["Configuration", "Verdict", "Date of the run"],
                             [[run.label, f"SIGNOFF {run.verdict}", run.date]
-                             for run in [bit, core, *blocks.values()]]),
+                             for run in [bit, macro, core, *blocks.values()]]),
         "main_table": figure_table(main, schematic=True),
         "mismatch_samples": str(spec_row(bit.config, "phase_difference_mismatch")["samples"]),
         "schematic_header": schematic.header,
         "schematic_floor": template.fragment("schematic_floor", [
             {"floor": f"{ISOLATION_FLOOR_DB:g}", "rows": listed(floored)}] if floored else []),
+        "macro_table": figure_table(macro_alone),
         "core_table": figure_table(alone),
         "silicon_header": silicon.header,
         "silicon_table": silicon_table(silicon, [bit.config, core.config]),
         "model_table": figure_table(model),
+        "macro_width": f"{lef.width:.2f}",
+        "macro_height": f"{lef.height:.2f}",
+        "macro_area": number(lef.width * lef.height),
+        "lef_path": shown(lef.path),
+        "pin_table": pin_table(lef),
+        "verilog_path": shown(root / "verilog" / f"{MACRO}.v"),
+        "power_pins": listed(supplies),
+        "wiring_table": wiring_table(nets),
         "core_area": number(core.figure(f"{CORE}.area_um2")),
         "core_wiring": number(core.figure(f"{CORE}.wiring_fF")),
         "settle_worst": by_name[spec_row(bit.config, "state_change")["name"]].worst,
@@ -1158,8 +1639,8 @@ def write(root, runs, records_folder, doc, template_path, out):
     }
 
     # drawn blocks, each from its own configuration's run
-    drawn_rows = [[CORE, core.label, number(core.figure(f"{CORE}.area_um2")),
-                   number(core.figure(f"{CORE}.wiring_fF"))]]
+    drawn_rows = [[cell, run.label, number(run.figure(f"{cell}.area_um2")), number(run.figure(f"{cell}.wiring_fF"))]
+                  for cell, run in ((MACRO, macro), (CORE, core))]
     for cell in DRAWN:
         block = blocks.get(cell)
         if block is None:
@@ -1174,6 +1655,9 @@ def write(root, runs, records_folder, doc, template_path, out):
         values[f"{cell}_alone"] = template.fragment(f"{cell}_alone", alone_items)
         values[f"{cell}_drawn"] = template.fragment(f"{cell}_drawn", drawn_items)
     values["drawn_table"] = table(["Block", "Run", "Area (um2)", "Wiring capacitance (fF)"], drawn_rows)
+
+    # inductors at the macro's edge
+    values |= inductor_values(template, root, lef, nets, macro, rf_names)
 
     # records
     values |= spur_values(records["spur_vs_ripple"], ripple)
@@ -1200,6 +1684,7 @@ def main(argv=None):
     parser.add_argument("--runs", type=Path, default=None, help="signoff's output folder (ROOT/build/signoff)")
     parser.add_argument("--records", type=Path, default=None, help="records folder (ROOT/doc/records)")
     parser.add_argument("--doc", type=Path, default=None, help="folder of the pictures (ROOT/doc)")
+    parser.add_argument("--lef", type=Path, default=None, help="folder of the LEF views (ROOT/build/lef)")
     parser.add_argument("--template", type=Path, default=TEMPLATE, help="the datasheet's text with placeholders")
     parser.add_argument("--out", type=Path, default=None, help="datasheet to write (ROOT/doc/datasheet.md)")
     args = parser.parse_args(argv)
@@ -1207,8 +1692,9 @@ def main(argv=None):
     doc = args.doc or args.root / "doc"
     records = args.records or doc / "records"
     out = args.out or doc / "datasheet.md"
+    lef = args.lef or args.root / "build" / "lef"
     try:
-        write(args.root, runs, records, doc, args.template, out)
+        write(args.root, runs, records, doc, lef, args.template, out)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -20,31 +20,34 @@ spec.loader.exec_module(datasheet)
 
 # Parameter: least, typical, greatest, source, as written by hand from the case
 EXPECTED = {
-    "Phase difference between states": ("179.90 (tt)", "179.90 to 180.05", "180.60 (ss_hot)", "extracted core"),
+    "Phase difference between states": ("179.90 (tt)", "179.90 to 180.05", "180.60 (ss_hot)", "extracted macro"),
     "Phase difference over mismatch": ("179.80 (sample 1)", "179.80 to 180.20", "180.20 (sample 2)",
-                                       "extracted core"),
-    "Insertion loss, worse state": ("1.54 (ff_cold)", "2.10", "2.75 (ss_hot)", "extracted core"),
-    "S11 and S22, both states": ("-13.67 (ff_cold)", "-12.90", "-12.03 (ss_hot)", "extracted core"),
-    "Spur with ripple on VDD": ("-89.81 (ff_cold)", "-89.27 to -89.14", "-88.39 (ss_hot)", "extracted core"),
-    "Control edge to settled phase": ("4.93 (ff_cold)", "6.03", "7.46 (ss_hot)", "extracted core"),
-    "Supply current at typical": ("15.37 (tt)", "15.37", "15.37 (tt)", "extracted core"),
-    "Input P1dB at typical": ("13.22 (tt)", "13.22", "13.22 (tt)", "extracted core"),
-    "Regulator start-up time": ("2.48 (ff_cold)", "3.35", "4.72 (ss_hot)", "extracted core"),
+                                       "extracted macro"),
+    "Insertion loss, worse state": ("1.54 (ff_cold)", "2.10", "2.75 (ss_hot)", "extracted macro"),
+    "S11 and S22, both states": ("-13.67 (ff_cold)", "-12.90", "-12.03 (ss_hot)", "extracted macro"),
+    "Spur with ripple on VDD": ("-89.81 (ff_cold)", "-89.27 to -89.14", "-88.39 (ss_hot)", "extracted macro"),
+    "Control edge to settled phase": ("4.93 (ff_cold)", "6.03", "7.46 (ss_hot)", "extracted macro"),
+    "Supply current at typical": ("15.37 (tt)", "15.37", "15.37 (tt)", "extracted macro"),
+    "Input P1dB at typical": ("13.22 (tt)", "13.22", "13.22 (tt)", "extracted macro"),
+    "Regulator start-up time": ("2.48 (ff_cold)", "3.35", "4.72 (ss_hot)", "extracted macro"),
     "Regulator phase margin": ("58.96 (tt, iload 0 uA)", "58.96 to 100.61", "102.34 (ff_cold, iload 50 uA)",
-                               "extracted core"),
+                               "extracted blocks"),
     "Regulator error at ff and 85 C, both supply ends": ("0.0184 (ff_cold, iload 50 uA, vdd 1.62 V, vref 1.23 V)",
                                                          "not run at tt",
                                                          "0.912 (ff_cold, iload 0 uA, vdd 1.98 V, vref 1.17 V)",
-                                                         "extracted core"),
+                                                         "extracted blocks"),
     "Least rejection from VDD to an on-gate": ("31.20 (ss_hot, iload 5 uA)", "40.75 to 40.77",
-                                               "45.41 (ff_cold, iload 0 uA)", "extracted core"),
-    "On-gate droop after a STATE edge": ("1.03 (ss_hot)", "1.12", "1.21 (ff_cold)", "extracted core"),
-    "Extracted core's distance from 180 degrees of the phase difference at 2.4 GHz": (
-        "0.05 (ff_cold)", "0.12", "0.31 (ss_hot)", "extracted core"),
+                                               "45.41 (ff_cold, iload 0 uA)", "extracted macro"),
+    "On-gate droop after a STATE edge": ("1.03 (ss_hot)", "1.12", "1.21 (ff_cold)", "extracted macro"),
+    "Whole bit's distance from 180 degrees of the phase difference at 2.4 GHz": (
+        "0.05 (ff_cold)", "0.12", "0.31 (ss_hot)", "extracted blocks"),
     "Model's spur": ("-88.00 (ff_cold)", "-86.50", "-85.20 (ss_hot)", "model"),
     "Transistors' rejection from VDD to the on-gates at 20 MHz (AC transfer of the whole bit)": (
-        "37.20 (ss_hot)", "40.10", "41.30 (ff_cold)", "extracted core"),
+        "37.20 (ss_hot)", "40.10", "41.30 (ff_cold)", "extracted blocks"),
     "Model's worst spur": ("-97.06 (ff_cold)", "-89.25", "-88.24 (ss_hot)", "model"),
+    "Phase difference of the macro with its inductors": ("179.90 (ss_hot)", "179.95 to 180.05", "180.10 (ss_hot)",
+                                                         "extracted macro"),
+    "Area of the drawn macro": ("10,000", "10,000", "10,000", "layout"),
     "Phase difference of the core alone": ("179.71 (tt)", "179.71 to 180.01", "180.02 (ss_hot)", "extracted core"),
     "Area of the drawn switch core": ("13,642", "13,642", "13,642", "layout"),
     "Edge to a switch gate within 10 % of its final level": ("6.45 (tt)", "6.45 to 9.93", "11.22 (ss_hot)",
@@ -77,7 +80,7 @@ def records(folder):
 
 def generate(folder, out, capsys, *options):
     code = datasheet.main(["--root", str(folder), "--runs", str(folder / "runs"), "--doc", str(folder / "doc"),
-                           "--out", str(out), *options])
+                           "--lef", str(folder / "lef"), "--out", str(out), *options])
     captured = capsys.readouterr()
     print(captured.out, end="")
     if code:
@@ -149,8 +152,8 @@ def test_rows_hold_least_typical_greatest_and_source(tmp_path, capsys):
         print(f"    {parameter}: {cells['Least']} / {cells['Typical (tt)']} / {cells['Greatest']}, {cells['Source']}")
         assert (cells["Least"], cells["Typical (tt)"], cells["Greatest"], cells["Source"]) == (
             least, typical, greatest, source)
-        assert cells["Run"] in ("signoff/bit180.toml", "signoff/lattice_core.toml", "signoff/gate_driver.toml",
-                                "signoff/regulator.toml")
+        assert cells["Run"] in ("signoff/bit180.toml", "signoff/bit180_macro.toml", "signoff/lattice_core.toml",
+                                "signoff/gate_driver.toml", "signoff/regulator.toml")
 
 
 def test_schematic_label_of_values_is_not_copied(tmp_path, capsys):
@@ -178,7 +181,7 @@ def test_operating_text_of_state_and_supply(tmp_path, capsys):
     assert "at most 1.21 % below its target of 7/6 of VREF 50 ns after the edge (ff_cold)" in state
     assert "holds up to 5.8 million updates a second" in state
     assert "at least 40.77 dB (tt) with no load on VREG and 31.20 dB (ss_hot) with 5 uA drawn from VREG" in supply
-    assert "on the extracted core" in supply
+    assert "on the extracted macro" in supply
     assert "5 uA on average at 5.8 million state updates a second" in supply
     assert ("the model's spur for 100 mVpp is highest near 300 MHz, at -78.90 dBc (ss_hot), and stays below "
             "the -55 dBc that the specification sets at 20 MHz at every ripple frequency from 1 MHz to 300 MHz"
@@ -297,7 +300,7 @@ def test_rejection_is_stated_as_small_signal(tmp_path, capsys):
     print(f"    supply: {supply}")
     assert "from the AC transfer of the whole bit" in supply
     assert "These rejection figures are small-signal (AC)." in supply
-    assert ("A transient run of the whole bit on the extracted core, with 100 mVpp of ripple at 200 kHz, 647 kHz "
+    assert ("A transient run of the whole bit on the extracted macro, with 100 mVpp of ripple at 200 kHz, 647 kHz "
             "and 20 MHz and 5 uA drawn from VREG, gives at least 29.85 dB (ss_hot, 647 kHz), 1.35 dB less than "
             "the least AC rejection at that corner and load (31.20 dB).") in supply
 
@@ -427,7 +430,7 @@ def test_missing_corner_fails(tmp_path, capsys):
     assert code == 1 and "insertion_loss" in error and "ss_hot" in error
 
 
-@pytest.mark.parametrize("run", ["bit180", "lattice_core", "gate_driver", "regulator"])
+@pytest.mark.parametrize("run", ["bit180", "bit180_macro", "lattice_core", "gate_driver", "regulator"])
 def test_missing_report_fails(tmp_path, capsys, run):
     folder = case_copy(tmp_path)
     (folder / "runs" / run / "report.json").unlink()
@@ -511,25 +514,30 @@ def test_drawn_block_without_configuration_is_left_out(tmp_path, capsys, cell, t
     assert cell not in table_rows(text, "Wiring capacitance (fF)")
 
 
-@pytest.mark.parametrize("extracted, expected", [
-    (["lattice_core"], "on the switch core extracted from its layout (capacitance only), with the gate drivers and "
-                       "the regulator as schematic transistors"),
-    (["lattice_core", "gate_driver"], "on the switch core and the gate drivers extracted from their layouts "
-                                      "(capacitance only), with the regulator as schematic transistors"),
-    (["lattice_core", "gate_driver", "regulator"], "on the switch core, the gate drivers and the regulator "
-                                                   "extracted from their layouts (capacitance only), which"),
-])
-def test_netlists_name_every_extracted_block(tmp_path, capsys, extracted, expected):
+def test_netlists_name_the_macro_and_the_blocks(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = " ".join(paragraph(out.read_text(), "The Run column names").split())
+    print(f"    {text[:400]}")
+    assert ("In the signoff/bit180.toml run the benches of the whole bit simulate Magic's flat extraction of "
+            "bit180_macro (capacitance only), which holds the switch core, the gate drivers and the regulator with "
+            "the wiring between them, and the Source column calls it extracted macro.") in text
+    assert ("The loopgain and model benches build their circuits from the blocks and simulate the switch core, the "
+            "gate drivers and the regulator extracted from their own layouts without the wiring of the macro, which "
+            "the Source column calls extracted blocks.") in text
+
+
+@pytest.mark.parametrize("cell", ["bit180_macro", "gate_driver"])
+def test_whole_bit_run_without_an_extraction_fails(tmp_path, capsys, cell):
     folder = case_copy(tmp_path)
     netlists = folder / "runs" / "bit180" / "netlists"
-    for cell in extracted[1:]:
-        (netlists / f"{cell}.schematic.spice").unlink()
-        (netlists / f"{cell}.spice").write_text(f"* {cell}, extracted by Magic\n")
+    (netlists / f"{cell}.spice").unlink()
+    (netlists / f"{cell}.schematic.spice").write_text(f"* {cell}\n")
     out = tmp_path / "datasheet.md"
-    assert generate(folder, out, capsys)[0] == 0
-    text = " ".join(out.read_text().split())
-    print(f"    expect: {expected}")
-    assert expected in text
+    code, error = generate(folder, out, capsys)
+    print(f"    {cell} as its schematic")
+    assert code == 1 and cell in error
+    assert not out.exists()
 
 
 def test_verdicts_and_header_name_every_run(tmp_path, capsys):
@@ -541,10 +549,12 @@ def test_verdicts_and_header_name_every_run(tmp_path, capsys):
     runs = {label: row["Verdict"] for label, row in table_rows(out.read_text(), "Verdict").items()}
     text = " ".join(out.read_text().split())
     print(f"    verdicts: {runs}")
-    assert runs == {"signoff/bit180.toml": "SIGNOFF PASS", "signoff/lattice_core.toml": "SIGNOFF PASS",
-                    "signoff/gate_driver.toml": "SIGNOFF OPEN", "signoff/regulator.toml": "SIGNOFF PASS"}
-    assert ("from the last `signoff run` of signoff/bit180.toml, signoff/lattice_core.toml, "
-            "signoff/gate_driver.toml and signoff/regulator.toml and from the records") in text
+    assert runs == {"signoff/bit180.toml": "SIGNOFF PASS", "signoff/bit180_macro.toml": "SIGNOFF PASS",
+                    "signoff/lattice_core.toml": "SIGNOFF PASS", "signoff/gate_driver.toml": "SIGNOFF OPEN",
+                    "signoff/regulator.toml": "SIGNOFF PASS"}
+    assert ("from the last `signoff run` of signoff/bit180.toml, signoff/bit180_macro.toml, "
+            "signoff/lattice_core.toml, signoff/gate_driver.toml and signoff/regulator.toml and from the records"
+            ) in text
 
 
 def test_run_without_its_spec_check_fails(tmp_path, capsys):
@@ -594,7 +604,8 @@ def test_template_paragraphs_are_joined(tmp_path, capsys):
     intro = paragraph(text, "bit180 is a wideband")
     print(f"    {intro[:100]}")
     assert "\n" not in intro and "It carries a 100 ohm differential signal" in intro
-    assert " VDD (shared digital)                      VREF\n" in text
+    assert "        VDD (shared digital)                       VREF\n" in text
+    assert "+-----|------------- bit180_macro ------------|---" in text
 
 
 # Labels of the model rows
@@ -604,14 +615,15 @@ def test_model_rows_are_labelled_by_what_they_measure(tmp_path, capsys):
     assert generate(case_copy(tmp_path), out, capsys)[0] == 0
     text = out.read_text()
     rows = table_rows(text, "Source")
-    agreement = rows["Extracted core's distance from 180 degrees of the phase difference at 2.4 GHz"]
+    agreement = rows["Whole bit's distance from 180 degrees of the phase difference at 2.4 GHz"]
     rejection = rows["Transistors' rejection from VDD to the on-gates at 20 MHz (AC transfer of the whole bit)"]
     print(f"    agreement {agreement['Source']}, rejection {rejection['Source']}")
-    assert agreement["Source"] == rejection["Source"] == "extracted core"
+    assert agreement["Source"] == rejection["Source"] == "extracted blocks"
     assert "Model against transistors, phase difference" not in rows and "Model's rejection" not in rows
     model = paragraph(text, "bit180model is a lumped model")
     assert "because the model gives exactly 180 degrees there by symmetry" in model
-    assert "given as the extracted core's distance from 180 degrees" in model
+    assert "given as the whole bit's distance from 180 degrees" in model
+    assert "builds from the blocks' own extractions without the wiring of the macro" in model
     assert "The rejection is the transistors' AC transfer of the whole bit from VDD to the on-gates" in model
 
 
@@ -650,7 +662,7 @@ def test_runs_outside_a_checkout_fail(tmp_path, capsys, monkeypatch):
 def test_run_dates_are_the_report_times(tmp_path, capsys, bit_time, core_time):
     folder = case_copy(tmp_path)
     for run, stamp in (("bit180", bit_time), ("lattice_core", core_time), ("gate_driver", (2027, 1, 2, 3, 4)),
-                       ("regulator", (2027, 1, 2, 3, 5))):
+                       ("regulator", (2027, 1, 2, 3, 5)), ("bit180_macro", (2027, 1, 2, 3, 6))):
         seconds = calendar.timegm((*stamp, 30, 0, 0, 0))
         os.utime(folder / "runs" / run / "report.json", (seconds, seconds))
     out = tmp_path / "datasheet.md"
@@ -660,7 +672,8 @@ def test_run_dates_are_the_report_times(tmp_path, capsys, bit_time, core_time):
     assert dates == {"signoff/bit180.toml": "%04d-%02d-%02d %02d:%02d UTC" % bit_time,
                      "signoff/lattice_core.toml": "%04d-%02d-%02d %02d:%02d UTC" % core_time,
                      "signoff/gate_driver.toml": "2027-01-02 03:04 UTC",
-                     "signoff/regulator.toml": "2027-01-02 03:05 UTC"}
+                     "signoff/regulator.toml": "2027-01-02 03:05 UTC",
+                     "signoff/bit180_macro.toml": "2027-01-02 03:06 UTC"}
     assert "modification time of its report.json" in paragraph(out.read_text(), "The figures below come from")
 
 
@@ -675,7 +688,7 @@ def test_inductor_paragraph_names_its_record(tmp_path, capsys, nominal, lowest):
     record.write_text(text)
     out = tmp_path / "datasheet.md"
     assert generate(folder, out, capsys)[0] == 0
-    inductors = paragraph(out.read_text(), "You place the four inductors")
+    inductors = paragraph(out.read_text(), "The figures above include 30 fF of lead capacitance")
     print(f"    Q = 10 {nominal} dB, Q = 6 {lowest} dB: {inductors}")
     assert (f"In records/loss_vs_q.csv, at tt, the worse state's insertion loss is {nominal:.2f} dB with Q = 10 and "
             f"{lowest:.2f} dB with Q = 6, and the worst match moves from -12.90 to -11.00 dB.") in inductors
@@ -784,6 +797,8 @@ def test_drawn_blocks_name_their_runs(tmp_path, capsys):
     rows = table_rows(text, "Wiring capacitance (fF)")
     print(f"    {rows}")
     assert rows == {
+        "bit180_macro": {"Block": "bit180_macro", "Run": "signoff/bit180_macro.toml", "Area (um2)": "10,000",
+                         "Wiring capacitance (fF)": "250.50"},
         "lattice_core": {"Block": "lattice_core", "Run": "signoff/lattice_core.toml", "Area (um2)": "13,642",
                          "Wiring capacitance (fF)": "561.12"},
         "gate_driver": {"Block": "gate_driver", "Run": "signoff/gate_driver.toml", "Area (um2)": "77.65",
@@ -793,11 +808,12 @@ def test_drawn_blocks_name_their_runs(tmp_path, capsys):
     assert "The signoff/lattice_core.toml run gives 13,642 um2 and 561.12 fF of wiring capacitance." in text
     assert "The signoff/gate_driver.toml run gives 77.65 um2 and 12.50 fF of wiring capacitance." in text
     assert "The signoff/regulator.toml run gives 38,862 um2 and 2,510 fF of wiring capacitance." in text
-    assert "![Layout of the gate driver](gate_driver.png)" in text
-    assert "![Layout of the regulator](regulator.png)" in text
+    assert "![Layout of the macro](bit180_macro.png)" in text
+    assert "![Layout of the switch core](lattice_core.png)" in text
+    assert "gate_driver.png" not in text and "regulator.png" not in text
 
 
-@pytest.mark.parametrize("run", ["lattice_core", "gate_driver", "regulator"])
+@pytest.mark.parametrize("run", ["bit180_macro", "lattice_core", "gate_driver", "regulator"])
 def test_missing_wiring_figure_fails(tmp_path, capsys, run):
     folder = case_copy(tmp_path)
     report = folder / "runs" / run / "report.json"
@@ -811,7 +827,7 @@ def test_missing_wiring_figure_fails(tmp_path, capsys, run):
 
 
 @pytest.mark.parametrize("picture", ["sparam", "phase_mismatch", "startup", "rejection", "isolation", "wake",
-                                     "lattice_core", "gate_driver", "regulator"])
+                                     "lattice_core", "bit180_macro"])
 def test_missing_picture_fails(tmp_path, capsys, picture):
     folder = case_copy(tmp_path)
     (folder / "doc" / f"{picture}.png").unlink()
@@ -831,7 +847,7 @@ def test_new_curves_name_their_run(tmp_path, capsys, picture, start):
     sentence = paragraph(text, start)
     print(f"    {sentence}")
     assert f"]({picture}.png)\n\n{start}" in text
-    assert f"the {picture} runs of the signoff/bit180.toml run on the extracted core" in sentence
+    assert f"the {picture} runs of the signoff/bit180.toml run on the extracted macro" in sentence
 
 
 # Schematic column
@@ -1004,3 +1020,248 @@ def test_schematic_isolation_at_the_floor_is_named(tmp_path, capsys, value, floo
 def test_update_rate_text(rate, text):
     print(f"check: {rate:g} updates a second read as {text}")
     assert datasheet.updates_text(rate) == text
+
+
+# Macro: LEF and Verilog views, inductors and wiring
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, f"no single '{old}' in {path.name}"
+    path.write_text(text.replace(old, new))
+
+
+def lef_file(folder):
+    return folder / "lef" / "bit180_macro.lef"
+
+
+def table_with(text, column):
+    found = [rows for rows in tables(text) if rows and column in rows[0]]
+    assert len(found) == 1, f"no single table with a column {column}"
+    return found[0]
+
+
+def test_pin_table_gives_each_pin_its_edge(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    pins = {row["Pin"]: (row["Direction"], row["Use"], row["Layer"], row["Edge"]) for row in table_with(text, "Pin")}
+    for pin, cells in pins.items():
+        print(f"    {pin}: {cells}")
+    assert pins == {
+        "RFIN_P": ("INOUT", "ANALOG", "met5", "bottom"), "RFIN_N": ("INOUT", "ANALOG", "met5", "right"),
+        "RFOUT_P": ("INOUT", "ANALOG", "met5", "bottom and right"),
+        "RFOUT_N": ("INOUT", "ANALOG", "met5", "top and left"),
+        "IND1": ("INOUT", "ANALOG", "met5", "bottom"), "IND2": ("INOUT", "ANALOG", "met5", "top"),
+        "IND3": ("INOUT", "ANALOG", "met5", "left"), "IND4": ("INOUT", "ANALOG", "met5", "right"),
+        "STATE": ("INPUT", "SIGNAL", "met4", "left"), "EN": ("INPUT", "SIGNAL", "met4", "left"),
+        "VREF": ("INPUT", "ANALOG", "met4", "left"), "VDD": ("INOUT", "POWER", "met4", "left"),
+        "VSS": ("INOUT", "GROUND", "met1", "left")}
+    assert list(pins) == ["RFIN_P", "RFIN_N", "RFOUT_P", "RFOUT_N", "IND1", "IND2", "IND3", "IND4", "STATE", "EN",
+                          "VREF", "VDD", "VSS"]
+    macro = " ".join(paragraph(text, "The macro places the regulator").split())
+    ports = paragraph(text, "The RF ports and IND1 to IND4")
+    verilog = paragraph(text, "The Verilog view")
+    print(f"    {macro}\n    {ports}\n    {verilog}")
+    assert "The macro is 100.00 by 100.00 um (10,000 um2) in its LEF view" in macro
+    assert ports.startswith("The RF ports and IND1 to IND4 are pins on metal 5 at the macro's edge, and the controls "
+                            "and supplies are pins on its left edge.")
+    assert ("lists the same ports in the LEF's order, with VDD and VSS under USE_POWER_PINS, for a digital top level"
+            ) in verilog
+
+
+def test_lef_pin_missing_from_the_lef_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    text = lef_file(folder).read_text()
+    start, end = text.index("  PIN IND3\n"), text.index("  END IND3\n") + len("  END IND3\n")
+    lef_file(folder).write_text(text[:start] + text[end:])
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    print("    IND3 taken out of the LEF")
+    assert code == 1 and "bit180_macro.lef: no pin IND3, which bit180_macro has" in error
+    assert not out.exists()
+
+
+def test_extra_lef_pin_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    edit(lef_file(folder), "  OBS\n", "  PIN SPARE\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n"
+                                      "      LAYER met4 ;\n      RECT 0.000 70.000 0.500 70.500 ;\n    END\n"
+                                      "  END SPARE\n  OBS\n")
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    print("    SPARE added to the LEF")
+    assert code == 1 and "bit180_macro.lef: pin SPARE is no port of bit180_macro" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("rectangle", ["40.000 40.000 40.500 40.500", "0.000 0.000 0.500 0.500"])
+def test_pin_on_no_single_edge_fails(tmp_path, capsys, rectangle):
+    folder = case_copy(tmp_path)
+    edit(lef_file(folder), "RECT 0.000 60.000 0.500 60.500 ;", f"RECT {rectangle} ;")
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    print(f"    STATE at {rectangle}")
+    assert code == 1 and "pin STATE has a rectangle at" in error and "on no single edge" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("path, message", [
+    ("lef/bit180_macro.lef", "bit180_macro.lef: LEF not found"),
+    ("runs/bit180_macro/report.json", "runs/bit180_macro/report.json: not found"),
+    ("runs/bit180_macro/spec/values.csv", "runs/bit180_macro/spec/values.csv: not found"),
+    ("signoff/bit180_macro.toml", "signoff/bit180_macro.toml: configuration not found"),
+    ("verilog/bit180_macro.v", "bit180_macro.v: Verilog view not found"),
+    ("circuits/bit180_macro.spice", "bit180_macro.spice: netlist not found"),
+])
+def test_missing_macro_input_fails(tmp_path, capsys, path, message):
+    folder = case_copy(tmp_path)
+    (folder / path).unlink()
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    print(f"    without {path}")
+    assert code == 1 and message in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    input  STATE,\n    input  EN,", "    input  EN,\n    input  STATE,", "differ from the pins"),
+    ("    input  VREF\n`ifdef USE_POWER_PINS\n  , inout  VDD\n", "    input  VREF,\n    inout  VDD\n"
+                                                                 "`ifdef USE_POWER_PINS\n", "USE_POWER_PINS holds VSS"),
+])
+def test_verilog_view_out_of_step_with_the_lef_fails(tmp_path, capsys, old, new, message):
+    folder = case_copy(tmp_path)
+    edit(folder / "verilog" / "bit180_macro.v", old, new)
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    print(f"    Verilog view edited, expect '{message}'")
+    assert code == 1 and message in error
+    assert not out.exists()
+
+
+def test_lef_size_against_the_macro_run(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    edit(folder / "runs" / "bit180_macro" / "report.json", '"bit180_macro.area_um2": 10000.0',
+         '"bit180_macro.area_um2": 9000.0')
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    print("    run area 9000 um2 against a 100 by 100 um LEF")
+    assert code == 1 and "its SIZE gives 10000 um2 and the signoff/bit180_macro.toml run 9000 um2" in error
+
+
+def test_wiring_table_of_the_case(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    rows = [(row["Net"], row["Flat extraction of the macro (fF)"], row["Block ports joined into it (fF)"],
+             row["Added by the macro (fF)"], row["Estimate before the macro (fF)"]) for row in table_with(text, "Net")]
+    for row in rows:
+        print(f"    {row}")
+    assert rows == [
+        ("FB", "2.50", "2.00", "+0.50", "-"), ("VREG", "106.00", "104.00", "+2.00", "10"),
+        ("ENB", "5.50", "3.50", "+2.00", "10"), ("S1", "6.50", "5.00", "+1.50", "20"),
+        ("S2", "6.50", "5.00", "+1.50", "20"), ("RFIN_P", "11.00", "10.00", "+1.00", "-"),
+        ("RFIN_N", "11.00", "10.00", "+1.00", "-"), ("RFOUT_P", "14.00", "12.00", "+2.00", "-"),
+        ("RFOUT_N", "20.00", "12.00", "+8.00", "-"), ("IND1", "5.50", "5.00", "+0.50", "-"),
+        ("IND2", "9.00", "5.00", "+4.00", "-"), ("IND3", "9.00", "5.00", "+4.00", "-"),
+        ("IND4", "5.50", "5.00", "+0.50", "-"), ("STATE", "7.00", "1.00", "+6.00", "-"),
+        ("EN", "4.50", "1.50", "+3.00", "-"), ("VREF", "4.00", "2.00", "+2.00", "-"),
+        ("VDD", "18.00", "13.00", "+5.00", "-"), ("VSS", "228.50", "187.00", "+41.50", "-")]
+    assert "from the netlists of the signoff/bit180.toml run" in " ".join(
+        paragraph(text, "The table below gives the capacitance").split())
+
+
+def test_wiring_of_a_tiny_pair(tmp_path, monkeypatch):
+    # two halves in series, MID between them, named in upper case by the schematic and lower case by Magic
+    circuit = tmp_path / "bit180_macro.spice"
+    circuit.write_text(".subckt bit180_macro A B VSS\nX1 A MID VSS half\nX2 MID B VSS half\n.ends bit180_macro\n")
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "half.spice").write_text(".subckt half IN OUT GND\nC0 IN GND 1f\nC1 IN OUT 2f\nC2 x GND 0.5f\n"
+                                         ".ends half\n")
+    (netlists / "bit180_macro.spice").write_text(".subckt bit180_macro A B VSS\nC0 A VSS 1.2f\nC1 A mid 2f\n"
+                                                 "C2 mid VSS 1.3f\nC3 mid B 2f\nC4 B VSS 0.1f\nC5 x1_x VSS 1f\n"
+                                                 "C6 x2_x VSS 1f\n.ends bit180_macro\n")
+    monkeypatch.setattr(datasheet, "WIRING_ESTIMATES_FF", {"MID": 4.0})
+    rows = {row.net: (round(row.flat * 1e15, 6), round(row.blocks * 1e15, 6), round(row.added * 1e15, 6))
+            for row in datasheet.macro_wiring(circuit, netlists)}
+    print(f"check: wiring of two halves in series: {rows}")
+    assert list(rows) == ["MID", "A", "B", "VSS"]
+    assert rows == {"MID": (5.3, 5.0, 0.3), "A": (3.2, 3.0, 0.2), "B": (2.1, 2.0, 0.1), "VSS": (4.6, 3.0, 1.6)}
+    text = datasheet.wiring_table(datasheet.macro_wiring(circuit, netlists))
+    assert "| MID | 5.30 | 5.00 | +0.30 | 4 |" in text and "| A | 3.20 | 3.00 | +0.20 | - |" in text
+
+    # an estimate on a net that the macro lacks is refused
+    monkeypatch.setattr(datasheet, "WIRING_ESTIMATES_FF", {"S1": 20.0})
+    with pytest.raises(datasheet.DatasheetError, match="estimates name S1, which is no net"):
+        datasheet.macro_wiring(circuit, netlists)
+
+
+def test_flat_extraction_without_a_net_fails(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    flat = folder / "runs" / "bit180" / "netlists" / "bit180_macro.spice"
+    drop_lines(flat, "Cw21 fb ")
+    drop_lines(flat, "Cw22 fb ")
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    print("    FB taken out of the flat extraction")
+    assert code == 1 and "bit180_macro.spice: no capacitor on FB" in error
+    assert not out.exists()
+
+
+def test_inductors_connect_at_the_macro_edge(tmp_path, capsys):
+    out = tmp_path / "datasheet.md"
+    assert generate(case_copy(tmp_path), out, capsys)[0] == 0
+    text = out.read_text()
+    rows = [tuple(row.values()) for row in table_with(text, "Edges of the return pin")]
+    for row in rows:
+        print(f"    {row}")
+    assert rows == [("XL1", "IND1", "bottom", "RFOUT_P", "bottom and right", "10.00", "3.00"),
+                    ("XL2", "IND2", "top", "RFOUT_N", "top and left", "10.00", "45.00"),
+                    ("XL3", "IND3", "left", "RFOUT_N", "top and left", "10.00", "45.00"),
+                    ("XL4", "IND4", "right", "RFOUT_P", "bottom and right", "10.00", "3.00")]
+    leads = " ".join(paragraph(text, "You must keep the four inductors").split())
+    print(f"    {leads}")
+    assert "You must keep the four inductors and their outside leads identical" in leads
+    assert ("the metal 5 leads of IND2 and IND3 run about 42 um further than those of IND1 and IND4 to reach the edge, "
+            "and they carry 4.00 fF of the macro's wiring each against 0.50 fF.") in leads
+    assert "adds 2.00 fF to RFOUT_P and 8.00 fF to RFOUT_N, so the P and N halves differ in wiring." in leads
+    assert "so IND1 matches IND4 and IND2 matches IND3" in leads
+    assert "The mirror also exchanges RFIN_P with RFIN_N and maps RFOUT_P and RFOUT_N each onto itself" in leads
+    assert ("The signoff/bit180_macro.toml run shows this on the macro's flat extraction with its inductors, where "
+            "the phase difference is 179.90 to 180.10 degrees over 0.5 to 4 GHz at tt, ss_hot and ff_cold.") in leads
+
+
+def test_equal_leads_take_their_own_sentence(tmp_path, capsys):
+    folder = case_copy(tmp_path)
+    edit(lef_file(folder), "RECT 1.000 20.000 45.000 21.000 ;", "RECT 1.000 20.000 3.000 21.000 ;")
+    edit(lef_file(folder), "RECT 79.000 55.000 80.000 99.000 ;", "RECT 79.000 97.000 80.000 99.000 ;")
+    out = tmp_path / "datasheet.md"
+    assert generate(folder, out, capsys)[0] == 0
+    leads = " ".join(paragraph(out.read_text(), "You must keep the four inductors").split())
+    print(f"    {leads[:300]}")
+    assert "Inside the macro, the metal 5 leads of the four inductor pins run equally far to the edge." in leads
+    assert "further than those of" not in leads
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("RECT 99.000 39.000 100.000 40.000 ;", "RECT 99.000 38.000 100.000 39.000 ;", "pin IND1 has no mirror image"),
+    ("RECT 97.000 39.000 99.000 40.000 ;", "RECT 96.000 39.000 99.000 40.000 ;",
+     "the leads of IND1 and IND4 reach 3 and 4 um into the macro, although the mirror pairs them"),
+])
+def test_lef_that_breaks_the_mirror_fails(tmp_path, capsys, old, new, message):
+    folder = case_copy(tmp_path)
+    edit(lef_file(folder), old, new)
+    out = tmp_path / "datasheet.md"
+    code, error = generate(folder, out, capsys)
+    print(f"    {old} moved to {new}")
+    assert code == 1 and message in error
+    assert not out.exists()
+
+
+def test_ports_table_must_return_each_inductor_as_the_netlist_does(tmp_path, capsys):
+    template = template_copy(tmp_path, "series arm from RFIN_P. Connect its inductor from here to RFOUT_P.",
+                             "series arm from RFIN_P. Connect its inductor from here to RFOUT_N.")
+    out = tmp_path / "datasheet.md"
+    code, error = generate(case_copy(tmp_path), out, capsys, "--template", str(template))
+    print("    IND1 sent to RFOUT_N in the ports table")
+    assert code == 1 and "does not connect the inductor of IND1 to RFOUT_P, as XL1" in error
+    assert not out.exists()

@@ -1,1 +1,0 @@
-* gate_driver

@@ -1,0 +1,1 @@
+* bit180_macro, extracted by Magic

@@ -13,6 +13,10 @@ is the locked ss_cold corner, kept here so that the set is complete. vref is mov
 the side that hurts, as at the locked corners. At fast and hot with low supply that side is
 not clear, so both are run.
 
+The benches of the whole bit simulate Magic's flat extraction of bit180_macro, which holds
+the regulator, the gate driver and the switch core with the wiring between them. loopgain
+instantiates the blocks itself and simulates their own extractions.
+
 The regulator's output error is largest at fast and hot with low supply. The project row
 regulator_error_fast_hot holds it in every sign-off run, on the ff_cold corner with the
 temperature and supply moved.
@@ -32,68 +36,69 @@ temperature and supply moved.
 
 Every figure that a bench printed is listed against the limit of its row, which is either
 the specification's or the project's own. A figure that no row judges is listed too. The
-netlist column names the blocks that ran as their extracted layout, from signoff's closing
-line for the run, and the other blocks ran as schematics. Setting is the bench parameter
-of the run (iload for loopgain), and is empty where the bench has none.
+netlist column names the cells that ran as their extracted layout, from signoff's closing
+line for the run, and the other cells ran as schematics. "extracted" means that every cell
+of the run did. Setting is the bench parameter of the run (iload for loopgain), and is empty
+where the bench has none.
 
 ### ss_cold
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 8.3722 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.3427 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.3427 | no row | none |  | not judged |
-| startup | settle_us |  | 7.4019 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 0.7763 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 8.1219 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.2953 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.2953 | no row | none |  | not judged |
+| startup | settle_us |  | 7.4018 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 0.7762 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 6.584 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 0.7763 | at most 100 mV | wake_overshoot | extracted | met |
-| wake | fall_mv |  | 0.4056 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.0005908 | no row | none |  | not judged |
-| sleep | supply_ua |  | 3.157e-05 | at most 1 uA | sleep_current | extracted | met |
-| sleep | supply_avg |  | -3.157e-11 | no row | none |  | not judged |
+| wake | settle_us |  | 6.5836 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 0.7762 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.5468 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00072972 | no row | none |  | not judged |
+| sleep | supply_ua |  | 3.1571e-05 | at most 1 uA | sleep_current | extracted | met |
+| sleep | supply_avg |  | -3.1571e-11 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 3.8823e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0038823 | no row | none |  | not judged |
 | loopgain | phase_margin_deg | iload=0 | 67.641 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | phase_margin_deg | iload=5e-05 | 88.932 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.038957 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.19608 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 44.111 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 33.094 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_khz | iload=0 | 362.62 | no row | none |  | not judged |
+| rejection | rejection_min_db | iload=0 | 44.133 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 33.101 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_khz | iload=0 | 407.15 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.039 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 647.1 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0148 | no row | none |  | not judged |
-| stress | power_handling_dbm |  | 5.289 | at least 4 dBm | power_handling | extracted | met |
-| stress | junction_limit_dbm |  | 5.289 | no row | none |  | not judged |
-| stress | terminal_limit_dbm |  | 10.035 | no row | none |  | not judged |
-| stress | forward_bias_v_at_6dbm |  | 0.4342 | no row | none |  | not judged |
-| stress | terminal_v_at_6dbm |  | 1.7774 | no row | none |  | not judged |
-| stress | drain_source_v_at_6dbm |  | 0.6076 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.1806 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.1806 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 9.9983 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4393 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.7782 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6091 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 1.6006 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 1.6338 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -15.035 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -93.784 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.5572 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.6006 | no row | none |  | not judged |
-| isolation | isolation_db |  | 111.77 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -15.075 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -94.664 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.5621 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.6338 | no row | none |  | not judged |
+| isolation | isolation_db |  | 111.92 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_high_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.0461 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.5577 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.5577 | no row | none |  | not judged |
-| startup | settle_us |  | 4.3738 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 2.3579 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 5.0057 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.5046 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.5046 | no row | none |  | not judged |
+| startup | settle_us |  | 4.3737 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 2.357 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 3.6006 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 2.3609 | at most 100 mV | wake_overshoot | extracted | met |
-| wake | fall_mv |  | 0.4004 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00062002 | no row | none |  | not judged |
+| wake | settle_us |  | 3.6005 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 2.3598 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.5779 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00077759 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.075105 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -7.5105e-08 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.0075631 | no row | none |  | not judged |
@@ -102,43 +107,43 @@ of the run (iload for loopgain), and is empty where the bench has none.
 | loopgain | phase_margin_deg | iload=5e-05 | 87.482 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.12315 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.38772 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 32.636 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 24.767 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 32.653 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 24.771 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 287.63 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.1251 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0204 | no row | none |  | not judged |
-| stress | power_handling_dbm |  | 5.142 | at least 4 dBm | power_handling | extracted | met |
-| stress | junction_limit_dbm |  | 5.142 | no row | none |  | not judged |
-| stress | terminal_limit_dbm |  | 9.2046 | no row | none |  | not judged |
-| stress | forward_bias_v_at_6dbm |  | 0.44 | no row | none |  | not judged |
-| stress | terminal_v_at_6dbm |  | 1.8115 | no row | none |  | not judged |
-| stress | drain_source_v_at_6dbm |  | 0.6595 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.1376 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.1376 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 9.2248 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4404 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.8113 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6598 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 1.7241 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 1.7568 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -14.755 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -86.441 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.5875 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.7241 | no row | none |  | not judged |
-| isolation | isolation_db |  | 110.37 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -14.494 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -87.404 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.5944 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.7568 | no row | none |  | not judged |
+| isolation | isolation_db |  | 110.5 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_hot_low_supply_low_vref
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 5.4818 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.5328 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.5328 | no row | none |  | not judged |
-| startup | settle_us |  | 4.5442 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 2.8999 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 5.4164 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.479 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.479 | no row | none |  | not judged |
+| startup | settle_us |  | 4.5441 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 2.8989 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 3.7449 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 2.9081 | at most 100 mV | wake_overshoot | extracted | met |
-| wake | fall_mv |  | 0.406 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00063258 | no row | none |  | not judged |
+| wake | settle_us |  | 3.7448 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 2.9071 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.5852 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.0007955 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.075105 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -7.5105e-08 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.0075631 | no row | none |  | not judged |
@@ -147,87 +152,87 @@ of the run (iload for loopgain), and is empty where the bench has none.
 | loopgain | phase_margin_deg | iload=5e-05 | 87.412 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.14709 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.37386 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 43.508 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 40.175 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 43.466 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 40.157 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 203.2 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.1491 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 815.79 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0103 | no row | none |  | not judged |
-| stress | power_handling_dbm |  | 5.1331 | at least 4 dBm | power_handling | extracted | met |
-| stress | junction_limit_dbm |  | 5.1331 | no row | none |  | not judged |
-| stress | terminal_limit_dbm |  | 10.26 | no row | none |  | not judged |
-| stress | forward_bias_v_at_6dbm |  | 0.4405 | no row | none |  | not judged |
-| stress | terminal_v_at_6dbm |  | 1.7408 | no row | none |  | not judged |
-| stress | drain_source_v_at_6dbm |  | 0.6582 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.1275 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.1275 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 10.283 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4409 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.7406 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6583 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 1.7826 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 1.8145 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0.0001 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -14.772 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -86.478 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.6507 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.7826 | no row | none |  | not judged |
-| isolation | isolation_db |  | 110.37 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -14.509 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -87.441 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.6576 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.8145 | no row | none |  | not judged |
+| isolation | isolation_db |  | 110.5 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ss_cold_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 8.3794 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.5349 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.5349 | no row | none |  | not judged |
-| startup | settle_us |  | 5.2564 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 0.6253 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 7.9247 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.482 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.482 | no row | none |  | not judged |
+| startup | settle_us |  | 5.2562 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 0.6251 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 4.4217 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 0.6253 | at most 100 mV | wake_overshoot | extracted | met |
-| wake | fall_mv |  | 0.5108 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00074293 | no row | none |  | not judged |
-| sleep | supply_ua |  | 3.1569e-05 | at most 1 uA | sleep_current | extracted | met |
-| sleep | supply_avg |  | -3.1569e-11 | no row | none |  | not judged |
+| wake | settle_us |  | 4.4212 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 0.6251 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.6886 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00091792 | no row | none |  | not judged |
+| sleep | supply_ua |  | 3.157e-05 | at most 1 uA | sleep_current | extracted | met |
+| sleep | supply_avg |  | -3.157e-11 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 2.9085e-06 | no row | none |  | not judged |
 | sleep | vreg_mv |  | 0.0029085 | no row | none |  | not judged |
 | loopgain | phase_margin_deg | iload=0 | 70.043 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | phase_margin_deg | iload=5e-05 | 88.055 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.040418 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.19102 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 42.25 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 33.168 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 42.273 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 33.176 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 576.32 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.0404 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 915.98 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0075 | no row | none |  | not judged |
-| stress | power_handling_dbm |  | 5.148 | at least 4 dBm | power_handling | extracted | met |
-| stress | junction_limit_dbm |  | 5.148 | no row | none |  | not judged |
-| stress | terminal_limit_dbm |  | 9.1046 | no row | none |  | not judged |
-| stress | forward_bias_v_at_6dbm |  | 0.4418 | no row | none |  | not judged |
-| stress | terminal_v_at_6dbm |  | 1.8159 | no row | none |  | not judged |
-| stress | drain_source_v_at_6dbm |  | 0.6712 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.034 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.034 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 9.0877 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4472 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.8161 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6734 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 1.6474 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 1.691 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -13.279 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -88.097 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.4409 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.6474 | no row | none |  | not judged |
-| isolation | isolation_db |  | 111.6 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -13.01 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -89.061 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.4474 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.691 | no row | none |  | not judged |
+| isolation | isolation_db |  | 111.75 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ss_hot_low_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 7.2259 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.5685 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.5685 | no row | none |  | not judged |
-| startup | settle_us |  | 6.0103 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 1.1194 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 7.0741 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.5141 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.5141 | no row | none |  | not judged |
+| startup | settle_us |  | 6.0102 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 1.1191 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 5.197 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 1.1194 | at most 100 mV | wake_overshoot | extracted | met |
-| wake | fall_mv |  | 0.4507 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00067192 | no row | none |  | not judged |
+| wake | settle_us |  | 5.1968 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 1.1192 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.626 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00084066 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.001625 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -1.625e-09 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 0.00015243 | no row | none |  | not judged |
@@ -236,42 +241,42 @@ of the run (iload for loopgain), and is empty where the bench has none.
 | loopgain | phase_margin_deg | iload=5e-05 | 88.858 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.077771 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.31436 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 50.033 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 38.435 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 49.916 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 38.434 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 647.1 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.0778 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 726.57 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0124 | no row | none |  | not judged |
-| stress | power_handling_dbm |  | 5.1941 | at least 4 dBm | power_handling | extracted | met |
-| stress | junction_limit_dbm |  | 5.1941 | no row | none |  | not judged |
-| stress | terminal_limit_dbm |  | 10.22 | no row | none |  | not judged |
-| stress | forward_bias_v_at_6dbm |  | 0.4368 | no row | none |  | not judged |
-| stress | terminal_v_at_6dbm |  | 1.7432 | no row | none |  | not judged |
-| stress | drain_source_v_at_6dbm |  | 0.6545 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 5.1798 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 5.1798 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 10.211 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4378 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.7439 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6591 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 2.0679 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 2.1088 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -13.003 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -88.834 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.877 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 2.0679 | no row | none |  | not judged |
-| isolation | isolation_db |  | 111.07 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -12.738 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -89.802 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.883 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 2.1088 | no row | none |  | not judged |
+| isolation | isolation_db |  | 111.23 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ### ff_cold_high_passives
 
 | Bench | Figure | Setting | Value | Limit | Row | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| switching | settle_ns |  | 6.0389 | at most 50 ns | state_change | extracted | met |
-| toggle | droop_pct |  | 1.3109 | at most 2 % | toggle_droop | extracted | met |
-| toggle | droop_first_pct |  | 1.3109 | no row | none |  | not judged |
-| startup | settle_us |  | 5.1449 | at most 10 us | startup_time | extracted | met |
-| startup | overshoot_mv |  | 4.0441 | at most 100 mV | startup_overshoot | extracted | met |
+| switching | settle_ns |  | 5.8439 | at most 50 ns | state_change | extracted | met |
+| toggle | droop_pct |  | 1.2655 | at most 2 % | toggle_droop | extracted | met |
+| toggle | droop_first_pct |  | 1.2655 | no row | none |  | not judged |
+| startup | settle_us |  | 5.1446 | at most 10 us | startup_time | extracted | met |
+| startup | overshoot_mv |  | 4.0422 | at most 100 mV | startup_overshoot | extracted | met |
 | startup | fall_mv |  | 0 | at most 10 mV | startup_monotonic | extracted | met |
-| wake | settle_us |  | 4.3539 | at most 10 us | wake_time | extracted | met |
-| wake | overshoot_mv |  | 4.0448 | at most 100 mV | wake_overshoot | extracted | met |
-| wake | fall_mv |  | 0.4812 | at most 10 mV | wake_monotonic | extracted | met |
-| wake | x_min_mv |  | -0.00073674 | no row | none |  | not judged |
+| wake | settle_us |  | 4.3534 | at most 10 us | wake_time | extracted | met |
+| wake | overshoot_mv |  | 4.0427 | at most 100 mV | wake_overshoot | extracted | met |
+| wake | fall_mv |  | 0.6509 | at most 10 mV | wake_monotonic | extracted | met |
+| wake | x_min_mv |  | -0.00090716 | no row | none |  | not judged |
 | sleep | supply_ua |  | 0.00015706 | at most 1 uA | sleep_current | extracted | met |
 | sleep | supply_avg |  | -1.5706e-10 | no row | none |  | not judged |
 | sleep | vreg_mv_avg |  | 5.7918e-06 | no row | none |  | not judged |
@@ -280,30 +285,30 @@ of the run (iload for loopgain), and is empty where the bench has none.
 | loopgain | phase_margin_deg | iload=5e-05 | 87.476 | at least 45 deg | regulator_phase_margin | extracted | met |
 | loopgain | vreg_error_pct | iload=0 | 0.07281 | at most 1 % | regulator_error | extracted | met |
 | loopgain | vreg_error_pct | iload=5e-05 | 0.14615 | at most 1 % | regulator_error | extracted | met |
-| rejection | rejection_min_db | iload=0 | 45.324 | at least 20 dB | supply_rejection | extracted | met |
-| rejection | rejection_min_db | iload=5e-06 | 43.718 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=0 | 45.239 | at least 20 dB | supply_rejection | extracted | met |
+| rejection | rejection_min_db | iload=5e-06 | 43.626 | at least 20 dB | supply_rejection | extracted | met |
 | rejection | rejection_min_khz | iload=0 | 256.17 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=0 | 0.0728 | no row | none |  | not judged |
 | rejection | rejection_min_khz | iload=5e-06 | 457.15 | no row | none |  | not judged |
 | rejection | gate_error_pct | iload=5e-06 | 0.0194 | no row | none |  | not judged |
-| stress | power_handling_dbm |  | 5.0778 | at least 4 dBm | power_handling | extracted | met |
-| stress | junction_limit_dbm |  | 5.0778 | no row | none |  | not judged |
-| stress | terminal_limit_dbm |  | 10.075 | no row | none |  | not judged |
-| stress | forward_bias_v_at_6dbm |  | 0.4459 | no row | none |  | not judged |
-| stress | terminal_v_at_6dbm |  | 1.7754 | no row | none |  | not judged |
-| stress | drain_source_v_at_6dbm |  | 0.6178 | no row | none |  | not judged |
+| stress | power_handling_dbm |  | 4.9709 | at least 4 dBm | power_handling | extracted | met |
+| stress | junction_limit_dbm |  | 4.9709 | no row | none |  | not judged |
+| stress | terminal_limit_dbm |  | 10.065 | no row | none |  | not judged |
+| stress | forward_bias_v_at_6dbm |  | 0.4509 | no row | none |  | not judged |
+| stress | terminal_v_at_6dbm |  | 1.7757 | no row | none |  | not judged |
+| stress | drain_source_v_at_6dbm |  | 0.6169 | no row | none |  | not judged |
 | sparam | phase_diff_deg |  | 180 | at least 176 and at most 184 deg | phase_difference | extracted | met |
-| sparam | insertion_loss_db |  | 1.2213 | at most 3.5 dB | insertion_loss | extracted | met |
+| sparam | insertion_loss_db |  | 1.2483 | at most 3.5 dB | insertion_loss | extracted | met |
 | sparam | imbalance_db |  | 0 | at most 0.5 dB | amplitude_imbalance | extracted | met |
-| sparam | match_db |  | -15.889 | at most -10 dB | return_loss | extracted | met |
-| sparam | s21_phase_ref_deg_2g4 |  | -91.657 | no row | none |  | not judged |
-| sparam | insertion_loss_db_2g4 |  | 1.1989 | no row | none |  | not judged |
-| sparam | insertion_loss_db_4g |  | 1.2213 | no row | none |  | not judged |
-| isolation | isolation_db |  | 110.91 | at least 40 dB | isolation | extracted | met |
+| sparam | match_db |  | -15.911 | at most -10 dB | return_loss | extracted | met |
+| sparam | s21_phase_ref_deg_2g4 |  | -92.527 | no row | none |  | not judged |
+| sparam | insertion_loss_db_2g4 |  | 1.2054 | no row | none |  | not judged |
+| sparam | insertion_loss_db_4g |  | 1.2483 | no row | none |  | not judged |
+| isolation | isolation_db |  | 111.04 | at least 40 dB | isolation | extracted | met |
 | isolation | isolation_ghz |  | 4 | no row | none |  | not judged |
 
 ## Summary
 
-signoff closed the runs with these lines on their netlists: "Configured netlists". The Netlist column gives the blocks that ran extracted, read from each run folder's netlists where signoff names none.
+signoff closed the runs with these lines on their netlists: "Configured netlists". The Netlist column gives the cells that ran extracted, read from each run folder's netlists where signoff names none.
 
 Every run printed its figures, and every figure that a row judges meets its limit.

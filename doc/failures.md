@@ -419,3 +419,13 @@ and gave 59.56 dB, against 59.53 dB with the load in place, so the load had quie
 gone. The rejection and gate_ripple decks now feed the load through a 0 V source from
 VREG to a node of their own and stop when that node is not at VREG, and a deck with the
 misnamed node now stops at its operating point.
+
+## VSS pin short of the macro's edge
+
+The macro's VSS pin was drawn as a 1 um square centred 0.75 um from the left edge, so
+the LEF view put it 0.25 um inside the boundary, while every other pin touches it. The
+LEF check of `signoff run signoff/bit180_macro.toml` passed, and the gap showed only
+when the datasheet script sorted the pins by edge. A router that looks for pins on the
+boundary would not find it. layout/bit180_macro.py now centres the square 0.5 um from
+the edge, at the end of the VSS rail, and the datasheet script counts a pin as on an
+edge only where it touches it.

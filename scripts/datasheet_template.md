@@ -5,8 +5,9 @@ the last `signoff run` of {{run_labels}} and from the records in doc/records, an
 
 bit180 is a wideband 180-degree phase-shifter bit for the beam-steering front end of a SKY130 phased-array radio. It
 carries a 100 ohm differential signal from 0.5 to 4 GHz through a balanced symmetric lattice of four identical
-switched arms, and it contains the gate drivers of the switches and a regulator that supplies them. STATE selects the
-reference state or the inverted state.
+switched arms, and it contains the gate drivers of the switches and a regulator that supplies them. The three blocks
+are drawn as one hard macro, bit180_macro, and the four inductors of the lattice are placed outside it. STATE selects
+the reference state or the inverted state.
 
 Each arm of the lattice holds an inductor path and a MIM capacitor path, each behind an nfet_01v8 series switch. In
 the reference state the series arms select the inductor and the cross arms the capacitor, and the inverted state swaps
@@ -17,22 +18,26 @@ by contrast, holds 180 degrees only near its centre frequency.
 ## Block diagram
 
 ```
- VDD (shared digital)                      VREF
-      |                                      |
- +----v--------------------------------------v----+
- | regulator: cascoded 5T OTA, PMOS pass device,  |---- VREG, 7/6 of VREF
- | divider, output capacitor, sleep switches      |       |
- +------------------------------------------------+       |
- EN ------+---------------------------------------+       |
- STATE ---+-> gate_driver: S1 = NOR(STATE, ENB),  |       |
-              S2 = NOR(S1, ENB), ENB on VDD  <----+-------+
-                  | S1, S2
- +----------------v-------------------------------+
- | lattice_core: 8 nfet_01v8 switches,            |
- | 4 MIM capacitors, gate and bias resistors      |
- +---+-----------+-----------+--------------------+
-     |           |           |
-  RFIN_P/N   RFOUT_P/N   IND1 to IND4 --- four 5.1 nH inductors to RFOUT_P/N
+        VDD (shared digital)                       VREF
+             |                                       |
+       +-----|------------- bit180_macro ------------|------------------------+
+       |  +--v---------------------------------------v------+                 |
+       |  | regulator: cascoded 5T OTA, PMOS pass device,   |                 |
+       |  | divider, output capacitor, sleep switches       |---+ VREG,       |
+       |  +----^---------------^----------------------------+   | 7/6 of VREF |
+       |       | EN            | ENB                            |             |
+ EN -----------+-> gate_driver: S1 = NOR(STATE, ENB),  <--------+             |
+ STATE ----------> S2 = NOR(S1, ENB), ENB on VDD                              |
+       |                  | S1, S2                                            |
+       |  +---------------v---------------------------------+                 |
+       |  | lattice_core: 8 nfet_01v8 switches,             |                 |
+       |  | 4 MIM capacitors, gate and bias resistors       |                 |
+       |  +----+-------------+-------------+----------------+                 |
+       +-------|-------------|-------------|----------------------------------+
+               |             |             |
+           RFIN_P/N      RFOUT_P/N     IND1 to IND4
+                             |             |
+                             +-------------+--- four 5.1 nH inductors, outside the macro
 ```
 
 The regulator makes VREG from the shared digital supply, so that ripple from nearby logic reaches the switch gates,
@@ -51,7 +56,7 @@ the cross arms, and S2 the other four. A driver output that is high sits at VREG
 | Inverted | high | high | low | high | series arms' capacitor switches, cross arms' inductor switches | 7/6 of VREF | passes, inverted by 180 degrees | {{inverted_figures}} |
 | Isolated and asleep | low | either | low | low | none | 0 V | isolated, both ports reflect almost fully | {{isolated_figures}} |
 
-The figures come from the {{bit_label}} run on the {{core_source}}. The supply current is the idle bench's at
+The figures come from the {{bit_label}} run on the {{macro_source}}. The supply current is the idle bench's at
 {{typical}}, whose deck holds STATE {{idle_state}}, so the {{idle_other_mode}} mode has no supply figure of its own.
 The isolated mode gives the least isolation from the isolation bench and the greatest supply current with EN low from
 the sleep bench, each over every corner.
@@ -69,14 +74,14 @@ the sleep bench, each over every corner.
 | VREF | input | Regulator reference, high impedance (the gate of the regulator's amplifier). |
 | VDD | supply | Shared digital supply. |
 | VSS | ground | Substrate and RF ground. |
-| IND1 | inductor | Pin of the switch core for the inductor of the series arm from RFIN_P. Connect its inductor from here to RFOUT_P. |
-| IND2 | inductor | Pin of the switch core for the inductor of the series arm from RFIN_N. Connect its inductor from here to RFOUT_N. |
-| IND3 | inductor | Pin of the switch core for the inductor of the cross arm from RFIN_P. Connect its inductor from here to RFOUT_N. |
-| IND4 | inductor | Pin of the switch core for the inductor of the cross arm from RFIN_N. Connect its inductor from here to RFOUT_P. |
+| IND1 | inductor | Pin of the macro for the inductor of the series arm from RFIN_P. Connect its inductor from here to RFOUT_P. |
+| IND2 | inductor | Pin of the macro for the inductor of the series arm from RFIN_N. Connect its inductor from here to RFOUT_N. |
+| IND3 | inductor | Pin of the macro for the inductor of the cross arm from RFIN_P. Connect its inductor from here to RFOUT_N. |
+| IND4 | inductor | Pin of the macro for the inductor of the cross arm from RFIN_N. Connect its inductor from here to RFOUT_P. |
 
-The inductor pins leave the core's edge on metal 4 at the same place in each arm, and the RF ports are labelled on
-metal 5 at the core's corners. Keep the four inductors and their leads identical, because any difference between the
-arms moves the phase difference.
+The RF ports and IND1 to IND4 are pins on {{rf_layers}} at the macro's edge, and the controls and supplies are pins on
+its {{control_edges}}. The pin table of the macro under Drawn blocks gives the edge of every pin, and Inductors under
+Using bit180 shows where each inductor connects.
 
 ## Operating conditions
 
@@ -103,8 +108,8 @@ date of each run is the modification time of its report.json, because signoff wr
 
 {{runs_table}}
 
-The Run column names the configuration whose last `signoff run` gave each figure. In the {{bit_label}} run every
-transistor figure was simulated {{netlist_text}}. Least and greatest are taken over every corner, setting and sample of
+The Run column names the configuration whose last `signoff run` gave each figure. In the {{bit_label}} run
+{{netlist_text}} Least and greatest are taken over every corner, setting and sample of
 the row, with the place of each in parentheses, and typical is the {{typical}} corner. Phase differences are taken
 modulo 360 and give their lowest and highest value over 0.5 to 4 GHz, so each corner contributes two values.
 
@@ -123,6 +128,13 @@ The isolation measurement stops at a floor of {{floor}} dB, which the exact brid
 rows: {{rows}}.
 <!-- end schematic_floor -->
 
+### Macro alone
+
+The {{macro_label}} run judges the drawn macro by itself (DRC, LVS, extraction and its LEF view) and simulates the
+whole bit on the macro's flat extraction with its four inductors.
+
+{{macro_table}}
+
 ### Switch core alone
 
 The {{core_label}} run judges the drawn core by itself (DRC, LVS and extraction) and simulates it extracted with its
@@ -131,9 +143,10 @@ four inductors and ideal gate drive.
 {{core_table}}
 
 Magic extracts the metal 4 over metal 3 inside each MIM's capm area as a capacitor beside the MIM, which capm screens
-in silicon, so every extracted figure carries a little more capacitance in each arm than silicon would. The silicon
-estimate in records/silicon.csv gives each row on Magic's extraction and with that overlap removed, and its header
-reads: {{silicon_header}} The table gives the worst value of each row over the corners and settings, with its place.
+in silicon, so every extracted figure carries a little more capacitance in each arm and in the regulator's MIM array
+than silicon would. The silicon estimate in records/silicon.csv gives each row on Magic's extraction and with that
+overlap removed, and its header reads: {{silicon_header}} The table gives the worst value of each row over the corners
+and settings, with its place.
 
 {{silicon_table}}
 
@@ -161,22 +174,47 @@ extracted, loaded as bit180 loads it.
 
 ### Model of the lattice
 
-bit180model is a lumped model of the lattice, which is fitted at each corner to block simulations of the extracted
-core with its inductors. The agreement rows compare it with the whole bit at the same corner, in AC and in the ripple
-transient. The specification's agreement row, the phase difference at 2.4 GHz, is no comparison in practice, because
-the model gives exactly 180 degrees there by symmetry. It is therefore given as the extracted core's distance from
-180 degrees. The rejection is the transistors' AC transfer of the whole bit from VDD to the on-gates, which the model
-takes as its input. The model's spurs are its own figures, which it computes from that transfer at 20 MHz and at every
-point from 10 kHz to 300 MHz.
+bit180model is a lumped model of the lattice, which is fitted at each corner to block simulations of the extracted core
+with its inductors. The agreement rows compare it with the whole bit at the same corner, in AC and in the ripple
+transient, which the model bench builds from the blocks' own extractions without the wiring of the macro. The
+specification's agreement row, the phase difference at 2.4 GHz, is no comparison in practice, because the model gives
+exactly 180 degrees there by symmetry. It is therefore given as the whole bit's distance from 180 degrees. The
+rejection is the transistors' AC transfer of the whole bit from VDD to the on-gates, which the model takes as its
+input. The model's spurs are its own figures, which it computes from that transfer at 20 MHz and at every point from 10
+kHz to 300 MHz.
 
 {{model_table}}
 
 ## Drawn blocks
 
 Each drawn block is judged by its own configuration, and its area and its wiring capacitance come from the last run
-of that configuration. The wiring capacitance is the sum over every net of Magic's extraction (capacitance only).
+of that configuration. The wiring capacitance is the sum over every net of Magic's extraction (capacitance only). The
+macro is extracted flat, so its figure includes the wiring inside the blocks.
 
 {{drawn_table}}
+
+### Macro
+
+![Layout of the macro](bit180_macro.png)
+
+The macro places the regulator in its upper left corner and the switch core in its lower right corner, both on the
+core's anti-diagonal, with the gate driver between them. The macro is {{macro_width}}
+by {{macro_height}} um ({{macro_area}} um2) in its LEF view, {{lef_path}}, which gives these pins.
+
+{{pin_table}}
+
+The Verilog view, {{verilog_path}}, lists the same ports in the LEF's order, with {{power_pins}} under USE_POWER_PINS,
+for a digital top level.
+
+The table below gives the capacitance that the macro's wiring adds to each of its nets, from the netlists of the
+{{bit_label}} run. It is the capacitance on the net in Magic's flat extraction of the macro, with every capacitor that
+touches the net counted once, less the capacitance on the block ports that the macro joins into the net in the blocks'
+own extractions, and it includes coupling to other nets. FB is the net on which the macro joins the regulator's divider
+tap (TAP) to its amplifier's input. Before the macro was drawn, circuits/bit180.spice estimated the wiring between the
+blocks as capacitors to VSS, which the Estimate column gives. The 30 fF lead estimates at each end of every inductor
+stay in circuits/bit180.spice, because the inductors and their leads are placed outside the macro.
+
+{{wiring_table}}
 
 ### Switch core
 
@@ -192,16 +230,12 @@ arms is equal. The {{core_label}} run gives {{core_area}} um2 and {{core_wiring}
 <!-- fragment gate_driver_drawn -->
 ### Gate driver
 
-![Layout of the gate driver](gate_driver.png)
-
 The gate driver holds the two NOR gates on VREG and the EN inverter on VDD. The {{label}} run gives {{area}} um2 and
 {{wiring}} fF of wiring capacitance.
 <!-- end gate_driver_drawn -->
 
 <!-- fragment regulator_drawn -->
 ### Regulator
-
-![Layout of the regulator](regulator.png)
 
 Most of the regulator is its array of equal MIM units, with the amplifier, the pass device and the divider in a strip
 along one edge. The {{label}} run gives {{area}} um2 and {{wiring}} fF of wiring capacitance.
@@ -212,7 +246,7 @@ along one edge. The {{label}} run gives {{area}} um2 and {{wiring}} fF of wiring
 ![S-parameters of both states over the corners](sparam.png)
 
 The magnitudes of S21, S11 and S22 of both states and the phase difference at the four corners come from the sparam
-runs of the {{bit_label}} run on the {{core_source}}.
+runs of the {{bit_label}} run on the {{macro_source}}.
 
 ![Phase difference of the mismatch samples](phase_mismatch.png)
 
@@ -230,17 +264,17 @@ VREG after a 1 us ramp of VDD at the four corners comes from the startup runs of
 ![Rejection from VDD to an on-gate](rejection.png)
 
 The rejection from VDD to the gate of an on switch against frequency is the transistors' AC transfer of the whole bit,
-from the rejection runs of the {{bit_label}} run on the {{core_source}}.
+from the rejection runs of the {{bit_label}} run on the {{macro_source}}.
 
 ![Isolation with EN low](isolation.png)
 
 S21 and S12 with EN low against frequency come from the isolation runs of the {{bit_label}} run on the
-{{core_source}}.
+{{macro_source}}.
 
 ![Wake after EN rises](wake.png)
 
 VREG and the gate of an on switch after EN rises come from the wake runs of the {{bit_label}} run on the
-{{core_source}}.
+{{macro_source}}.
 
 ## Records
 
@@ -278,7 +312,7 @@ Every corner meets the loss and match limits from Q = {{q}} upwards, and below t
 No Q in the record meets both limits at every corner ({{corner}} fails on {{figure}}).
 <!-- end q_never_met -->
 
-Input P1dB over the corners (records/p1db.csv and .png), from the p1db bench on the extracted core. The input P1dB at
+Input P1dB over the corners (records/p1db.csv and .png), from the p1db bench on the extracted macro. The input P1dB at
 2.4 GHz is {{p1db_least}} dBm ({{p1db_least_corner}}) to {{p1db_greatest}} dBm ({{p1db_greatest_corner}}) over the
 corners, which {{p1db_verdict}} the stretch goal of {{p1db_goal}} dBm.
 
@@ -288,11 +322,34 @@ Figures in this section come from the {{bit_label}} run in the tables above, unl
 
 ### Inductors
 
-You place the four inductors outside the switch core, 5.1 nH each with a Q of 10. The figures above include 30 fF of
-lead capacitance at each end of every inductor. A lower Q adds the inductor's series resistance to the selected path
-of the arms. In records/loss_vs_q.csv, at {{typical}}, the worse state's insertion loss is {{q_nominal_loss}} dB with
-Q = {{q_nominal}} and {{q_lowest_loss}} dB with Q = {{q_lowest}}, and the worst match moves from {{q_nominal_match}} to
-{{q_lowest_match}} dB. The Records section gives the loss and match from Q = 6 to 15 at every corner.
+You place the four inductors outside the macro, 5.1 nH each with a Q of 10. Each inductor runs from its IND pin to the
+RFOUT port that circuits/bit180.spice names. The table gives the edges of both pins from {{lef_path}}, the spacing
+along the edge between the centres of the IND pin and of the return pin on the same edge, and the length of the IND
+pin's lead inside the macro on the pin's own layer, measured from the edge.
+
+{{inductor_table}}
+
+You must keep the four inductors and their outside leads identical, because any difference between the arms moves the
+phase difference. {{inductor_leads}} The macro's wiring adds {{output_wiring}}, so the P and N halves
+{{output_halves}}. The floorplan is symmetric under the core's anti-diagonal mirror, which exchanges every series arm
+with a cross arm, so {{inductor_pairs}}. The mirror also {{mirror_pins}}, so the phase difference does not rest on the
+P and N halves being alike. The {{macro_label}} run shows this on the macro's flat extraction with its inductors, where
+the phase difference is {{macro_phase}} degrees over 0.5 to 4 GHz at {{macro_phase_corners}}.
+
+<!-- fragment leads_unequal -->
+Inside the macro, the {{layer}} leads of {{long}} run about {{difference}} um further than those of {{short}} to reach
+the edge, and they carry {{long_added}} fF of the macro's wiring each against {{short_added}} fF.
+<!-- end leads_unequal -->
+
+<!-- fragment leads_equal -->
+Inside the macro, the {{layer}} leads of the four inductor pins run equally far to the edge.
+<!-- end leads_equal -->
+
+The figures above include 30 fF of lead capacitance at each end of every inductor, outside the macro. A lower Q adds
+the inductor's series resistance to the selected path of the arms. In records/loss_vs_q.csv, at {{typical}}, the worse
+state's insertion loss is {{q_nominal_loss}} dB with Q = {{q_nominal}} and {{q_lowest_loss}} dB with Q = {{q_lowest}},
+and the worst match moves from {{q_nominal_match}} to {{q_lowest_match}} dB. The Records section gives the loss and
+match from Q = 6 to 15 at every corner.
 
 ### RF ports
 
@@ -336,10 +393,10 @@ of overshoot. The bit holds its figures only after the wake.
 ### Supply and reference
 
 VDD is the shared digital supply. From 10 kHz to 300 MHz, the rejection from VDD to the gates of the on switches is at
-least {{rejection_by_load}}, from the AC transfer of the whole bit in both states on the {{core_source}}. The drivers
+least {{rejection_by_load}}, from the AC transfer of the whole bit in both states on the {{macro_source}}. The drivers
 draw {{rejection_load}} uA on average at {{rejection_updates}} state updates a second, and the rejection is specified
 only up to that load. These rejection figures are small-signal (AC). A transient run of the whole bit on the
-{{core_source}}, with 100 mVpp of ripple at {{large_ripple_frequencies}} and {{large_ripple_load}}, gives at least
+{{macro_source}}, with 100 mVpp of ripple at {{large_ripple_frequencies}} and {{large_ripple_load}}, gives at least
 {{large_ripple_least}} dB ({{large_ripple_place}}), {{large_ripple_against_ac}}. The troughs of a large ripple at the
 low supply nearly take the pass device out of saturation, which is why the transient figure can be lower.
 
@@ -373,7 +430,8 @@ that range below {{allowed}} mVpp, which leaves about {{margin}} dB of margin.
 
 ### S-parameter files
 
-`make touchstone` runs the sparam bench at the four corners and writes build/touchstone/bit180_CORNER_stateK.s2p,
-where K is 0 for the reference state and 1 for the inverted state. The files hold differential two-ports with a 100
-ohm reference (port 1 RFIN_P and RFIN_N, port 2 RFOUT_P and RFOUT_N) on the extracted core, for your array
-simulations. They are never committed, so make them in your own checkout.
+`make touchstone` runs the sparam bench at the four corners and writes build/touchstone/bit180_CORNER_stateK.s2p, where
+K is 0 for the reference state and 1 for the inverted state. The files hold differential two-ports with a 100 ohm
+reference (port 1 RFIN_P and RFIN_N, port 2 RFOUT_P and RFOUT_N) on the macro's flat extraction (capacitance only),
+with the inductors as the lumped Q = 10 model and their 30 fF lead estimates, for your array simulations. They are
+never committed, so make them in your own checkout.
