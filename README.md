@@ -51,7 +51,7 @@ with the wiring between them. Two benches build their circuits from the blocks a
 run on the blocks' own extractions, joined by the macro's schematic without wiring
 between them: loopgain, which breaks the regulator's loop between TAP and FB, and the
 model bench, which fits the core alone. The extracted columns below come from that
-run, made by `.ci/run` in a clean clone at commit @RUN@. The schematic column comes
+run, made by `.ci/run` in a clean clone at commit 65026b3. The schematic column comes
 from doc/records/schematic.csv, which `make record-schematic` writes from one `signoff
 sim --schematic` run of every bench but the model at the four corners, where the macro
 and every block are their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
@@ -646,8 +646,8 @@ make test
 ```
 
 CI runs `.ci/run`, which installs what it needs, draws the blocks and the macro and
-calls `make test`. On a clean clone with an empty HOME it took @CI_TIME@ on this 8-core
-machine, in the run whose figures the Results table gives (commit @RUN@).
+calls `make test`. On a clean clone with an empty HOME it took 6 min 53 s on this 8-core
+machine, in the run whose figures the Results table gives (commit 65026b3).
 
 Each command sets up its own Python environment in build/venv from
 requirements.txt, and `make test` draws the blocks and the macro first. The layout scripts run under

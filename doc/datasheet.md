@@ -88,15 +88,15 @@ The inductor matching is the tolerance behind the population record (records/pop
 
 ## Electrical characteristics
 
-The figures below come from these runs, which were read in the checkout at commit 138c97d8c0e6bf6f401c0643fb7ae657cf02e439 (with uncommitted changes in 40 files). The date of each run is the modification time of its report.json, because signoff writes no date into it.
+The figures below come from these runs, which were read in the checkout at commit 65026b31c9a9cd3e8d63783e684f789e7f8847d0 (clean tree). The date of each run is the modification time of its report.json, because signoff writes no date into it.
 
 | Configuration | Verdict | Date of the run |
 |---|---|---|
-| signoff/bit180.toml | SIGNOFF PASS | 2026-12-23 18:57 UTC |
-| signoff/bit180_macro.toml | SIGNOFF PASS | 2026-12-23 18:57 UTC |
-| signoff/lattice_core.toml | SIGNOFF PASS | 2026-12-23 18:58 UTC |
-| signoff/gate_driver.toml | SIGNOFF PASS | 2026-12-23 18:57 UTC |
-| signoff/regulator.toml | SIGNOFF PASS | 2026-12-23 18:58 UTC |
+| signoff/bit180.toml | SIGNOFF PASS | 2026-12-23 19:12 UTC |
+| signoff/bit180_macro.toml | SIGNOFF PASS | 2026-12-23 19:12 UTC |
+| signoff/lattice_core.toml | SIGNOFF PASS | 2026-12-23 19:13 UTC |
+| signoff/gate_driver.toml | SIGNOFF PASS | 2026-12-23 19:12 UTC |
+| signoff/regulator.toml | SIGNOFF PASS | 2026-12-23 19:13 UTC |
 
 The Run column names the configuration whose last `signoff run` gave each figure. In the signoff/bit180.toml run the benches of the whole bit simulate Magic's flat extraction of bit180_macro (capacitance only), which holds the switch core, the gate drivers and the regulator with the wiring between them, and the Source column calls it extracted macro. The loopgain and model benches build their circuits from the blocks and simulate the switch core, the gate drivers and the regulator extracted from their own layouts without the wiring of the macro, which the Source column calls extracted blocks. Least and greatest are taken over every corner, setting and sample of the row, with the place of each in parentheses, and typical is the tt corner. Phase differences are taken modulo 360 and give their lowest and highest value over 0.5 to 4 GHz, so each corner contributes two values.
 
