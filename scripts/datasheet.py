@@ -1138,24 +1138,24 @@ class Lef:
         return None
 
     def reach(self, pin):
-        """How far the lead of a pin with one rectangle runs into the macro on the pin's layer, through
-        the obstructions that touch it, measured from the pin's edge."""
+        """Depth in um from the macro's edge that the wire from a pin of one rectangle reaches on the
+        pin's layer, following the obstruction shapes joined to it."""
         if len(pin.shapes) != 1:
             raise DatasheetError(f"{shown(self.path)}: pin {pin.name} has {len(pin.shapes)} rectangles, not one")
         layer, box = pin.shapes[0]
         edge = self.edges(pin)[0]
-        lead, others = [box], [shape for shape_layer, shape in self.obstructions if shape_layer == layer]
+        wire, others = [box], [shape for shape_layer, shape in self.obstructions if shape_layer == layer]
 
-        # grow the lead by every shape that touches it
+        # collect the shapes joined to the pin's wire
         grown = True
         while grown:
-            touching = [shape for shape in others if any(touches(shape, part) for part in lead)]
-            others = [shape for shape in others if shape not in touching]
-            lead += touching
-            grown = bool(touching)
-        return {"bottom": max(part[3] for part in lead), "left": max(part[2] for part in lead),
-                "top": self.height - min(part[1] for part in lead),
-                "right": self.width - min(part[0] for part in lead)}[edge]
+            joined = [shape for shape in others if any(touches(shape, part) for part in wire)]
+            others = [shape for shape in others if shape not in joined]
+            wire += joined
+            grown = bool(joined)
+        return {"bottom": max(part[3] for part in wire), "left": max(part[2] for part in wire),
+                "top": self.height - min(part[1] for part in wire),
+                "right": self.width - min(part[0] for part in wire)}[edge]
 
 
 def touches(first, second):
