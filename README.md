@@ -55,8 +55,9 @@ run, made by `.ci/run` in a clean clone at commit 65026b3. The schematic column 
 from doc/records/schematic.csv, which `make record-schematic` writes from one `signoff
 sim --schematic` run of every bench but the model at the four corners, where the macro
 and every block are their schematics. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
-85 C) and ff_cold (1.98 V, -40 C), with vref moved by 2.5 % towards the side that
-hurts.
+85 C) and ff_cold (1.98 V, -40 C), with vref moved by 2.5 % to 1.23 V at
+the cold corners, the side that leaves the regulator the least headroom, and to 1.17 V at
+ss_hot, the side that leaves the switches the least gate drive.
 
 The datasheet, doc/datasheet.md, gives every figure with its least, typical and
 greatest value over the corners, its source and its run, with the main curves and a

@@ -9,9 +9,10 @@ that the specification's ranges allow. Each block's shortest benches (loopgain, 
 wake, sleep and rejection for the regulator, switching and toggle for the drivers, sparam,
 isolation and stress for the core) run once at each crossing
 through `signoff sim` with `--samples 0`, so no mismatch is drawn. The slow and cold crossing
-is the locked ss_cold corner, kept here so that the set is complete. vref is moved 2.5 % to
-the side that hurts, as at the locked corners. At fast and hot with low supply that side is
-not clear, so both are run.
+is the locked ss_cold corner, kept here so that the set is complete. vref is moved 2.5 % as
+at the locked corners: to 1.23 V when cold, the side that leaves the regulator the least
+headroom, and to 1.17 V at slow and hot, the side that leaves the switches the least gate
+drive. At fast and hot with low supply that side is not clear, so both are run.
 
 The benches of the whole bit simulate Magic's flat extraction of bit180_macro, which holds
 the regulator, the gate driver and the switch core with the wiring between them. loopgain

@@ -77,7 +77,7 @@ The RF ports and IND1 to IND4 are pins on metal 5 at the macro's edge, and the c
 | RF source and load | 100 ohm differential |
 | Inductors | 5.1 nH, Q = 10, the four matched to 1 % (one sigma), with equal leads |
 
-The inductor matching is the tolerance behind the population record (records/population.csv), in which every sample meets the phase difference and imbalance limits. Wider matching spreads the phase difference further. The figures below are simulated at these corners. VREF is moved by its tolerance towards the side that hurts each corner.
+The inductor matching is the tolerance behind the population record (records/population.csv), in which every sample meets the phase difference and imbalance limits. Wider matching spreads the phase difference further. The figures below are simulated at these corners. VREF is moved by its tolerance to 1.23 V at the cold corners, the side that leaves the regulator the least headroom, and to 1.17 V at ss_hot, the side that leaves the switches the least gate drive.
 
 | Corner | Transistors | Resistors and capacitors | VDD (V) | Temperature (C) | VREF (V) |
 |---|---|---|---|---|---|
@@ -344,7 +344,7 @@ Up to 4.84 dBm (ff_cold) of available input power at 2.4 GHz, no drain or source
 
 ### STATE
 
-The phase is within 2 degrees of its final value at most 8.12 ns after an edge of STATE (ss_cold), with STATE driven through 2 kohm with 100 ps edges as in the testbenches. STATE must swing from VSS to VDD. The first NOR gate of the driver runs from VREG, which sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not pulled fully low and the driver draws current from VREG.
+At the four corners above, the phase is within 2 degrees of its final value at most 8.12 ns after an edge of STATE (ss_cold), with STATE driven through 2 kohm with 100 ps edges as in the testbenches. A low VREF slows the state change. At ss, -40 C and 1.62 V with VREF at 1.17 V it takes longer than that figure, though well within the specification's 50 ns. STATE must swing from VSS to VDD. The first NOR gate of the driver runs from VREG, which sits below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not pulled fully low and the driver draws current from VREG.
 
 The bit is specified at up to 1 MHz of STATE updates, one update to each edge. At that rate the gate that an edge turns on is at most 1.44 % below its target of 7/6 of VREF 50 ns after the edge (ff_cold), over the ten edges of the toggle bench. Each edge draws its charge from VREG, and faster updates load the regulator more. The supply rejection below holds up to 5.8 million updates a second.
 

@@ -97,7 +97,8 @@ Using bit180 shows where each inductor connects.
 
 The inductor matching is the tolerance behind the population record (records/population.csv), in which every sample
 meets the phase difference and imbalance limits. Wider matching spreads the phase difference further. The figures
-below are simulated at these corners. VREF is moved by its tolerance towards the side that hurts each corner.
+below are simulated at these corners. VREF is moved by its tolerance to 1.23 V at the cold corners, the side that leaves
+the regulator the least headroom, and to 1.17 V at ss_hot, the side that leaves the switches the least gate drive.
 
 {{corner_table}}
 
@@ -370,10 +371,12 @@ clips the swing, so the P1dB is no operating level.
 
 ### STATE
 
-The phase is within 2 degrees of its final value at most {{settle_worst}} after an edge of STATE
-({{settle_place}}), with STATE driven through 2 kohm with 100 ps edges as in the testbenches. STATE must swing from VSS
-to VDD. The first NOR gate of the driver runs from VREG, which sits below VDD, and a STATE high more than a threshold
-below VREG turns its PMOS partly on, so S1 is not pulled fully low and the driver draws current from VREG.
+At the four corners above, the phase is within 2 degrees of its final value at most {{settle_worst}} after an edge of
+STATE ({{settle_place}}), with STATE driven through 2 kohm with 100 ps edges as in the testbenches. A low VREF slows the
+state change. At ss, -40 C and 1.62 V with VREF at 1.17 V it takes longer than that figure, though well within the
+specification's 50 ns. STATE must swing from VSS to VDD. The first NOR gate of the driver runs from VREG, which sits
+below VDD, and a STATE high more than a threshold below VREG turns its PMOS partly on, so S1 is not pulled fully low and
+the driver draws current from VREG.
 
 The bit is specified at up to {{update_rate}} MHz of STATE updates, one update to each edge. At that rate the gate that
 an edge turns on is at most {{droop_worst}} below its target of 7/6 of VREF 50 ns after the edge ({{droop_place}}),
